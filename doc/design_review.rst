@@ -1,0 +1,121 @@
+Design review
+=============
+
+keslice draws a 16-slice time-to-digital converter on SKY130 from its own 12-track library (ke12), and the same RTL is placed and routed on ke12 and on sky130_fd_sc_hd for comparison. This table keeps every case in which the plan, as first written, would have given a wrong code, a false pass or a broken budget. For each case we give the fix that the plan now carries and the test or run that must show it.
+
+So far only the row template, the tech table and the cells ke12_inv_1, ke12_nor2b_1 and ke12_tap_1 are built. Every fix below lies in a later part, so each test is marked "not built yet" with the key of its ``plan:`` row in ``signoff/pending``. A case is closed only when its test exists and passes, and its row is then removed from that list.
+
+Plan review
+-----------
+
+R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the grading and carries no grade.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - R1
+     - STOP reached the samplers through ke12_inv_4 alone, so CLK fell when STOP rose. The samplers then captured on the falling STOP edge, after the START edge had passed every tap, and B read 0000 for a true 4. With one inversion from START to tap 0, the parity choice of Q and Q_N left every detector output low for every interval.
+     - serious
+     - STOP passes ke12_inv_1 and then ke12_inv_4. START passes ke12_buf_2 and the front dummy stage, so tap 0 follows START after two inversions and T[i] is Q on even taps and Q_N on odd taps. Not built yet (``plan:review:R1``).
+     - Transistor-level code bench on the extracted datapath, checking B and HIT for known intervals with short and long STOP pulses. Not built yet (``plan:bench:code``).
+   * - R2
+     - With the flow's default flattening, 16 inverting stage modules, each sampled by its own flip-flop, became one clkinv_1 and two dfxtp_1 on sky130hd. ABC never selects ke12_dlytrim_1 or the nine-input ke12_pnor8en_1, and no tie cell appears without a constant, so the routed check fails.
+     - serious
+     - Each target has a leaf file that instantiates its cells directly. The leaves are kept through synthesis and marked dont_touch in OpenROAD. The A input of detector 15 is tied low by ke12_conb_1. Not built yet (``plan:review:R2``).
+     - A test counts each cell kind in every synthesised netlist before placement (16 stages, 17 or more samplers, every ke12 row cell in the ke12 block). Not built yet (``plan:test:cell_count``).
+   * - R3
+     - A quarter of the ke12_inv_1 threshold (0.221 V at tt, 0.207 V at ss) is looser than the logic check, which holds an output within 10% of a rail (0.18 V and 0.16 V). A 0.42 um pull-down against a 0.42 um load gave 0.193 V at tt, which met the margin and failed logic. The threshold and the low level also came from two benches, while a row bounds one printed figure.
+     - serious
+     - One deck prints the threshold, the low level and the margin. The load is sized for 10% of VGND at ss as well (a 1 um pull-down gave 0.064 V at tt and 0.066 V at ss). Not built yet (``plan:review:R3``).
+     - Row pnor8en_low_margin at tt and ss, the logic check, and the wide-load fault aimed at the margin row. Not built yet (``plan:study:pnor8en_levels``, ``plan:fault:wide_load``).
+   * - R4
+     - Loading the combined models took 7.6 to 9.2 s per ngspice session, against about 0.1 s for one transient. With a session per table point and edge, both corners needed about 5,700 sessions, 101 min on 8 cores and 405 min on 2.
+     - serious
+     - Decks include the files of the corner's section directly, which gave the same delays on a test inverter (27.62 and 28.15 ps) in 0.41 s against 8.23 s. One session serves one cell, arc and corner and loops over points, edges, bisection steps and leakage states (about 150 sessions). ``doc/ci_budget.md`` keeps the stage times, core count, session count and load time. If the 2-core estimate passes 60 min, the comparison builds are measured at tt only, with that reason on their rows. Not built yet (``plan:review:R4``).
+     - The CI log's stage times against ``doc/ci_budget.md``, which ``make check`` prints for the stages that exist now. A characterisation test that counts sessions, and a test that holds the direct includes equal to the ``.lib`` form at one point. Not built yet (``plan:test:char_sessions``, ``plan:test:model_include``).
+   * - R5
+     - The flipped slice mirrors the upright one, so the only tap wire that differs is the run between rows. For pins on tracks kA and kY the difference is 0.68 x \|11 - (kA + kY)\| um. At kA + kY = 11 removing the equal-length constraint changes nothing, and a two-track offset (1.36 um, about 0.14 fF on a 9 fF tap) moves the 29.65 ps stage by about 1.4%, which stays inside a 2% limit.
+     - serious
+     - Once the pins are placed, the difference and its spread are computed with the extracted tap load, the spread with equal lengths is measured, and the specification's limit is set between the two. If no limit fits, the fault is listed as a miss with its numbers. The pins are never moved to make the fault catchable. Not built yet (``plan:review:R5``).
+     - The fault entry against tap_load_spread_pct, and the note under `Equal-length spread`_. Not built yet (``plan:fault:no_equal_length``, ``plan:study:equal_length_spread``).
+   * - R6
+     - At the first width ratio (2.58) a stage fell in 30.7 ps and rose in 28.6 ps, so the bins of a rising START alternate by 7.1%. A spread averaged over both START edges read about 0% and would pass a 10% alternation as well.
+     - serious
+     - tap_spread_pct is taken for a rising START, per slice and overall. The averaged tap_load_spread_pct is kept only for the load differences that the equal-length fault probes. Not built yet (``plan:review:R6``).
+     - Both rows on the datapath, and the same figures for the two placed-and-routed builds in the comparison. Not built yet (``plan:figure:tap_spread_pct``, ``plan:figure:tap_load_spread_pct``).
+   * - R7
+     - An edge that reached no tap and one that passed the last tap both left every one-hot line low, so both read B = 0000, the code of one tap passed.
+     - moderate
+     - The A input of detector 15 is tied low, so over-range reads 15, and HIT is brought out for under-range. A bubble (T = 1111111010...) reads 14 for a true 7. This is a known limit of the two-input detector and stays listed as a miss. Not built yet (``plan:review:R7``).
+     - Code bench with an edge before tap 0, at every tap and beyond the last, with the bubble case listed as a miss. Not built yet (``plan:bench:code``).
+   * - R8
+     - ke12_pnor8en_1 draws about 73 uA with one input high and 11 pA with none. A 100 ps integration window then adds about 13 fJ to a 16 fJ switching energy (a factor of 1.8).
+     - moderate
+     - The leakage of the state on each side of the input edge is subtracted from the supply energy. Not built yet (``plan:review:R8``).
+     - The arcs check of ``signoff/ke12.toml`` on both Liberty files, and a hand calculation of one energy. Not built yet (``plan:view:liberty_tt``, ``plan:view:liberty_ss``, ``plan:test:pnor8en_energy``).
+   * - R9
+     - An nfet gate capacitor alone loads a falling output more than a rising one. With code 3 equal to the fixed load, the fall to rise ratio moved by 1.27 between codes 0 and 3, about 12% at each end.
+     - moderate
+     - Each trim load is a complementary switch into an nfet capacitor paired with an equal pfet capacitor, and the four-code bench is run on the schematic before the layout is drawn. Not built yet (``plan:review:R9``).
+     - Rows dlytrim_balance_code0 to dlytrim_balance_code3 at tt and ss, and the schematic bench. Not built yet (``plan:study:dlytrim_balance``, ``plan:bench:dlytrim_schematic``).
+   * - R10
+     - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
+     - not graded
+     - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. Not built yet (``plan:review:R10``).
+     - Both sampling instants recorded with the flip-flop's timing, and a bin_dnl_lsb row on the datapath. Not built yet (``plan:study:dff_sampling_instants``, ``plan:figure:bin_dnl_lsb``).
+
+Second review
+-------------
+
+A second pass over the plan found four more cases. None of the parts they concern is built yet, so each entry gives the rule that the part must meet once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 40 15
+
+   * - Case
+     - Failing case
+     - Rule once built
+     - Status
+   * - S1
+     - No row bounds the difference between the sampler's rising and falling sampling instants, so alternate bins can differ widely and still pass. A balanced 50 ps line with a 35 ps difference gives bins of 85 and 15 ps (0.7 LSB), and the kit's difference grows by about 55 ps from tt to ss.
+     - The two sampling instants of ke12_dff_1 agree within a tenth of the stage delay at tt and at ss, as a row of the project's own configuration. bin_dnl_lsb has a bound at every corner.
+     - Not built yet (``plan:review:S1``)
+   * - S2
+     - A delay stage whose trim has no effect, or acts in reverse, passes every row. All four balance rows even pass more easily with small loads.
+     - The stage delay at code 0 and the trim step are stated. Own rows from the balance bench bound the smallest delay increase from one code to the next (positive, so a reversed trim fails) and the total trim range, at each corner.
+     - Not built yet (``plan:review:S2``)
+   * - S3
+     - The high and low times of START are not stated. A short START pulse gives HIT low together with a code, and a short gap between measurements gives B = 15 instead of 4.
+     - START stays high until STOP has sampled, and was low before that for at least the whole line delay at the slowest code and corner. The code bench runs at both limits.
+     - Not built yet (``plan:review:S3``)
+   * - S4
+     - The comparison with the kit reports neither delay nor energy.
+     - The comparison table gains mean tap delay, STOP-to-B delay and supply energy per conversion, measured by the same benches on all three builds.
+     - Not built yet (``plan:review:S4``)
+
+Equal-length spread
+-------------------
+
+R5 needs the numbers that decide whether the no-equal-length fault can be caught. They depend on the pin tracks of ke12_dlytrim_1, which is not drawn, so none has been computed or measured yet (``plan:study:equal_length_spread``). Until then tap_load_spread_pct is held to the 2% budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Quantity
+     - Value
+   * - Pin tracks kA and kY of ke12_dlytrim_1
+     - not placed
+   * - Run difference between upright and flipped slices (um)
+     - not computed
+   * - Spread from that difference with the extracted tap load (%)
+     - not computed
+   * - Spread measured with equal lengths (%)
+     - not measured

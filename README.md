@@ -1,0 +1,53 @@
+# keslice
+
+keslice generates ke12, a 12-track standard-cell library for SKY130, and draws from it a 16-slice time-to-digital converter as a pitch-matched, bit-sliced datapath. The cells are drawn by Rust generators from one row template, with schematics written apart from the layout, and are signed off by the machine's `signoff` command. The same TDC RTL is also placed and routed by OpenROAD on ke12 and on sky130_fd_sc_hd, and the three builds are extracted and measured by the same testbenches for comparison.
+
+At present the package builds the row template, the tech table and the cells ke12_inv_1, ke12_nor2b_1 and ke12_tap_1 with their GDS, LEF, schematics and Verilog models. Everything else in the design is listed as not built yet in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the cells (GDS in `build/gds`, LEF in `lef/`) and runs `signoff run signoff/ke12.toml` on the embedded defaults |
+| `make check` | the test command: `cargo test`, then the cells and their LEF, then `signoff run signoff/ke12.toml`, then a print of `signoff/pending` |
+| `keslice cells` | the generator, which draws every built cell from `template/ke12_row.toml` |
+| `bash .ci/run` | installs what the build uses and calls `make check` |
+
+Every stage of `make check` prints its elapsed time beside its budget, and the run stops at the first failure.
+
+## Tools
+
+- Rust with cargo. The crates are gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each on crates.io apart from a 3.0 pre-release), serde, toml and chrono.
+- ngspice, Magic, Netgen and KLayout as installed with the set-up under `$PDK_ROOT`.
+- The sky130A PDK under `$PDK_ROOT`.
+- The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+The slice solver and the placed-and-routed builds will add Python with OR-Tools, Yosys and OpenROAD-flow-scripts.
+
+## Pending list
+
+`signoff/pending` is the one list of what is not met, one row per line with its reason.
+
+- A row `NAME:CHECK:ITEM` is a sign-off item that still fails.
+- A `plan:` row is a part of the design that is not built yet.
+- A row whose reason starts with `tool:` is a fault of the `signoff` command itself, and the project's own smallest check stands in for it.
+
+CI prints the file last. No release is cut while it holds a row.
+
+## Repository
+
+| folder | contents | now |
+|---|---|---|
+| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, and later the characteriser, view writers, slice model, datapath and report) | tech table and the first generators |
+| `template/` | `ke12_row.toml`, every number of the row | yes |
+| `cells/` | schematics and Verilog models | three cells |
+| `lef/` | site and cell LEF, committed and rebuilt by sign-off | site and three cells |
+| `lib/` | tt and ss Liberty, committed and rebuilt by sign-off | not yet |
+| `solver/` | `solve.py`, its requirements and its tests | not yet |
+| `benches/` | ngspice testbenches | not yet |
+| `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
+| `signoff/` | sign-off configurations, locked limits, pending list | `ke12.toml`, limits, pending |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | not yet |
+| `doc/` | design notes, `design_review.rst`, `ci_budget.md`, results | review table and CI budget |
+
+Build output goes to `build/`, which is never committed.
