@@ -1,0 +1,307 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use keslice::layout::{Cell, CellClass, Rect, Shape};
+use keslice::tech::Layer;
+use keslice::template::{check_tap_pitch, tap_pitch, Template, DEFAULT_PATH};
+use keslice::{cell_views, cells, diffusion_offset, gds, lef, row_tap_pitch, Outputs};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn template() -> Template {
+    Template::load(&root().join(DEFAULT_PATH)).expect("the row template loads")
+}
+
+fn case(name: &str) -> PathBuf {
+    root().join("tests/cases").join(name)
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = root().join("target/test-scratch").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// TEMPLATE
+
+#[test]
+fn template_reads_the_row() {
+    let template = template();
+    assert_eq!(template.height, 4080);
+    assert_eq!(template.site_width, 460);
+    assert_eq!(template.track_y(0), 170);
+    assert_eq!(template.site_x(2), 1150);
+}
+
+#[test]
+fn missing_template_names_the_file() {
+    let path = case("no_such_row.toml");
+    let error = Template::load(&path).unwrap_err();
+    assert!(error.contains("no_such_row.toml"), "{}", error);
+}
+
+#[test]
+fn garbled_key_names_the_file_and_key() {
+    let error = Template::load(&case("row_garbled_height.toml")).unwrap_err();
+    assert!(error.contains("row_garbled_height.toml"), "{}", error);
+    assert!(error.contains("row.height"), "{}", error);
+}
+
+#[test]
+fn missing_key_names_the_file_and_key() {
+    let error = Template::load(&case("row_missing_key.toml")).unwrap_err();
+    assert!(error.contains("row_missing_key.toml"), "{}", error);
+    assert!(error.contains("nwell_bottom"), "{}", error);
+}
+
+#[test]
+fn off_grid_length_fails() {
+    let error = Template::load(&case("row_off_grid.toml")).unwrap_err();
+    assert!(error.contains("row.track_offset"), "{}", error);
+}
+
+// TAP PITCH
+
+#[test]
+fn tap_pitch_from_the_latch_up_distance() {
+    let template = template();
+    let pitch = row_tap_pitch(&template).unwrap();
+
+    // 15 um less 0.23 um (half the tap) less 0.315 um (diffusion offset), twice, on 0.46 um sites
+    assert_eq!(pitch, 28520);
+    assert_eq!(pitch % template.site_width, 0);
+}
+
+#[test]
+fn tap_pitch_one_site_longer_fails() {
+    let template = template();
+    let pitch = tap_pitch(&template, 460, 315).unwrap();
+    assert!(check_tap_pitch(&template, pitch, 460, 315).is_ok());
+    let error = check_tap_pitch(&template, pitch + template.site_width, 460, 315).unwrap_err();
+    assert!(error.contains("LU.2") && error.contains("LU.3"), "{}", error);
+}
+
+#[test]
+fn tap_pitch_just_past_the_distance_fails() {
+    let template = template();
+    // reach = 14900 + 230 + 0 = 15130 nm with 29800; 14770 + 230 = 15000 nm with 29540
+    assert!(check_tap_pitch(&template, 29540, 460, 0).is_ok());
+    assert!(check_tap_pitch(&template, 29550, 460, 0).is_err());
+}
+
+fn made_up_cell(name: &str, diffusion_x0: i32, width: i32) -> Cell {
+    Cell {
+        name: name.to_string(),
+        width,
+        height: 4080,
+        class: CellClass::Core,
+        shapes: vec![Shape {
+            layer: Layer::Diff,
+            rect: Rect::new(diffusion_x0, 300, width - 500, 900),
+            net: None,
+        }],
+        pins: Vec::new(),
+    }
+}
+
+#[test]
+fn diffusion_offset_takes_the_largest_in_either_order() {
+    let near = made_up_cell("near", 200, 2000);
+    let far = made_up_cell("far", 400, 2000);
+    assert_eq!(diffusion_offset(&[near.clone(), far.clone()]).unwrap(), 400);
+    let near = made_up_cell("near", 200, 1000);
+    let far = made_up_cell("far", 400, 1100);
+    assert_eq!(diffusion_offset(&[near.clone(), far.clone()]).unwrap(), 400);
+    assert_eq!(diffusion_offset(&[far, near]).unwrap(), 400);
+    assert!(diffusion_offset(&[]).is_err());
+}
+
+// GDS AND LEF
+
+#[test]
+fn gds_reads_back_for_every_cell() {
+    let template = template();
+    for name in cells::NAMES {
+        let cell = cells::build(name, &template).unwrap();
+        let library = gds::from_bytes(&gds::to_bytes(&cell).unwrap()).unwrap();
+        assert_eq!(library.structs.len(), 1);
+        let structure = &library.structs[0];
+        assert_eq!(structure.name, *name);
+
+        let mut boundaries = 0;
+        let mut labels = Vec::new();
+        for element in &structure.elems {
+            match element {
+                gds21::GdsElement::GdsBoundary(_) => boundaries += 1,
+                gds21::GdsElement::GdsTextElem(text) => labels.push(text.string.clone()),
+                other => panic!("{}: unexpected element {:?}", name, other),
+            }
+        }
+        assert_eq!(boundaries, cell.shapes.len() + cell.pins.len(), "{}", name);
+        for pin in &cell.pins {
+            assert!(labels.contains(&pin.name), "{}: no label {}", name, pin.name);
+        }
+    }
+}
+
+#[test]
+fn lef_reads_back_for_every_cell() {
+    let template = template();
+    let folder = scratch("lef_read_back");
+    for name in cells::NAMES {
+        let cell = cells::build(name, &template).unwrap();
+        let text = lef::to_string(&lef::abstract_of(&cell, &template), name).unwrap();
+        let path = folder.join(format!("{}.lef", name));
+        std::fs::write(&path, &text).unwrap();
+        let library = lef21::LefLibrary::open(&path).unwrap();
+        let read = &library.macros[0];
+        assert_eq!(read.name, *name);
+        assert_eq!(read.site.as_deref(), Some("ke12site"));
+        let mut names: Vec<&str> = read.pins.iter().map(|pin| pin.name.as_str()).collect();
+        names.sort();
+        let mut expected: Vec<&str> = cell.pins.iter().map(|pin| pin.name.as_str()).collect();
+        expected.sort();
+        assert_eq!(names, expected);
+    }
+    let site = lef::to_string(&lef::site(&template), "site").unwrap();
+    assert!(site.contains("SITE ke12site\n") && site.contains("SIZE 0.46 BY 4.08 ;"), "{}", site);
+}
+
+/// Width in sites and area by hand: sites times 0.46 um, times the 4.08 um row.
+#[test]
+fn lef_size_matches_a_hand_calculation() {
+    let template = template();
+    let expected = [("ke12_inv_1", "1.38", 5.6304), ("ke12_nor2b_1", "2.3", 9.384), ("ke12_tap_1", "0.46", 1.8768)];
+    for (name, width, area) in expected {
+        let cell = cells::build(name, &template).unwrap();
+        let text = lef::to_string(&lef::abstract_of(&cell, &template), name).unwrap();
+        assert!(text.contains(&format!("SIZE {} BY 4.08 ;", width)), "{}", text);
+        let drawn = cell.width as f64 * cell.height as f64 / 1.0e6;
+        assert!((drawn - area).abs() < 1e-9, "{}: {} against {}", name, drawn, area);
+    }
+}
+
+#[test]
+fn two_builds_give_identical_bytes() {
+    let template = template();
+    let names: Vec<String> = cells::NAMES.iter().map(|name| name.to_string()).collect();
+    let outputs = Outputs {
+        gds: PathBuf::from("gds"),
+        lef: PathBuf::from("lef"),
+    };
+    let first = cell_views(&template, &names, &outputs).unwrap();
+    std::thread::sleep(std::time::Duration::from_millis(1100));
+    let second = cell_views(&template, &names, &outputs).unwrap();
+    assert_eq!(first.len(), second.len());
+    for (a, b) in first.iter().zip(second.iter()) {
+        assert_eq!(a.path, b.path);
+        assert!(a.bytes == b.bytes, "{} differs between builds", a.path.display());
+    }
+}
+
+// PINS
+
+#[test]
+fn signal_pins_sit_on_the_site_and_track_grid() {
+    let template = template();
+    for name in cells::NAMES {
+        let cell = cells::build(name, &template).unwrap();
+        for pin in cell.pins.iter().filter(|pin| pin.layer == Layer::Li1) {
+            let x = (pin.rect.x0 + pin.rect.x1) / 2;
+            let y = (pin.rect.y0 + pin.rect.y1) / 2;
+            assert_eq!((x - template.pin_x_offset) % template.pin_x_pitch, 0, "{} {}", name, pin.name);
+            assert_eq!((y - template.pin_y_offset) % template.pin_y_pitch, 0, "{} {}", name, pin.name);
+            assert!(cell.outline().contains(&pin.rect));
+        }
+    }
+}
+
+#[test]
+fn logic_cells_hold_no_tap() {
+    let template = template();
+    for name in cells::NAMES {
+        let cell = cells::build(name, &template).unwrap();
+        let taps = cell.on(Layer::Tap).count();
+        match cell.class {
+            CellClass::WellTap => assert_eq!(taps, 2, "{}", name),
+            _ => assert_eq!(taps, 0, "{}", name),
+        }
+    }
+}
+
+// BAD INPUT
+
+fn keslice(arguments: &[&str], pdk_root: Option<&Path>) -> (bool, String) {
+    let mut command = Command::new(env!("CARGO_BIN_EXE_keslice"));
+    command.args(arguments).current_dir(root());
+    match pdk_root {
+        Some(path) => command.env("PDK_ROOT", path),
+        None => command.env_remove("PDK_ROOT"),
+    };
+    let output = command.output().unwrap();
+    (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+fn lef_folder_is_empty(folder: &Path) -> bool {
+    std::fs::read_dir(folder).map(|mut entries| entries.next().is_none()).unwrap_or(true)
+}
+
+#[test]
+fn unknown_cell_fails_and_writes_nothing() {
+    let folder = scratch("unknown_cell");
+    let lef = folder.join("lef").display().to_string();
+    let gds = folder.join("gds").display().to_string();
+    let kit = std::env::var_os("PDK_ROOT").map(PathBuf::from);
+    let Some(kit) = kit else {
+        panic!("PDK_ROOT must name the kit for this test");
+    };
+    let (ok, error) = keslice(&["cells", "--lef", &lef, "--gds", &gds, "ke12_inv_1", "ke12_nand9_1"], Some(&kit));
+    assert!(!ok);
+    assert_eq!(error.trim().lines().count(), 1, "{}", error);
+    assert!(error.contains("unknown cell 'ke12_nand9_1'"), "{}", error);
+    assert!(lef_folder_is_empty(&folder.join("lef")) && lef_folder_is_empty(&folder.join("gds")));
+}
+
+#[test]
+fn missing_kit_path_fails() {
+    let folder = scratch("missing_kit");
+    let lef = folder.join("lef").display().to_string();
+    let (ok, error) = keslice(&["cells", "--lef", &lef], None);
+    assert!(!ok);
+    assert!(error.contains("PDK_ROOT is not set"), "{}", error);
+
+    let (ok, error) = keslice(&["cells", "--lef", &lef], Some(&case("nokit")));
+    assert!(!ok);
+    assert!(error.contains("holds no sky130A"), "{}", error);
+    assert!(lef_folder_is_empty(&folder.join("lef")));
+}
+
+#[test]
+fn garbled_template_fails_with_one_line() {
+    let folder = scratch("garbled_template");
+    let lef = folder.join("lef").display().to_string();
+    let kit = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT");
+    let template = case("row_garbled_height.toml").display().to_string();
+    let (ok, error) = keslice(&["cells", "--template", &template, "--lef", &lef], Some(&kit));
+    assert!(!ok);
+    assert_eq!(error.trim().lines().count(), 1, "{}", error);
+    assert!(error.contains("row.height"), "{}", error);
+    assert!(lef_folder_is_empty(&folder.join("lef")));
+}
+
+#[test]
+fn layer_table_against_a_wrong_map_fails() {
+    let error = keslice::tech::check_against_kit(&case("nokit_map")).unwrap_err();
+    assert!(error.contains("li1.drawing"), "{}", error);
+    let error = keslice::tech::check_against_kit(&case("nokit")).unwrap_err();
+    assert!(error.contains("sky130A.map"), "{}", error);
+}
+
+#[test]
+fn layer_table_agrees_with_the_kit() {
+    let kit = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT");
+    keslice::tech::check_against_kit(&kit).unwrap();
+}
