@@ -11,13 +11,14 @@ At present the package builds the row template, the tech table and the cells ke1
 | `make` | builds the cells (GDS in `build/gds`, LEF in `lef/`) and runs `signoff run signoff/ke12.toml` on the embedded defaults |
 | `make check` | the test command: `cargo test`, then the cells and their LEF, then `signoff run signoff/ke12.toml`, then a print of `signoff/pending` |
 | `keslice cells` | the generator, which draws every built cell from `template/ke12_row.toml` |
+| `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the drawn cells |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
 Every stage of `make check` prints its elapsed time beside its budget, and the run stops at the first failure.
 
 ## Tools
 
-- Rust with cargo. The crates are gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each on crates.io apart from a 3.0 pre-release), serde, toml and chrono.
+- GNU make, and Rust with cargo. The crates are gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each on crates.io apart from a 3.0 pre-release), serde, toml and chrono.
 - ngspice, Magic, Netgen and KLayout as installed with the set-up under `$PDK_ROOT`.
 - The sky130A PDK under `$PDK_ROOT`.
 - The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -41,13 +42,13 @@ CI prints the file last. No release is cut while it holds a row.
 | `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, and later the characteriser, view writers, slice model, datapath and report) | tech table and the first generators |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
 | `cells/` | schematics and Verilog models | three cells |
-| `lef/` | site and cell LEF, committed and rebuilt by sign-off | site and three cells |
+| `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and three cells |
 | `lib/` | tt and ss Liberty, committed and rebuilt by sign-off | not yet |
 | `solver/` | `solve.py`, its requirements and its tests | not yet |
 | `benches/` | ngspice testbenches | not yet |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configurations, locked limits, pending list | `ke12.toml`, limits, pending |
-| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | not yet |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | `tests/cases/` (bad templates and made-up kit folders named nokit) |
 | `doc/` | design notes, `design_review.rst`, `ci_budget.md`, results | review table and CI budget |
 
 Build output goes to `build/`, which is never committed.
