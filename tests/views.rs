@@ -174,7 +174,12 @@ fn lef_reads_back_for_every_cell() {
 #[test]
 fn lef_size_matches_a_hand_calculation() {
     let template = template();
-    let expected = [("ke12_inv_1", "1.38", 5.6304), ("ke12_nor2b_1", "2.3", 9.384), ("ke12_tap_1", "0.46", 1.8768)];
+    let expected = [
+        ("ke12_inv_1", "1.38", 5.6304),
+        ("ke12_nor2b_1", "2.3", 9.384),
+        ("ke12_pnor8en_1", "5.52", 22.5216),
+        ("ke12_tap_1", "0.46", 1.8768),
+    ];
     for (name, width, area) in expected {
         let cell = cells::build(name, &template).unwrap();
         let text = lef::to_string(&lef::abstract_of(&cell, &template), name).unwrap();

@@ -1,5 +1,6 @@
 mod inv;
 mod nor2b;
+mod pnor8en;
 mod tap;
 
 use crate::layout::{Cell, CellClass, Direction, Pin, Rect, Shape, Use};
@@ -7,12 +8,13 @@ use crate::tech::*;
 use crate::template::Template;
 
 /// Row cells that the generators draw, in build order.
-pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_tap_1"];
+pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_pnor8en_1", "ke12_tap_1"];
 
 pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
     let cell = match name {
         "ke12_inv_1" => inv::build(template),
         "ke12_nor2b_1" => nor2b::build(template),
+        "ke12_pnor8en_1" => pnor8en::build(template),
         "ke12_tap_1" => tap::build(template),
         _ => return Err(format!("unknown cell '{}' (cells: {})", name, NAMES.join(", "))),
     };
@@ -172,6 +174,16 @@ impl<'a> Builder<'a> {
         self.add(
             Layer::Poly,
             Rect::new(x - GATE_LENGTH / 2, y0 - POLY_ENDCAP, x + GATE_LENGTH / 2, y1 + POLY_ENDCAP),
+            None,
+        );
+    }
+
+    /// A poly gate over one strip only, from its endcap below y0 up to a poly contact centred at contact_y.
+    pub fn gate_to_contact(&mut self, gate: i32, y0: i32, contact_y: i32) {
+        let x = self.gate_x(gate);
+        self.add(
+            Layer::Poly,
+            Rect::new(x - GATE_LENGTH / 2, y0 - POLY_ENDCAP, x + GATE_LENGTH / 2, contact_y),
             None,
         );
     }
