@@ -209,6 +209,24 @@ impl<'a> Builder<'a> {
         strap
     }
 
+    /// Contacts every column of a strip that has a net, and ties VGND columns to the lower rail
+    /// and VPWR columns to the upper one.
+    pub fn strip_contacts(&mut self, y0: i32, y1: i32, nets: Columns) -> Vec<Option<Rect>> {
+        let mut straps = Vec::new();
+        for (column, net) in nets.iter().enumerate() {
+            straps.push(net.map(|net| {
+                let strap = self.diff_contacts(column as i32, y0, y1, net);
+                match net {
+                    "VGND" => self.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net),
+                    "VPWR" => self.li(Rect::new(strap.x0, strap.y0, strap.x1, self.height()), net),
+                    _ => {}
+                }
+                strap
+            }));
+        }
+        straps
+    }
+
     /// A poly contact on gate `gate` centred at yc, with its poly pad and a vertical li1 pad.
     pub fn poly_contact(&mut self, gate: i32, yc: i32, net: &str) -> Rect {
         let x = self.gate_x(gate);
@@ -289,24 +307,7 @@ pub fn complementary(builder: &mut Builder, n_width: i32, p_width: i32, n: Colum
         builder.gate(gate, n0, p1);
     }
 
-    let mut straps = (Vec::new(), Vec::new());
-    for (column, net) in n.iter().enumerate() {
-        straps.0.push(net.map(|net| {
-            let strap = builder.diff_contacts(column as i32, n0, n1, net);
-            if net == "VGND" {
-                builder.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net);
-            }
-            strap
-        }));
-    }
-    for (column, net) in p.iter().enumerate() {
-        straps.1.push(net.map(|net| {
-            let strap = builder.diff_contacts(column as i32, p0, p1, net);
-            if net == "VPWR" {
-                builder.li(Rect::new(strap.x0, strap.y0, strap.x1, builder.height()), net);
-            }
-            strap
-        }));
-    }
-    straps
+    let n_straps = builder.strip_contacts(n0, n1, n);
+    let p_straps = builder.strip_contacts(p0, p1, p);
+    (n_straps, p_straps)
 }

@@ -29,22 +29,8 @@ pub fn build(template: &Template) -> Cell {
     cell.strip(N_COLUMNS.len() as i32, n0, n1);
     cell.strip(P_COLUMNS.len() as i32, p0, p1);
 
-    let mut n_straps = Vec::new();
-    for (column, net) in N_COLUMNS.iter().enumerate() {
-        let strap = cell.diff_contacts(column as i32, n0, n1, net);
-        if *net == "VGND" {
-            cell.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net);
-        }
-        n_straps.push(strap);
-    }
-    let mut p_straps = Vec::new();
-    for (column, net) in P_COLUMNS.iter().enumerate() {
-        let strap = cell.diff_contacts(column as i32, p0, p1, net);
-        if *net == "VPWR" {
-            cell.li(Rect::new(strap.x0, strap.y0, strap.x1, cell.height()), net);
-        }
-        p_straps.push(strap);
-    }
+    let n_straps: Vec<Rect> = cell.strip_contacts(n0, n1, &N_COLUMNS.map(Some)).into_iter().flatten().collect();
+    let p_straps: Vec<Rect> = cell.strip_contacts(p0, p1, &P_COLUMNS.map(Some)).into_iter().flatten().collect();
 
     // GATES
     // Adjacent poly pads alternate between two tracks, because pads side by side on one
