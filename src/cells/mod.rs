@@ -1,5 +1,6 @@
 mod inv;
 mod nor2b;
+mod pnor8en;
 mod tap;
 
 use crate::layout::{Cell, CellClass, Direction, Pin, Rect, Shape, Use};
@@ -7,12 +8,13 @@ use crate::tech::*;
 use crate::template::Template;
 
 /// Row cells that the generators draw, in build order.
-pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_tap_1"];
+pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_pnor8en_1", "ke12_tap_1"];
 
 pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
     let cell = match name {
         "ke12_inv_1" => inv::build(template),
         "ke12_nor2b_1" => nor2b::build(template),
+        "ke12_pnor8en_1" => pnor8en::build(template),
         "ke12_tap_1" => tap::build(template),
         _ => return Err(format!("unknown cell '{}' (cells: {})", name, NAMES.join(", "))),
     };
@@ -176,6 +178,16 @@ impl<'a> Builder<'a> {
         );
     }
 
+    /// A poly gate over one strip only, from its endcap below y0 up to a poly contact centred at contact_y.
+    pub fn gate_to_contact(&mut self, gate: i32, y0: i32, contact_y: i32) {
+        let x = self.gate_x(gate);
+        self.add(
+            Layer::Poly,
+            Rect::new(x - GATE_LENGTH / 2, y0 - POLY_ENDCAP, x + GATE_LENGTH / 2, contact_y),
+            None,
+        );
+    }
+
     /// Diffusion contacts of one column, centred in the band y0..y1, and their li1 strap.
     pub fn diff_contacts(&mut self, column: i32, y0: i32, y1: i32, net: &str) -> Rect {
         let x = self.column_x(column);
@@ -195,6 +207,24 @@ impl<'a> Builder<'a> {
         );
         self.li(strap, net);
         strap
+    }
+
+    /// Contacts every column of a strip that has a net, and ties VGND columns to the lower rail
+    /// and VPWR columns to the upper one.
+    pub fn strip_contacts(&mut self, y0: i32, y1: i32, nets: Columns) -> Vec<Option<Rect>> {
+        let mut straps = Vec::new();
+        for (column, net) in nets.iter().enumerate() {
+            straps.push(net.map(|net| {
+                let strap = self.diff_contacts(column as i32, y0, y1, net);
+                match net {
+                    "VGND" => self.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net),
+                    "VPWR" => self.li(Rect::new(strap.x0, strap.y0, strap.x1, self.height()), net),
+                    _ => {}
+                }
+                strap
+            }));
+        }
+        straps
     }
 
     /// A poly contact on gate `gate` centred at yc, with its poly pad and a vertical li1 pad.
@@ -277,24 +307,7 @@ pub fn complementary(builder: &mut Builder, n_width: i32, p_width: i32, n: Colum
         builder.gate(gate, n0, p1);
     }
 
-    let mut straps = (Vec::new(), Vec::new());
-    for (column, net) in n.iter().enumerate() {
-        straps.0.push(net.map(|net| {
-            let strap = builder.diff_contacts(column as i32, n0, n1, net);
-            if net == "VGND" {
-                builder.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net);
-            }
-            strap
-        }));
-    }
-    for (column, net) in p.iter().enumerate() {
-        straps.1.push(net.map(|net| {
-            let strap = builder.diff_contacts(column as i32, p0, p1, net);
-            if net == "VPWR" {
-                builder.li(Rect::new(strap.x0, strap.y0, strap.x1, builder.height()), net);
-            }
-            strap
-        }));
-    }
-    straps
+    let n_straps = builder.strip_contacts(n0, n1, n);
+    let p_straps = builder.strip_contacts(p0, p1, p);
+    (n_straps, p_straps)
 }
