@@ -37,4 +37,4 @@ The figures below come from the schematic sizing run in ngspice before layout, o
 | supply current, EN high and every input low | 33 pA | 157 pA |
 | Y rise, 20% to 80%, into 10 fF after the last high input falls | 263 ps | 367 ps |
 
-The slow rise is the price of the weak load. The datapath samples the ROM well after the detectors settle, so it does not limit the converter. The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs.
+The slow rise is the price of the weak load, and the ROM read time of the datapath has not been measured yet. The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs.
