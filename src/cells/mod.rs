@@ -1,3 +1,4 @@
+mod dlytrim;
 mod inv;
 mod nor2b;
 mod tap;
@@ -7,13 +8,14 @@ use crate::tech::*;
 use crate::template::Template;
 
 /// Row cells that the generators draw, in build order.
-pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_tap_1"];
+pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_tap_1", "ke12_dlytrim_1"];
 
 pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
     let cell = match name {
         "ke12_inv_1" => inv::build(template),
         "ke12_nor2b_1" => nor2b::build(template),
         "ke12_tap_1" => tap::build(template),
+        "ke12_dlytrim_1" => dlytrim::build(template),
         _ => return Err(format!("unknown cell '{}' (cells: {})", name, NAMES.join(", "))),
     };
     Ok(cell)

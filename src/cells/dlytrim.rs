@@ -1,0 +1,171 @@
+use super::{Builder, GATE_LENGTH};
+use crate::layout::{Cell, CellClass, Direction, Rect};
+use crate::tech::*;
+use crate::template::Template;
+
+pub const N_WIDTH: i32 = 420; // every nfet
+pub const P_WIDTH: i32 = 900; // stage and switch pfets, trimmed from 2.58 for equal rise and fall
+pub const LOAD_P_WIDTH: i32 = 420; // trim inverter and capacitor pfets, equal to the nfets
+
+// Columns of the load group: TB0, rails, TB1; of the stage group: C0, Y, C1, Y, rail, Y, rail.
+const LOAD_FIRST: i32 = 0;
+const LOAD_LAST: i32 = 5;
+const STAGE_FIRST: i32 = 7;
+const STAGE_LAST: i32 = 13;
+
+// Routing lines across the middle of the cell, bottom up (nm)
+const LINE_C0_Y: i32 = 905;
+const LINE_T1: i32 = 1245;
+const LINE_T0: i32 = 1585;
+const LINE_TB1: i32 = 1925;
+const LINE_TB0: i32 = 2265;
+const LINE_C1: i32 = 2605;
+const C0_CONTACT: i32 = 1000; // lowest poly contact that keeps licon.14 from the nfets
+
+/// Gates left to right: T0 inverter, C1, C0, C1 capacitors, T1 inverter, (gap), the weight 1
+/// switch, the two weight 2 switch fingers, and the three stage fingers.
+pub fn build(template: &Template) -> Cell {
+    let mut cell = Builder::new(template, "ke12_dlytrim_1", 15, CellClass::Core);
+    let site = template.site_width;
+    let column_x = |column: i32| (column + 1) * site;
+    let gate_x = |gate: i32| column_x(gate) + site / 2;
+    cell.rails();
+    cell.logic_wells();
+
+    let n0 = cell.ndiff_bottom();
+    let n1 = n0 + N_WIDTH;
+    let p1 = cell.pdiff_top();
+    let p0 = p1 - P_WIDTH;
+    let load_p0 = p1 - LOAD_P_WIDTH;
+
+    // DIFFUSION
+    strip(&mut cell, LOAD_FIRST, LOAD_LAST, n0, n1);
+    strip(&mut cell, LOAD_FIRST, LOAD_LAST, load_p0, p1);
+    strip(&mut cell, STAGE_FIRST, STAGE_LAST, n0, n1);
+    strip(&mut cell, STAGE_FIRST, STAGE_LAST, p0, p1);
+
+    let load_columns = [("TB0", "TB0"), ("VGND", "VPWR"), ("VGND", "VPWR"), ("VGND", "VPWR"), ("VGND", "VPWR"), ("TB1", "TB1")];
+    let stage_columns = [("C0", "C0"), ("Y", "Y"), ("C1", "C1"), ("Y", "Y"), ("VGND", "VPWR"), ("Y", "Y"), ("VGND", "VPWR")];
+    for (offset, (n_net, p_net)) in load_columns.iter().enumerate() {
+        let column = LOAD_FIRST + offset as i32;
+        contacts(&mut cell, column, n0, n1, n_net, false);
+        contacts(&mut cell, column, load_p0, p1, p_net, true);
+    }
+    for (offset, (n_net, p_net)) in stage_columns.iter().enumerate() {
+        let column = STAGE_FIRST + offset as i32;
+        contacts(&mut cell, column, n0, n1, n_net, false);
+        contacts(&mut cell, column, p0, p1, p_net, true);
+    }
+
+    // GATES
+    for gate in 0..5 {
+        cell.gate(gate, n0, p1);
+    }
+    for gate in 10..13 {
+        cell.gate(gate, n0, p1);
+    }
+    // Switch gates are split: the nfet half carries T, the pfet half TB.
+    for (gate, n_top, p_bottom) in [(7, LINE_T0, LINE_TB0), (8, LINE_T1, LINE_TB1), (9, LINE_T1, LINE_TB1)] {
+        let x = cell.gate_x(gate);
+        let half = GATE_LENGTH / 2;
+        cell.add(Layer::Poly, Rect::new(x - half, n0 - POLY_ENDCAP, x + half, n_top), None);
+        cell.add(Layer::Poly, Rect::new(x - half, p_bottom, x + half, p1 + POLY_ENDCAP), None);
+    }
+
+    // POLY CONTACTS
+    line_contact(&mut cell, gate_x(0), LINE_T0, "T0");
+    line_contact(&mut cell, gate_x(1), LINE_C1, "C1");
+    let c0_pad = cell.poly_contact(2, C0_CONTACT, "C0");
+    line_contact(&mut cell, gate_x(3), LINE_C1, "C1");
+    line_contact(&mut cell, gate_x(4), LINE_T1, "T1");
+    line_contact(&mut cell, gate_x(7), LINE_T0, "T0");
+    line_contact(&mut cell, gate_x(7), LINE_TB0, "TB0");
+    let pair_x = column_x(9);
+    bar(&mut cell, 8, 9, LINE_T1);
+    line_contact(&mut cell, pair_x, LINE_T1, "T1");
+    bar(&mut cell, 8, 9, LINE_TB1);
+    line_contact(&mut cell, pair_x, LINE_TB1, "TB1");
+    let input_y = template.track_y(5);
+    bar(&mut cell, 10, 12, input_y);
+    cell.poly_contact(11, input_y, "A");
+
+    // COLUMN RISERS
+    // Drains that face each other across the middle are joined on met1, because the li1
+    // between them carries the lines to the load group.
+    let risers = [(0, "TB0", LINE_TB0), (5, "TB1", LINE_TB1), (7, "C0", LINE_C0_Y), (8, "Y", LINE_C0_Y), (9, "C1", LINE_C1), (10, "Y", LINE_C0_Y), (12, "Y", LINE_C0_Y)];
+    for (column, net, line) in risers {
+        let x = cell.column_x(column);
+        let bottom = 530;
+        let top = 3550;
+        for y in [bottom, top, line] {
+            cell.add(Layer::Mcon, Rect::centred(x, y, MCON, MCON), Some(net));
+        }
+        cell.add(Layer::Met1, Rect::new(x - MCON / 2 - MET1_OVER_MCON, bottom - MCON / 2 - MET1_OVER_MCON_END, x + MCON / 2 + MET1_OVER_MCON, top + MCON / 2 + MET1_OVER_MCON_END), Some(net));
+        cell.li(Rect::centred(x, line, LI_WIDTH, LI_WIDTH), net);
+    }
+
+    // LINES
+    let reach = LICON / 2 + LI_OVER_LICON_END;
+    line(&mut cell, column_x(0), gate_x(7) + reach, LINE_TB0, "TB0");
+    line(&mut cell, column_x(5), pair_x + reach, LINE_TB1, "TB1");
+    line(&mut cell, gate_x(0) - reach, gate_x(7) + reach, LINE_T0, "T0");
+    line(&mut cell, gate_x(4) - reach, pair_x + reach, LINE_T1, "T1");
+    line(&mut cell, gate_x(1) - reach, column_x(9), LINE_C1, "C1");
+    line(&mut cell, c0_pad.x0, column_x(7), LINE_C0_Y, "C0");
+    line(&mut cell, column_x(8), column_x(12), LINE_C0_Y, "Y");
+
+    // PIN STUBS
+    let t0_x = template.site_x(3);
+    cell.li(Rect::new(t0_x - LI_WIDTH / 2, template.track_y(4) - LI_WIDTH / 2, t0_x + LI_WIDTH / 2, LINE_T0 + LI_WIDTH / 2), "T0");
+    let t1_x = template.site_x(9);
+    cell.li(Rect::new(t1_x - LI_WIDTH / 2, LINE_T1, t1_x + LI_WIDTH / 2, template.track_y(4) + LI_WIDTH / 2), "T1");
+    let y_x = template.site_x(11);
+    cell.li(Rect::new(y_x - LI_WIDTH / 2, LINE_C0_Y, y_x + LI_WIDTH / 2, template.track_y(3) + LI_WIDTH / 2), "Y");
+
+    cell.npc();
+    cell.signal_pin("T0", Direction::Input, 3, 4);
+    cell.signal_pin("T1", Direction::Input, 9, 4);
+    cell.signal_pin("Y", Direction::Output, 11, 3);
+    cell.signal_pin("A", Direction::Input, 12, 5);
+    cell.body_pins();
+    cell.finish()
+}
+
+/// A diffusion strip over columns `first` to `last`.
+fn strip(cell: &mut Builder, first: i32, last: i32, y0: i32, y1: i32) {
+    let reach = LICON / 2 + DIFF_OVER_LICON_END;
+    let rect = Rect::new(cell.column_x(first) - reach, y0, cell.column_x(last) + reach, y1);
+    cell.add(Layer::Diff, rect, None);
+}
+
+/// Diffusion contacts of one column; rail columns are strapped to their rail.
+fn contacts(cell: &mut Builder, column: i32, y0: i32, y1: i32, net: &str, upper: bool) {
+    let strap = cell.diff_contacts(column, y0, y1, net);
+    if net == "VGND" && !upper {
+        cell.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net);
+    }
+    if net == "VPWR" && upper {
+        let height = cell.height();
+        cell.li(Rect::new(strap.x0, strap.y0, strap.x1, height), net);
+    }
+}
+
+/// A poly contact on a routing line, with its li1 pad lying along the line.
+fn line_contact(cell: &mut Builder, x: i32, y: i32, net: &str) {
+    let licon = Rect::centred(x, y, LICON, LICON);
+    cell.add(Layer::Licon1, licon, Some(net));
+    cell.add(Layer::Poly, licon.grow(POLY_OVER_LICON, POLY_OVER_LICON_END), None);
+    cell.li(licon.grow(LI_OVER_LICON_END, 0), net);
+}
+
+/// A poly bar joining gates `first` to `last` at height y, tall enough for a contact.
+fn bar(cell: &mut Builder, first: i32, last: i32, y: i32) {
+    let half = GATE_LENGTH / 2;
+    let rect = Rect::new(cell.gate_x(first) - half, y - LICON / 2 - POLY_OVER_LICON_END, cell.gate_x(last) + half, y + LICON / 2 + POLY_OVER_LICON_END);
+    cell.add(Layer::Poly, rect, None);
+}
+
+/// A horizontal li1 line from x0 to x1 centred on y.
+fn line(cell: &mut Builder, x0: i32, x1: i32, y: i32, net: &str) {
+    cell.li(Rect::new(x0, y - LI_WIDTH / 2, x1, y + LI_WIDTH / 2), net);
+}
