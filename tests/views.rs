@@ -177,6 +177,7 @@ fn lef_size_matches_a_hand_calculation() {
     let expected = [
         ("ke12_inv_1", "1.38", 5.6304),
         ("ke12_nor2b_1", "2.3", 9.384),
+        ("ke12_dlytrim_1", "6.9", 28.152),
         ("ke12_pnor8en_1", "5.52", 22.5216),
         ("ke12_tap_1", "0.46", 1.8768),
     ];
