@@ -34,6 +34,7 @@ cz1 z1 0 {cwire}
 
 .control
 set num_threads=1
+let delay = vector(4)
 foreach code 0 1 2 3
   if $code = 0
     alterparam t0=0
@@ -62,7 +63,27 @@ foreach code 0 1 2 3
   echo "rise_code{$code}_ps = $&rise_ps"
   echo "fall_code{$code}_ps = $&fall_ps"
   echo "mismatch_code{$code}_pct = $&mismatch"
+  let delay[$code] = (rise_ps + fall_ps)/2
 end
+
+* TRIM STEP AND RANGE
+* Steps are taken on the mean of rise and fall, so a trim that does nothing or runs backwards
+* shows as a step near zero or below it.
+let step1 = delay[1] - delay[0]
+let step2 = delay[2] - delay[1]
+let step3 = delay[3] - delay[2]
+let step_min = step1
+if step2 < step_min
+  let step_min = step2
+end
+if step3 < step_min
+  let step_min = step3
+end
+let range = delay[3] - delay[0]
+let delay0 = delay[0]
+echo "delay_code0_ps = $&delay0"
+echo "trim_step_min_ps = $&step_min"
+echo "trim_range_ps = $&range"
 .endc
 
 .end

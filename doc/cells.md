@@ -10,6 +10,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 |---|---|---|---|---|---|---|
 | ke12_inv_1 | nfet 0.65, pfet 1.68 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3.754 | 1.50 |
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
+| ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
 | ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 12 | 22.522 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.57 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
 
@@ -38,3 +39,22 @@ The figures below come from the schematic sizing run in ngspice before layout, o
 | Y rise, 20% to 80%, into 10 fF after the last high input falls | 263 ps | 367 ps |
 
 The slow rise is the price of the weak load, and the ROM read time of the datapath has not been measured yet. The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs.
+
+## ke12_dlytrim_1
+
+ke12_dlytrim_1 is an inverter (A to Y) of three fingers whose output can be loaded by two switched capacitors, weighted 1 and 2 and selected by T0 and T1. Each load is a complementary switch, with the inverted trim made inside the cell, into an nfet_01v8 capacitor to VGND paired with an equal pfet_01v8 capacitor to VPWR. An nfet switch alone passes a weak high, and an nfet gate capacitor alone loads a falling output more than a rising one, so both halves are paired to keep rise and fall together at every code. Weight 2 is two copies of weight 1, switch included, because doubling the capacitor alone gave a step of 1 ps for code 1 to 2 against 4 ps for code 0 to 1 in an early sizing run.
+
+The stage pfets started at 2.58 times the nfets and were cut to 0.90 um (2.14 times), because at 2.58 the schematic fell slower than it rose by 7 to 10% at tt.
+
+`benches/dlytrim_balance.sp` drives the stage by another ke12_dlytrim_1 at the same code and loads it as in the datapath: the next stage, the D input of a ke12_dff_1 with CLK held low, and 2 fF of tap wire (about 20 um of met1 and met2 for the run between rows and the branch to the sampler). One ngspice session runs the four codes. Figures are rise and fall delay in ps, then their mismatch in %, for T1 T0 = 00, 01, 10 and 11.
+
+| run | 00 | 01 | 10 | 11 |
+|---|---|---|---|---|
+| `signoff sim` on the schematic, tt | 37.6, 37.8, 0.62 | 44.3, 44.0, 0.50 | 51.0, 50.6, 0.86 | 57.7, 57.7, 0.10 |
+| `signoff sim` on the schematic, ss | 53.9, 62.1, 14.2 | 62.7, 73.6, 16.0 | 71.6, 85.3, 17.5 | 80.5, 98.0, 19.6 |
+| `signoff sim` on the extracted cell, tt | 52.5, 52.3, 0.34 | 62.7, 60.7, 3.22 | 70.2, 67.6, 3.81 | 79.6, 76.4, 4.13 |
+| `signoff sim` on the extracted cell, ss | 76.1, 86.9, 13.2 | 89.5, 103.4, 14.4 | 99.3, 116.1, 15.6 | 111.7, 132.7, 17.1 |
+
+These runs used a development configuration in which the sampler was the ke12_dff_1 schematic, because that cell is not drawn yet. On the extracted cell at tt the code-0 delay is 52.4 ps, the smallest step between codes 7.2 ps and the range 25.6 ps (the bench prints them as delay_code0_ps, trim_step_min_ps and trim_range_ps).
+
+The balance aim of 10% holds at tt for every code and is missed at ss for every code, where the fall is slower. The extracted stage is also about 14 ps slower than the schematic, which is the met1 drain joins and the long li1 lines across the cell. Both are left to the ratio and balance study. The unused trim nodes float through their off switches, so they start near mid-rail in simulation.
