@@ -7,7 +7,7 @@ XMNC1 CKP CKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPC1 CKP CKN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
 * input inverter
 XMND DN D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMPD DN D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
+XMPD DN D VPWR VPB sky130_fd_pr__pfet_01v8 w=0.79 l=0.15
 * master, open while CLK is low
 XMNM0 DN CKN MA VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPM0 DN CKP MA VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
