@@ -1,3 +1,4 @@
+mod dff;
 mod dlytrim;
 mod inv;
 mod nor2b;
@@ -9,7 +10,7 @@ use crate::tech::*;
 use crate::template::Template;
 
 /// Row cells that the generators draw, in build order.
-pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_dlytrim_1", "ke12_pnor8en_1", "ke12_tap_1"];
+pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_dlytrim_1", "ke12_pnor8en_1", "ke12_dff_1", "ke12_tap_1"];
 
 pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
     let cell = match name {
@@ -18,6 +19,7 @@ pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
         "ke12_pnor8en_1" => pnor8en::build(template),
         "ke12_tap_1" => tap::build(template),
         "ke12_dlytrim_1" => dlytrim::build(template),
+        "ke12_dff_1" => dff::build(template),
         _ => return Err(format!("unknown cell '{}' (cells: {})", name, NAMES.join(", "))),
     };
     Ok(cell)
