@@ -70,8 +70,8 @@ fn tap_pitch_from_the_latch_up_distance() {
     let template = template();
     let pitch = row_tap_pitch(&template).unwrap();
 
-    // 15 um less 0.23 um (half the tap) less 0.315 um (diffusion offset), twice, on 0.46 um sites
-    assert_eq!(pitch, 28520);
+    // 15 um less 0.23 um (half the tap) less 4.915 um (the flop's feedback strip), twice, on 0.46 um sites
+    assert_eq!(pitch, 19320);
     assert_eq!(pitch % template.site_width, 0);
 }
 

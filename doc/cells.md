@@ -20,7 +20,7 @@ ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of 
 
 ## Tap pitch
 
-`keslice pitch` derives the tap pitch from the template's latch-up distance of 15 um (LU.2 and LU.3). Half the pitch may not exceed that distance less half the tap cell's width (0.23 um) and the largest distance from a logic cell's side to its diffusion (0.315 um), so the pitch is 28.52 um (62 sites).
+`keslice pitch` derives the tap pitch from the template's latch-up distance of 15 um (LU.2 and LU.3). Half the pitch may not exceed that distance less half the tap cell's width (0.23 um) and the largest distance from a logic cell's side to its diffusion (4.915 um, the feedback strip in the middle of ke12_dff_1), so the pitch is 19.32 um (42 sites). Without the flop it was 28.52 um, set by the 0.315 um of the other cells.
 
 ## ke12_pnor8en_1
 
