@@ -70,8 +70,8 @@ fn tap_pitch_from_the_latch_up_distance() {
     let template = template();
     let pitch = row_tap_pitch(&template).unwrap();
 
-    // 15 um less 0.23 um (half the tap) less 0.315 um (diffusion offset), twice, on 0.46 um sites
-    assert_eq!(pitch, 28520);
+    // 15 um less 0.23 um (half the tap) less 4.915 um (the flop's feedback strip), twice, on 0.46 um sites
+    assert_eq!(pitch, 19320);
     assert_eq!(pitch % template.site_width, 0);
 }
 
@@ -179,6 +179,7 @@ fn lef_size_matches_a_hand_calculation() {
         ("ke12_nor2b_1", "2.3", 9.384),
         ("ke12_dlytrim_1", "6.9", 28.152),
         ("ke12_pnor8en_1", "5.52", 22.5216),
+        ("ke12_dff_1", "12.42", 50.6736),
         ("ke12_tap_1", "0.46", 1.8768),
     ];
     for (name, width, area) in expected {
