@@ -3,7 +3,7 @@ Design review
 
 keslice draws a 16-slice time-to-digital converter on SKY130 from its own 12-track library (ke12), and the same RTL is placed and routed on ke12 and on sky130_fd_sc_hd for comparison. This table keeps every case in which the plan, as first written, would have given a wrong code, a false pass or a broken budget. For each case we give the fix that the plan now carries and the test or run that must show it.
 
-So far only the row template, the tech table and the cells ke12_inv_1, ke12_nor2b_1 and ke12_tap_1 are built. Every fix below lies in a later part, so each test is marked "not built yet" with the key of its ``plan:`` row in ``signoff/pending``. A case is closed only when its test exists and passes, and its row is then removed from that list.
+So far the row template, the tech table and six cells (ke12_inv_1, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1, ke12_pnor8en_1 and ke12_tap_1) are built. A test that comes with a later part is marked "not built yet" with the key of its ``plan:`` row in ``signoff/pending``. A case is closed only when its test exists and passes, and its row is then removed from that list.
 
 Plan review
 -----------
@@ -32,7 +32,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
    * - R3
      - A quarter of the ke12_inv_1 threshold (0.221 V at tt, 0.207 V at ss) is looser than the logic check, which holds an output within 10% of a rail (0.18 V and 0.16 V). A 0.42 um pull-down against a 0.42 um load gave 0.193 V at tt, which met the margin and failed logic. The threshold and the low level also came from two benches, while a row bounds one printed figure.
      - serious
-     - One deck prints the threshold, the low level and the margin. The load is sized for 10% of VGND at ss as well (a 1 um pull-down gave 0.064 V at tt and 0.066 V at ss). Not built yet (``plan:review:R3``).
+     - One deck prints the threshold, the low level and the margin. The load is sized for 10% of VGND at ss as well (a 1 um pull-down gave 0.064 V at tt and 0.066 V at ss). ke12_pnor8en_1 is drawn with 0.99 um pull-downs against a 0.42 um load, 64.6 mV at tt and 66.7 mV at ss on the schematic. The one-deck bench is not built yet (``plan:review:R3``).
      - Row pnor8en_low_margin at tt and ss, the logic check, and the wide-load fault aimed at the margin row. Not built yet (``plan:study:pnor8en_levels``, ``plan:fault:wide_load``).
    * - R4
      - Loading the combined models took 7.6 to 9.2 s per ngspice session, against about 0.1 s for one transient. With a session per table point and edge, both corners needed about 5,700 sessions, 101 min on 8 cores and 405 min on 2.
@@ -62,18 +62,18 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
    * - R9
      - An nfet gate capacitor alone loads a falling output more than a rising one. With code 3 equal to the fixed load, the fall to rise ratio moved by 1.27 between codes 0 and 3, about 12% at each end.
      - moderate
-     - Each trim load is a complementary switch into an nfet capacitor paired with an equal pfet capacitor, and the four-code bench is run on the schematic before the layout is drawn. Not built yet (``plan:review:R9``).
-     - Rows dlytrim_balance_code0 to dlytrim_balance_code3 at tt and ss, and the schematic bench. Not built yet (``plan:study:dlytrim_balance``, ``plan:bench:dlytrim_schematic``).
+     - Each trim load is a complementary switch into an nfet capacitor paired with an equal pfet capacitor, and the four-code bench is run on the schematic before the layout is drawn. Built in ke12_dlytrim_1, and the bench was run on the schematic first.
+     - Rows dlytrim_balance_code0 to dlytrim_balance_code3 at tt and ss. On the extracted cell they pass at tt (0.55 to 3.8%) and fail at ss (12.9 to 17.2%, fall slower), so they are listed misses (``ke12:spec:dlytrim_balance_code0`` to ``code3``, ``plan:study:dlytrim_balance``).
    * - R10
      - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
      - not graded
-     - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. Not built yet (``plan:review:R10``).
-     - Both sampling instants recorded with the flip-flop's timing, and a bin_dnl_lsb row on the datapath. Not built yet (``plan:study:dff_sampling_instants``, ``plan:figure:bin_dnl_lsb``).
+     - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. The flop is sized on the schematic (0.12 ps apart at tt), and ``benches/dff_sampling.sp`` measures the extracted cell. The code bench is not built yet (``plan:review:R10``).
+     - Row dff_sampling_balance at tt and ss (an own row, from S1): 5.6% at tt and 19.2% at ss on the extracted cell, a listed miss (``ke12:spec:dff_sampling_balance``). Recording the instants with the flop's timing and the bin_dnl_lsb row are not built yet (``plan:study:dff_sampling_instants``, ``plan:figure:bin_dnl_lsb``).
 
 Second review
 -------------
 
-A second pass over the plan found four more cases. None of the parts they concern is built yet, so each entry gives the rule that the part must meet once it is built.
+A second pass over the plan found four more cases. Each entry gives the rule that the part must meet. S1 and S2 now have rows of the project's own configuration, and the parts that S3 and S4 concern are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +86,11 @@ A second pass over the plan found four more cases. None of the parts they concer
    * - S1
      - No row bounds the difference between the sampler's rising and falling sampling instants, so alternate bins can differ widely and still pass. A balanced 50 ps line with a 35 ps difference gives bins of 85 and 15 ps (0.7 LSB), and the kit's difference grows by about 55 ps from tt to ss.
      - The two sampling instants of ke12_dff_1 agree within a tenth of the stage delay at tt and at ss, as a row of the project's own configuration. bin_dnl_lsb has a bound at every corner.
-     - Not built yet (``plan:review:S1``)
+     - Row dff_sampling_balance (at most 10% of the code-0 stage delay, tt and ss) is in ``signoff/ke12.toml``. It passes at tt (5.6%) and fails at ss (19.2%), a listed miss. The bin_dnl_lsb bound is not built yet (``plan:review:S1``).
    * - S2
      - A delay stage whose trim has no effect, or acts in reverse, passes every row. All four balance rows even pass more easily with small loads.
      - The stage delay at code 0 and the trim step are stated. Own rows from the balance bench bound the smallest delay increase from one code to the next (positive, so a reversed trim fails) and the total trim range, at each corner.
-     - Not built yet (``plan:review:S2``)
+     - Rows dlytrim_trim_step (at least 3 ps) and dlytrim_trim_range (at least 15 ps) are in ``signoff/ke12.toml`` and pass (7.2 and 25.7 ps at tt, 11.3 and 40.8 ps at ss). The code-0 delay is stated in the cell notes (54.0 ps at tt, 83.9 ps at ss) but no row holds it yet (``plan:review:S2``).
    * - S3
      - The high and low times of START are not stated. A short START pulse gives HIT low together with a code, and a short gap between measurements gives B = 15 instead of 4.
      - START stays high until STOP has sampled, and was low before that for at least the whole line delay at the slowest code and corner. The code bench runs at both limits.
@@ -103,7 +103,7 @@ A second pass over the plan found four more cases. None of the parts they concer
 Equal-length spread
 -------------------
 
-R5 needs the numbers that decide whether the no-equal-length fault can be caught. They depend on the pin tracks of ke12_dlytrim_1, which is not drawn, so none has been computed or measured yet (``plan:study:equal_length_spread``). Until then tap_load_spread_pct is held to the 2% budget.
+R5 needs the numbers that decide whether the no-equal-length fault can be caught. ke12_dlytrim_1 now has its A pin on track 5 and its Y pin on track 3, so the run difference is 0.68 x \|11 - 8\| = 2.04 um. The spread that it gives and the spread with equal lengths need the slice and the extracted tap load, which are not built yet (``plan:study:equal_length_spread``). Until then tap_load_spread_pct is held to the 2% budget.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +112,9 @@ R5 needs the numbers that decide whether the no-equal-length fault can be caught
    * - Quantity
      - Value
    * - Pin tracks kA and kY of ke12_dlytrim_1
-     - not placed
+     - 5 and 3
    * - Run difference between upright and flipped slices (um)
-     - not computed
+     - 2.04
    * - Spread from that difference with the extracted tap load (%)
      - not computed
    * - Spread measured with equal lengths (%)

@@ -2,7 +2,7 @@
 
 keslice generates ke12, a 12-track standard-cell library for SKY130, and draws from it a 16-slice time-to-digital converter as a pitch-matched, bit-sliced datapath. The cells are drawn by Rust generators from one row template, with schematics written apart from the layout, and are signed off by the machine's `signoff` command. The same TDC RTL is also placed and routed by OpenROAD on ke12 and on sky130_fd_sc_hd, and the three builds are extracted and measured by the same testbenches for comparison.
 
-At present the package builds the row template, the tech table and the cells ke12_inv_1, ke12_nor2b_1, ke12_dlytrim_1, ke12_pnor8en_1 and ke12_tap_1 with their GDS, LEF, schematics and Verilog models, and the four-code balance bench of ke12_dlytrim_1. Everything else in the design is listed as not built yet in `signoff/pending`.
+At present the package builds the row template, the tech table and the five central cells (ke12_inv_1, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1 and ke12_pnor8en_1) and ke12_tap_1 with their GDS, LEF, schematics and Verilog models, the four-code balance bench of ke12_dlytrim_1 and the sampling-instant bench of ke12_dff_1. Everything else in the design is listed as not built yet in `signoff/pending`.
 
 ## Commands
 
@@ -41,11 +41,11 @@ CI prints the file last. No release is cut while it holds a row.
 |---|---|---|
 | `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, and later the characteriser, view writers, slice model, datapath and report) | tech table and the first generators |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
-| `cells/` | schematics and Verilog models | five cells |
-| `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and five cells |
+| `cells/` | schematics and Verilog models | six cells |
+| `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and six cells |
 | `lib/` | tt and ss Liberty, committed and rebuilt by sign-off | not yet |
 | `solver/` | `solve.py`, its requirements and its tests | not yet |
-| `benches/` | ngspice testbenches | `dlytrim_balance.sp` |
+| `benches/` | ngspice testbenches | `dlytrim_balance.sp`, `dff_sampling.sp` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configurations, locked limits, pending list | `ke12.toml`, limits, pending |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | `tests/cases/` (bad templates and made-up kit folders named nokit), `tests/faults/` (the EN and A0 exchange in ke12_pnor8en_1) |

@@ -10,6 +10,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 |---|---|---|---|---|---|---|
 | ke12_inv_1 | nfet 0.65, pfet 1.68 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3.754 | 1.50 |
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
+| ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter: nfet 0.42, pfet 0.79; master and slave transmission gates, feedback clocked inverters: 0.42 and 0.42; MA and SA inverters: nfets 0.42, pfets 0.64; Q and Q_N buffers: nfets 0.65, pfets 1.00 | 27 | 50.674 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 2.13 |
 | ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
 | ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 12 | 22.522 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.57 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
@@ -20,7 +21,7 @@ ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of 
 
 ## Tap pitch
 
-`keslice pitch` derives the tap pitch from the template's latch-up distance of 15 um (LU.2 and LU.3). Half the pitch may not exceed that distance less half the tap cell's width (0.23 um) and the largest distance from a logic cell's side to its diffusion (4.915 um, the feedback strip in the middle of ke12_dff_1), so the pitch is 19.32 um (42 sites). Without the flop it was 28.52 um, set by the 0.315 um of the other cells.
+`keslice pitch` derives the tap pitch from the template's latch-up distance of 15 um (LU.2 and LU.3). Half the pitch may not exceed that distance less half the tap cell's width (0.23 um) and the largest distance from a logic cell's side to its diffusion (4.915 um, the feedback strip in the middle of ke12_dff_1), so the pitch is 19.32 um (42 sites). Without the flop it was 28.52 um, set by the 0.315 um of the other cells. The rule is more cautious than LU.2 and LU.3 require, because a diffusion deep inside a cell is no farther from a tap than the cell's side is, and it costs taps. Whether to measure the distance from each diffusion's own position instead is left open.
 
 ## ke12_pnor8en_1
 
@@ -54,7 +55,30 @@ The stage pfets started at 2.58 times the nfets and were cut to 0.90 um (2.14 ti
 | `signoff sim` on the schematic, ss | 53.9, 62.1, 14.2 | 62.7, 73.6, 16.0 | 71.6, 85.3, 17.5 | 80.5, 98.0, 19.6 |
 | `signoff sim` on the extracted cell, tt | 52.5, 52.3, 0.34 | 62.7, 60.7, 3.22 | 70.2, 67.6, 3.81 | 79.6, 76.4, 4.13 |
 | `signoff sim` on the extracted cell, ss | 76.1, 86.9, 13.2 | 89.5, 103.4, 14.4 | 99.3, 116.1, 15.6 | 111.7, 132.7, 17.1 |
+| `signoff run signoff/ke12.toml`, extracted cells with the extracted sampler, mismatch at tt | 0.55 | 3.17 | 3.59 | 3.84 |
+| the same, mismatch at ss | 12.9 | 14.3 | 15.6 | 17.2 |
 
-These runs used a development configuration in which the sampler was the ke12_dff_1 schematic, because that cell is not drawn yet. On the extracted cell at tt the code-0 delay is 52.4 ps, the smallest step between codes 7.2 ps and the range 25.6 ps (the bench prints them as delay_code0_ps, trim_step_min_ps and trim_range_ps).
+The `signoff sim` runs used a development configuration in which the sampler was the ke12_dff_1 schematic, before that cell was drawn. In the sign-off run the code-0 delay is 54.0 ps at tt and 83.9 ps at ss, the smallest step between codes 7.2 ps and 11.3 ps, and the range 25.7 ps and 40.8 ps (the bench prints them as delay_code0_ps, trim_step_min_ps and trim_range_ps, and the own rows dlytrim_trim_step and dlytrim_trim_range hold the last two).
 
 The balance aim of 10% holds at tt for every code and is missed at ss for every code, where the fall is slower. The extracted stage is also about 14 ps slower than the schematic, which is the met1 drain joins and the long li1 lines across the cell. Both are left to the ratio and balance study. The unused trim nodes float through their off switches, so they start near mid-rail in simulation.
+
+## ke12_dff_1
+
+ke12_dff_1 is a static master-slave flip-flop that samples on the rising CLK edge, with transmission gates into the master and slave, clocked-inverter feedback and buffered Q and Q_N. CLK is inverted (CKN) and buffered again (CKP) inside the cell. It samples taps that alternate between rising and falling edges, so its two sampling instants must agree. The instant is the latest D edge before CLK at which Q still takes the new value.
+
+The pfet of the D inverter sets the balance. On the schematic at tt, with 50 ps edges and 5 fF on Q and Q_N, the difference went from -7.86 ps at 0.64 um through +2.09 ps at 0.84 um to +6.93 ps at 1.00 um, and 0.79 um gave +0.12 ps. Those sizing runs were working decks and are not kept.
+
+`benches/dff_sampling.sp` finds each instant by 20 halvings of the D edge time between 2.0 ns (must pass) and 3.3 ns (must fail), with CLK rising at 3.0 ns. Q passes when it lies within 10% of the new rail at 4.5 ns. The same deck measures a ke12_dlytrim_1 stage at code 0, driven by a stage and loaded by a stage, a sampler and 2 fF, and prints the difference as a share of that stage delay. The figures below are from `signoff run signoff/ke12.toml` on the extracted cell.
+
+| figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
+|---|---|---|
+| instant, D rising | 54.6 ps | 101.5 ps |
+| instant, D falling | 57.4 ps | 87.0 ps |
+| difference | 2.8 ps | 14.5 ps |
+| code-0 stage delay | 49.7 ps | 75.4 ps |
+| difference over the stage delay (at most 10%) | 5.6% | 19.2% |
+| clock to Q rising, Q falling (50% to 50%, D settled 1 ns early) | 417, 373 ps | 654, 588 ps |
+
+The flop meets the tenth of a stage at tt but not at ss, and the extracted cell is slower than its schematic (232 and 197 ps clock to Q at tt). The balance was struck on the schematic at tt only, so the ss miss is listed and the sizing has to be done again on the extracted netlist at both corners.
+
+The layout is 27 sites wide. Each group of devices that shares a drain net with the next stands one site apart, so that MA and SA never sit between split clock gates, where their nfet and pfet drains could not be joined on li1. The clocks run on met1 tracks, CKN on either side of CKP, so every split gate can reach its nfet contact below its pfet contact.
