@@ -1,0 +1,85 @@
+/// One corner of the specification, as the limits file states it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Corner {
+    pub name: String,    // tt_025C_1v80
+    pub process: String, // tt, ss, ff
+    pub vdd: f64,        // V
+    pub temp: f64,       // C
+    pub res: String,     // typ, low, high
+    pub cap: String,     // typ, low, high
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+/// A table indexed by input transition (ns) and output load (pF).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub slews: Vec<f64>,       // index_1, ns
+    pub loads: Vec<f64>,       // index_2, pF
+    pub values: Vec<Vec<f64>>, // values[slew][load]
+}
+
+/// One timing arc with its internal energy, as measured.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ArcData {
+    pub related: String,      // input pin
+    pub output: String,       // output pin
+    pub sense: Sense,
+    pub when: Option<String>, // Liberty condition on the side inputs, None for an unconditional arc
+    pub cell_rise: Table,     // ns, output rising
+    pub cell_fall: Table,
+    pub rise_transition: Table, // ns, 20% to 80%
+    pub fall_transition: Table,
+    pub rise_power: Table,    // pJ per output rise, leakage and the load's CV2 taken off
+    pub fall_power: Table,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    pub rise_capacitance: f64, // pF
+    pub fall_capacitance: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct OutputPin {
+    pub name: String,
+    pub function: String,   // Liberty syntax, such as "(!A)"
+    pub max_capacitance: f64, // pF, the largest load characterised
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Leakage {
+    pub when: String, // Liberty condition over every input
+    pub power: f64,   // nW
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellData {
+    pub name: String,
+    pub area: f64, // um2, the LEF's width times height
+    pub inputs: Vec<InputPin>,
+    pub outputs: Vec<OutputPin>,
+    pub arcs: Vec<ArcData>,
+    pub leakage: Vec<Leakage>,
+}
+
+/// Everything that one Liberty file holds.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibraryData {
+    pub corner: Corner,
+    pub models: String,  // what the decks included, for the header
+    pub version: String, // keslice's version
+    pub cells: Vec<CellData>,
+}
+
+impl LibraryData {
+    /// The library's name, as the file is named: ke12__tt_025C_1v80.
+    pub fn name(&self) -> String {
+        format!("ke12__{}", self.corner.name)
+    }
+}
