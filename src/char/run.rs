@@ -1,0 +1,125 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::Mutex;
+
+use super::models::SPICEINIT;
+
+/// One ngspice session: a deck in a folder of its own.
+#[derive(Clone, Debug)]
+pub struct Session {
+    pub name: String, // CELL/SESSION/CORNER, for messages
+    pub folder: PathBuf,
+    pub deck: String,
+}
+
+/// Values that a session printed, by (row, column, key).
+pub type Values = BTreeMap<(usize, usize, String), f64>;
+
+/// Lines of an ngspice log that make its results worthless.
+fn is_error(line: &str) -> bool {
+    let trimmed = line.trim_start();
+    let lower = trimmed.to_ascii_lowercase();
+    lower.starts_with("error")
+        || lower.starts_with("fatal")
+        || lower.contains("simulation(s) aborted")
+        || lower.contains("timestep too small")
+        || lower.contains("no such vector")
+        || lower.contains("no such command")
+        || lower.contains("unable to open")
+        || (lower.contains("meas") && lower.contains("failed"))
+}
+
+/// Reads the `ks ROW COLUMN KEY VALUE` lines of a session's output. Any error line, and any
+/// `ks` line that does not parse, fails the session with its line.
+pub fn parse(name: &str, output: &str) -> Result<Values, String> {
+    let mut values = Values::new();
+    for line in output.lines() {
+        if is_error(line) {
+            return Err(format!("{}: ngspice reported '{}'", name, line.trim()));
+        }
+        let Some(rest) = line.trim().strip_prefix("ks ") else {
+            continue;
+        };
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        let parsed = match words.as_slice() {
+            [row, column, key, value] => match (row.parse::<usize>(), column.parse::<usize>(), value.parse::<f64>()) {
+                (Ok(row), Ok(column), Ok(value)) if value.is_finite() => Some((row, column, key.to_string(), value)),
+                _ => None,
+            },
+            _ => None,
+        };
+        let Some((row, column, key, value)) = parsed else {
+            return Err(format!("{}: unparsed output line '{}'", name, line.trim()));
+        };
+        values.insert((row, column, key), value);
+    }
+    Ok(values)
+}
+
+/// Runs one session with one ngspice thread in its folder, and parses what it printed.
+pub fn run_one(session: &Session) -> Result<Values, String> {
+    let _ = std::fs::remove_dir_all(&session.folder);
+    std::fs::create_dir_all(&session.folder).map_err(|error| format!("{}: {}", session.folder.display(), error))?;
+    std::fs::write(session.folder.join(".spiceinit"), SPICEINIT).map_err(|error| error.to_string())?;
+    std::fs::write(session.folder.join("deck.sp"), &session.deck).map_err(|error| error.to_string())?;
+
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(&session.folder)
+        .env("SPICE_USERINIT_DIR", &session.folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .map_err(|error| format!("{}: cannot start ngspice: {}", session.name, error))?;
+    let text = format!(
+        "{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+    let _ = std::fs::write(session.folder.join("ngspice.out"), &text);
+    let values = parse(&session.name, &text)?;
+    if !output.status.success() {
+        return Err(format!("{}: ngspice exited with {}", session.name, output.status));
+    }
+    if values.is_empty() {
+        return Err(format!("{}: ngspice printed no values", session.name));
+    }
+    Ok(values)
+}
+
+/// Runs every session in a pool of `workers` threads. The first failure is returned, named.
+pub fn run_all(sessions: &[Session], workers: usize) -> Result<Vec<Values>, String> {
+    let queue = Mutex::new((0..sessions.len()).collect::<Vec<_>>());
+    let results: Mutex<Vec<Option<Result<Values, String>>>> = Mutex::new(vec![None; sessions.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1) {
+            scope.spawn(|| loop {
+                let Some(index) = queue.lock().unwrap().pop() else {
+                    break;
+                };
+                let result = run_one(&sessions[index]);
+                let failed = result.is_err();
+                results.lock().unwrap()[index] = Some(result);
+                if failed {
+                    queue.lock().unwrap().clear();
+                }
+            });
+        }
+    });
+    let results = results.into_inner().unwrap();
+    if let Some(Some(Err(error))) = results.iter().find(|result| matches!(result, Some(Err(_)))) {
+        return Err(error.clone());
+    }
+    let mut values = Vec::new();
+    for (index, result) in results.into_iter().enumerate() {
+        match result {
+            Some(Ok(found)) => values.push(found),
+            _ => return Err(format!("{}: not run", sessions[index].name)),
+        }
+    }
+    Ok(values)
+}
+
+pub fn folder(root: &Path, corner: &str, cell: &str, session: &str) -> PathBuf {
+    root.join(corner).join(cell).join(session)
+}

@@ -1,0 +1,220 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use keslice::char::cells::{combinational, CellSpec};
+use keslice::char::model::{ArcData, Corner, Sense, Table};
+use keslice::char::{characterise, corners, deck, models, plan, run, slowest};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn kit() -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = root().join("target/test-scratch").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn typical() -> Corner {
+    corners(&root().join("signoff/ke12.limits.toml")).unwrap().remove(0)
+}
+
+/// Extracted netlists, which `signoff extract signoff/ke12.toml` writes before these tests run.
+fn extracted() -> PathBuf {
+    let built = root().join("build/extracted");
+    assert!(
+        built.join("ke12_nor2b_1.spice").is_file(),
+        "build/extracted has no netlists; run `signoff extract signoff/ke12.toml` first"
+    );
+    built
+}
+
+/// A cell's characterisation cut down to three slews and three loads, to keep the test short.
+fn small(name: &str, slews: [f64; 3], loads: [f64; 3]) -> CellSpec {
+    let mut cell = combinational().into_iter().find(|cell| cell.name == name).unwrap();
+    cell.slews = slews.to_vec();
+    cell.loads = loads.to_vec();
+    cell
+}
+
+fn areas(cells: &[CellSpec]) -> BTreeMap<String, f64> {
+    cells.iter().map(|cell| (cell.name.clone(), 1.0)).collect()
+}
+
+// SESSIONS
+
+#[test]
+fn session_count_of_the_library() {
+    let cells = combinational();
+    let mut count = 0;
+    for corner in corners(&root().join("signoff/ke12.limits.toml")).unwrap() {
+        count += plan(&kit(), &corner, &cells, &extracted(), &scratch("plan")).unwrap().sessions.len();
+    }
+    // Per corner: ke12_inv_1 1 arc, ke12_nor2b_1 2, ke12_dlytrim_1 4 and 2 trim pins,
+    // ke12_pnor8en_1 9, and one leakage session per cell.
+    assert_eq!(count, 2 * (1 + 2 + 6 + 9 + 4));
+}
+
+#[test]
+fn a_run_counts_its_sessions() {
+    let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.2], [0.001, 0.005, 0.02])];
+    let (libraries, count) = characterise(&kit(), &[typical()], &cells, &extracted(), &scratch("count"), &areas(&cells), 2).unwrap();
+    assert_eq!(count, 2);
+    assert_eq!(libraries.len(), 1);
+    assert_eq!(libraries[0].cells[0].leakage.len(), 2);
+}
+
+// BAD INPUT
+
+#[test]
+fn garbled_output_line_fails() {
+    let error = run::parse("ke12_inv_1/A_Y/tt", "ks 1 2 delay_first 3.1e-11\nks 1 x delay_first 3e-11\n").unwrap_err();
+    assert!(error.contains("unparsed output line 'ks 1 x delay_first 3e-11'"), "{}", error);
+    let error = run::parse("ke12_inv_1/A_Y/tt", "ks 1 2 delay_first nan\n").unwrap_err();
+    assert!(error.contains("unparsed"), "{}", error);
+    let error = run::parse("ke12_inv_1/A_Y/tt", "ks 1 2 delay_first 3e-11\nError: no such vector delay_second\n").unwrap_err();
+    assert!(error.contains("ke12_inv_1/A_Y/tt") && error.contains("no such vector"), "{}", error);
+}
+
+#[test]
+fn missing_extracted_netlist_fails() {
+    let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.2], [0.001, 0.005, 0.02])];
+    let folder = root().join("tests/cases/nokit");
+    let error = plan(&kit(), &typical(), &cells, &folder, &scratch("missing")).err().unwrap();
+    assert!(error.contains("ke12_inv_1.spice") && error.contains("signoff extract"), "{}", error);
+}
+
+#[test]
+fn corner_without_a_model_section_fails() {
+    let mut corner = typical();
+    corner.process = "nokit".into();
+    let error = models::section_cards(&kit(), &corner).unwrap_err();
+    assert!(error.contains("no section nokit"), "{}", error);
+}
+
+// DEFAULT ARC OF THE TRIMMED STAGE
+
+fn flat(value: f64) -> Table {
+    Table {
+        slews: vec![0.1, 0.2],
+        loads: vec![0.01, 0.02],
+        values: vec![vec![value, value], vec![value, value]],
+    }
+}
+
+fn coded(when: &str, rise: f64, fall: f64) -> ArcData {
+    ArcData {
+        related: "A".into(),
+        output: "Y".into(),
+        sense: Sense::Negative,
+        when: Some(when.into()),
+        cell_rise: flat(rise),
+        cell_fall: flat(fall),
+        rise_transition: flat(rise / 2.0),
+        fall_transition: flat(fall / 2.0),
+        rise_power: flat(1.0),
+        fall_power: flat(2.0),
+    }
+}
+
+#[test]
+fn default_arc_takes_the_slowest_code_in_either_order() {
+    let fast = coded("!T0&!T1", 0.030, 0.031);
+    let slow = coded("T0&T1", 0.050, 0.049);
+    for arcs in [vec![fast.clone(), slow.clone()], vec![slow.clone(), fast.clone()]] {
+        let default = slowest(&arcs).unwrap();
+        assert_eq!(default.when, None);
+        assert_eq!(default.cell_rise.values[1][1], 0.050);
+        assert_eq!(default.cell_fall.values[0][1], 0.049);
+        assert_eq!(default.fall_transition.values[0][0], 0.0245);
+    }
+
+    // Point by point: a code slower in rise alone only wins where its mean is larger
+    let mut mixed = coded("T0&!T1", 0.100, 0.010);
+    mixed.cell_rise.values[0][0] = 0.020;
+    for arcs in [vec![mixed.clone(), slow.clone()], vec![slow.clone(), mixed.clone()]] {
+        let default = slowest(&arcs).unwrap();
+        assert_eq!(default.cell_rise.values[1][1], 0.100);
+        assert_eq!(default.cell_fall.values[1][1], 0.010);
+        assert_eq!(default.cell_rise.values[0][0], 0.050);
+    }
+    assert!(slowest(&[]).is_err());
+}
+
+// HAND CALCULATIONS
+
+/// Effective resistance 3/4 VDD over the on-current, with the on-currents of 1 um devices at
+/// 1.8 V from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise": 475.6 uA
+/// for nfet_01v8 and 183.3 uA for pfet_01v8. The delay to 50% of a step is 0.69 RC.
+#[test]
+fn nor2b_delay_against_an_rc_estimate() {
+    let load = 0.05;
+    let cells = vec![small("ke12_nor2b_1", [0.005, 0.01, 0.02], [0.02, 0.035, load])];
+    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &extracted(), &scratch("nor2b_rc"), &areas(&cells), 2).unwrap();
+    let arc = &libraries[0].cells[0].arcs[0];
+    assert_eq!(arc.related, "A");
+
+    let vdd = 1.8;
+    let fall_resistance = 0.75 * vdd / (475.6e-6 * 0.65); // one nfet of 0.65 um
+    let rise_resistance = 0.75 * vdd / (183.3e-6 * 1.26 / 2.0); // two pfets of 1.26 um in series
+    let fall = 0.69 * fall_resistance * load * 1e-12 * 1e9; // ns
+    let rise = 0.69 * rise_resistance * load * 1e-12 * 1e9;
+
+    let measured_fall = arc.cell_fall.values[0][2];
+    let measured_rise = arc.cell_rise.values[0][2];
+    println!("fall {:.4} ns against {:.4} ns, rise {:.4} ns against {:.4} ns", measured_fall, fall, measured_rise, rise);
+    for (measured, estimate) in [(measured_fall, fall), (measured_rise, rise)] {
+        let ratio = measured / estimate;
+        assert!((0.6..1.6).contains(&ratio), "measured {} ns against {} ns", measured, estimate);
+    }
+}
+
+/// Gate area times Cox (the kit's toxe of 4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8)
+/// plus overlap, with the drain side counted twice because the output swings the other way
+/// (cgdo of 0.2449 fF/um for the nfet and 0.0525 fF/um for the pfet).
+#[test]
+fn inverter_input_capacitance_against_gate_area() {
+    let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.1], [0.001, 0.005, 0.01])];
+    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &extracted(), &scratch("inv_cap"), &areas(&cells), 2).unwrap();
+    let pin = &libraries[0].cells[0].inputs[0];
+
+    let permittivity = 3.9 * 8.854e-12;
+    let gate = (0.65 * 0.15) * permittivity / 4.148e-9 + (1.68 * 0.15) * permittivity / 4.23e-9; // pF, um2 times F/m2
+    let overlap = 0.65 * 3.0 * 0.2449e-3 + 1.68 * 3.0 * 0.0525e-3; // pF
+    let estimate = gate + overlap;
+    let measured = (pin.rise_capacitance + pin.fall_capacitance) / 2.0;
+    println!("input capacitance {:.5} pF against {:.5} pF", measured, estimate);
+    let ratio = measured / estimate;
+    assert!((0.6..1.6).contains(&ratio), "measured {} pF against {} pF", measured, estimate);
+}
+
+// MODEL INCLUDES
+
+fn one_point_delay(folder: &Path, cards: &[String]) -> f64 {
+    let cell = small("ke12_inv_1", [0.05, 0.1, 0.2], [0.005, 0.01, 0.02]);
+    let netlist = std::path::absolute(extracted().join("ke12_inv_1.spice")).unwrap();
+    let ports = deck::subckt_ports(&netlist, "ke12_inv_1").unwrap();
+    let text = deck::arc_deck(&cell, &cell.arcs[0], &typical(), cards, &netlist, &ports);
+    let session = run::Session {
+        name: "ke12_inv_1/A_Y/tt".into(),
+        folder: folder.to_path_buf(),
+        deck: text,
+    };
+    let values = run::run_one(&session).unwrap();
+    values[&(1, 1, "delay_first".to_string())]
+}
+
+#[test]
+fn direct_includes_equal_the_library_form() {
+    let direct = models::section_cards(&kit(), &typical()).unwrap();
+    let library = vec![format!(".lib \"{}\" tt", models::combined_library(&kit()).display())];
+    let through_library = one_point_delay(&scratch("models_lib"), &library);
+    let included = one_point_delay(&scratch("models_direct"), &direct);
+    println!("delay {:e} s through .lib, {:e} s included directly", through_library, included);
+    assert!((through_library - included).abs() <= 1e-3 * through_library);
+}
