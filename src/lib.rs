@@ -3,8 +3,10 @@ pub mod char;
 pub mod gds;
 pub mod layout;
 pub mod lef;
+pub mod liberty;
 pub mod tech;
 pub mod template;
+pub mod views;
 
 use std::path::{Path, PathBuf};
 

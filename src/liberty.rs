@@ -1,0 +1,299 @@
+use std::fmt::Write;
+
+use crate::char::model::{ArcData, CellData, LibraryData, Sense, Table};
+use crate::views::verilog_condition;
+
+// NUMBERS
+
+/// Ten significant digits in fixed notation, so that two runs give the same text.
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return format!("{:.10}", 0.0);
+    }
+    let exponent = value.abs().log10().floor() as i32;
+    let decimals = (9 - exponent).clamp(1, 24) as usize;
+    format!("{:.*}", decimals, value)
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| number(*value)).collect::<Vec<_>>().join(", ")
+}
+
+// TEMPLATES
+
+/// Index pairs in first-seen order, one template each.
+struct Templates {
+    prefix: &'static str,
+    indices: Vec<(String, String)>,
+}
+
+impl Templates {
+    fn new(prefix: &'static str) -> Templates {
+        Templates { prefix, indices: Vec::new() }
+    }
+
+    fn add(&mut self, table: &Table) {
+        let key = (list(&table.slews), list(&table.loads));
+        if !self.indices.contains(&key) {
+            self.indices.push(key);
+        }
+    }
+
+    fn name(&self, table: &Table) -> String {
+        let key = (list(&table.slews), list(&table.loads));
+        let position = self.indices.iter().position(|known| *known == key).unwrap();
+        format!("{}_{}", self.prefix, position + 1)
+    }
+
+    fn write(&self, text: &mut String, group: &str, slew: &str, load: &str) {
+        for (position, (slews, loads)) in self.indices.iter().enumerate() {
+            writeln!(text, "    {} (\"{}_{}\") {{", group, self.prefix, position + 1).unwrap();
+            writeln!(text, "        variable_1 : \"{}\";", slew).unwrap();
+            writeln!(text, "        variable_2 : \"{}\";", load).unwrap();
+            writeln!(text, "        index_1 (\"{}\");", slews).unwrap();
+            writeln!(text, "        index_2 (\"{}\");", loads).unwrap();
+            writeln!(text, "    }}").unwrap();
+        }
+    }
+}
+
+fn delay_tables(arc: &ArcData) -> [&Table; 4] {
+    [&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition]
+}
+
+fn table(text: &mut String, indent: &str, group: &str, template: &str, table: &Table) {
+    writeln!(text, "{}{} (\"{}\") {{", indent, group, template).unwrap();
+    writeln!(text, "{}    index_1 (\"{}\");", indent, list(&table.slews)).unwrap();
+    writeln!(text, "{}    index_2 (\"{}\");", indent, list(&table.loads)).unwrap();
+    let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", list(row))).collect();
+    writeln!(
+        text,
+        "{}    values ({});",
+        indent,
+        rows.join(&format!(", \\\n{}        ", indent))
+    )
+    .unwrap();
+    writeln!(text, "{}}}", indent).unwrap();
+}
+
+fn attribute(text: &mut String, indent: &str, name: &str, value: &str) {
+    writeln!(text, "{}{} : {};", indent, name, value).unwrap();
+}
+
+fn quoted(value: &str) -> String {
+    format!("\"{}\"", value)
+}
+
+// HEADER
+
+fn header(text: &mut String, library: &LibraryData, largest_slew: Option<f64>) {
+    let corner = &library.corner;
+    writeln!(text, "library (\"{}\") {{", library.name()).unwrap();
+
+    // models can hold any text, and a stray */ would end the comment early
+    let models = library.models.replace("*/", "* /").replace(['\n', '\r'], " ");
+    writeln!(text, "    /* keslice {} */", library.version).unwrap();
+    writeln!(text, "    /* models: {} */", models).unwrap();
+    writeln!(
+        text,
+        "    /* corner: {} ({} process, {} V, {} C, {} resistance, {} capacitance) */",
+        corner.name, corner.process, corner.vdd, corner.temp, corner.res, corner.cap
+    )
+    .unwrap();
+
+    let indent = "    ";
+    writeln!(text, "    technology (\"cmos\");").unwrap();
+    attribute(text, indent, "delay_model", "\"table_lookup\"");
+
+    // units
+    attribute(text, indent, "time_unit", "\"1ns\"");
+    attribute(text, indent, "voltage_unit", "\"1V\"");
+    attribute(text, indent, "current_unit", "\"1mA\"");
+    attribute(text, indent, "leakage_power_unit", "\"1nW\"");
+    attribute(text, indent, "pulling_resistance_unit", "\"1kohm\"");
+    writeln!(text, "    capacitive_load_unit (1, \"pf\");").unwrap();
+
+    // thresholds
+    for edge in ["rise", "fall"] {
+        attribute(text, indent, &format!("input_threshold_pct_{}", edge), &number(50.0));
+        attribute(text, indent, &format!("output_threshold_pct_{}", edge), &number(50.0));
+        attribute(text, indent, &format!("slew_lower_threshold_pct_{}", edge), &number(20.0));
+        attribute(text, indent, &format!("slew_upper_threshold_pct_{}", edge), &number(80.0));
+    }
+    attribute(text, indent, "slew_derate_from_library", &number(1.0));
+
+    // operating conditions
+    attribute(text, indent, "nom_process", &number(1.0));
+    attribute(text, indent, "nom_temperature", &number(corner.temp));
+    attribute(text, indent, "nom_voltage", &number(corner.vdd));
+    writeln!(text, "    operating_conditions (\"{}\") {{", corner.name).unwrap();
+    attribute(text, "        ", "process", &number(1.0));
+    attribute(text, "        ", "temperature", &number(corner.temp));
+    attribute(text, "        ", "voltage", &number(corner.vdd));
+    writeln!(text, "    }}").unwrap();
+    attribute(text, indent, "default_operating_conditions", &quoted(&corner.name));
+    if let Some(slew) = largest_slew {
+        attribute(text, indent, "default_max_transition", &number(slew));
+    }
+
+    for (name, volts) in [("VPWR", corner.vdd), ("VGND", 0.0), ("VPB", corner.vdd), ("VNB", 0.0)] {
+        writeln!(text, "    voltage_map (\"{}\", {});", name, number(volts)).unwrap();
+    }
+}
+
+// The ramp's 20% to 80% time is the slew, so it crosses the whole swing in slew / 0.6.
+fn driver_waveform(text: &mut String, slews: &[f64]) {
+    writeln!(text, "    lu_table_template (\"driver_waveform_template\") {{").unwrap();
+    writeln!(text, "        variable_1 : \"input_net_transition\";").unwrap();
+    writeln!(text, "        variable_2 : \"normalized_voltage\";").unwrap();
+    writeln!(text, "    }}").unwrap();
+    writeln!(text, "    normalized_driver_waveform (\"driver_waveform_template\") {{").unwrap();
+    attribute(text, "        ", "driver_waveform_name", "\"ramp\"");
+    writeln!(text, "        index_1 (\"{}\");", list(slews)).unwrap();
+    writeln!(text, "        index_2 (\"{}\");", list(&[0.0, 0.5, 1.0])).unwrap();
+    let rows: Vec<String> = slews
+        .iter()
+        .map(|slew| format!("\"{}\"", list(&[0.0, 0.5 * slew / 0.6, slew / 0.6])))
+        .collect();
+    writeln!(text, "        values ({});", rows.join(", \\\n            ")).unwrap();
+    writeln!(text, "    }}").unwrap();
+}
+
+// CELLS
+
+const PG_PINS: [(&str, &str, &str); 4] = [
+    ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
+    ("VNB", "pwell", "physical_connection : \"device_layer\""),
+    ("VPB", "nwell", "physical_connection : \"device_layer\""),
+    ("VPWR", "primary_power", "related_bias_pin : \"VPB\""),
+];
+
+fn cell(text: &mut String, cell: &CellData, delays: &Templates, powers: &Templates, ramp: bool) {
+    writeln!(text, "\n    cell (\"{}\") {{", cell.name).unwrap();
+    let indent = "        ";
+    attribute(text, indent, "area", &number(cell.area));
+    if ramp {
+        attribute(text, indent, "driver_waveform_rise", "\"ramp\"");
+        attribute(text, indent, "driver_waveform_fall", "\"ramp\"");
+    }
+
+    for (name, kind, extra) in PG_PINS {
+        writeln!(text, "        pg_pin (\"{}\") {{", name).unwrap();
+        attribute(text, "            ", "pg_type", &quoted(kind));
+        writeln!(text, "            {};", extra).unwrap();
+        attribute(text, "            ", "voltage_name", &quoted(name));
+        writeln!(text, "        }}").unwrap();
+    }
+
+    // leakage
+    if !cell.leakage.is_empty() {
+        let mean = cell.leakage.iter().map(|state| state.power).sum::<f64>() / cell.leakage.len() as f64;
+        attribute(text, indent, "cell_leakage_power", &number(mean));
+    }
+    for state in &cell.leakage {
+        writeln!(text, "        leakage_power () {{").unwrap();
+        attribute(text, "            ", "when", &quoted(&state.when));
+        attribute(text, "            ", "value", &number(state.power));
+        writeln!(text, "        }}").unwrap();
+    }
+
+    // inputs
+    for pin in &cell.inputs {
+        let indent = "            ";
+        writeln!(text, "        pin (\"{}\") {{", pin.name).unwrap();
+        attribute(text, indent, "direction", "\"input\"");
+        attribute(text, indent, "capacitance", &number((pin.rise_capacitance + pin.fall_capacitance) / 2.0));
+        attribute(text, indent, "rise_capacitance", &number(pin.rise_capacitance));
+        attribute(text, indent, "fall_capacitance", &number(pin.fall_capacitance));
+        attribute(text, indent, "related_power_pin", "\"VPWR\"");
+        attribute(text, indent, "related_ground_pin", "\"VGND\"");
+        writeln!(text, "        }}").unwrap();
+    }
+
+    // outputs
+    for pin in &cell.outputs {
+        let indent = "            ";
+        writeln!(text, "        pin (\"{}\") {{", pin.name).unwrap();
+        attribute(text, indent, "direction", "\"output\"");
+        attribute(text, indent, "function", &quoted(&pin.function));
+        attribute(text, indent, "max_capacitance", &number(pin.max_capacitance));
+        attribute(text, indent, "related_power_pin", "\"VPWR\"");
+        attribute(text, indent, "related_ground_pin", "\"VGND\"");
+        let arcs: Vec<&ArcData> = cell.arcs.iter().filter(|arc| arc.output == pin.name).collect();
+        for arc in &arcs {
+            timing(text, arc, delays);
+        }
+        for arc in &arcs {
+            internal_power(text, arc, powers);
+        }
+        writeln!(text, "        }}").unwrap();
+    }
+    writeln!(text, "    }}").unwrap();
+}
+
+fn timing(text: &mut String, arc: &ArcData, delays: &Templates) {
+    let indent = "                ";
+    writeln!(text, "            timing () {{").unwrap();
+    attribute(text, indent, "related_pin", &quoted(&arc.related));
+    let sense = match arc.sense {
+        Sense::Positive => "positive_unate",
+        Sense::Negative => "negative_unate",
+    };
+    attribute(text, indent, "timing_sense", &quoted(sense));
+    attribute(text, indent, "timing_type", "\"combinational\"");
+    if let Some(when) = &arc.when {
+        attribute(text, indent, "when", &quoted(when));
+        // an unparsable condition is kept as written, so that the readers name it
+        let condition = verilog_condition(when).unwrap_or_else(|_| when.clone());
+        attribute(text, indent, "sdf_cond", &quoted(&condition));
+    }
+    let groups = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+    for (group, values) in groups.iter().zip(delay_tables(arc)) {
+        table(text, indent, group, &delays.name(values), values);
+    }
+    writeln!(text, "            }}").unwrap();
+}
+
+fn internal_power(text: &mut String, arc: &ArcData, powers: &Templates) {
+    let indent = "                ";
+    writeln!(text, "            internal_power () {{").unwrap();
+    attribute(text, indent, "related_pin", &quoted(&arc.related));
+    if let Some(when) = &arc.when {
+        attribute(text, indent, "when", &quoted(when));
+    }
+    table(text, indent, "rise_power", &powers.name(&arc.rise_power), &arc.rise_power);
+    table(text, indent, "fall_power", &powers.name(&arc.fall_power), &arc.fall_power);
+    writeln!(text, "            }}").unwrap();
+}
+
+// LIBRARY
+
+/// The whole Liberty file, cells and pins in the order given.
+pub fn write(library: &LibraryData) -> String {
+    let mut delays = Templates::new("del");
+    let mut powers = Templates::new("power");
+    let mut slews: Vec<f64> = Vec::new();
+    for arc in library.cells.iter().flat_map(|cell| &cell.arcs) {
+        for values in delay_tables(arc) {
+            delays.add(values);
+            slews.extend(&values.slews);
+        }
+        powers.add(&arc.rise_power);
+        powers.add(&arc.fall_power);
+    }
+    slews.sort_by(f64::total_cmp);
+    slews.dedup();
+
+    let mut text = String::new();
+    header(&mut text, library, slews.last().copied());
+    delays.write(&mut text, "lu_table_template", "input_net_transition", "total_output_net_capacitance");
+    powers.write(&mut text, "power_lut_template", "input_transition_time", "total_output_net_capacitance");
+    if !slews.is_empty() {
+        driver_waveform(&mut text, &slews);
+    }
+    for data in &library.cells {
+        cell(&mut text, data, &delays, &powers, !slews.is_empty());
+    }
+    text.push_str("}\n");
+    text
+}

@@ -1,0 +1,254 @@
+use std::path::PathBuf;
+use std::process::Command;
+
+use keslice::char::model::{
+    ArcData, CellData, Corner, InputPin, LibraryData, Leakage, OutputPin, Sense, Table,
+};
+use keslice::{liberty, views};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = root().join("target/test-scratch").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+// MADE-UP LIBRARY
+
+const SLEWS: [f64; 3] = [0.01, 0.12, 1.5];
+const LOADS: [f64; 3] = [0.0005, 0.008, 0.1];
+
+fn table(base: f64, per_slew: f64, per_load: f64) -> Table {
+    Table {
+        slews: SLEWS.to_vec(),
+        loads: LOADS.to_vec(),
+        values: SLEWS
+            .iter()
+            .map(|slew| LOADS.iter().map(|load| base + per_slew * slew + per_load * load).collect())
+            .collect(),
+    }
+}
+
+fn arc(related: &str, when: Option<&str>, scale: f64) -> ArcData {
+    ArcData {
+        related: related.to_string(),
+        output: "Y".to_string(),
+        sense: Sense::Negative,
+        when: when.map(str::to_string),
+        cell_rise: table(0.02 * scale, 0.3, 6.0 * scale),
+        cell_fall: table(0.015 * scale, 0.25, 4.0 * scale),
+        rise_transition: table(0.015, 0.2, 8.0 * scale),
+        fall_transition: table(0.01, 0.15, 6.0 * scale),
+        rise_power: table(0.004, 0.001, 0.01),
+        fall_power: table(-0.002, 0.001, -0.01),
+    }
+}
+
+fn input(name: &str, capacitance: f64) -> InputPin {
+    InputPin {
+        name: name.to_string(),
+        rise_capacitance: capacitance * 1.04,
+        fall_capacitance: capacitance * 0.96,
+    }
+}
+
+fn output(function: &str) -> OutputPin {
+    OutputPin {
+        name: "Y".to_string(),
+        function: function.to_string(),
+        max_capacitance: 0.1,
+    }
+}
+
+fn leakage(when: &str, power: f64) -> Leakage {
+    Leakage {
+        when: when.to_string(),
+        power,
+    }
+}
+
+fn library() -> LibraryData {
+    let inverter = CellData {
+        name: "ke12_inv_1".to_string(),
+        area: 1.84 * 4.08,
+        inputs: vec![input("A", 0.0024)],
+        outputs: vec![output("(!A)")],
+        arcs: vec![arc("A", None, 1.0)],
+        leakage: vec![leakage("A", 0.011), leakage("!A", 0.0002)],
+    };
+    let mut trim_leakage = Vec::new();
+    for a in ["!A", "A"] {
+        for t0 in ["!T0", "T0"] {
+            for t1 in ["!T1", "T1"] {
+                trim_leakage.push(leakage(&format!("{}&{}&{}", a, t0, t1), 0.02));
+            }
+        }
+    }
+    let trim = CellData {
+        name: "ke12_dlytrim_1".to_string(),
+        area: 3.68 * 4.08,
+        inputs: vec![input("A", 0.0030), input("T0", 0.0015), input("T1", 0.0015)],
+        outputs: vec![output("(!A)")],
+        arcs: vec![
+            arc("A", Some("!T0&!T1"), 1.0),
+            arc("A", Some("T0&!T1"), 1.5),
+            arc("A", None, 2.0),
+        ],
+        leakage: trim_leakage,
+    };
+    LibraryData {
+        corner: Corner {
+            name: "tt_025C_1v80".to_string(),
+            process: "tt".to_string(),
+            vdd: 1.8,
+            temp: 25.0,
+            res: "typ".to_string(),
+            cap: "typ".to_string(),
+        },
+        models: "sky130A libs.tech/combined/continuous/parameters_fet_tt.spice".to_string(),
+        version: env!("CARGO_PKG_VERSION").to_string(),
+        cells: vec![inverter, trim],
+    }
+}
+
+fn written(name: &str) -> PathBuf {
+    let path = scratch(name).join("ke12__tt_025C_1v80.lib");
+    std::fs::write(&path, liberty::write(&library())).unwrap();
+    path
+}
+
+// LIBERTY TEXT
+
+#[test]
+fn header_states_units_and_thresholds() {
+    let text = liberty::write(&library());
+    assert!(text.starts_with("library (\"ke12__tt_025C_1v80\") {\n"), "{}", &text[..80]);
+    for line in [
+        "delay_model : \"table_lookup\";",
+        "time_unit : \"1ns\";",
+        "voltage_unit : \"1V\";",
+        "current_unit : \"1mA\";",
+        "leakage_power_unit : \"1nW\";",
+        "pulling_resistance_unit : \"1kohm\";",
+        "capacitive_load_unit (1, \"pf\");",
+        "input_threshold_pct_rise : 50.00000000;",
+        "output_threshold_pct_fall : 50.00000000;",
+        "slew_lower_threshold_pct_rise : 20.00000000;",
+        "slew_upper_threshold_pct_fall : 80.00000000;",
+        "slew_derate_from_library : 1.000000000;",
+        "nom_voltage : 1.800000000;",
+        "nom_temperature : 25.00000000;",
+        "default_operating_conditions : \"tt_025C_1v80\";",
+        "default_max_transition : 1.500000000;",
+        "voltage_map (\"VPB\", 1.800000000);",
+        "voltage_map (\"VNB\", 0.0000000000);",
+    ] {
+        assert!(text.contains(line), "no {}", line);
+    }
+    assert!(text.contains(&format!("/* keslice {} */", env!("CARGO_PKG_VERSION"))));
+    assert_eq!(text.matches("lu_table_template (\"del_").count(), 1);
+    assert!(text.contains("when : \"T0&!T1\";"));
+    assert!(text.contains("sdf_cond : \"T0 && !T1\";"));
+}
+
+#[test]
+fn writing_twice_gives_the_same_text() {
+    assert_eq!(liberty::write(&library()), liberty::write(&library()));
+}
+
+#[test]
+fn numbers_keep_ten_digits() {
+    assert_eq!(liberty::number(0.0), "0.0000000000");
+    assert_eq!(liberty::number(0.0143656), "0.01436560000");
+    assert_eq!(liberty::number(25.0), "25.00000000");
+    assert_eq!(liberty::number(-2.5e-7), "-0.0000002500000000");
+}
+
+// SPECIFY
+
+#[test]
+fn specify_holds_the_conditional_paths() {
+    let data = library();
+    let block = views::specify(&data.cells[1]);
+    assert!(block.contains("if (!T0 && !T1) (A => Y) = ("), "{}", block);
+    assert!(block.contains("if (T0 && !T1) (A => Y) = ("), "{}", block);
+    assert_eq!(block.matches("(A => Y)").count(), 3, "{}", block);
+
+    // inverter at slew 0.12 ns and load 0.008 pF
+    let arc = &data.cells[0].arcs[0];
+    let rise = arc.cell_rise.values[1][1];
+    let fall = arc.cell_fall.values[1][1];
+    let path = format!("(A => Y) = ({:.4}, {:.4});", rise, fall);
+    assert!(views::specify(&data.cells[0]).contains(&path), "{}", path);
+}
+
+#[test]
+fn conditions_translate_to_verilog() {
+    assert_eq!(views::verilog_condition("!T0&!T1").unwrap(), "!T0 && !T1");
+    assert_eq!(views::verilog_condition("EN !(A0|A1)").unwrap(), "EN && !(A0 || A1)");
+    assert_eq!(views::verilog_condition("(A+B)*C'").unwrap(), "(A || B) && !C");
+    assert!(views::verilog_condition("A&(B").is_err());
+}
+
+#[test]
+fn model_rewritten_twice_holds_one_block() {
+    let data = library();
+    let model = std::fs::read_to_string(root().join("cells/ke12_inv_1.v")).unwrap();
+    let source = "lib/ke12__tt_025C_1v80.lib";
+    let once = views::rewrite_model(&model, &data.cells[0], source).unwrap();
+    let twice = views::rewrite_model(&once, &data.cells[0], source).unwrap();
+    assert_eq!(once, twice);
+    assert_eq!(twice.matches("specify\n").count(), 2, "{}", twice);
+    assert_eq!(twice.matches("endmodule").count(), 1);
+    assert!(twice.contains("generated by keslice views from lib/ke12__tt_025C_1v80.lib"));
+    assert!(twice.contains("    assign Y = ~A;\n"));
+    assert!(twice.find("endspecify").unwrap() < twice.find("endmodule").unwrap());
+}
+
+#[test]
+fn model_without_endmodule_fails() {
+    let data = library();
+    let model = std::fs::read_to_string(root().join("cells/ke12_inv_1.v")).unwrap();
+    let cut = model.replace("endmodule", "");
+    let error = views::rewrite_model(&cut, &data.cells[0], "lib/x.lib").unwrap_err();
+    assert!(error.contains("endmodule"), "{}", error);
+}
+
+// READERS
+
+#[test]
+fn opensta_reads_the_library() {
+    let path = written("liberty_sta");
+    let script = path.with_file_name("read.tcl");
+    std::fs::write(
+        &script,
+        format!(
+            "read_liberty {}\nputs \"cells [llength [get_lib_cells ke12__tt_025C_1v80/*]]\"\n",
+            path.display()
+        ),
+    )
+    .unwrap();
+    let run = Command::new("sta").arg("-no_init").arg("-exit").arg(&script).output().expect("sta runs");
+    let log = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+    assert!(run.status.success(), "{}", log);
+    assert!(!log.contains("Warning") && !log.contains("Error"), "{}", log);
+    assert!(log.contains("cells 2"), "{}", log);
+}
+
+#[test]
+fn yosys_reads_the_library() {
+    let path = written("liberty_yosys");
+    let run = Command::new("yosys")
+        .arg("-q")
+        .arg("-p")
+        .arg(format!("read_liberty -lib {}", path.display()))
+        .output()
+        .expect("yosys runs");
+    let log = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+    assert!(run.status.success(), "{}", log);
+    assert!(!log.contains("ERROR"), "{}", log);
+}
