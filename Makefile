@@ -3,12 +3,13 @@
 CARGO    ?= cargo
 KESLICE  := target/release/keslice
 SIGNOFF  ?= signoff
-SOURCES  := $(wildcard src/*.rs src/cells/*.rs) Cargo.toml Cargo.lock template/ke12_row.toml
+SOURCES  := $(wildcard src/*.rs src/cells/*.rs src/char/*.rs) Cargo.toml Cargo.lock template/ke12_row.toml
 
 # Budgets of the check stages, in seconds
 BUDGET_UNIT    := 300
 BUDGET_CELLS   := 60
-BUDGET_SIGNOFF := 600
+BUDGET_CHAR    := 600
+BUDGET_SIGNOFF := 900
 
 # Runs a stage and prints its elapsed time beside its budget: $(call stage,name,budget,commands)
 define stage
@@ -17,30 +18,45 @@ define stage
 	  echo "== stage $(1): $$(( $$(date +%s) - start )) s of $(2) s, exit $$status"; exit $$status
 endef
 
-.PHONY: all cells signoff check unit views pending clean
+.PHONY: all cells extract char views signoff check unit check-cells check-char check-signoff pending clean
 
-all: cells signoff
+all: signoff
 
 $(KESLICE): $(SOURCES)
 	$(CARGO) build --release --locked
 
+# MAIN JOB
+# Cells and LEF, extraction, Liberty at every corner, Verilog specify delays, then sign-off.
 cells: $(KESLICE)
 	$(KESLICE) cells
 
-signoff: cells
+extract: cells
+	$(SIGNOFF) extract signoff/ke12.toml
+
+char: extract
+	$(KESLICE) char
+
+views: char
+	$(KESLICE) views
+
+signoff: views
 	$(SIGNOFF) run signoff/ke12.toml
 
 # CHECK STAGES
-check: unit views check-signoff pending
+# Views are built afresh under build/, so that sign-off's rebuilt check compares them with the
+# committed LEF and Liberty.
+check: unit check-cells check-char check-signoff pending
 
 unit:
-	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked)
+	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty)
 
-# Builds the views afresh under build/, so that sign-off's rebuilt check compares them with the committed LEF.
-views: $(KESLICE)
+check-cells: $(KESLICE)
 	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
 
-check-signoff: views
+check-char: check-cells
+	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(CARGO) test --release --locked --test char && $(KESLICE) char --lib build/lib)
+
+check-signoff: check-char
 	$(call stage,signoff ke12,$(BUDGET_SIGNOFF),$(SIGNOFF) run signoff/ke12.toml)
 
 pending:

@@ -37,8 +37,8 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
    * - R4
      - Loading the combined models took 7.6 to 9.2 s per ngspice session, against about 0.1 s for one transient. With a session per table point and edge, both corners needed about 5,700 sessions, 101 min on 8 cores and 405 min on 2.
      - serious
-     - Decks include the files of the corner's section directly, which gave the same delays on a test inverter (27.62 and 28.15 ps) in 0.41 s against 8.23 s. One session serves one cell, arc and corner and loops over points, edges, bisection steps and leakage states (about 150 sessions). ``doc/ci_budget.md`` keeps the stage times, core count, session count and load time. If the 2-core estimate passes 60 min, the comparison builds are measured at tt only, with that reason on their rows. Not built yet (``plan:review:R4``).
-     - The CI log's stage times against ``doc/ci_budget.md``, which ``make check`` prints for the stages that exist now. A characterisation test that counts sessions, and a test that holds the direct includes equal to the ``.lib`` form at one point. Not built yet (``plan:test:char_sessions``, ``plan:test:model_include``).
+     - Decks include the files of the corner's section directly, which gave the same delays on a test inverter (27.62 and 28.15 ps) in 0.41 s against 8.23 s. One session serves one cell, arc and corner and loops over points, edges, bisection steps and leakage states (about 150 sessions). ``doc/ci_budget.md`` keeps the stage times, core count, session count and load time. If the 2-core estimate passes 60 min, the comparison builds are measured at tt only, with that reason on their rows. Built in ``keslice char``: direct includes took 0.35 to 0.46 s a session against 8.14 s through ``.lib`` on this machine, and the four combinational cells need 44 sessions for both corners.
+     - The CI log's stage times against ``doc/ci_budget.md``. In ``tests/char.rs`` a test counts the sessions of the library plan (44) and of a small run (2), and another holds the direct includes to the ``.lib`` form at one point (the same delay to 0.1%).
    * - R5
      - The flipped slice mirrors the upright one, so the only tap wire that differs is the run between rows. For pins on tracks kA and kY the difference is 0.68 x \|11 - (kA + kY)\| um. At kA + kY = 11 removing the equal-length constraint changes nothing, and a two-track offset (1.36 um, about 0.14 fF on a 9 fF tap) moves the 29.65 ps stage by about 1.4%, which stays inside a 2% limit.
      - serious
@@ -57,8 +57,8 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
    * - R8
      - ke12_pnor8en_1 draws about 73 uA with one input high and 11 pA with none. A 100 ps integration window then adds about 13 fJ to a 16 fJ switching energy (a factor of 1.8).
      - moderate
-     - The leakage of the state on each side of the input edge is subtracted from the supply energy. Not built yet (``plan:review:R8``).
-     - The arcs check of ``signoff/ke12.toml`` on both Liberty files, and a hand calculation of one energy. Not built yet (``plan:view:liberty_tt``, ``plan:view:liberty_ss``, ``plan:test:pnor8en_energy``).
+     - The leakage of the state on each side of the input edge is subtracted from the supply energy. Built in ``keslice char``, which reads each side's supply current just before the edge and just before the next one.
+     - The arcs check of ``signoff/ke12.toml`` on both Liberty files, which passes for ke12_pnor8en_1 at tt and ss. The hand calculation of one energy is not built yet (``plan:review:R8``, ``plan:test:pnor8en_energy``).
    * - R9
      - An nfet gate capacitor alone loads a falling output more than a rising one. With code 3 equal to the fixed load, the fall to rise ratio moved by 1.27 between codes 0 and 3, about 12% at each end.
      - moderate

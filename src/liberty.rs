@@ -297,3 +297,233 @@ pub fn write(library: &LibraryData) -> String {
     text.push_str("}\n");
     text
 }
+
+// READING
+
+/// One Liberty group: `name (arguments) { attributes and groups }`.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Group {
+    pub name: String,
+    pub arguments: Vec<String>,
+    pub attributes: Vec<(String, Vec<String>)>,
+    pub groups: Vec<Group>,
+}
+
+impl Group {
+    pub fn attribute(&self, name: &str) -> Option<&str> {
+        self.attributes
+            .iter()
+            .find(|(key, _)| key == name)
+            .and_then(|(_, values)| values.first())
+            .map(String::as_str)
+    }
+
+    pub fn children<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |group| group.name == name)
+    }
+}
+
+fn tokens(text: &str) -> Result<Vec<String>, String> {
+    let mut found = Vec::new();
+    let mut characters = text.char_indices().peekable();
+    while let Some((at, character)) = characters.next() {
+        match character {
+            _ if character.is_whitespace() || character == '\\' => {}
+            '/' if matches!(characters.peek(), Some((_, '*'))) => {
+                let rest = &text[at + 2..];
+                let end = rest.find("*/").ok_or("a comment is not closed")?;
+                while characters.peek().is_some_and(|(position, _)| *position < at + 2 + end + 2) {
+                    characters.next();
+                }
+            }
+            '"' => {
+                let mut string = String::new();
+                loop {
+                    match characters.next() {
+                        Some((_, '"')) => break,
+                        Some((_, '\\')) if matches!(characters.peek(), Some((_, '\n'))) => {}
+                        Some((_, other)) => string.push(other),
+                        None => return Err("a string is not closed".into()),
+                    }
+                }
+                found.push(format!("\"{}", string));
+            }
+            '(' | ')' | '{' | '}' | ':' | ';' | ',' => found.push(character.to_string()),
+            _ => {
+                let mut word = character.to_string();
+                while let Some((_, next)) = characters.peek() {
+                    if next.is_whitespace() || "(){}:;,\"".contains(*next) {
+                        break;
+                    }
+                    word.push(*next);
+                    characters.next();
+                }
+                found.push(word);
+            }
+        }
+    }
+    Ok(found)
+}
+
+fn unquote(token: &str) -> String {
+    token.strip_prefix('"').unwrap_or(token).to_string()
+}
+
+fn group_body(tokens: &[String], at: &mut usize, group: &mut Group) -> Result<(), String> {
+    loop {
+        let Some(token) = tokens.get(*at) else {
+            return Err(format!("group {} is not closed", group.name));
+        };
+        if token == "}" {
+            *at += 1;
+            return Ok(());
+        }
+        let name = token.clone();
+        *at += 1;
+        match tokens.get(*at).map(String::as_str) {
+            Some(":") => {
+                *at += 1;
+                let value = tokens.get(*at).ok_or_else(|| format!("{} has no value", name))?;
+                group.attributes.push((name, vec![unquote(value)]));
+                *at += 1;
+                if tokens.get(*at).map(String::as_str) == Some(";") {
+                    *at += 1;
+                }
+            }
+            Some("(") => {
+                *at += 1;
+                let mut arguments = Vec::new();
+                while let Some(token) = tokens.get(*at) {
+                    *at += 1;
+                    match token.as_str() {
+                        ")" => break,
+                        "," => {}
+                        _ => arguments.push(unquote(token)),
+                    }
+                }
+                match tokens.get(*at).map(String::as_str) {
+                    Some("{") => {
+                        *at += 1;
+                        let mut child = Group {
+                            name,
+                            arguments,
+                            ..Default::default()
+                        };
+                        group_body(tokens, at, &mut child)?;
+                        group.groups.push(child);
+                    }
+                    Some(";") => {
+                        *at += 1;
+                        group.attributes.push((name, arguments));
+                    }
+                    other => return Err(format!("{} ( ... ) is followed by {:?}", name, other)),
+                }
+            }
+            other => return Err(format!("'{}' is followed by {:?}, not ':' or '('", name, other)),
+        }
+    }
+}
+
+/// Parses a Liberty file into its library group.
+pub fn parse(text: &str) -> Result<Group, String> {
+    let tokens = tokens(text)?;
+    let mut root = Group::default();
+    let mut at = 0;
+    let mut wrapped = tokens.clone();
+    wrapped.push("}".into());
+    group_body(&wrapped, &mut at, &mut root)?;
+    if at != wrapped.len() {
+        return Err("text follows the last group".into());
+    }
+    let library = root.children("library").next().cloned().ok_or("no library group")?;
+    Ok(library)
+}
+
+fn numbers(values: &[String], what: &str) -> Result<Vec<f64>, String> {
+    values
+        .iter()
+        .flat_map(|value| value.split(','))
+        .map(|value| value.trim().parse::<f64>().map_err(|_| format!("{}: '{}' is not a number", what, value)))
+        .collect()
+}
+
+fn read_table(group: &Group, what: &str) -> Result<Table, String> {
+    let find = |name: &str| {
+        group
+            .attributes
+            .iter()
+            .find(|(key, _)| key == name)
+            .map(|(_, values)| values.clone())
+            .ok_or_else(|| format!("{}: no {}", what, name))
+    };
+    let slews = numbers(&find("index_1")?, what)?;
+    let loads = numbers(&find("index_2")?, what)?;
+    let mut values = Vec::new();
+    for row in find("values")? {
+        let row = numbers(&[row], what)?;
+        if row.len() != loads.len() {
+            return Err(format!("{}: a row has {} values for {} loads", what, row.len(), loads.len()));
+        }
+        values.push(row);
+    }
+    if values.len() != slews.len() {
+        return Err(format!("{}: {} rows for {} slews", what, values.len(), slews.len()));
+    }
+    Ok(Table { slews, loads, values })
+}
+
+/// The delay arcs of every cell of a Liberty file, for the Verilog specify blocks. Transition
+/// and power tables are not read, and stand as copies of the delays.
+pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
+    let library = parse(text)?;
+    let mut cells = Vec::new();
+    for cell in library.children("cell") {
+        let name = cell.arguments.first().cloned().ok_or("a cell has no name")?;
+        let mut arcs = Vec::new();
+        for pin in cell.children("pin") {
+            let output = pin.arguments.first().cloned().unwrap_or_default();
+            for timing in pin.children("timing") {
+                let what = format!("{}/{}", name, output);
+                let related = timing.attribute("related_pin").ok_or_else(|| format!("{}: a timing group has no related_pin", what))?;
+                let sense = match timing.attribute("timing_sense") {
+                    Some("positive_unate") => Sense::Positive,
+                    Some("negative_unate") => Sense::Negative,
+                    other => return Err(format!("{}: timing_sense {:?} is not read here", what, other)),
+                };
+                let table = |group: &str| {
+                    timing
+                        .children(group)
+                        .next()
+                        .ok_or_else(|| format!("{}: no {} from {}", what, group, related))
+                        .and_then(|found| read_table(found, &what))
+                };
+                let cell_rise = table("cell_rise")?;
+                let cell_fall = table("cell_fall")?;
+                arcs.push(ArcData {
+                    related: related.to_string(),
+                    output: output.clone(),
+                    sense,
+                    when: timing.attribute("when").map(str::to_string),
+                    rise_transition: cell_rise.clone(),
+                    fall_transition: cell_fall.clone(),
+                    rise_power: cell_rise.clone(),
+                    fall_power: cell_fall.clone(),
+                    cell_rise,
+                    cell_fall,
+                });
+            }
+        }
+        cells.push(CellData {
+            name,
+            area: cell.attribute("area").and_then(|area| area.parse().ok()).unwrap_or(0.0),
+            inputs: Vec::new(),
+            outputs: Vec::new(),
+            arcs,
+            leakage: Vec::new(),
+        });
+    }
+    if cells.is_empty() {
+        return Err("the library holds no cell".into());
+    }
+    Ok(cells)
+}

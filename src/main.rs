@@ -1,16 +1,27 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use std::collections::BTreeMap;
+
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, row_tap_pitch, tech, write_views, Outputs};
+use keslice::{cell_views, cells, char, liberty, row_tap_pitch, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
-       keslice pitch [--template FILE]";
+       keslice pitch [--template FILE]
+       keslice char [--lib DIR] [--extracted DIR] [--work DIR] [--limits FILE] [--corner NAME ...] [CELL ...]
+       keslice views [--liberty FILE] [--verilog DIR]";
 
 struct Options {
     template: PathBuf,
     gds: PathBuf,
     lef: PathBuf,
+    lib: PathBuf,
+    extracted: PathBuf,
+    work: PathBuf,
+    limits: PathBuf,
+    liberty: PathBuf,
+    verilog: PathBuf,
+    corners: Vec<String>,
     cells: Vec<String>,
 }
 
@@ -19,6 +30,13 @@ fn options(arguments: &[String]) -> Result<Options, String> {
         template: PathBuf::from(DEFAULT_PATH),
         gds: PathBuf::from("build/gds"),
         lef: PathBuf::from("lef"),
+        lib: PathBuf::from("lib"),
+        extracted: PathBuf::from("build/extracted"),
+        work: char::default_work(),
+        limits: PathBuf::from("signoff/ke12.limits.toml"),
+        liberty: PathBuf::from("lib/ke12__tt_025C_1v80.lib"),
+        verilog: PathBuf::from("cells"),
+        corners: Vec::new(),
         cells: Vec::new(),
     };
     let mut words = arguments.iter();
@@ -33,6 +51,13 @@ fn options(arguments: &[String]) -> Result<Options, String> {
             "--template" => options.template = value("--template")?,
             "--gds" => options.gds = value("--gds")?,
             "--lef" => options.lef = value("--lef")?,
+            "--lib" => options.lib = value("--lib")?,
+            "--extracted" => options.extracted = value("--extracted")?,
+            "--work" => options.work = value("--work")?,
+            "--limits" => options.limits = value("--limits")?,
+            "--liberty" => options.liberty = value("--liberty")?,
+            "--verilog" => options.verilog = value("--verilog")?,
+            "--corner" => options.corners.push(value("--corner")?.display().to_string()),
             flag if flag.starts_with('-') => return Err(format!("unknown option {}\n{}", flag, USAGE)),
             name => options.cells.push(name.to_string()),
         }
@@ -76,8 +101,89 @@ fn run(arguments: &[String]) -> Result<(), String> {
             println!("{:.3}", pitch as f64 / 1000.0);
             Ok(())
         }
+        "char" => characterise(&options),
+        "views" => specify(&options),
         other => Err(format!("unknown command {}\n{}", other, USAGE)),
     }
+}
+
+/// Characterises the combinational cells at every corner of the specification and writes one
+/// Liberty file per corner.
+fn characterise(options: &Options) -> Result<(), String> {
+    let kit = kit()?;
+    let template = Template::load(&options.template)?;
+    let mut corners = char::corners(&options.limits)?;
+    if !options.corners.is_empty() {
+        for name in &options.corners {
+            if !corners.iter().any(|corner| &corner.name == name) {
+                return Err(format!("{} has no corner {}", options.limits.display(), name));
+            }
+        }
+        corners.retain(|corner| options.corners.contains(&corner.name));
+    }
+    let mut specs = char::cells::combinational();
+    if !options.cells.is_empty() {
+        for name in &options.cells {
+            if !specs.iter().any(|spec| &spec.name == name) {
+                return Err(format!("no characterisation is set up for cell '{}'", name));
+            }
+        }
+        specs.retain(|spec| options.cells.contains(&spec.name));
+    }
+
+    let mut areas = BTreeMap::new();
+    for spec in &specs {
+        let cell = cells::build(&spec.name, &template)?;
+        areas.insert(spec.name.clone(), cell.width as f64 * cell.height as f64 / 1.0e6);
+    }
+
+    let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    let started = std::time::Instant::now();
+    let (libraries, sessions) = char::characterise(&kit, &corners, &specs, &options.extracted, &options.work, &areas, workers)?;
+    println!(
+        "characterised {} cells at {} corners in {} ngspice sessions on {} workers, {:.1} s",
+        specs.len(),
+        corners.len(),
+        sessions,
+        workers,
+        started.elapsed().as_secs_f64()
+    );
+
+    let views: Vec<View> = libraries
+        .iter()
+        .map(|library| View {
+            path: options.lib.join(format!("{}.lib", library.name())),
+            bytes: liberty::write(library).into_bytes(),
+        })
+        .collect();
+    write_views(&views)?;
+    for view in &views {
+        println!("wrote {}", view.path.display());
+    }
+    Ok(())
+}
+
+/// Writes the specify blocks of the Verilog models from the typical Liberty.
+fn specify(options: &Options) -> Result<(), String> {
+    let text = std::fs::read_to_string(&options.liberty)
+        .map_err(|error| format!("{}: {}", options.liberty.display(), error))?;
+    let cells = liberty::read_delays(&text).map_err(|error| format!("{}: {}", options.liberty.display(), error))?;
+    let source = options.liberty.display().to_string();
+    let mut updated = Vec::new();
+    for cell in &cells {
+        let path = options.verilog.join(format!("{}.v", cell.name));
+        let model = std::fs::read_to_string(&path).map_err(|error| format!("{}: {}", path.display(), error))?;
+        let rewritten = views::rewrite_model(&model, cell, &source).map_err(|error| format!("{}: {}", path.display(), error))?;
+        updated.push(View {
+            path,
+            bytes: rewritten.into_bytes(),
+        });
+    }
+    write_views(&updated)?;
+    for view in &updated {
+        println!("wrote {}", view.path.display());
+    }
+    Ok(())
 }
 
 fn main() -> ExitCode {

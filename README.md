@@ -8,9 +8,11 @@ At present the package builds the row template, the tech table and the five cent
 
 | command | what it does |
 |---|---|
-| `make` | builds the cells (GDS in `build/gds`, LEF in `lef/`) and runs `signoff run signoff/ke12.toml` on the embedded defaults |
-| `make check` | the test command: `cargo test`, then the cells and their LEF, then `signoff run signoff/ke12.toml`, then a print of `signoff/pending` |
+| `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `lef/`), extraction by `signoff extract`, Liberty in `lib/`, Verilog `specify` delays in `cells/`, then `signoff run signoff/ke12.toml` |
+| `make check` | the test command: the unit tests, the cells and their LEF, extraction with the characteriser's tests and a characterisation into `build/lib`, `signoff run signoff/ke12.toml`, and last a print of `signoff/pending` |
 | `keslice cells` | the generator, which draws every built cell from `template/ke12_row.toml` |
+| `keslice char` | characterises the combinational cells at every corner of `signoff/ke12.limits.toml` and writes one Liberty file per corner |
+| `keslice views` | writes the `specify` blocks of the Verilog models from the typical Liberty |
 | `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the drawn cells |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
@@ -43,12 +45,12 @@ CI prints the file last. No release is cut while it holds a row.
 | `template/` | `ke12_row.toml`, every number of the row | yes |
 | `cells/` | schematics and Verilog models | six cells |
 | `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and six cells |
-| `lib/` | tt and ss Liberty, committed and rebuilt by sign-off | not yet |
+| `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | four combinational cells |
 | `solver/` | `solve.py`, its requirements and its tests | not yet |
 | `benches/` | ngspice testbenches | `dlytrim_balance.sp`, `dff_sampling.sp` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configurations, locked limits, pending list | `ke12.toml`, limits, pending |
 | `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | `tests/cases/` (bad templates and made-up kit folders named nokit), `tests/faults/` (the EN and A0 exchange in ke12_pnor8en_1) |
-| `doc/` | design notes, `design_review.rst`, `ci_budget.md`, results | review table and CI budget |
+| `doc/` | design notes, `design_review.rst`, `ci_budget.md`, results | cell notes, characterisation, review table and CI budget |
 
 Build output goes to `build/`, which is never committed.

@@ -4,17 +4,18 @@ CI must end within 60 minutes, and we aim for 40 minutes on the 8-core runner. E
 
 ## Measured
 
-The run below is `bash .ci/run` on a fresh clone of main with an empty HOME, so cargo fetched every crate into `build/cargo` first. The machine had 8 cores, and the configuration held six cells, two benches at two corners and one fault.
+The run below is `make check` in the working tree on a machine with 8 cores. The clean-clone run of `.ci/run` with an empty HOME adds the crate download and build to the unit-test stage (about 30 s before the characteriser existed).
 
 | stage | budget (s) | measured (s) |
 |---|---|---|
-| unit tests (`cargo test --release`, including the crate download and build) | 300 | 30 |
+| unit tests (`cargo test --release` of the library, views and Liberty tests) | 300 | 4 |
 | cells and LEF (`keslice cells` into `build/`) | 60 | 0 |
-| `signoff run signoff/ke12.toml` (the spec group's two benches took 38 s of it) | 600 | 51 |
-| whole of `make check` | 2400 | 81 |
+| extraction, the characteriser's tests and `keslice char` into `build/lib` | 600 | 149 |
+| `signoff run signoff/ke12.toml` (six cells, two benches, arcs at two corners, one fault) | 900 | 62 |
+| whole of `make check` | 2400 | about 215 |
 
-The project's own code runs no ngspice session yet. Sign-off runs the two benches in four sessions (dlytrim_balance and dff_sampling, each at tt and ss), and the dff_sampling session holds 44 transients because of its two bisections. Its decks take the models through sign-off, so the model load time per session of the characteriser has not been measured here. Characterisation, the ke12 block, the datapath, the sky130hd block and `signoff run signoff/tdc16.toml` are not built yet and have no measured time.
+Characterisation of the four combinational cells took 44 ngspice sessions and 135.6 s on 8 workers, with 16.3 minutes of processor time (the run before, `time keslice char`). Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`. The characteriser's tests run 14 more sessions. Sign-off runs the two benches in four more (dlytrim_balance and dff_sampling, each at tt and ss). The ke12 block, the datapath, the sky130hd block and `signoff run signoff/tdc16.toml` are not built yet and have no measured time.
 
 ## Estimate for 2 cores
 
-The unit-test stage is bound by compiling the crates, which uses every core, so we expect about four times its time on 2 cores (about 2 minutes). The sign-off run spreads its cells and benches over the cores, so we expect about three times its time on 2 cores (about 2.5 minutes). The whole run is therefore about 5 minutes on 2 cores, far inside the budget. The estimate has to be redone once characterisation and the placed-and-routed builds exist.
+Characterisation is bound by processor time, so on 2 cores it should take about 16.3 / 2, a little over 8 minutes. Sign-off spreads its cells and benches over the cores and should take about three times as long (about 3 minutes). The unit-test stage, with its crate build, should take about 2 minutes. The whole run is therefore about 14 minutes on 2 cores, inside the 40-minute aim. The estimate has to be redone once the flip-flop's sequential arcs and the placed-and-routed builds exist.

@@ -1,0 +1,33 @@
+# Characterisation
+
+`keslice char` writes `lib/ke12__tt_025C_1v80.lib` and `lib/ke12__ss_100C_1v60.lib` from the netlists that `signoff extract signoff/ke12.toml` leaves in `build/extracted`. The schematic is never characterised. The corners are read from the specification's `signoff/ke12.limits.toml`, and `keslice views` then writes the `specify` blocks of the Verilog models from the typical file.
+
+## Decks and sessions
+
+Every deck includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` directly. For the ss corner the kit's typical passive files are swapped for the high ones that the corner names. Loading the models this way took 0.35 to 0.46 s a session against 8.14 s through `.lib`, in a one-resistor deck on this machine. A cargo test holds the two forms to the same delay at one point.
+
+One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. That is 22 sessions a corner and 44 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
+
+## Measurements
+
+- Input edges are straight ramps. The slew index is the 20% to 80% time, so the whole ramp lasts the slew over 0.6, as the Liberty's `ramp` driver waveform states.
+- Delays are taken at 50% of the swing and transitions from 20% to 80%. The tables are 7 by 7, slews from 0.01 to 1.5 ns and loads in geometric steps up to a maximum that suits the cell's drive (0.18 pF for ke12_inv_1, 0.12 pF for ke12_nor2b_1 and ke12_dlytrim_1, 0.04 pF for ke12_pnor8en_1).
+- Each edge is given ten output time constants of the cell's weakest drive at the slow corner to settle, so that the states on both sides of it are static.
+- Internal energy is the supply energy over the edge, less the leakage of the state before the input's 50% point and of the state after it, and less the load's CV2 when the supply charges the load. The leakage of each side is read from the supply current just before the edge and just before the next one. For ke12_pnor8en_1, whose static current differs by about seven decades between states, this is what keeps the switching energy clean.
+- Input capacitance is the charge that the input source delivers over an edge, divided by the swing, at the third slew and load of the table with the other inputs in the arc's sensitising state.
+- Leakage is the supply power at an operating point for every input state. ke12_pnor8en_1 has nine inputs, so its files hold 512 states.
+
+## Arcs
+
+| cell | arcs |
+|---|---|
+| ke12_inv_1 | A to Y, negative unate |
+| ke12_nor2b_1 | A to Y (B_N high), negative unate; B_N to Y (A low), positive unate |
+| ke12_dlytrim_1 | A to Y at each trim code, with `when` on T0 and T1, and an unconditional arc that takes, at every table point, the code with the largest mean of rise and fall delay |
+| ke12_pnor8en_1 | A0 to A7 to Y (EN high, the others low), negative unate; EN to Y (every A low), positive unate |
+
+ke12_dff_1 is not characterised yet, and ke12_tap_1 has no logic.
+
+## Checks
+
+`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. Two figures are compared with a hand calculation in `tests/char.rs`. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF.
