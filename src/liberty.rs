@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use crate::char::model::{ArcData, CellData, LibraryData, Sense, Table};
+use crate::char::model::{ArcData, CellData, LibraryData, Sense, Table, TimingType};
 use crate::views::verilog_condition;
 
 // NUMBERS
@@ -238,6 +238,7 @@ fn timing(text: &mut String, arc: &ArcData, delays: &Templates) {
     let sense = match arc.sense {
         Sense::Positive => "positive_unate",
         Sense::Negative => "negative_unate",
+        Sense::NonUnate => "non_unate",
     };
     attribute(text, indent, "timing_sense", &quoted(sense));
     attribute(text, indent, "timing_type", "\"combinational\"");
@@ -484,10 +485,15 @@ pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
             let output = pin.arguments.first().cloned().unwrap_or_default();
             for timing in pin.children("timing") {
                 let what = format!("{}/{}", name, output);
+                let kind = timing.attribute("timing_type").unwrap_or("combinational");
+                if kind != "combinational" && kind != "rising_edge" {
+                    continue; // constraints, which the specify block takes from elsewhere
+                }
                 let related = timing.attribute("related_pin").ok_or_else(|| format!("{}: a timing group has no related_pin", what))?;
                 let sense = match timing.attribute("timing_sense") {
                     Some("positive_unate") => Sense::Positive,
                     Some("negative_unate") => Sense::Negative,
+                    Some("non_unate") => Sense::NonUnate,
                     other => return Err(format!("{}: timing_sense {:?} is not read here", what, other)),
                 };
                 let table = |group: &str| {
@@ -499,10 +505,15 @@ pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
                 };
                 let cell_rise = table("cell_rise")?;
                 let cell_fall = table("cell_fall")?;
+                let timing_type = match timing.attribute("timing_type") {
+                    Some("rising_edge") => TimingType::RisingEdge,
+                    _ => TimingType::Combinational,
+                };
                 arcs.push(ArcData {
                     related: related.to_string(),
                     output: output.clone(),
                     sense,
+                    timing_type,
                     when: timing.attribute("when").map(str::to_string),
                     rise_transition: cell_rise.clone(),
                     fall_transition: cell_fall.clone(),
@@ -520,6 +531,9 @@ pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
             outputs: Vec::new(),
             arcs,
             leakage: Vec::new(),
+            sequential: None,
+            constraints: Vec::new(),
+            notes: Vec::new(),
         });
     }
     if cells.is_empty() {

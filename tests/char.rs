@@ -2,7 +2,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use keslice::char::cells::{combinational, CellSpec};
-use keslice::char::model::{ArcData, Corner, Sense, Table};
+use keslice::char::model::{ArcData, Corner, Sense, Table, TimingType};
 use keslice::char::{characterise, corners, deck, models, plan, run, slowest};
 
 fn root() -> PathBuf {
@@ -112,6 +112,7 @@ fn coded(when: &str, rise: f64, fall: f64) -> ArcData {
         related: "A".into(),
         output: "Y".into(),
         sense: Sense::Negative,
+        timing_type: TimingType::Combinational,
         when: Some(when.into()),
         cell_rise: flat(rise),
         cell_fall: flat(fall),

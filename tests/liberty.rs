@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use keslice::char::model::{
-    ArcData, CellData, Corner, InputPin, LibraryData, Leakage, OutputPin, Sense, Table,
+    ArcData, CellData, Corner, InputPin, LibraryData, Leakage, OutputPin, Sense, Table, TimingType,
 };
 use keslice::{liberty, views};
 
@@ -38,6 +38,7 @@ fn arc(related: &str, when: Option<&str>, scale: f64) -> ArcData {
         related: related.to_string(),
         output: "Y".to_string(),
         sense: Sense::Negative,
+        timing_type: TimingType::Combinational,
         when: when.map(str::to_string),
         cell_rise: table(0.02 * scale, 0.3, 6.0 * scale),
         cell_fall: table(0.015 * scale, 0.25, 4.0 * scale),
@@ -53,6 +54,9 @@ fn input(name: &str, capacitance: f64) -> InputPin {
         name: name.to_string(),
         rise_capacitance: capacitance * 1.04,
         fall_capacitance: capacitance * 0.96,
+        clock: false,
+        min_pulse_width_high: None,
+        min_pulse_width_low: None,
     }
 }
 
@@ -79,6 +83,9 @@ fn library() -> LibraryData {
         outputs: vec![output("(!A)")],
         arcs: vec![arc("A", None, 1.0)],
         leakage: vec![leakage("A", 0.011), leakage("!A", 0.0002)],
+        sequential: None,
+        constraints: Vec::new(),
+        notes: Vec::new(),
     };
     let mut trim_leakage = Vec::new();
     for a in ["!A", "A"] {
@@ -99,6 +106,9 @@ fn library() -> LibraryData {
             arc("A", None, 2.0),
         ],
         leakage: trim_leakage,
+        sequential: None,
+        constraints: Vec::new(),
+        notes: Vec::new(),
     };
     LibraryData {
         corner: Corner {

@@ -126,7 +126,7 @@ pub fn arc_deck(cell: &CellSpec, arc: &ArcSpec, corner: &Corner, cards: &[String
     let source = format!("i(v{})", arc.related.to_ascii_lowercase());
     let (first_out, second_out) = match arc.sense {
         Sense::Negative => ("fall", "rise"),
-        Sense::Positive => ("rise", "fall"),
+        Sense::Positive | Sense::NonUnate => ("rise", "fall"),
     };
 
     deck.push_str(".control\n");

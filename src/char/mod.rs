@@ -8,7 +8,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use cells::{condition, ArcSpec, CellSpec};
-use model::{ArcData, CellData, Corner, InputPin, Leakage, LibraryData, OutputPin, Sense, Table};
+use model::{ArcData, CellData, Corner, InputPin, Leakage, LibraryData, OutputPin, Sense, Table, TimingType};
 use run::{Session, Values};
 
 /// The point at which input capacitance is read from an arc session: the third slew and load.
@@ -136,12 +136,13 @@ fn table(cell: &CellSpec, values: &Values, session: &str, key: &str, scale: f64)
 pub fn arc_data(cell: &CellSpec, arc: &ArcSpec, values: &Values, session: &str) -> Result<ArcData, String> {
     let (rising, falling) = match arc.sense {
         Sense::Negative => ("second", "first"),
-        Sense::Positive => ("first", "second"),
+        Sense::Positive | Sense::NonUnate => ("first", "second"),
     };
     Ok(ArcData {
         related: arc.related.clone(),
         output: arc.output.clone(),
         sense: arc.sense,
+        timing_type: TimingType::Combinational,
         when: arc.when.clone(),
         cell_rise: table(cell, values, session, &format!("delay_{}", rising), 1e9)?,
         cell_fall: table(cell, values, session, &format!("delay_{}", falling), 1e9)?,
@@ -195,6 +196,9 @@ pub fn assemble(plan: &Plan, cells: &[CellSpec], values: &[Values], areas: &BTre
             }],
             arcs: Vec::new(),
             leakage: Vec::new(),
+            sequential: None,
+            constraints: Vec::new(),
+            notes: Vec::new(),
         })
         .collect();
     let mut capacitance: BTreeMap<(usize, String), (f64, f64)> = BTreeMap::new();
@@ -244,6 +248,9 @@ pub fn assemble(plan: &Plan, cells: &[CellSpec], values: &[Values], areas: &BTre
                 name: input.clone(),
                 rise_capacitance: rise,
                 fall_capacitance: fall,
+                clock: false,
+                min_pulse_width_high: None,
+                min_pulse_width_low: None,
             });
         }
         if cell.slowest_default {

@@ -13,6 +13,13 @@ pub struct Corner {
 pub enum Sense {
     Positive,
     Negative,
+    NonUnate,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum TimingType {
+    Combinational,
+    RisingEdge,
 }
 
 /// A table indexed by input transition (ns) and output load (pF).
@@ -29,6 +36,7 @@ pub struct ArcData {
     pub related: String,      // input pin
     pub output: String,       // output pin
     pub sense: Sense,
+    pub timing_type: TimingType,
     pub when: Option<String>, // Liberty condition on the side inputs, None for an unconditional arc
     pub cell_rise: Table,     // ns, output rising
     pub cell_fall: Table,
@@ -43,6 +51,35 @@ pub struct InputPin {
     pub name: String,
     pub rise_capacitance: f64, // pF
     pub fall_capacitance: f64,
+    pub clock: bool,
+    pub min_pulse_width_high: Option<f64>, // ns
+    pub min_pulse_width_low: Option<f64>,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ConstraintKind {
+    SetupRising,
+    HoldRising,
+}
+
+/// Setup or hold of a data pin against the rising clock. Tables are indexed by the related
+/// (clock) transition in `slews` and the constrained (data) transition in `loads`, both ns.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Constraint {
+    pub related: String, // CLK
+    pub pin: String,     // D
+    pub kind: ConstraintKind,
+    pub rise_constraint: Table, // data rising
+    pub fall_constraint: Table, // data falling
+}
+
+/// The state of an edge-triggered flip-flop, as Liberty's ff group states it.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sequential {
+    pub state: String,          // IQ
+    pub state_inverted: String, // IQN
+    pub clocked_on: String,     // CLK
+    pub next_state: String,     // D
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -66,6 +103,9 @@ pub struct CellData {
     pub outputs: Vec<OutputPin>,
     pub arcs: Vec<ArcData>,
     pub leakage: Vec<Leakage>,
+    pub sequential: Option<Sequential>,
+    pub constraints: Vec<Constraint>,
+    pub notes: Vec<String>, // written as comments in the cell's group
 }
 
 /// Everything that one Liberty file holds.
