@@ -3,6 +3,7 @@ pub mod deck;
 pub mod model;
 pub mod models;
 pub mod run;
+pub mod seq;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};

@@ -1,0 +1,626 @@
+use std::fmt::Write;
+use std::path::Path;
+
+use super::cells::geometric;
+use super::deck::timing;
+use super::model::{
+    ArcData, CellData, Constraint, ConstraintKind, Corner, InputPin, Leakage, OutputPin, Sense, Sequential, Table,
+    TimingType,
+};
+use super::run::{Session, Values};
+
+/// Halvings of every setup, hold and pulse-width search.
+pub const BISECTION_STEPS: usize = 20;
+
+/// A rising-edge flip-flop with outputs Q and Q_N.
+#[derive(Clone, Debug, PartialEq)]
+pub struct FlopSpec {
+    pub name: String,
+    pub clock_slews: Vec<f64>,     // ns, clock-to-output tables
+    pub loads: Vec<f64>,           // pF
+    pub constraint_slews: Vec<f64>, // ns, both indices of the setup and hold tables
+    pub pulse_slew: f64,           // ns, clock transition of the pulse-width search
+    pub drive_kohm: f64,
+}
+
+pub fn flops() -> Vec<FlopSpec> {
+    vec![FlopSpec {
+        name: "ke12_dff_1".into(),
+        clock_slews: geometric(0.01, 1.5),
+        loads: geometric(0.0005, 0.12),
+        constraint_slews: vec![0.01, 0.1, 0.5],
+        pulse_slew: 0.1,
+        drive_kohm: 12.0,
+    }]
+}
+
+/// What decides a pass in every search: 1.5 ns after the deciding clock edge, plus the slower
+/// of the two ramps, Q lies within 10% of the rail that it must hold or take.
+pub const SETTLE_AFTER_CLOCK: f64 = 1.5e-9;
+
+fn header(title: &str, cards: &[String], corner: &Corner, netlist: &Path) -> String {
+    let mut deck = format!("* keslice char: {}\n", title);
+    for card in cards {
+        deck.push_str(card);
+        deck.push('\n');
+    }
+    let _ = writeln!(deck, ".temp {}", corner.temp);
+    let _ = writeln!(deck, ".param vdd={}", corner.vdd);
+    let _ = writeln!(deck, ".include \"{}\"", netlist.display());
+    deck.push_str("VPWR vpwr 0 {vdd}\n");
+    deck
+}
+
+/// Instance with the ports read from the extracted netlist.
+fn instance(ports: &[String], name: &str) -> Result<String, String> {
+    let mut nodes = Vec::new();
+    for port in ports {
+        nodes.push(match port.as_str() {
+            "VGND" | "VNB" => "0",
+            "VPWR" | "VPB" => "vpwr",
+            "CLK" => "clk",
+            "D" => "d",
+            "Q" => "q",
+            "Q_N" => "qn",
+            other => return Err(format!("{}: port {} is not a flip-flop port", name, other)),
+        });
+    }
+    Ok(format!("X0 {} {}\n", nodes.join(" "), name))
+}
+
+/// A piecewise-linear source from (time, level) corners, levels as fractions of vdd.
+fn pwl(name: &str, node: &str, corners: &[(f64, f64)], vdd: f64) -> String {
+    let points: Vec<String> = corners.iter().map(|(time, level)| format!("{:e} {}", time, level * vdd)).collect();
+    format!("V{} {} 0 pwl({})\n", name, node, points.join(" "))
+}
+
+/// A full swing between `from` and `to` starting at `start` and lasting `ramp`.
+fn edge(points: &mut Vec<(f64, f64)>, start: f64, ramp: f64, to: f64) {
+    let from = points.last().map(|point| point.1).unwrap_or(0.0);
+    points.push((start, from));
+    points.push((start + ramp, to));
+}
+
+// CLOCK TO OUTPUT
+
+/// One session per output: three clock edges capture 0, 1 and 0. The second edge gives the
+/// output's rise (Q) or fall (Q_N) and the third the other, with the load on that output only.
+pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
+    let title = format!("{} CLK to {} at {}", flop.name, output, corner.name);
+    let vdd = corner.vdd;
+    let half = vdd / 2.0;
+    let node = if output == "Q" { "q" } else { "qn" };
+    let mut deck = header(&title, cards, corner, netlist);
+    deck.push_str(&instance(ports, &flop.name)?);
+    deck.push_str(".control\n");
+
+    for (i, slew) in flop.clock_slews.iter().enumerate() {
+        for (j, load) in flop.loads.iter().enumerate() {
+            let t = timing(*slew, *load, flop.drive_kohm);
+            let phase = t.second - t.first; // clock high or low
+            let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * 2.0 * phase).collect();
+
+            // clock: three pulses; data: 0, 1, 0, changed in the middle of each low phase
+            let mut clock = vec![(0.0, 0.0)];
+            for start in &edges {
+                edge(&mut clock, *start, t.ramp, 1.0);
+                edge(&mut clock, start + phase, t.ramp, 0.0);
+            }
+            let mut data = vec![(0.0, 0.0)];
+            edge(&mut data, edges[0] + 1.5 * phase, 50e-12, 1.0);
+            edge(&mut data, edges[1] + 1.5 * phase, 50e-12, 0.0);
+            let stop = edges[2] + 2.0 * phase;
+
+            deck.push_str("destroy all\n");
+            deck.push_str("reset\n");
+            let _ = write!(deck, "alter @c_load[capacitance]={:e}\n", load * 1e-12);
+            deck.push_str(&alter_pwl("vclk", &clock, vdd));
+            deck.push_str(&alter_pwl("vd", &data, vdd));
+            let _ = writeln!(deck, "tran {:e} {:e} 0 {:e}", t.max_step, stop, t.max_step);
+
+            // output rises at the second edge for Q and falls for Q_N
+            let (second_out, third_out) = if output == "Q" { ("rise", "fall") } else { ("fall", "rise") };
+            for (label, index, out) in [("second", 1usize, second_out), ("third", 2usize, third_out)] {
+                let start = edges[index];
+                let before = start - 20e-12;
+                let after = start + 2.0 * phase - 5e-12;
+                let middle = start + t.ramp / 2.0;
+                let (from, to) = if out == "rise" { (0.2 * vdd, 0.8 * vdd) } else { (0.8 * vdd, 0.2 * vdd) };
+                let _ = writeln!(deck, "meas tran delay_{label} trig v(clk) val={half} rise=1 td={before:e} targ v({node}) val={half} {out}=1 td={before:e}");
+                let _ = writeln!(deck, "meas tran slew_{label} trig v({node}) val={from} {out}=1 td={before:e} targ v({node}) val={to} {out}=1 td={before:e}");
+                let _ = writeln!(deck, "meas tran charge_{label} integ i(vpwr) from={before:e} to={after:e}");
+                let _ = writeln!(deck, "meas tran leak_before_{label} find i(vpwr) at={before:e}");
+                let _ = writeln!(deck, "meas tran leak_after_{label} find i(vpwr) at={after:e}");
+                let load_energy = if out == "rise" { load * 1e-12 * vdd * vdd } else { 0.0 };
+                let _ = writeln!(
+                    deck,
+                    "let energy_{label} = -{vdd}*(charge_{label} - leak_before_{label}*{:e} - leak_after_{label}*{:e}) - {load_energy:e}",
+                    middle - before,
+                    after - middle
+                );
+                for key in ["delay", "slew", "energy"] {
+                    let _ = writeln!(deck, "echo \"ks {i} {j} {key}_{label} $&{key}_{label}\"");
+                }
+            }
+
+            // clock pin charge over the second rising and falling clock edges
+            if i == 2 && j == 2 {
+                let rise = edges[1];
+                let fall = edges[1] + phase;
+                let _ = writeln!(deck, "meas tran clock_rise integ i(vclk) from={:e} to={:e}", rise - 20e-12, fall - 5e-12);
+                let _ = writeln!(deck, "meas tran clock_fall integ i(vclk) from={:e} to={:e}", fall - 20e-12, fall + phase - 5e-12);
+                let _ = writeln!(deck, "let capacitance_rise = abs(clock_rise)/{vdd}");
+                let _ = writeln!(deck, "let capacitance_fall = abs(clock_fall)/{vdd}");
+                let _ = writeln!(deck, "echo \"ks {i} {j} clock_capacitance_rise $&capacitance_rise\"");
+                let _ = writeln!(deck, "echo \"ks {i} {j} clock_capacitance_fall $&capacitance_fall\"");
+            }
+        }
+    }
+    deck.push_str("quit\n.endc\n");
+    deck.push_str(&sources(&flop.loads, node));
+    deck.push_str(".end\n");
+    Ok(deck)
+}
+
+/// Sources and load that the control block alters; the load sits on one output only.
+fn sources(loads: &[f64], node: &str) -> String {
+    let mut text = String::new();
+    text.push_str("Vclk clk 0 pwl(0 0 1n 0)\n");
+    text.push_str("Vd d 0 pwl(0 0 1n 0)\n");
+    let _ = writeln!(text, "C_load {} 0 {:e}", node, loads[0] * 1e-12);
+    text
+}
+
+fn alter_pwl(source: &str, corners: &[(f64, f64)], vdd: f64) -> String {
+    let points: Vec<String> = corners.iter().map(|(time, level)| format!("{:e} {}", time, level * vdd)).collect();
+    format!("alter @{}[pwl] = [ {} ]\n", source, points.join(" "))
+}
+
+// SEARCHES
+
+/// What a search varies and what it must see.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Search {
+    Setup { data_rises: bool },
+    Hold { data_rises: bool },
+    PulseHigh { data_rises: bool },
+    PulseLow { data_rises: bool },
+}
+
+/// A stimulus corner: time, level as a fraction of vdd, and how the searched time x moves it
+/// (-1, 0 or +1 times x).
+pub type Corner3 = (f64, f64, i8);
+
+/// One trial's stimulus for the searched time x: clock and data corners, the value that Q must
+/// show, and when it is read (with its own shift). The first clock edge, at 0.2 ns, captures
+/// the old value in every search.
+pub struct Trial {
+    pub clock: Vec<Corner3>,
+    pub data: Vec<Corner3>,
+    pub expect: f64,
+    pub check: (f64, i8),
+}
+
+fn ramp_to(points: &mut Vec<Corner3>, start: f64, ramp: f64, to: f64, shift: i8) {
+    let from = points.last().map(|point| point.1).unwrap_or(0.0);
+    points.push((start, from, shift));
+    points.push((start + ramp, to, shift));
+}
+
+pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
+    let long = 4.0e-9;
+    let first = 0.2e-9;
+    let data_rises = match search {
+        Search::Setup { data_rises } | Search::Hold { data_rises } | Search::PulseHigh { data_rises } | Search::PulseLow { data_rises } => data_rises,
+    };
+    let old = if data_rises { 0.0 } else { 1.0 };
+    let new = 1.0 - old;
+    let mut clock = vec![(0.0, 0.0, 0)];
+    let mut data = vec![(0.0, old, 0)];
+    ramp_to(&mut clock, first, clock_ramp, 1.0, 0);
+    ramp_to(&mut clock, first + long / 2.0, clock_ramp, 0.0, 0);
+    let capture = first + long;
+    let clock_middle = capture + clock_ramp / 2.0;
+    let settle = SETTLE_AFTER_CLOCK + clock_ramp.max(data_ramp);
+
+    let check = match search {
+        Search::Setup { .. } => {
+            // data reaches 50% x before the clock's 50%, and Q must take it
+            ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
+            ramp_to(&mut data, clock_middle - data_ramp / 2.0, data_ramp, new, -1);
+            (clock_middle + settle, 0)
+        }
+        Search::Hold { .. } => {
+            // the new value is set in the low phase; data leaves it x after the clock's 50%
+            ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
+            ramp_to(&mut data, first + clock_ramp + 0.3e-9, data_ramp, new, 0);
+            ramp_to(&mut data, clock_middle - data_ramp / 2.0, data_ramp, old, 1);
+            (clock_middle + settle, 1)
+        }
+        Search::PulseHigh { .. } => {
+            // after a normal low phase, a high pulse x wide (50% to 50%) must pass the value on
+            ramp_to(&mut data, first + long / 2.0 + clock_ramp, data_ramp, new, 0);
+            ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
+            ramp_to(&mut clock, capture, clock_ramp, 0.0, 1);
+            (capture + clock_ramp + settle, 1)
+        }
+        Search::PulseLow { .. } => {
+            // the data changes while the clock is high; a low pulse x wide must let the master
+            // take it before the next rising edge
+            ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
+            ramp_to(&mut data, capture + long / 4.0, data_ramp, new, 0);
+            ramp_to(&mut clock, capture + long / 2.0, clock_ramp, 0.0, 0);
+            ramp_to(&mut clock, capture + long / 2.0, clock_ramp, 1.0, 1);
+            (capture + long / 2.0 + clock_ramp + settle, 1)
+        }
+    };
+    Trial {
+        clock,
+        data,
+        expect: new,
+        check,
+    }
+}
+
+/// Brackets of each search, in seconds: x at which the trial must pass, and at which it must
+/// fail. The narrowest pulse is one clock ramp wide, a triangle, because a narrower one would
+/// put its edges out of order.
+pub fn bracket(search: Search, clock_ramp: f64) -> (f64, f64) {
+    match search {
+        Search::Setup { .. } => (0.8e-9, -0.4e-9),
+        Search::Hold { .. } => (0.8e-9, -0.4e-9),
+        Search::PulseHigh { .. } | Search::PulseLow { .. } => (1.5e-9, clock_ramp + 1e-12),
+    }
+}
+
+/// Control lines of one trial at the searched time held in the vector x.
+fn trial_lines(deck: &mut String, trial: &Trial, vdd: f64, step: f64) {
+    deck.push_str("reset\n");
+    for (name, corners) in [("vclk", &trial.clock), ("vd", &trial.data)] {
+        let mut points = Vec::new();
+        for (index, (time, level, shift)) in corners.iter().enumerate() {
+            let at = if *shift == 0 {
+                format!("{:e}", time)
+            } else {
+                let _ = writeln!(deck, "let at{} = {:e} + ({})*x", index, time, shift);
+                format!("$&at{}", index)
+            };
+            points.push(format!("{} {}", at, level * vdd));
+        }
+        let _ = writeln!(deck, "alter @{}[pwl] = [ {} ]", name, points.join(" "));
+    }
+    let _ = writeln!(deck, "let stop = {:e} + ({})*x", trial.check.0, trial.check.1);
+    let _ = writeln!(deck, "tran {:e} $&stop 0 {:e}", step, step);
+    deck.push_str("let final = v(q)[length(v(q)) - 1]\n");
+    if trial.expect > 0.5 {
+        let _ = writeln!(deck, "let ok = final gt {}", 0.9 * vdd);
+    } else {
+        let _ = writeln!(deck, "let ok = final lt {}", 0.1 * vdd);
+    }
+}
+
+/// Control lines of one bisection with a fixed count of halvings. The result is echoed as
+/// `ks ROW COLUMN KEY VALUE`. A bracket whose ends do not pass and fail as they must echoes a
+/// bracket_failed line instead, which the reader refuses.
+fn bisection(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, row: usize, column: usize, key: &str) {
+    let (pass, fail) = bracket(search, clock_ramp);
+    let trial = trial(search, clock_ramp, data_ramp);
+    let step = (clock_ramp.min(data_ramp) / 20.0).clamp(1e-12, 10e-12);
+
+    deck.push_str("set good = 1\n");
+    let _ = writeln!(deck, "let x = {:e}", pass);
+    trial_lines(deck, &trial, vdd, step);
+    deck.push_str("if ok eq 0\n  set good = 0\nend\n");
+    let _ = writeln!(deck, "let x = {:e}", fail);
+    trial_lines(deck, &trial, vdd, step);
+    deck.push_str("if ok eq 1\n  set good = 0\nend\n");
+    let _ = writeln!(deck, "set pass = {:e}\nset fail = {:e}", pass, fail);
+    let _ = writeln!(deck, "repeat {}", BISECTION_STEPS);
+    deck.push_str("let x = ($pass + $fail)/2\nset middle = \"$&x\"\n");
+    trial_lines(deck, &trial, vdd, step);
+    deck.push_str("if ok\n  set pass = $middle\nelse\n  set fail = $middle\nend\n");
+    deck.push_str("end\n");
+    let _ = writeln!(deck, "if $good = 1\n  echo \"ks {row} {column} {key} $pass\"\nelse\n  echo \"ks {row} {column} bracket_failed_{key} 1\"\nend");
+}
+
+/// Setup or hold of D, both data edges, at every pair of clock and data transitions.
+pub fn constraint_deck(flop: &FlopSpec, kind: ConstraintKind, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
+    let name = match kind {
+        ConstraintKind::SetupRising => "setup",
+        ConstraintKind::HoldRising => "hold",
+    };
+    let title = format!("{} {} of D at {}", flop.name, name, corner.name);
+    let mut deck = header(&title, cards, corner, netlist);
+    deck.push_str(&instance(ports, &flop.name)?);
+    deck.push_str("Vclk clk 0 pwl(0 0 1n 0)\nVd d 0 pwl(0 0 1n 0)\nC_q q 0 5f\nC_qn qn 0 5f\n");
+    deck.push_str(".control\n");
+    for (i, clock_slew) in flop.constraint_slews.iter().enumerate() {
+        for (j, data_slew) in flop.constraint_slews.iter().enumerate() {
+            for data_rises in [true, false] {
+                let search = match kind {
+                    ConstraintKind::SetupRising => Search::Setup { data_rises },
+                    ConstraintKind::HoldRising => Search::Hold { data_rises },
+                };
+                let key = format!("{}_{}", name, if data_rises { "rise" } else { "fall" });
+                bisection(&mut deck, search, clock_slew * 1e-9 / 0.6, data_slew * 1e-9 / 0.6, corner.vdd, i, j, &key);
+            }
+        }
+    }
+    deck.push_str("quit\n.endc\n.end\n");
+    Ok(deck)
+}
+
+/// Shortest clock high and low pulses, for a rising and a falling data value each.
+pub fn pulse_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
+    let title = format!("{} pulse widths of CLK at {}", flop.name, corner.name);
+    let mut deck = header(&title, cards, corner, netlist);
+    deck.push_str(&instance(ports, &flop.name)?);
+    deck.push_str("Vclk clk 0 pwl(0 0 1n 0)\nVd d 0 pwl(0 0 1n 0)\nC_q q 0 5f\nC_qn qn 0 5f\n");
+    deck.push_str(".control\n");
+    let ramp = flop.pulse_slew * 1e-9 / 0.6;
+    for (row, data_rises) in [true, false].into_iter().enumerate() {
+        bisection(&mut deck, Search::PulseHigh { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_high");
+        bisection(&mut deck, Search::PulseLow { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_low");
+    }
+    deck.push_str("quit\n.endc\n.end\n");
+    Ok(deck)
+}
+
+/// Leakage in every state of CLK, D and the stored value, each reached by a clock edge and
+/// read at the end of a transient that then holds the inputs.
+pub fn flop_leakage_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
+    let title = format!("{} leakage at {}", flop.name, corner.name);
+    let mut deck = header(&title, cards, corner, netlist);
+    deck.push_str(&instance(ports, &flop.name)?);
+    deck.push_str("Vclk clk 0 pwl(0 0 1n 0)\nVd d 0 pwl(0 0 1n 0)\n");
+    deck.push_str(".control\n");
+    let vdd = corner.vdd;
+    for (index, (clock, data, stored)) in flop_states().into_iter().enumerate() {
+        let stored_level = stored as u8 as f64;
+        let mut clock_points = vec![(0.0, 0.0)];
+        edge(&mut clock_points, 1e-9, 100e-12, 1.0);
+        if !clock {
+            edge(&mut clock_points, 2e-9, 100e-12, 0.0);
+        }
+        let mut data_points = vec![(0.0, stored_level)];
+        edge(&mut data_points, 1.5e-9, 100e-12, data as u8 as f64);
+        deck.push_str("reset\n");
+        deck.push_str(&alter_pwl("vclk", &clock_points, vdd));
+        deck.push_str(&alter_pwl("vd", &data_points, vdd));
+        deck.push_str("tran 10p 6n 0 20p\n");
+        // the mean over the settled end, because one time point of a transient carries its
+        // integration noise, which is larger than a flop's leakage
+        deck.push_str("meas tran settled avg i(vpwr) from=4.5n to=6n\n");
+        let _ = writeln!(deck, "let power = -settled*{}*1e9", vdd);
+        let _ = writeln!(deck, "let stored = v(q)[length(v(q)) - 1]");
+        let _ = writeln!(deck, "echo \"ks {} 0 leakage $&power\"", index);
+        let _ = writeln!(deck, "echo \"ks {} 0 stored $&stored\"", index);
+    }
+    deck.push_str("quit\n.endc\n.end\n");
+    Ok(deck)
+}
+
+/// (CLK, D, stored Q) of every leakage state, in a fixed order.
+pub fn flop_states() -> Vec<(bool, bool, bool)> {
+    let mut states = Vec::new();
+    for stored in [false, true] {
+        for clock in [false, true] {
+            for data in [false, true] {
+                states.push((clock, data, stored));
+            }
+        }
+    }
+    states
+}
+
+/// D's input capacitance with CLK low, so that the master is open and its input switches.
+pub fn data_pin_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
+    let title = format!("{} capacitance of D at {}", flop.name, corner.name);
+    let mut deck = header(&title, cards, corner, netlist);
+    deck.push_str(&instance(ports, &flop.name)?);
+    let ramp = flop.constraint_slews[1] * 1e-9 / 0.6;
+    let vdd = corner.vdd;
+    deck.push_str("Vclk clk 0 0\n");
+    let mut data = vec![(0.0, 0.0)];
+    edge(&mut data, 0.5e-9, ramp, 1.0);
+    edge(&mut data, 2.0e-9, ramp, 0.0);
+    deck.push_str(&pwl("d", "d", &data, vdd));
+    deck.push_str("C_q q 0 5f\nC_qn qn 0 5f\n.control\ntran 2p 3.5n 0 2p\n");
+    let _ = writeln!(deck, "meas tran input_rise integ i(vd) from=0.48n to=1.99n");
+    let _ = writeln!(deck, "meas tran input_fall integ i(vd) from=1.98n to=3.49n");
+    let _ = writeln!(deck, "let rise = abs(input_rise)/{vdd}\nlet fall = abs(input_fall)/{vdd}");
+    deck.push_str("echo \"ks 0 0 data_capacitance_rise $&rise\"\necho \"ks 0 0 data_capacitance_fall $&fall\"\n");
+    deck.push_str("quit\n.endc\n.end\n");
+    Ok(deck)
+}
+
+// ASSEMBLY
+
+fn get(values: &Values, session: &str, row: usize, column: usize, key: &str) -> Result<f64, String> {
+    if values.keys().any(|(_, _, found)| found.starts_with("bracket_failed")) {
+        let failed: Vec<String> = values
+            .keys()
+            .filter(|(_, _, found)| found.starts_with("bracket_failed"))
+            .map(|(row, column, found)| format!("{} at point {} {}", found.trim_start_matches("bracket_failed_"), row, column))
+            .collect();
+        return Err(format!("{}: a search bracket did not pass and fail at its ends: {}", session, failed.join(", ")));
+    }
+    values
+        .get(&(row, column, key.to_string()))
+        .copied()
+        .ok_or_else(|| format!("{}: no {} at point {} {}", session, key, row, column))
+}
+
+fn grid(rows: &[f64], columns: &[f64], values: &Values, session: &str, key: &str, scale: f64) -> Result<Table, String> {
+    let mut table = Vec::new();
+    for i in 0..rows.len() {
+        let mut row = Vec::new();
+        for j in 0..columns.len() {
+            row.push(get(values, session, i, j, key)? * scale);
+        }
+        table.push(row);
+    }
+    Ok(Table {
+        slews: rows.to_vec(),
+        loads: columns.to_vec(),
+        values: table,
+    })
+}
+
+/// Sessions' values of one flop at one corner, in the order that `sessions` names them.
+pub struct FlopValues<'a> {
+    pub clock_q: (&'a str, &'a Values),
+    pub clock_qn: (&'a str, &'a Values),
+    pub setup: (&'a str, &'a Values),
+    pub hold: (&'a str, &'a Values),
+    pub pulse: (&'a str, &'a Values),
+    pub leakage: (&'a str, &'a Values),
+    pub data_pin: (&'a str, &'a Values),
+}
+
+pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, found: &FlopValues) -> Result<CellData, String> {
+    let arc = |output: &str, (session, values): (&str, &Values)| -> Result<ArcData, String> {
+        let (rising, falling) = if output == "Q" { ("second", "third") } else { ("third", "second") };
+        let table = |key: &str, scale: f64| grid(&flop.clock_slews, &flop.loads, values, session, key, scale);
+        Ok(ArcData {
+            related: "CLK".into(),
+            output: output.into(),
+            sense: Sense::NonUnate,
+            timing_type: TimingType::RisingEdge,
+            when: None,
+            cell_rise: table(&format!("delay_{}", rising), 1e9)?,
+            cell_fall: table(&format!("delay_{}", falling), 1e9)?,
+            rise_transition: table(&format!("slew_{}", rising), 1e9)?,
+            fall_transition: table(&format!("slew_{}", falling), 1e9)?,
+            rise_power: table(&format!("energy_{}", rising), 1e12)?,
+            fall_power: table(&format!("energy_{}", falling), 1e12)?,
+        })
+    };
+
+    let constraint = |kind: ConstraintKind, name: &str, (session, values): (&str, &Values)| -> Result<Constraint, String> {
+        let slews = &flop.constraint_slews;
+        Ok(Constraint {
+            related: "CLK".into(),
+            pin: "D".into(),
+            kind,
+            rise_constraint: grid(slews, slews, values, session, &format!("{}_rise", name), 1e9)?,
+            fall_constraint: grid(slews, slews, values, session, &format!("{}_fall", name), 1e9)?,
+        })
+    };
+    let setup = constraint(ConstraintKind::SetupRising, "setup", found.setup)?;
+    let hold = constraint(ConstraintKind::HoldRising, "hold", found.hold)?;
+
+    let (session, values) = found.pulse;
+    let widest = |key: &str| -> Result<f64, String> {
+        Ok(get(values, session, 0, 0, key)?.max(get(values, session, 1, 0, key)?) * 1e9)
+    };
+    let (high, low) = (widest("pulse_high")?, widest("pulse_low")?);
+
+    let (session, values) = found.clock_q;
+    let clock_rise = get(values, session, 2, 2, "clock_capacitance_rise")? * 1e12;
+    let clock_fall = get(values, session, 2, 2, "clock_capacitance_fall")? * 1e12;
+    let (session, values) = found.data_pin;
+    let data_rise = get(values, session, 0, 0, "data_capacitance_rise")? * 1e12;
+    let data_fall = get(values, session, 0, 0, "data_capacitance_fall")? * 1e12;
+
+    let (session, values) = found.leakage;
+    let mut leakage = Vec::new();
+    for (index, (clock, data, stored)) in flop_states().into_iter().enumerate() {
+        let level = get(values, session, index, 0, "stored")?;
+        let expected = if stored { vdd } else { 0.0 };
+        if (level - expected).abs() > 0.1 * vdd {
+            return Err(format!("{}: state {} did not hold Q at {} (read {:.3} V)", session, index, stored as u8, level));
+        }
+        let when = format!(
+            "{}&{}&{}",
+            if clock { "CLK" } else { "!CLK" },
+            if data { "D" } else { "!D" },
+            if stored { "IQ" } else { "!IQ" }
+        );
+        leakage.push(Leakage {
+            when,
+            power: get(values, session, index, 0, "leakage")?,
+        });
+    }
+
+    // sampling instants: the setup at the middle clock and data transitions
+    let middle = flop.constraint_slews.len() / 2;
+    let rising = setup.rise_constraint.values[middle][middle];
+    let falling = setup.fall_constraint.values[middle][middle];
+    let note = format!(
+        "sampling instants with {} ns clock and data transitions: D rising {:.4} ns and D falling {:.4} ns before CLK, {:.4} ns apart",
+        flop.constraint_slews[middle],
+        rising,
+        falling,
+        (rising - falling).abs()
+    );
+
+    Ok(CellData {
+        name: flop.name.clone(),
+        area,
+        inputs: vec![
+            InputPin {
+                name: "CLK".into(),
+                rise_capacitance: clock_rise,
+                fall_capacitance: clock_fall,
+                clock: true,
+                min_pulse_width_high: Some(high),
+                min_pulse_width_low: Some(low),
+            },
+            InputPin {
+                name: "D".into(),
+                rise_capacitance: data_rise,
+                fall_capacitance: data_fall,
+                clock: false,
+                min_pulse_width_high: None,
+                min_pulse_width_low: None,
+            },
+        ],
+        outputs: vec![
+            OutputPin {
+                name: "Q".into(),
+                function: "IQ".into(),
+                max_capacitance: *flop.loads.last().unwrap(),
+            },
+            OutputPin {
+                name: "Q_N".into(),
+                function: "IQN".into(),
+                max_capacitance: *flop.loads.last().unwrap(),
+            },
+        ],
+        arcs: vec![arc("Q", found.clock_q)?, arc("Q_N", found.clock_qn)?],
+        leakage,
+        sequential: Some(Sequential {
+            state: "IQ".into(),
+            state_inverted: "IQN".into(),
+            clocked_on: "CLK".into(),
+            next_state: "D".into(),
+        }),
+        constraints: vec![setup, hold],
+        notes: vec![note],
+    })
+}
+
+/// Session names of one flop, in the order that `assemble` reads them.
+pub const SESSIONS: [&str; 7] = ["CLK_Q", "CLK_Q_N", "setup", "hold", "pulse", "leakage", "D_capacitance"];
+
+pub fn sessions(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String], work: &Path) -> Result<Vec<Session>, String> {
+    let decks = [
+        clock_deck(flop, "Q", corner, cards, netlist, ports)?,
+        clock_deck(flop, "Q_N", corner, cards, netlist, ports)?,
+        constraint_deck(flop, ConstraintKind::SetupRising, corner, cards, netlist, ports)?,
+        constraint_deck(flop, ConstraintKind::HoldRising, corner, cards, netlist, ports)?,
+        pulse_deck(flop, corner, cards, netlist, ports)?,
+        flop_leakage_deck(flop, corner, cards, netlist, ports)?,
+        data_pin_deck(flop, corner, cards, netlist, ports)?,
+    ];
+    Ok(SESSIONS
+        .iter()
+        .zip(decks)
+        .map(|(label, deck)| Session {
+            name: format!("{}/{}/{}", flop.name, label, corner.name),
+            folder: super::run::folder(work, &corner.name, &flop.name, label),
+            deck,
+        })
+        .collect())
+}
