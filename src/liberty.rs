@@ -1,6 +1,8 @@
 use std::fmt::Write;
 
-use crate::char::model::{ArcData, CellData, LibraryData, Sense, Table, TimingType};
+use crate::char::model::{
+    ArcData, CellData, Constraint, ConstraintKind, LibraryData, Sense, Sequential, Table, TimingType,
+};
 use crate::views::verilog_condition;
 
 // NUMBERS
@@ -90,10 +92,8 @@ fn header(text: &mut String, library: &LibraryData, largest_slew: Option<f64>) {
     let corner = &library.corner;
     writeln!(text, "library (\"{}\") {{", library.name()).unwrap();
 
-    // models can hold any text, and a stray */ would end the comment early
-    let models = library.models.replace("*/", "* /").replace(['\n', '\r'], " ");
     writeln!(text, "    /* keslice {} */", library.version).unwrap();
-    writeln!(text, "    /* models: {} */", models).unwrap();
+    writeln!(text, "    /* models: {} */", comment(&library.models)).unwrap();
     writeln!(
         text,
         "    /* corner: {} ({} process, {} V, {} C, {} resistance, {} capacitance) */",
@@ -168,13 +168,23 @@ const PG_PINS: [(&str, &str, &str); 4] = [
     ("VPWR", "primary_power", "related_bias_pin : \"VPB\""),
 ];
 
-fn cell(text: &mut String, cell: &CellData, delays: &Templates, powers: &Templates, ramp: bool) {
+fn cell(text: &mut String, cell: &CellData, templates: &CellTemplates, ramp: bool) {
     writeln!(text, "\n    cell (\"{}\") {{", cell.name).unwrap();
+    for note in &cell.notes {
+        writeln!(text, "        /* {} */", comment(note)).unwrap();
+    }
     let indent = "        ";
     attribute(text, indent, "area", &number(cell.area));
     if ramp {
         attribute(text, indent, "driver_waveform_rise", "\"ramp\"");
         attribute(text, indent, "driver_waveform_fall", "\"ramp\"");
+    }
+
+    if let Some(state) = &cell.sequential {
+        writeln!(text, "        ff (\"{}\", \"{}\") {{", state.state, state.state_inverted).unwrap();
+        attribute(text, "            ", "clocked_on", &quoted(&state.clocked_on));
+        attribute(text, "            ", "next_state", &quoted(&state.next_state));
+        writeln!(text, "        }}").unwrap();
     }
 
     for (name, kind, extra) in PG_PINS {
@@ -205,8 +215,20 @@ fn cell(text: &mut String, cell: &CellData, delays: &Templates, powers: &Templat
         attribute(text, indent, "capacitance", &number((pin.rise_capacitance + pin.fall_capacitance) / 2.0));
         attribute(text, indent, "rise_capacitance", &number(pin.rise_capacitance));
         attribute(text, indent, "fall_capacitance", &number(pin.fall_capacitance));
+        if pin.clock {
+            attribute(text, indent, "clock", "\"true\"");
+        }
+        if let Some(width) = pin.min_pulse_width_high {
+            attribute(text, indent, "min_pulse_width_high", &number(width));
+        }
+        if let Some(width) = pin.min_pulse_width_low {
+            attribute(text, indent, "min_pulse_width_low", &number(width));
+        }
         attribute(text, indent, "related_power_pin", "\"VPWR\"");
         attribute(text, indent, "related_ground_pin", "\"VGND\"");
+        for check in cell.constraints.iter().filter(|check| check.pin == pin.name) {
+            constraint(text, check, &templates.constraints);
+        }
         writeln!(text, "        }}").unwrap();
     }
 
@@ -221,10 +243,10 @@ fn cell(text: &mut String, cell: &CellData, delays: &Templates, powers: &Templat
         attribute(text, indent, "related_ground_pin", "\"VGND\"");
         let arcs: Vec<&ArcData> = cell.arcs.iter().filter(|arc| arc.output == pin.name).collect();
         for arc in &arcs {
-            timing(text, arc, delays);
+            timing(text, arc, &templates.delays);
         }
         for arc in &arcs {
-            internal_power(text, arc, powers);
+            internal_power(text, arc, &templates.powers);
         }
         writeln!(text, "        }}").unwrap();
     }
@@ -241,7 +263,11 @@ fn timing(text: &mut String, arc: &ArcData, delays: &Templates) {
         Sense::NonUnate => "non_unate",
     };
     attribute(text, indent, "timing_sense", &quoted(sense));
-    attribute(text, indent, "timing_type", "\"combinational\"");
+    let kind = match arc.timing_type {
+        TimingType::Combinational => "combinational",
+        TimingType::RisingEdge => "rising_edge",
+    };
+    attribute(text, indent, "timing_type", &quoted(kind));
     if let Some(when) = &arc.when {
         attribute(text, indent, "when", &quoted(when));
         // an unparsable condition is kept as written, so that the readers name it
@@ -252,6 +278,22 @@ fn timing(text: &mut String, arc: &ArcData, delays: &Templates) {
     for (group, values) in groups.iter().zip(delay_tables(arc)) {
         table(text, indent, group, &delays.name(values), values);
     }
+    writeln!(text, "            }}").unwrap();
+}
+
+fn constraint(text: &mut String, check: &Constraint, templates: &Templates) {
+    let indent = "                ";
+    writeln!(text, "            timing () {{").unwrap();
+    attribute(text, indent, "related_pin", &quoted(&check.related));
+    let kind = match check.kind {
+        ConstraintKind::SetupRising => "setup_rising",
+        ConstraintKind::HoldRising => "hold_rising",
+    };
+    attribute(text, indent, "timing_type", &quoted(kind));
+    let rise = &check.rise_constraint;
+    let fall = &check.fall_constraint;
+    table(text, indent, "rise_constraint", &templates.name(rise), rise);
+    table(text, indent, "fall_constraint", &templates.name(fall), fall);
     writeln!(text, "            }}").unwrap();
 }
 
@@ -267,33 +309,58 @@ fn internal_power(text: &mut String, arc: &ArcData, powers: &Templates) {
     writeln!(text, "            }}").unwrap();
 }
 
+// Models and notes can hold any text, and a stray */ would end the comment early.
+fn comment(note: &str) -> String {
+    note.replace("*/", "* /").replace(['\n', '\r'], " ")
+}
+
 // LIBRARY
+
+struct CellTemplates {
+    delays: Templates,
+    powers: Templates,
+    constraints: Templates,
+}
 
 /// The whole Liberty file, cells and pins in the order given.
 pub fn write(library: &LibraryData) -> String {
-    let mut delays = Templates::new("del");
-    let mut powers = Templates::new("power");
+    let mut templates = CellTemplates {
+        delays: Templates::new("del"),
+        powers: Templates::new("power"),
+        constraints: Templates::new("constraint"),
+    };
     let mut slews: Vec<f64> = Vec::new();
     for arc in library.cells.iter().flat_map(|cell| &cell.arcs) {
         for values in delay_tables(arc) {
-            delays.add(values);
+            templates.delays.add(values);
             slews.extend(&values.slews);
         }
-        powers.add(&arc.rise_power);
-        powers.add(&arc.fall_power);
+        templates.powers.add(&arc.rise_power);
+        templates.powers.add(&arc.fall_power);
+    }
+    for check in library.cells.iter().flat_map(|cell| &cell.constraints) {
+        templates.constraints.add(&check.rise_constraint);
+        templates.constraints.add(&check.fall_constraint);
     }
     slews.sort_by(f64::total_cmp);
     slews.dedup();
 
     let mut text = String::new();
     header(&mut text, library, slews.last().copied());
-    delays.write(&mut text, "lu_table_template", "input_net_transition", "total_output_net_capacitance");
-    powers.write(&mut text, "power_lut_template", "input_transition_time", "total_output_net_capacitance");
+    let load = "total_output_net_capacitance";
+    templates.delays.write(&mut text, "lu_table_template", "input_net_transition", load);
+    templates.powers.write(&mut text, "power_lut_template", "input_transition_time", load);
+    templates.constraints.write(
+        &mut text,
+        "lu_table_template",
+        "related_pin_transition",
+        "constrained_pin_transition",
+    );
     if !slews.is_empty() {
         driver_waveform(&mut text, &slews);
     }
     for data in &library.cells {
-        cell(&mut text, data, &delays, &powers, !slews.is_empty());
+        cell(&mut text, data, &templates, !slews.is_empty());
     }
     text.push_str("}\n");
     text
@@ -473,21 +540,63 @@ fn read_table(group: &Group, what: &str) -> Result<Table, String> {
     Ok(Table { slews, loads, values })
 }
 
-/// The delay arcs of every cell of a Liberty file, for the Verilog specify blocks. Transition
-/// and power tables are not read, and stand as copies of the delays.
+fn read_constraint(timing: &Group, pin: &str, kind: ConstraintKind, what: &str) -> Result<Constraint, String> {
+    let related = timing.attribute("related_pin").ok_or_else(|| format!("{}: a constraint has no related_pin", what))?;
+    let table = |group: &str| {
+        timing
+            .children(group)
+            .next()
+            .ok_or_else(|| format!("{}: no {} against {}", what, group, related))
+            .and_then(|found| read_table(found, what))
+    };
+    Ok(Constraint {
+        related: related.to_string(),
+        pin: pin.to_string(),
+        kind,
+        rise_constraint: table("rise_constraint")?,
+        fall_constraint: table("fall_constraint")?,
+    })
+}
+
+fn read_state(ff: &Group) -> Result<Sequential, String> {
+    let argument = |position: usize| ff.arguments.get(position).cloned().ok_or("the ff group names no state");
+    let attribute = |name: &str| ff.attribute(name).map(str::to_string).ok_or_else(|| format!("the ff group has no {}", name));
+    Ok(Sequential {
+        state: argument(0)?,
+        state_inverted: argument(1)?,
+        clocked_on: attribute("clocked_on")?,
+        next_state: attribute("next_state")?,
+    })
+}
+
+/// The delay arcs, flop state, setups and holds of every cell of a Liberty file, for the
+/// Verilog specify blocks. Transition and power tables are not read, and stand as copies of
+/// the delays.
 pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
     let library = parse(text)?;
     let mut cells = Vec::new();
     for cell in library.children("cell") {
         let name = cell.arguments.first().cloned().ok_or("a cell has no name")?;
         let mut arcs = Vec::new();
+        let mut constraints = Vec::new();
         for pin in cell.children("pin") {
-            let output = pin.arguments.first().cloned().unwrap_or_default();
+            let pin_name = pin.arguments.first().cloned().unwrap_or_default();
             for timing in pin.children("timing") {
-                let what = format!("{}/{}", name, output);
+                let what = format!("{}/{}", name, pin_name);
+
+                // Other constraints, such as min_pulse_width, have no place in the specify block.
                 let kind = timing.attribute("timing_type").unwrap_or("combinational");
-                if kind != "combinational" && kind != "rising_edge" {
-                    continue; // constraints, which the specify block takes from elsewhere
+                match kind {
+                    "combinational" | "rising_edge" => {}
+                    "setup_rising" => {
+                        constraints.push(read_constraint(timing, &pin_name, ConstraintKind::SetupRising, &what)?);
+                        continue;
+                    }
+                    "hold_rising" => {
+                        constraints.push(read_constraint(timing, &pin_name, ConstraintKind::HoldRising, &what)?);
+                        continue;
+                    }
+                    _ => continue,
                 }
                 let related = timing.attribute("related_pin").ok_or_else(|| format!("{}: a timing group has no related_pin", what))?;
                 let sense = match timing.attribute("timing_sense") {
@@ -505,13 +614,13 @@ pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
                 };
                 let cell_rise = table("cell_rise")?;
                 let cell_fall = table("cell_fall")?;
-                let timing_type = match timing.attribute("timing_type") {
-                    Some("rising_edge") => TimingType::RisingEdge,
+                let timing_type = match kind {
+                    "rising_edge" => TimingType::RisingEdge,
                     _ => TimingType::Combinational,
                 };
                 arcs.push(ArcData {
                     related: related.to_string(),
-                    output: output.clone(),
+                    output: pin_name.clone(),
                     sense,
                     timing_type,
                     when: timing.attribute("when").map(str::to_string),
@@ -524,6 +633,10 @@ pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
                 });
             }
         }
+        let sequential = match cell.children("ff").next() {
+            Some(ff) => Some(read_state(ff).map_err(|error| format!("{}: {}", name, error))?),
+            None => None,
+        };
         cells.push(CellData {
             name,
             area: cell.attribute("area").and_then(|area| area.parse().ok()).unwrap_or(0.0),
@@ -531,8 +644,8 @@ pub fn read_delays(text: &str) -> Result<Vec<CellData>, String> {
             outputs: Vec::new(),
             arcs,
             leakage: Vec::new(),
-            sequential: None,
-            constraints: Vec::new(),
+            sequential,
+            constraints,
             notes: Vec::new(),
         });
     }

@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use crate::char::model::{CellData, Table};
+use crate::char::model::{CellData, Constraint, ConstraintKind, Table, TimingType};
 
 /// The table point each `specify` delay is read at.
 pub const SPECIFY_SLEW: f64 = 0.1; // ns
@@ -205,10 +205,29 @@ pub fn specify_point(table: &Table) -> f64 {
     table.values[nearest(&table.slews, SPECIFY_SLEW)][nearest(&table.loads, SPECIFY_LOAD)]
 }
 
+/// A constraint table's entry nearest SPECIFY_SLEW on both the clock and the data transition.
+pub fn constraint_point(table: &Table) -> f64 {
+    table.values[nearest(&table.slews, SPECIFY_SLEW)][nearest(&table.loads, SPECIFY_SLEW)]
+}
+
+fn delay(table: &Table) -> String {
+    inwards(table, specify_point(table))
+}
+
+// The larger of data rising and falling, so that the check holds for either edge
+fn limit(check: &Constraint) -> String {
+    let rise = constraint_point(&check.rise_constraint);
+    let fall = constraint_point(&check.fall_constraint);
+    if rise >= fall {
+        inwards(&check.rise_constraint, rise)
+    } else {
+        inwards(&check.fall_constraint, fall)
+    }
+}
+
 // Rounding to 0.1 ps could put a table's smallest or largest entry just outside the
 // table, so the rounding goes inwards there.
-fn delay(table: &Table) -> String {
-    let value = specify_point(table);
+fn inwards(table: &Table, value: f64) -> String {
     let all = table.values.iter().flatten();
     let lowest = all.clone().cloned().fold(f64::INFINITY, f64::min);
     let highest = all.cloned().fold(f64::NEG_INFINITY, f64::max);
@@ -221,17 +240,20 @@ fn delay(table: &Table) -> String {
     format!("{:.4}", rounded)
 }
 
-/// The cell's `specify` block, one path per arc, in ns.
+/// The cell's `specify` block, one path per arc and one check per constraint, in ns.
 pub fn specify(cell: &CellData) -> String {
     let mut text = String::from("    specify\n");
     for arc in &cell.arcs {
-        let path = format!(
-            "({} => {}) = ({}, {});",
-            arc.related,
-            arc.output,
-            delay(&arc.cell_rise),
-            delay(&arc.cell_fall)
-        );
+        let ends = match (arc.timing_type, &cell.sequential) {
+            (TimingType::Combinational, _) => format!("{} => {}", arc.related, arc.output),
+            (TimingType::RisingEdge, Some(state)) => {
+                let data = verilog_condition(&state.next_state).unwrap_or_else(|_| state.next_state.clone());
+                format!("posedge {} => ({} : {})", arc.related, arc.output, data)
+            }
+            // rewrite_model rejects an edge arc without a state, before this is reached
+            (TimingType::RisingEdge, None) => format!("posedge {} => {}", arc.related, arc.output),
+        };
+        let path = format!("({}) = ({}, {});", ends, delay(&arc.cell_rise), delay(&arc.cell_fall));
         match &arc.when {
             // rewrite_model rejects a condition that does not parse, before this is reached
             Some(when) => {
@@ -239,6 +261,16 @@ pub fn specify(cell: &CellData) -> String {
                 writeln!(text, "        if ({}) {}", condition, path).unwrap();
             }
             None => writeln!(text, "        {}", path).unwrap(),
+        }
+    }
+    for check in &cell.constraints {
+        match check.kind {
+            ConstraintKind::SetupRising => {
+                writeln!(text, "        $setup({}, posedge {}, {});", check.pin, check.related, limit(check)).unwrap()
+            }
+            ConstraintKind::HoldRising => {
+                writeln!(text, "        $hold(posedge {}, {}, {});", check.related, check.pin, limit(check)).unwrap()
+            }
         }
     }
     text.push_str("    endspecify\n");
@@ -263,6 +295,12 @@ pub fn rewrite_model(verilog: &str, cell: &CellData, source: &str) -> Result<Str
         if let Some(when) = &arc.when {
             verilog_condition(when).map_err(|error| format!("{}: {}", cell.name, error))?;
         }
+        if arc.timing_type == TimingType::RisingEdge && cell.sequential.is_none() {
+            return Err(format!("{}: the edge arc to {} has no ff state to take its data from", cell.name, arc.output));
+        }
+    }
+    if let Some(state) = &cell.sequential {
+        verilog_condition(&state.next_state).map_err(|error| format!("{}: next_state: {}", cell.name, error))?;
     }
 
     // previous block
@@ -287,6 +325,14 @@ pub fn rewrite_model(verilog: &str, cell: &CellData, source: &str) -> Result<Str
         SPECIFY_SLEW, SPECIFY_LOAD
     )
     .unwrap();
+    if !cell.constraints.is_empty() {
+        writeln!(
+            block,
+            "    // setup and hold in ns at the entry nearest {} ns clock and data transition, the larger of data rising and falling",
+            SPECIFY_SLEW
+        )
+        .unwrap();
+    }
     block.push_str(&specify(cell));
     writeln!(block, "    {}", END).unwrap();
 

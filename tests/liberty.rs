@@ -2,7 +2,8 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use keslice::char::model::{
-    ArcData, CellData, Corner, InputPin, LibraryData, Leakage, OutputPin, Sense, Table, TimingType,
+    ArcData, CellData, Constraint, ConstraintKind, Corner, InputPin, LibraryData, Leakage, OutputPin, Sense,
+    Sequential, Table, TimingType,
 };
 use keslice::{liberty, views};
 
@@ -75,6 +76,82 @@ fn leakage(when: &str, power: f64) -> Leakage {
     }
 }
 
+// clock and data transitions for the setup and hold tables
+const CLOCK_SLEWS: [f64; 3] = [0.01, 0.12, 1.5];
+const DATA_SLEWS: [f64; 3] = [0.01, 0.15, 1.5];
+
+fn constraint_table(base: f64, per_clock: f64, per_data: f64) -> Table {
+    Table {
+        slews: CLOCK_SLEWS.to_vec(),
+        loads: DATA_SLEWS.to_vec(),
+        values: CLOCK_SLEWS
+            .iter()
+            .map(|clock| DATA_SLEWS.iter().map(|data| base + per_clock * clock + per_data * data).collect())
+            .collect(),
+    }
+}
+
+fn flop() -> CellData {
+    let edge = |output: &str, scale: f64| ArcData {
+        output: output.to_string(),
+        sense: Sense::NonUnate,
+        timing_type: TimingType::RisingEdge,
+        ..arc("CLK", None, scale)
+    };
+    let check = |kind: ConstraintKind, rise: Table, fall: Table| Constraint {
+        related: "CLK".to_string(),
+        pin: "D".to_string(),
+        kind,
+        rise_constraint: rise,
+        fall_constraint: fall,
+    };
+    let state_output = |name: &str, function: &str| OutputPin {
+        name: name.to_string(),
+        ..output(function)
+    };
+    let mut leakages = Vec::new();
+    for clock in ["!CLK", "CLK"] {
+        for data in ["!D", "D"] {
+            leakages.push(leakage(&format!("{}&{}", clock, data), 0.015));
+        }
+    }
+    CellData {
+        name: "ke12_dff_1".to_string(),
+        area: 8.74 * 4.08,
+        inputs: vec![
+            InputPin {
+                clock: true,
+                min_pulse_width_high: Some(0.21),
+                min_pulse_width_low: Some(0.28),
+                ..input("CLK", 0.0018)
+            },
+            input("D", 0.0017),
+        ],
+        outputs: vec![state_output("Q", "IQ"), state_output("Q_N", "IQN")],
+        arcs: vec![edge("Q", 12.0), edge("Q_N", 15.0)],
+        leakage: leakages,
+        sequential: Some(Sequential {
+            state: "IQ".to_string(),
+            state_inverted: "IQN".to_string(),
+            clocked_on: "CLK".to_string(),
+            next_state: "D".to_string(),
+        }),
+        constraints: vec![
+            check(
+                ConstraintKind::SetupRising,
+                constraint_table(0.08, 0.05, 0.12),
+                constraint_table(0.11, 0.04, 0.2),
+            ),
+            check(
+                ConstraintKind::HoldRising,
+                constraint_table(-0.04, 0.06, -0.05),
+                constraint_table(-0.06, 0.05, -0.08),
+            ),
+        ],
+        notes: vec!["setup and hold at a 10% rise in clock to Q".to_string()],
+    }
+}
+
 fn library() -> LibraryData {
     let inverter = CellData {
         name: "ke12_inv_1".to_string(),
@@ -121,7 +198,7 @@ fn library() -> LibraryData {
         },
         models: "sky130A libs.tech/combined/continuous/parameters_fet_tt.spice".to_string(),
         version: env!("CARGO_PKG_VERSION").to_string(),
-        cells: vec![inverter, trim],
+        cells: vec![inverter, trim, flop()],
     }
 }
 
@@ -178,6 +255,79 @@ fn numbers_keep_ten_digits() {
     assert_eq!(liberty::number(-2.5e-7), "-0.0000002500000000");
 }
 
+#[test]
+fn combinational_cells_are_unchanged() {
+    let mut data = library();
+    data.cells.retain(|cell| cell.sequential.is_none());
+    let text = liberty::write(&data).replace(
+        &format!("/* keslice {} */", env!("CARGO_PKG_VERSION")),
+        "/* keslice VERSION */",
+    );
+    let before = std::fs::read_to_string(root().join("tests/cases/made_up_combinational.lib")).unwrap();
+    assert!(text == before, "the combinational library differs from tests/cases/made_up_combinational.lib");
+
+    // the flop adds its own groups and templates, and leaves the others alone
+    let whole = liberty::write(&library());
+    let flop_at = whole.find("\n    cell (\"ke12_dff_1\")").unwrap();
+    let inverter_at = text.find("\n    cell (").unwrap();
+    assert_eq!(&whole[whole.find("\n    cell (").unwrap()..flop_at], &text[inverter_at..text.len() - 2]);
+}
+
+#[test]
+fn flop_holds_its_state_and_checks() {
+    let text = liberty::write(&library());
+    let cell = &text[text.find("cell (\"ke12_dff_1\")").unwrap()..];
+    assert!(cell.starts_with("cell (\"ke12_dff_1\") {\n        /* setup and hold at a 10% rise in clock to Q */\n"));
+    assert!(cell.contains("        ff (\"IQ\", \"IQN\") {\n            clocked_on : \"CLK\";\n            next_state : \"D\";\n        }\n"));
+    for line in [
+        "clock : \"true\";",
+        "min_pulse_width_high : 0.2100000000;",
+        "min_pulse_width_low : 0.2800000000;",
+        "function : \"IQ\";",
+        "function : \"IQN\";",
+    ] {
+        assert!(cell.contains(line), "no {}", line);
+    }
+    assert_eq!(cell.matches("clock : ").count(), 1);
+    assert_eq!(cell.matches("timing_type : \"rising_edge\";").count(), 2);
+    assert_eq!(cell.matches("timing_sense : \"non_unate\";").count(), 2);
+    assert_eq!(cell.matches("timing_type : \"setup_rising\";").count(), 1);
+    assert_eq!(cell.matches("timing_type : \"hold_rising\";").count(), 1);
+    assert_eq!(cell.matches("rise_constraint (\"constraint_1\")").count(), 2);
+
+    // the checks sit in the data pin
+    let data = &cell[cell.find("pin (\"D\")").unwrap()..cell.find("pin (\"Q\")").unwrap()];
+    assert!(data.contains("related_pin : \"CLK\";"), "{}", data);
+    assert!(data.contains("setup_rising") && data.contains("hold_rising"), "{}", data);
+
+    let template = "    lu_table_template (\"constraint_1\") {\n        variable_1 : \"related_pin_transition\";\n        \
+                    variable_2 : \"constrained_pin_transition\";\n";
+    assert!(text.contains(template), "no constraint template");
+    assert_eq!(text.matches("lu_table_template (\"constraint_").count(), 1);
+}
+
+#[test]
+fn reader_takes_edge_arcs_and_checks() {
+    let cells = liberty::read_delays(&liberty::write(&library())).unwrap();
+    let expected = flop();
+    let read = cells.iter().find(|cell| cell.name == "ke12_dff_1").unwrap();
+    assert_eq!(read.arcs.len(), 2);
+    for (arc, made) in read.arcs.iter().zip(&expected.arcs) {
+        assert_eq!((arc.sense, arc.timing_type), (Sense::NonUnate, TimingType::RisingEdge));
+        assert_eq!((&arc.related, &arc.output), (&made.related, &made.output));
+        assert_eq!(arc.cell_rise.slews, made.cell_rise.slews);
+    }
+    assert_eq!(read.sequential, expected.sequential);
+    assert_eq!(read.constraints.len(), 2);
+    assert_eq!(read.constraints[0].kind, ConstraintKind::SetupRising);
+    assert_eq!(read.constraints[1].kind, ConstraintKind::HoldRising);
+    assert_eq!(read.constraints[1].pin, "D");
+    assert_eq!(read.constraints[1].fall_constraint.loads, DATA_SLEWS.to_vec());
+    let inverter = &cells[0];
+    assert!(inverter.sequential.is_none() && inverter.constraints.is_empty());
+    assert_eq!(inverter.arcs[0].timing_type, TimingType::Combinational);
+}
+
 // SPECIFY
 
 #[test]
@@ -194,6 +344,77 @@ fn specify_holds_the_conditional_paths() {
     let fall = arc.cell_fall.values[1][1];
     let path = format!("(A => Y) = ({:.4}, {:.4});", rise, fall);
     assert!(views::specify(&data.cells[0]).contains(&path), "{}", path);
+}
+
+#[test]
+fn specify_holds_the_edge_paths_and_checks() {
+    let data = flop();
+    let block = views::specify(&data);
+    for output in ["Q", "Q_N"] {
+        let arc = data.arcs.iter().find(|arc| arc.output == output).unwrap();
+        let path = format!(
+            "(posedge CLK => ({} : D)) = ({:.4}, {:.4});",
+            output, arc.cell_rise.values[1][1], arc.cell_fall.values[1][1]
+        );
+        assert!(block.contains(&path), "no {} in\n{}", path, block);
+    }
+
+    // clock 0.12 ns and data 0.15 ns, the larger of data rising and falling
+    let larger = |check: &Constraint| check.rise_constraint.values[1][1].max(check.fall_constraint.values[1][1]);
+    let setup = format!("$setup(D, posedge CLK, {:.4});", larger(&data.constraints[0]));
+    let hold = format!("$hold(posedge CLK, D, {:.4});", larger(&data.constraints[1]));
+    assert!(block.contains(&setup), "no {} in\n{}", setup, block);
+    assert!(block.contains(&hold), "no {} in\n{}", hold, block);
+}
+
+#[test]
+fn flop_model_rewritten_reads_in_yosys_and_iverilog() {
+    let folder = scratch("liberty_flop_model");
+    let model = std::fs::read_to_string(root().join("cells/ke12_dff_1.v")).unwrap();
+    let cells = liberty::read_delays(&liberty::write(&library())).unwrap();
+    let data = cells.iter().find(|cell| cell.name == "ke12_dff_1").unwrap();
+    let once = views::rewrite_model(&model, data, "lib/ke12__tt_025C_1v80.lib").unwrap();
+    let twice = views::rewrite_model(&once, data, "lib/ke12__tt_025C_1v80.lib").unwrap();
+    assert_eq!(once, twice);
+    assert!(twice.contains("    always @(posedge CLK) Q <= D;\n"));
+    assert_eq!(twice.matches("$setup(").count() + twice.matches("$hold(").count(), 2, "{}", twice);
+    let path = folder.join("ke12_dff_1.v");
+    std::fs::write(&path, &twice).unwrap();
+
+    let yosys = Command::new("yosys")
+        .arg("-q")
+        .arg("-p")
+        .arg(format!("read_verilog -specify {}; hierarchy -top ke12_dff_1", path.display()))
+        .output()
+        .expect("yosys runs");
+    let log = format!("{}{}", String::from_utf8_lossy(&yosys.stdout), String::from_utf8_lossy(&yosys.stderr));
+    assert!(yosys.status.success() && !log.contains("ERROR"), "{}", log);
+
+    let iverilog = Command::new("iverilog")
+        .arg("-gspecify")
+        .arg("-o")
+        .arg(folder.join("ke12_dff_1.vvp"))
+        .arg(&path)
+        .output()
+        .expect("iverilog runs");
+    let log = format!("{}{}", String::from_utf8_lossy(&iverilog.stdout), String::from_utf8_lossy(&iverilog.stderr));
+    assert!(iverilog.status.success(), "{}", log);
+
+    // Icarus parses $setup and $hold but does not simulate them, and says so
+    let unexpected: Vec<&str> = log
+        .lines()
+        .filter(|line| !line.trim().is_empty() && !line.contains("Timing checks are not supported"))
+        .collect();
+    assert!(unexpected.is_empty(), "{}", log);
+}
+
+#[test]
+fn edge_arc_without_state_fails() {
+    let mut data = flop();
+    data.sequential = None;
+    let model = std::fs::read_to_string(root().join("cells/ke12_dff_1.v")).unwrap();
+    let error = views::rewrite_model(&model, &data, "lib/x.lib").unwrap_err();
+    assert!(error.contains("ke12_dff_1") && error.contains("ff state"), "{}", error);
 }
 
 #[test]
@@ -246,7 +467,7 @@ fn opensta_reads_the_library() {
     let log = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
     assert!(run.status.success(), "{}", log);
     assert!(!log.contains("Warning") && !log.contains("Error"), "{}", log);
-    assert!(log.contains("cells 2"), "{}", log);
+    assert!(log.contains("cells 3"), "{}", log);
 }
 
 #[test]
