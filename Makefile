@@ -48,7 +48,7 @@ signoff: views
 check: unit check-cells check-char check-signoff pending
 
 unit:
-	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty)
+	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps)
 
 check-cells: $(KESLICE)
 	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)

@@ -4,12 +4,13 @@ use std::process::ExitCode;
 use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, char, liberty, row_tap_pitch, tech, views, write_views, Outputs, View};
+use keslice::{cell_views, cells, char, liberty, row_tap_pitch, taps, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
        keslice pitch [--template FILE]
        keslice char [--lib DIR] [--extracted DIR] [--work DIR] [--limits FILE] [--corner NAME ...] [CELL ...]
-       keslice views [--liberty FILE] [--verilog DIR]";
+       keslice views [--liberty FILE] [--verilog DIR]
+       keslice taps GDS";
 
 struct Options {
     template: PathBuf,
@@ -103,6 +104,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
         }
         "char" => characterise(&options),
         "views" => specify(&options),
+        "taps" => tie_figures(&options),
         other => Err(format!("unknown command {}\n{}", other, USAGE)),
     }
 }
@@ -182,6 +184,22 @@ fn specify(options: &Options) -> Result<(), String> {
     write_views(&updated)?;
     for view in &updated {
         println!("wrote {}", view.path.display());
+    }
+    Ok(())
+}
+
+/// Prints the resistance of each tap's path from its met1 rail to the tap, as sign-off reads figures.
+fn tie_figures(options: &Options) -> Result<(), String> {
+    let [gds] = options.cells.as_slice() else {
+        return Err(format!("taps takes exactly one GDS file\n{}", USAGE));
+    };
+    let values = taps::read_kit_values(&taps::tech_file(&kit()?))?;
+    let ties = taps::read_ties(std::path::Path::new(gds), &values)?;
+    for (prefix, path) in [("vpwr_nwell", &ties.nwell), ("vgnd_substrate", &ties.substrate)] {
+        println!("{}_mcon_ohm = {:.3}", prefix, path.mcon_ohm);
+        println!("{}_strap_ohm = {:.3}", prefix, path.strap_ohm);
+        println!("{}_licon_ohm = {:.3}", prefix, path.licon_ohm);
+        println!("{}_ohm = {:.3}", prefix, path.ohm());
     }
     Ok(())
 }

@@ -14,6 +14,7 @@ At present the package builds the row template, the tech table and the five cent
 | `keslice char` | characterises the combinational cells at every corner of `signoff/ke12.limits.toml` and writes one Liberty file per corner |
 | `keslice views` | writes the `specify` blocks of the Verilog models from the typical Liberty |
 | `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the drawn cells |
+| `keslice taps GDS` | prints the resistance from each rail to its tap in a tap cell's GDS, with sheet and contact values from the kit's Magic technology file |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
 Every stage of `make check` prints its elapsed time beside its budget, and the run stops at the first failure.
@@ -50,7 +51,7 @@ CI prints the file last. No release is cut while it holds a row.
 | `benches/` | ngspice testbenches | `dlytrim_balance.sp`, `dff_sampling.sp` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configurations, locked limits, pending list | `ke12.toml`, limits, pending |
-| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | `tests/cases/` (bad templates and made-up kit folders named nokit), `tests/faults/` (the EN and A0 exchange in ke12_pnor8en_1) |
+| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | `tests/cases/` (bad templates, bad technology files and made-up kit folders named nokit), `tests/faults/` (the EN and A0 exchange in ke12_pnor8en_1) |
 | `doc/` | design notes, `design_review.rst`, `ci_budget.md`, results | cell notes, characterisation, review table and CI budget |
 
 Build output goes to `build/`, which is never committed.

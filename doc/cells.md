@@ -82,3 +82,20 @@ The pfet of the D inverter sets the balance. On the schematic at tt, with 50 ps 
 The flop meets the tenth of a stage at tt but not at ss, and the extracted cell is slower than its schematic (232 and 197 ps clock to Q at tt). The balance was struck on the schematic at tt only, so the ss miss is listed and the sizing has to be done again on the extracted netlist at both corners.
 
 The layout is 27 sites wide. Each group of devices that shares a drain net with the next stands one site apart, so that MA and SA never sit between split clock gates, where their nfet and pfet drains could not be joined on li1. The clocks run on met1 tracks, CKN on either side of CKP, so every split gate can reach its nfet contact below its pfet contact.
+
+## ke12_tap_1
+
+ke12_tap_1 ties the nwell to VPWR through an n+ tap and the substrate to VGND through a p+ tap. Each tap carries two licons under an li1 strap 0.17 um wide that runs into the li1 rail, and one mcon joins that rail to the met1 rail above. The cell has no logic, so sign-off takes the bench `tap_ties` in place of logic and arcs.
+
+The C-only extraction holds no resistance on these paths (`build/extracted/ke12_tap_1.spice` has one capacitor), so `keslice taps` computes them from the GDS. It adds the rail's mcons over the strap in parallel, the strap in squares from the centre of the licon pair to the rail's centre line, and the licons on the tap in parallel. Every value comes from the nominal variant of the extract section in the kit's `sky130A.tech`. The licons sit on the tap itself, so no tap diffusion lies in series and none is counted.
+
+The figures below are from `./target/release/keslice taps build/gds/ke12_tap_1.gds`, in ohm.
+
+| path | mcon | li1 strap (4.06 squares) | licons | total |
+|---|---|---|---|---|
+| VPWR to the nwell tap | 9.30 | 51.95 | 92.50 | 153.75 |
+| VGND to the substrate tap | 9.30 | 51.95 | 292.50 | 353.75 |
+
+We hold each path under a tenth of its own well's resistance over the 15 um latch-up distance (LU.2 and LU.3), because the tap and not its contacts must set the well potential. The nwell is 2.47 um tall in each row and shared by two rows, which at 950 ohm per square gives about 2.9 kohm over 15 um. The substrate between two nwells is 3.6 um wide at 4400 ohm per square, about 18 kohm. The rows are `tap_vpwr_nwell` and `tap_vgnd_substrate` in `signoff/ke12.toml`. The licons dominate the substrate path, since a p+ contact is 585 ohm against 185 ohm on n+.
+
+`signoff run signoff/ke12.toml --only spec -v` does not judge the two rows yet. It runs the command at both corners despite `no_corners` and refuses its figures, because the command never reads `$SIGNOFF_NETLIST`.
