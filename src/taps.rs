@@ -337,7 +337,7 @@ pub fn ties(library: &GdsLibrary, values: &KitValues) -> Result<Ties, String> {
             Well::Nwell => &mut nwell,
             Well::Substrate => &mut substrate,
         };
-        if worst.as_ref().map_or(true, |kept| path.ohm() > kept.ohm()) {
+        if worst.as_ref().is_none_or(|kept| path.ohm() > kept.ohm()) {
             *worst = Some(path);
         }
     }
