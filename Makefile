@@ -54,7 +54,7 @@ check-cells: $(KESLICE)
 	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
 
 check-char: check-cells
-	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(CARGO) test --release --locked --test char && $(KESLICE) char --lib build/lib)
+	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(CARGO) test --release --locked --test char --test seq && $(KESLICE) char --lib build/lib)
 
 check-signoff: check-char
 	$(call stage,signoff ke12,$(BUDGET_SIGNOFF),$(SIGNOFF) run signoff/ke12.toml)

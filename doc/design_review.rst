@@ -68,7 +68,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
      - not graded
      - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. The flop is sized on the schematic (0.12 ps apart at tt), and ``benches/dff_sampling.sp`` measures the extracted cell. The code bench is not built yet (``plan:review:R10``).
-     - Row dff_sampling_balance at tt and ss (an own row, from S1): 5.6% at tt and 19.2% at ss on the extracted cell, a listed miss (``ke12:spec:dff_sampling_balance``). Recording the instants with the flop's timing and the bin_dnl_lsb row are not built yet (``plan:study:dff_sampling_instants``, ``plan:figure:bin_dnl_lsb``).
+     - Row dff_sampling_balance at tt and ss (an own row, from S1): 5.6% at tt and 19.2% at ss on the extracted cell, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (0.4 ps apart at tt and 22.6 ps at ss, at 0.1 ns transitions). The bin_dnl_lsb row is not built yet (``plan:figure:bin_dnl_lsb``).
 
 Second review
 -------------

@@ -124,27 +124,37 @@ fn characterise(options: &Options) -> Result<(), String> {
         corners.retain(|corner| options.corners.contains(&corner.name));
     }
     let mut specs = char::cells::combinational();
+    let mut flops = char::seq::flops();
     if !options.cells.is_empty() {
         for name in &options.cells {
-            if !specs.iter().any(|spec| &spec.name == name) {
+            if !specs.iter().any(|spec| &spec.name == name) && !flops.iter().any(|flop| &flop.name == name) {
                 return Err(format!("no characterisation is set up for cell '{}'", name));
             }
         }
         specs.retain(|spec| options.cells.contains(&spec.name));
+        flops.retain(|flop| options.cells.contains(&flop.name));
     }
 
     let mut areas = BTreeMap::new();
-    for spec in &specs {
-        let cell = cells::build(&spec.name, &template)?;
-        areas.insert(spec.name.clone(), cell.width as f64 * cell.height as f64 / 1.0e6);
+    let names: Vec<String> = specs.iter().map(|spec| spec.name.clone()).chain(flops.iter().map(|flop| flop.name.clone())).collect();
+    for name in &names {
+        let cell = cells::build(name, &template)?;
+        areas.insert(name.clone(), cell.width as f64 * cell.height as f64 / 1.0e6);
     }
 
     let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     let started = std::time::Instant::now();
-    let (libraries, sessions) = char::characterise(&kit, &corners, &specs, &options.extracted, &options.work, &areas, workers)?;
+    let (libraries, sessions) = char::characterise(&kit, &corners, &specs, &flops, &options.extracted, &options.work, &areas, workers)?;
+    for library in &libraries {
+        for cell in &library.cells {
+            for note in &cell.notes {
+                println!("{} at {}: {}", cell.name, library.corner.name, note);
+            }
+        }
+    }
     println!(
         "characterised {} cells at {} corners in {} ngspice sessions on {} workers, {:.1} s",
-        specs.len(),
+        names.len(),
         corners.len(),
         sessions,
         workers,

@@ -347,3 +347,19 @@ pub fn ties(library: &GdsLibrary, values: &KitValues) -> Result<Ties, String> {
         substrate: substrate.ok_or("no substrate tap")?,
     })
 }
+
+/// Holds both paths to their limits in ohm, naming each path that is over.
+pub fn meets(ties: &Ties, nwell_max: f64, substrate_max: f64) -> Result<(), String> {
+    let mut over = Vec::new();
+    if ties.nwell.ohm() > nwell_max {
+        over.push(format!("VPWR to nwell {:.2} ohm is over {} ohm", ties.nwell.ohm(), nwell_max));
+    }
+    if ties.substrate.ohm() > substrate_max {
+        over.push(format!("VGND to substrate {:.2} ohm is over {} ohm", ties.substrate.ohm(), substrate_max));
+    }
+    if over.is_empty() {
+        Ok(())
+    } else {
+        Err(over.join("; "))
+    }
+}

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 
 use keslice::char::cells::{combinational, CellSpec};
 use keslice::char::model::{ArcData, Corner, Sense, Table, TimingType};
+use keslice::char::seq::flops;
 use keslice::char::{characterise, corners, deck, models, plan, run, slowest};
 
 fn root() -> PathBuf {
@@ -53,17 +54,18 @@ fn session_count_of_the_library() {
     let cells = combinational();
     let mut count = 0;
     for corner in corners(&root().join("signoff/ke12.limits.toml")).unwrap() {
-        count += plan(&kit(), &corner, &cells, &extracted(), &scratch("plan")).unwrap().sessions.len();
+        count += plan(&kit(), &corner, &cells, &flops(), &extracted(), &scratch("plan")).unwrap().sessions.len();
     }
     // Per corner: ke12_inv_1 1 arc, ke12_nor2b_1 2, ke12_dlytrim_1 4 and 2 trim pins,
-    // ke12_pnor8en_1 9, and one leakage session per cell.
-    assert_eq!(count, 2 * (1 + 2 + 6 + 9 + 4));
+    // ke12_pnor8en_1 9, one leakage session per cell, and 9 for ke12_dff_1 (two clock-to-output
+    // arcs, setup and hold for each data edge, pulse widths, leakage and D's capacitance).
+    assert_eq!(count, 2 * (1 + 2 + 6 + 9 + 4 + 9));
 }
 
 #[test]
 fn a_run_counts_its_sessions() {
     let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.2], [0.001, 0.005, 0.02])];
-    let (libraries, count) = characterise(&kit(), &[typical()], &cells, &extracted(), &scratch("count"), &areas(&cells), 2).unwrap();
+    let (libraries, count) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("count"), &areas(&cells), 2).unwrap();
     assert_eq!(count, 2);
     assert_eq!(libraries.len(), 1);
     assert_eq!(libraries[0].cells[0].leakage.len(), 2);
@@ -85,7 +87,7 @@ fn garbled_output_line_fails() {
 fn missing_extracted_netlist_fails() {
     let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.2], [0.001, 0.005, 0.02])];
     let folder = root().join("tests/cases/nokit");
-    let error = plan(&kit(), &typical(), &cells, &folder, &scratch("missing")).err().unwrap();
+    let error = plan(&kit(), &typical(), &cells, &[], &folder, &scratch("missing")).err().unwrap();
     assert!(error.contains("ke12_inv_1.spice") && error.contains("signoff extract"), "{}", error);
 }
 
@@ -156,7 +158,7 @@ fn default_arc_takes_the_slowest_code_in_either_order() {
 fn nor2b_delay_against_an_rc_estimate() {
     let load = 0.05;
     let cells = vec![small("ke12_nor2b_1", [0.005, 0.01, 0.02], [0.02, 0.035, load])];
-    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &extracted(), &scratch("nor2b_rc"), &areas(&cells), 2).unwrap();
+    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("nor2b_rc"), &areas(&cells), 2).unwrap();
     let arc = &libraries[0].cells[0].arcs[0];
     assert_eq!(arc.related, "A");
 
@@ -181,7 +183,7 @@ fn nor2b_delay_against_an_rc_estimate() {
 #[test]
 fn inverter_input_capacitance_against_gate_area() {
     let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.1], [0.001, 0.005, 0.01])];
-    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &extracted(), &scratch("inv_cap"), &areas(&cells), 2).unwrap();
+    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("inv_cap"), &areas(&cells), 2).unwrap();
     let pin = &libraries[0].cells[0].inputs[0];
 
     let permittivity = 3.9 * 8.854e-12;

@@ -54,6 +54,7 @@ pub enum Kind {
     Arc(usize, usize), // cell, arc
     Pin(usize, String),
     Leakage(usize),
+    Flop(usize, &'static str), // flop, session label
 }
 
 pub struct Plan {
@@ -72,7 +73,7 @@ pub fn pins_without_arcs(cell: &CellSpec) -> Vec<String> {
 }
 
 /// The sessions of one corner: one per arc, one per input without an arc, one for leakage.
-pub fn plan(pdk_root: &Path, corner: &Corner, cells: &[CellSpec], extracted: &Path, work: &Path) -> Result<Plan, String> {
+pub fn plan(pdk_root: &Path, corner: &Corner, cells: &[CellSpec], flops: &[seq::FlopSpec], extracted: &Path, work: &Path) -> Result<Plan, String> {
     let cards = models::section_cards(pdk_root, corner)?;
     let mut kinds = Vec::new();
     let mut sessions = Vec::new();
@@ -101,6 +102,14 @@ pub fn plan(pdk_root: &Path, corner: &Corner, cells: &[CellSpec], extracted: &Pa
             folder: run::folder(work, &corner.name, &cell.name, "leakage"),
             deck: deck::leakage_deck(cell, corner, &cards, &netlist, &ports),
         });
+    }
+    for (index, flop) in flops.iter().enumerate() {
+        let netlist = std::path::absolute(extracted.join(format!("{}.spice", flop.name))).map_err(|error| error.to_string())?;
+        let ports = deck::subckt_ports(&netlist, &flop.name)?;
+        for (label, session) in seq::SESSIONS.iter().zip(seq::sessions(flop, corner, &cards, &netlist, &ports, work)?) {
+            kinds.push(Kind::Flop(index, label));
+            sessions.push(session);
+        }
     }
     Ok(Plan {
         corner: corner.clone(),
@@ -183,7 +192,7 @@ pub fn slowest(arcs: &[ArcData]) -> Result<ArcData, String> {
 }
 
 /// Assembles one corner's library from its sessions' values.
-pub fn assemble(plan: &Plan, cells: &[CellSpec], values: &[Values], areas: &BTreeMap<String, f64>, models: String) -> Result<LibraryData, String> {
+pub fn assemble(plan: &Plan, cells: &[CellSpec], flops: &[seq::FlopSpec], values: &[Values], areas: &BTreeMap<String, f64>, models: String) -> Result<LibraryData, String> {
     let mut data: Vec<CellData> = cells
         .iter()
         .map(|cell| CellData {
@@ -203,6 +212,7 @@ pub fn assemble(plan: &Plan, cells: &[CellSpec], values: &[Values], areas: &BTre
         })
         .collect();
     let mut capacitance: BTreeMap<(usize, String), (f64, f64)> = BTreeMap::new();
+    let mut flop_values: Vec<seq::FlopValues> = flops.iter().map(|_| BTreeMap::new()).collect();
 
     for ((kind, session), found) in plan.kinds.iter().zip(&plan.sessions).zip(values) {
         let (row, column) = CAPACITANCE_POINT;
@@ -222,6 +232,9 @@ pub fn assemble(plan: &Plan, cells: &[CellSpec], values: &[Values], areas: &BTre
                 let rise = value(found, &session.name, row, column, "capacitance_first")?;
                 let fall = value(found, &session.name, row, column, "capacitance_second")?;
                 capacitance.insert((*index, pin.clone()), (rise * 1e12, fall * 1e12));
+            }
+            Kind::Flop(index, label) => {
+                flop_values[*index].insert(label, (session.name.as_str(), found));
             }
             Kind::Leakage(index) => {
                 let cell = &cells[*index];
@@ -260,6 +273,11 @@ pub fn assemble(plan: &Plan, cells: &[CellSpec], values: &[Values], areas: &BTre
         }
     }
 
+    for (flop, found) in flops.iter().zip(&flop_values) {
+        let area = *areas.get(&flop.name).ok_or_else(|| format!("{}: no drawn area", flop.name))?;
+        data.push(seq::assemble(flop, area, plan.corner.vdd, found)?);
+    }
+
     Ok(LibraryData {
         corner: plan.corner.clone(),
         models,
@@ -286,6 +304,7 @@ pub fn characterise(
     pdk_root: &Path,
     corners: &[Corner],
     cells: &[CellSpec],
+    flops: &[seq::FlopSpec],
     extracted: &Path,
     work: &Path,
     areas: &BTreeMap<String, f64>,
@@ -293,7 +312,7 @@ pub fn characterise(
 ) -> Result<(Vec<LibraryData>, usize), String> {
     let mut plans = Vec::new();
     for corner in corners {
-        plans.push(plan(pdk_root, corner, cells, extracted, work)?);
+        plans.push(plan(pdk_root, corner, cells, flops, extracted, work)?);
     }
     let sessions: Vec<Session> = plans.iter().flat_map(|plan| plan.sessions.iter().cloned()).collect();
     let values = run::run_all(&sessions, workers)?;
@@ -302,7 +321,7 @@ pub fn characterise(
     let mut offset = 0;
     for plan in &plans {
         let count = plan.sessions.len();
-        libraries.push(assemble(plan, cells, &values[offset..offset + count], areas, models_note(&plan.corner))?);
+        libraries.push(assemble(plan, cells, flops, &values[offset..offset + count], areas, models_note(&plan.corner))?);
         offset += count;
     }
     Ok((libraries, sessions.len()))

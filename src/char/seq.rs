@@ -10,10 +10,10 @@ use super::model::{
 use super::run::{Session, Values};
 
 /// Halvings of every setup, hold and pulse-width search.
-pub const BISECTION_STEPS: usize = 20;
+pub const BISECTION_STEPS: usize = 14;
 
 /// A rising-edge flip-flop with outputs Q and Q_N.
-#[derive(Clone, Debug, PartialEq)]
+#[derive(Clone, Debug)]
 pub struct FlopSpec {
     pub name: String,
     pub clock_slews: Vec<f64>,     // ns, clock-to-output tables
@@ -21,6 +21,23 @@ pub struct FlopSpec {
     pub constraint_slews: Vec<f64>, // ns, both indices of the setup and hold tables
     pub pulse_slew: f64,           // ns, clock transition of the pulse-width search
     pub drive_kohm: f64,
+    pub state_nodes: fn(bool, bool, bool) -> Vec<(&'static str, bool)>, // levels of the inner nets for (CLK, D, Q)
+}
+
+/// Inner nets of ke12_dff_1 for a state of CLK, D and the stored Q, from its schematic: the
+/// master is open while CLK is low (MA = !D, MB = D), the slave while it is high (MB = Q), and
+/// SA = Q, SB = !Q in every state.
+fn dff_state(clock: bool, data: bool, stored: bool) -> Vec<(&'static str, bool)> {
+    let master = if clock { stored } else { data };
+    vec![
+        ("ckn", !clock),
+        ("ckp", clock),
+        ("dn", !data),
+        ("ma", !master),
+        ("mb", master),
+        ("sa", stored),
+        ("sb", !stored),
+    ]
 }
 
 pub fn flops() -> Vec<FlopSpec> {
@@ -31,6 +48,7 @@ pub fn flops() -> Vec<FlopSpec> {
         constraint_slews: vec![0.01, 0.1, 0.5],
         pulse_slew: 0.1,
         drive_kohm: 12.0,
+        state_nodes: dff_state,
     }]
 }
 
@@ -121,9 +139,10 @@ pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[Strin
             // output rises at the second edge for Q and falls for Q_N
             let (second_out, third_out) = if output == "Q" { ("rise", "fall") } else { ("fall", "rise") };
             for (label, index, out) in [("second", 1usize, second_out), ("third", 2usize, third_out)] {
+                // the window closes before the clock falls, whose energy is not this arc's
                 let start = edges[index];
                 let before = start - 20e-12;
-                let after = start + 2.0 * phase - 5e-12;
+                let after = start + phase - 5e-12;
                 let middle = start + t.ramp / 2.0;
                 let (from, to) = if out == "rise" { (0.2 * vdd, 0.8 * vdd) } else { (0.8 * vdd, 0.2 * vdd) };
                 let _ = writeln!(deck, "meas tran delay_{label} trig v(clk) val={half} rise=1 td={before:e} targ v({node}) val={half} {out}=1 td={before:e}");
@@ -199,6 +218,7 @@ pub struct Trial {
     pub data: Vec<Corner3>,
     pub expect: f64,
     pub check: (f64, i8),
+    pub from: (f64, i8), // outputs may switch once after this, and only once
 }
 
 fn ramp_to(points: &mut Vec<Corner3>, start: f64, ramp: f64, to: f64, shift: i8) {
@@ -213,7 +233,12 @@ pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
     let data_rises = match search {
         Search::Setup { data_rises } | Search::Hold { data_rises } | Search::PulseHigh { data_rises } | Search::PulseLow { data_rises } => data_rises,
     };
-    let old = if data_rises { 0.0 } else { 1.0 };
+    // For hold the constrained edge is the one after the clock, so a rising hold edge leaves a
+    // captured 0; every other search names the edge that brings the new value.
+    let old = match (search, data_rises) {
+        (Search::Hold { .. }, true) | (Search::Setup { .. } | Search::PulseHigh { .. } | Search::PulseLow { .. }, false) => 1.0,
+        _ => 0.0,
+    };
     let new = 1.0 - old;
     let mut clock = vec![(0.0, 0.0, 0)];
     let mut data = vec![(0.0, old, 0)];
@@ -223,26 +248,26 @@ pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
     let clock_middle = capture + clock_ramp / 2.0;
     let settle = SETTLE_AFTER_CLOCK + clock_ramp.max(data_ramp);
 
-    let check = match search {
+    let (check, from) = match search {
         Search::Setup { .. } => {
             // data reaches 50% x before the clock's 50%, and Q must take it
             ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
             ramp_to(&mut data, clock_middle - data_ramp / 2.0, data_ramp, new, -1);
-            (clock_middle + settle, 0)
+            ((clock_middle + settle, 0), (capture, 0))
         }
         Search::Hold { .. } => {
             // the new value is set in the low phase; data leaves it x after the clock's 50%
             ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
             ramp_to(&mut data, first + clock_ramp + 0.3e-9, data_ramp, new, 0);
             ramp_to(&mut data, clock_middle - data_ramp / 2.0, data_ramp, old, 1);
-            (clock_middle + settle, 1)
+            ((clock_middle + settle, 1), (capture, 0))
         }
         Search::PulseHigh { .. } => {
             // after a normal low phase, a high pulse x wide (50% to 50%) must pass the value on
             ramp_to(&mut data, first + long / 2.0 + clock_ramp, data_ramp, new, 0);
             ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
             ramp_to(&mut clock, capture, clock_ramp, 0.0, 1);
-            (capture + clock_ramp + settle, 1)
+            ((capture + clock_ramp + settle, 1), (capture, 0))
         }
         Search::PulseLow { .. } => {
             // the data changes while the clock is high; a low pulse x wide must let the master
@@ -251,7 +276,7 @@ pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
             ramp_to(&mut data, capture + long / 4.0, data_ramp, new, 0);
             ramp_to(&mut clock, capture + long / 2.0, clock_ramp, 0.0, 0);
             ramp_to(&mut clock, capture + long / 2.0, clock_ramp, 1.0, 1);
-            (capture + long / 2.0 + clock_ramp + settle, 1)
+            ((capture + long / 2.0 + clock_ramp + settle, 1), (capture + long / 2.0, 0))
         }
     };
     Trial {
@@ -259,6 +284,7 @@ pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
         data,
         expect: new,
         check,
+        from,
     }
 }
 
@@ -291,59 +317,88 @@ fn trial_lines(deck: &mut String, trial: &Trial, vdd: f64, step: f64) {
     }
     let _ = writeln!(deck, "let stop = {:e} + ({})*x", trial.check.0, trial.check.1);
     let _ = writeln!(deck, "tran {:e} $&stop 0 {:e}", step, step);
-    deck.push_str("let final = v(q)[length(v(q)) - 1]\n");
-    if trial.expect > 0.5 {
-        let _ = writeln!(deck, "let ok = final gt {}", 0.9 * vdd);
-    } else {
-        let _ = writeln!(deck, "let ok = final lt {}", 0.1 * vdd);
+    // Each output must cross 50% exactly once after the deciding phase begins and end within
+    // 10% of its rail, so that a glitch that recovers is a failure too.
+    let _ = writeln!(deck, "let from = {:e} + ({})*x", trial.from.0, trial.from.1);
+    deck.push_str("let n = length(time)\nlet late = time[1,n-1] gt from\n");
+    for node in ["q", "qn"] {
+        let _ = writeln!(deck, "let above = v({node}) gt {}", vdd / 2.0);
+        let _ = writeln!(deck, "let crossings_{node} = mean(abs(above[1,n-1] - above[0,n-2])*late)*(n-1)");
+        let _ = writeln!(deck, "let final_{node} = v({node})[n-1]");
     }
+    let (q_end, qn_end) = if trial.expect > 0.5 {
+        (format!("final_q gt {}", 0.9 * vdd), format!("final_qn lt {}", 0.1 * vdd))
+    } else {
+        (format!("final_q lt {}", 0.1 * vdd), format!("final_qn gt {}", 0.9 * vdd))
+    };
+    let _ = writeln!(deck, "let ok = (abs(crossings_q - 1) lt 0.5)*(abs(crossings_qn - 1) lt 0.5)*({})*({})", q_end, qn_end);
 }
 
-/// Control lines of one bisection with a fixed count of halvings. The result is echoed as
-/// `ks ROW COLUMN KEY VALUE`. A bracket whose ends do not pass and fail as they must echoes a
-/// bracket_failed line instead, which the reader refuses.
-fn bisection(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, row: usize, column: usize, key: &str) {
-    let (pass, fail) = bracket(search, clock_ramp);
-    let trial = trial(search, clock_ramp, data_ramp);
-    let step = (clock_ramp.min(data_ramp) / 20.0).clamp(1e-12, 10e-12);
+/// What a bisection does when the failing end passes after all.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum FailEnd {
+    MustFail,
+    /// The failing end is the narrowest stimulus that can be drawn, so a pass there is the result.
+    Floor,
+}
 
-    deck.push_str("set good = 1\n");
+/// Control lines of one bisection with a fixed count of halvings. `trial` writes the lines that
+/// set the vector `ok` for the searched value in the vector `x`. The result, the passing end of
+/// the final interval, is echoed as `ks ROW COLUMN KEY VALUE`. A bracket whose passing end fails,
+/// or whose failing end passes where it must fail, echoes a bracket_failed line, which the reader
+/// refuses.
+pub fn bisection(deck: &mut String, pass: f64, fail: f64, steps: usize, fail_end: FailEnd, trial: &dyn Fn(&mut String), row: usize, column: usize, key: &str) {
+    deck.push_str("set good = 1\nset floor = 0\n");
     let _ = writeln!(deck, "let x = {:e}", pass);
-    trial_lines(deck, &trial, vdd, step);
+    trial(deck);
     deck.push_str("if ok eq 0\n  set good = 0\nend\n");
     let _ = writeln!(deck, "let x = {:e}", fail);
-    trial_lines(deck, &trial, vdd, step);
-    deck.push_str("if ok eq 1\n  set good = 0\nend\n");
+    trial(deck);
+    match fail_end {
+        FailEnd::MustFail => deck.push_str("if ok eq 1\n  set good = 0\nend\n"),
+        FailEnd::Floor => deck.push_str("if ok eq 1\n  set floor = 1\nend\n"),
+    }
     let _ = writeln!(deck, "set pass = {:e}\nset fail = {:e}", pass, fail);
-    let _ = writeln!(deck, "repeat {}", BISECTION_STEPS);
+    deck.push_str("if $floor = 1\n  set pass = $fail\nelse\n");
+    let _ = writeln!(deck, "repeat {}", steps);
     deck.push_str("let x = ($pass + $fail)/2\nset middle = \"$&x\"\n");
-    trial_lines(deck, &trial, vdd, step);
+    trial(deck);
     deck.push_str("if ok\n  set pass = $middle\nelse\n  set fail = $middle\nend\n");
-    deck.push_str("end\n");
+    deck.push_str("end\nend\n");
     let _ = writeln!(deck, "if $good = 1\n  echo \"ks {row} {column} {key} $pass\"\nelse\n  echo \"ks {row} {column} bracket_failed_{key} 1\"\nend");
 }
 
-/// Setup or hold of D, both data edges, at every pair of clock and data transitions.
-pub fn constraint_deck(flop: &FlopSpec, kind: ConstraintKind, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
+fn search(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, row: usize, column: usize, key: &str) {
+    let (pass, fail) = bracket(search, clock_ramp);
+    let stimulus = trial(search, clock_ramp, data_ramp);
+    let step = (clock_ramp.min(data_ramp) / 5.0).clamp(2e-12, 10e-12);
+    let fail_end = match search {
+        Search::PulseHigh { .. } | Search::PulseLow { .. } => FailEnd::Floor,
+        _ => FailEnd::MustFail,
+    };
+    bisection(deck, pass, fail, BISECTION_STEPS, fail_end, &|deck: &mut String| trial_lines(deck, &stimulus, vdd, step), row, column, key);
+}
+
+/// Setup or hold of D for one data edge, at every pair of clock and data transitions.
+pub fn constraint_deck(flop: &FlopSpec, kind: ConstraintKind, data_rises: bool, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
     let name = match kind {
         ConstraintKind::SetupRising => "setup",
         ConstraintKind::HoldRising => "hold",
     };
-    let title = format!("{} {} of D at {}", flop.name, name, corner.name);
+    let edge_name = if data_rises { "rise" } else { "fall" };
+    let title = format!("{} {} of D {} at {}", flop.name, name, edge_name, corner.name);
     let mut deck = header(&title, cards, corner, netlist);
     deck.push_str(&instance(ports, &flop.name)?);
     deck.push_str("Vclk clk 0 pwl(0 0 1n 0)\nVd d 0 pwl(0 0 1n 0)\nC_q q 0 5f\nC_qn qn 0 5f\n");
     deck.push_str(".control\n");
     for (i, clock_slew) in flop.constraint_slews.iter().enumerate() {
         for (j, data_slew) in flop.constraint_slews.iter().enumerate() {
-            for data_rises in [true, false] {
-                let search = match kind {
-                    ConstraintKind::SetupRising => Search::Setup { data_rises },
-                    ConstraintKind::HoldRising => Search::Hold { data_rises },
-                };
-                let key = format!("{}_{}", name, if data_rises { "rise" } else { "fall" });
-                bisection(&mut deck, search, clock_slew * 1e-9 / 0.6, data_slew * 1e-9 / 0.6, corner.vdd, i, j, &key);
-            }
+            let kind_search = match kind {
+                ConstraintKind::SetupRising => Search::Setup { data_rises },
+                ConstraintKind::HoldRising => Search::Hold { data_rises },
+            };
+            let key = format!("{}_{}", name, edge_name);
+            search(&mut deck, kind_search, clock_slew * 1e-9 / 0.6, data_slew * 1e-9 / 0.6, corner.vdd, i, j, &key);
         }
     }
     deck.push_str("quit\n.endc\n.end\n");
@@ -359,42 +414,42 @@ pub fn pulse_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &
     deck.push_str(".control\n");
     let ramp = flop.pulse_slew * 1e-9 / 0.6;
     for (row, data_rises) in [true, false].into_iter().enumerate() {
-        bisection(&mut deck, Search::PulseHigh { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_high");
-        bisection(&mut deck, Search::PulseLow { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_low");
+        search(&mut deck, Search::PulseHigh { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_high");
+        search(&mut deck, Search::PulseLow { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_low");
     }
     deck.push_str("quit\n.endc\n.end\n");
     Ok(deck)
 }
 
-/// Leakage in every state of CLK, D and the stored value, each reached by a clock edge and
-/// read at the end of a transient that then holds the inputs.
+/// Leakage in every state of CLK, D and the stored value, each an operating point with the
+/// inner nets set near their levels in that state, so that the latch settles into it. A
+/// transient's settled end would carry the currents of nodes that drift by a millivolt a
+/// nanosecond, which exceed the leakage.
 pub fn flop_leakage_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
     let title = format!("{} leakage at {}", flop.name, corner.name);
     let mut deck = header(&title, cards, corner, netlist);
     deck.push_str(&instance(ports, &flop.name)?);
-    deck.push_str("Vclk clk 0 pwl(0 0 1n 0)\nVd d 0 pwl(0 0 1n 0)\n");
+    let nodes: Vec<&str> = (flop.state_nodes)(false, false, false).iter().map(|(name, _)| *name).collect();
+    let params: Vec<String> = nodes.iter().map(|name| format!("level_{}=0", name)).collect();
+    let _ = writeln!(deck, ".param level_clk=0 level_d=0 level_q=0 {}", params.join(" "));
+    deck.push_str("Vclk clk 0 {level_clk*vdd}\nVd d 0 {level_d*vdd}\n");
+    let _ = writeln!(deck, ".nodeset v(q)={{level_q*vdd}} v(qn)={{(1-level_q)*vdd}}");
+    for name in &nodes {
+        let _ = writeln!(deck, ".nodeset v(x0.{0})={{level_{0}*vdd}}", name);
+    }
     deck.push_str(".control\n");
-    let vdd = corner.vdd;
     for (index, (clock, data, stored)) in flop_states().into_iter().enumerate() {
-        let stored_level = stored as u8 as f64;
-        let mut clock_points = vec![(0.0, 0.0)];
-        edge(&mut clock_points, 1e-9, 100e-12, 1.0);
-        if !clock {
-            edge(&mut clock_points, 2e-9, 100e-12, 0.0);
+        let _ = writeln!(deck, "alterparam level_clk={}", clock as u8);
+        let _ = writeln!(deck, "alterparam level_d={}", data as u8);
+        let _ = writeln!(deck, "alterparam level_q={}", stored as u8);
+        for (name, level) in (flop.state_nodes)(clock, data, stored) {
+            let _ = writeln!(deck, "alterparam level_{}={}", name, level as u8);
         }
-        let mut data_points = vec![(0.0, stored_level)];
-        edge(&mut data_points, 1.5e-9, 100e-12, data as u8 as f64);
-        deck.push_str("reset\n");
-        deck.push_str(&alter_pwl("vclk", &clock_points, vdd));
-        deck.push_str(&alter_pwl("vd", &data_points, vdd));
-        deck.push_str("tran 10p 6n 0 20p\n");
-        // the mean over the settled end, because one time point of a transient carries its
-        // integration noise, which is larger than a flop's leakage
-        deck.push_str("meas tran settled avg i(vpwr) from=4.5n to=6n\n");
-        let _ = writeln!(deck, "let power = -settled*{}*1e9", vdd);
-        let _ = writeln!(deck, "let stored = v(q)[length(v(q)) - 1]");
+        deck.push_str("reset\nop\n");
+        let _ = writeln!(deck, "let power = -i(vpwr)*{}*1e9", corner.vdd);
         let _ = writeln!(deck, "echo \"ks {} 0 leakage $&power\"", index);
-        let _ = writeln!(deck, "echo \"ks {} 0 stored $&stored\"", index);
+        deck.push_str("let kept = v(q)\n");
+        let _ = writeln!(deck, "echo \"ks {} 0 stored $&kept\"", index);
     }
     deck.push_str("quit\n.endc\n.end\n");
     Ok(deck)
@@ -467,18 +522,23 @@ fn grid(rows: &[f64], columns: &[f64], values: &Values, session: &str, key: &str
     })
 }
 
-/// Sessions' values of one flop at one corner, in the order that `sessions` names them.
-pub struct FlopValues<'a> {
-    pub clock_q: (&'a str, &'a Values),
-    pub clock_qn: (&'a str, &'a Values),
-    pub setup: (&'a str, &'a Values),
-    pub hold: (&'a str, &'a Values),
-    pub pulse: (&'a str, &'a Values),
-    pub leakage: (&'a str, &'a Values),
-    pub data_pin: (&'a str, &'a Values),
+/// Sessions' values of one flop at one corner, by session label.
+pub type FlopValues<'a> = std::collections::BTreeMap<&'static str, (&'a str, &'a Values)>;
+
+fn found<'a>(values: &FlopValues<'a>, label: &str) -> Result<(&'a str, &'a Values), String> {
+    values.get(label).copied().ok_or_else(|| format!("no {} session", label))
 }
 
-pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, found: &FlopValues) -> Result<CellData, String> {
+/// Values of two sessions of one search, one per data edge, read as one.
+fn merged(values: &FlopValues, rise: &str, fall: &str) -> Result<(String, Values), String> {
+    let (first, rising) = found(values, rise)?;
+    let (second, falling) = found(values, fall)?;
+    let mut both = rising.clone();
+    both.extend(falling.iter().map(|(key, value)| (key.clone(), *value)));
+    Ok((format!("{} and {}", first, second), both))
+}
+
+pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Result<CellData, String> {
     let arc = |output: &str, (session, values): (&str, &Values)| -> Result<ArcData, String> {
         let (rising, falling) = if output == "Q" { ("second", "third") } else { ("third", "second") };
         let table = |key: &str, scale: f64| grid(&flop.clock_slews, &flop.loads, values, session, key, scale);
@@ -507,23 +567,27 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, found: &FlopValues) -> Res
             fall_constraint: grid(slews, slews, values, session, &format!("{}_fall", name), 1e9)?,
         })
     };
-    let setup = constraint(ConstraintKind::SetupRising, "setup", found.setup)?;
-    let hold = constraint(ConstraintKind::HoldRising, "hold", found.hold)?;
+    let (name, both) = merged(values, "setup_rise", "setup_fall")?;
+    let setup = constraint(ConstraintKind::SetupRising, "setup", (&name, &both))?;
+    let (name, both) = merged(values, "hold_rise", "hold_fall")?;
+    let hold = constraint(ConstraintKind::HoldRising, "hold", (&name, &both))?;
 
-    let (session, values) = found.pulse;
+    let (session, pulses) = found(values, "pulse")?;
     let widest = |key: &str| -> Result<f64, String> {
-        Ok(get(values, session, 0, 0, key)?.max(get(values, session, 1, 0, key)?) * 1e9)
+        Ok(get(pulses, session, 0, 0, key)?.max(get(pulses, session, 1, 0, key)?) * 1e9)
     };
     let (high, low) = (widest("pulse_high")?, widest("pulse_low")?);
 
-    let (session, values) = found.clock_q;
-    let clock_rise = get(values, session, 2, 2, "clock_capacitance_rise")? * 1e12;
-    let clock_fall = get(values, session, 2, 2, "clock_capacitance_fall")? * 1e12;
-    let (session, values) = found.data_pin;
-    let data_rise = get(values, session, 0, 0, "data_capacitance_rise")? * 1e12;
-    let data_fall = get(values, session, 0, 0, "data_capacitance_fall")? * 1e12;
+    let (session, clocked) = found(values, "CLK_Q")?;
+    let clock_rise = get(clocked, session, 2, 2, "clock_capacitance_rise")? * 1e12;
+    let clock_fall = get(clocked, session, 2, 2, "clock_capacitance_fall")? * 1e12;
+    let (session, data) = found(values, "D_capacitance")?;
+    let data_rise = get(data, session, 0, 0, "data_capacitance_rise")? * 1e12;
+    let data_fall = get(data, session, 0, 0, "data_capacitance_fall")? * 1e12;
 
-    let (session, values) = found.leakage;
+    let clock_q = found(values, "CLK_Q")?;
+    let clock_qn = found(values, "CLK_Q_N")?;
+    let (session, values) = found(values, "leakage")?;
     let mut leakage = Vec::new();
     for (index, (clock, data, stored)) in flop_states().into_iter().enumerate() {
         let level = get(values, session, index, 0, "stored")?;
@@ -588,7 +652,7 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, found: &FlopValues) -> Res
                 max_capacitance: *flop.loads.last().unwrap(),
             },
         ],
-        arcs: vec![arc("Q", found.clock_q)?, arc("Q_N", found.clock_qn)?],
+        arcs: vec![arc("Q", clock_q)?, arc("Q_N", clock_qn)?],
         leakage,
         sequential: Some(Sequential {
             state: "IQ".into(),
@@ -601,15 +665,17 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, found: &FlopValues) -> Res
     })
 }
 
-/// Session names of one flop, in the order that `assemble` reads them.
-pub const SESSIONS: [&str; 7] = ["CLK_Q", "CLK_Q_N", "setup", "hold", "pulse", "leakage", "D_capacitance"];
+/// Session labels of one flop.
+pub const SESSIONS: [&str; 9] = ["CLK_Q", "CLK_Q_N", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse", "leakage", "D_capacitance"];
 
 pub fn sessions(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String], work: &Path) -> Result<Vec<Session>, String> {
     let decks = [
         clock_deck(flop, "Q", corner, cards, netlist, ports)?,
         clock_deck(flop, "Q_N", corner, cards, netlist, ports)?,
-        constraint_deck(flop, ConstraintKind::SetupRising, corner, cards, netlist, ports)?,
-        constraint_deck(flop, ConstraintKind::HoldRising, corner, cards, netlist, ports)?,
+        constraint_deck(flop, ConstraintKind::SetupRising, true, corner, cards, netlist, ports)?,
+        constraint_deck(flop, ConstraintKind::SetupRising, false, corner, cards, netlist, ports)?,
+        constraint_deck(flop, ConstraintKind::HoldRising, true, corner, cards, netlist, ports)?,
+        constraint_deck(flop, ConstraintKind::HoldRising, false, corner, cards, netlist, ports)?,
         pulse_deck(flop, corner, cards, netlist, ports)?,
         flop_leakage_deck(flop, corner, cards, netlist, ports)?,
         data_pin_deck(flop, corner, cards, netlist, ports)?,

@@ -81,6 +81,18 @@ The pfet of the D inverter sets the balance. On the schematic at tt, with 50 ps 
 
 The flop meets the tenth of a stage at tt but not at ss, and the extracted cell is slower than its schematic (232 and 197 ps clock to Q at tt). The balance was struck on the schematic at tt only, so the ss miss is listed and the sizing has to be done again on the extracted netlist at both corners.
 
+`keslice char` characterises the extracted flop at both corners with the same kind of bisection (14 halvings, both outputs crossing 50% exactly once and ending within 10% of their rails). The table figures below are from the committed Liberty files, at 0.1 ns clock and data transitions and, for clock to Q, a 0.1225 ns clock transition into 7.7 fF.
+
+| figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
+|---|---|---|
+| setup, D rising and D falling (the sampling instants) | 62.0, 61.6 ps | 106.8, 84.3 ps |
+| their difference | 0.4 ps | 22.6 ps |
+| hold, D rising and D falling after the clock | -46.4, -29.0 ps | -78.0, -29.5 ps |
+| clock to Q, rising and falling | 473, 422 ps | 724, 651 ps |
+| least CLK high and low pulse | 240, 222 ps | 384, 318 ps |
+
+The instants from the tables and from `benches/dff_sampling.sp` differ because the transitions differ (0.1 ns against 50 ps ramps). Both agree within a tenth of a stage at tt and differ by more at ss, where D falling is taken about 22 ps later than D rising.
+
 The layout is 27 sites wide. Each group of devices that shares a drain net with the next stands one site apart, so that MA and SA never sit between split clock gates, where their nfet and pfet drains could not be joined on li1. The clocks run on met1 tracks, CKN on either side of CKP, so every split gate can reach its nfet contact below its pfet contact.
 
 ## ke12_tap_1

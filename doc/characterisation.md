@@ -6,7 +6,7 @@
 
 Every deck includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` directly. For the ss corner the kit's typical passive files are swapped for the high ones that the corner names. Loading the models this way took 0.35 to 0.46 s a session against 8.14 s through `.lib`, in a one-resistor deck on this machine. A cargo test holds the two forms to the same delay at one point.
 
-One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. That is 22 sessions a corner and 44 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
+One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the nine sessions of ke12_dff_1 (below) that is 31 sessions a corner and 62 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
 
 ## Measurements
 
@@ -26,8 +26,19 @@ One ngspice session serves one cell, arc and corner, and runs every table point 
 | ke12_dlytrim_1 | A to Y at each trim code, with `when` on T0 and T1, and an unconditional arc that takes, at every table point, the code with the largest mean of rise and fall delay |
 | ke12_pnor8en_1 | A0 to A7 to Y (EN high, the others low), negative unate; EN to Y (every A low), positive unate |
 
-ke12_dff_1 is not characterised yet, and ke12_tap_1 has no logic.
+ke12_tap_1 has no logic, so it has no Liberty.
+
+## The flip-flop
+
+ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and CLK to Q_N arcs of type rising_edge on 7 by 7 tables, setup and hold of D against the rising CLK edge on 3 by 3 tables (clock transition by data transition, 0.01, 0.1 and 0.5 ns each), and the least high and low pulse widths of CLK.
+
+- Clock to output: three clock edges capture 0, 1 and 0, so the second and third give the output's two edges. The load sits on the measured output only, and a session serves each output.
+- Setup and hold: each value is found by 14 halvings of a fixed bracket (0.8 ns, which must pass, to -0.4 ns, which must fail), so it is resolved to 0.07 ps. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
+- Pulse widths: the same search on the width of a CLK high or low pulse (50% to 50%) at a 0.1 ns clock transition, for both data values, keeping the wider. The narrowest pulse that the stimulus can draw is a triangle one ramp wide, and where even that passes, it is given as the width.
+- The sampling instants of R10 are the setup values for a rising and a falling D at the middle point of the table (0.1 ns on both transitions). `keslice char` prints them and writes them as a comment at the top of the cell in each Liberty file.
+- Leakage is read for every state of CLK, D and the stored value, each reached by a clock edge, as the mean supply current over the last 1.5 ns of a settled transient. One time point of a transient carries integration noise larger than the flop's leakage.
+- CLK's capacitance is the charge over the second clock edge of the clock-to-Q session, and D's is read with CLK low so that the master's input switches.
 
 ## Checks
 
-`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. Two figures are compared with a hand calculation in `tests/char.rs`. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF.
+`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. Two figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF.

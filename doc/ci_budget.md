@@ -14,8 +14,8 @@ The run below is `make check` in the working tree on a machine with 8 cores. The
 | `signoff run signoff/ke12.toml` (six cells, two benches, arcs at two corners, one fault) | 900 | 62 |
 | whole of `make check` | 2400 | about 215 |
 
-Characterisation of the four combinational cells took 44 ngspice sessions and 135.6 s on 8 workers, with 16.3 minutes of processor time (the run before, `time keslice char`). Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`. The characteriser's tests run 14 more sessions. Sign-off runs the two benches in four more (dlytrim_balance and dff_sampling, each at tt and ss). The ke12 block, the datapath, the sky130hd block and `signoff run signoff/tdc16.toml` are not built yet and have no measured time.
+Characterisation of the five logic cells took 62 ngspice sessions and 261 s on 8 workers, with 31.4 minutes of processor time (`time keslice char`). The flip-flop's nine sessions per corner take most of it, because its setup and hold searches run about 300 transients each. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`. The characteriser's tests (`tests/char.rs`, `tests/seq.rs`) run about 20 more sessions. Sign-off runs the two benches in four more (dlytrim_balance and dff_sampling, each at tt and ss). The ke12 block, the datapath, the sky130hd block and `signoff run signoff/tdc16.toml` are not built yet and have no measured time.
 
 ## Estimate for 2 cores
 
-Characterisation is bound by processor time, so on 2 cores it should take about 16.3 / 2, a little over 8 minutes. Sign-off spreads its cells and benches over the cores and should take about three times as long (about 3 minutes). The unit-test stage, with its crate build, should take about 2 minutes. The whole run is therefore about 14 minutes on 2 cores, inside the 40-minute aim. The estimate has to be redone once the flip-flop's sequential arcs and the placed-and-routed builds exist.
+Characterisation is bound by processor time, so on 2 cores it should take about 31.4 / 2, some 16 minutes. Sign-off spreads its cells and benches over the cores and should take about three times as long (about 3 minutes). The unit-test stage, with its crate build, should take about 2 minutes. The whole run is therefore about 22 minutes on 2 cores, inside the 40-minute aim. The estimate has to be redone once the flip-flop's sequential arcs and the placed-and-routed builds exist.
