@@ -8,6 +8,7 @@ SOURCES  := $(wildcard src/*.rs src/cells/*.rs src/char/*.rs) Cargo.toml Cargo.l
 # Budgets of the check stages, in seconds
 BUDGET_UNIT    := 300
 BUDGET_CELLS   := 60
+BUDGET_STUDIES := 60
 BUDGET_CHAR    := 600
 BUDGET_SIGNOFF := 900
 
@@ -18,9 +19,9 @@ define stage
 	  echo "== stage $(1): $$(( $$(date +%s) - start )) s of $(2) s, exit $$status"; exit $$status
 endef
 
-.PHONY: all cells extract char views signoff check unit check-cells check-char check-signoff pending clean
+.PHONY: all cells extract char views studies signoff check unit check-cells check-char check-studies check-signoff pending clean
 
-all: signoff
+all: signoff studies
 
 $(KESLICE): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -42,16 +43,24 @@ views: char
 signoff: views
 	$(SIGNOFF) run signoff/ke12.toml
 
+# Device-level studies beside the reference documents' tables; they gate nothing.
+studies:
+	scripts/study on_current
+	scripts/study pseudo_nmos_sweep
+
 # CHECK STAGES
 # Views are built afresh under build/, so that sign-off's rebuilt check compares them with the
 # committed LEF and Liberty.
-check: unit check-cells check-char check-signoff pending
+check: unit check-cells check-studies check-char check-signoff pending
 
 unit:
 	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps)
 
 check-cells: $(KESLICE)
 	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
+
+check-studies:
+	$(call stage,device studies,$(BUDGET_STUDIES),scripts/study on_current && scripts/study pseudo_nmos_sweep)
 
 check-char: check-cells
 	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(CARGO) test --release --locked --test char --test seq && $(KESLICE) char --lib build/lib)

@@ -221,3 +221,43 @@ fn direct_includes_equal_the_library_form() {
     println!("delay {:e} s through .lib, {:e} s included directly", through_library, included);
     assert!((through_library - included).abs() <= 1e-3 * through_library);
 }
+
+// PSEUDO-NMOS LOW LEVEL
+
+/// The low level of ke12_pnor8en_1 with EN and A0 high, against a hand calculation from
+/// "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio": a 0.42 um load
+/// against a 2 um pull-down gave 30 mV and 75.7 uA at tt and 1.8 V. The load is saturated
+/// there (about 1.77 V across it), so it carries the same 75.7 uA here. The pull-down is in its
+/// linear region, a channel of 30 mV / 75.7 uA = 396 ohm at 2 um, so 800 ohm at 0.99 um.
+#[test]
+fn pnor8en_low_level_against_a_ratio_estimate() {
+    let corner = typical();
+    let cards = models::section_cards(&kit(), &corner).unwrap();
+    let netlist = std::path::absolute(extracted().join("ke12_pnor8en_1.spice")).unwrap();
+    let mut text = String::from("* ke12_pnor8en_1 low level with EN and A0 high\n");
+    for card in &cards {
+        text.push_str(card);
+        text.push('\n');
+    }
+    text.push_str(&format!(".temp {}\n.param vdd={}\n.include \"{}\"\n", corner.temp, corner.vdd, netlist.display()));
+    text.push_str("VPWR vpwr 0 {vdd}\nVHIGH high 0 {vdd}\n");
+    text.push_str("X0 high 0 0 0 0 0 0 0 high 0 0 vpwr vpwr y ke12_pnor8en_1\n");
+    text.push_str(".control\nop\nlet current = -i(vpwr)\nlet low = v(y)\n");
+    text.push_str("echo \"ks 0 0 low $&low\"\necho \"ks 0 0 current $&current\"\nquit\n.endc\n.end\n");
+    let values = run::run_one(&run::Session {
+        name: "ke12_pnor8en_1/low_level".into(),
+        folder: scratch("pnor8en_low"),
+        deck: text,
+    })
+    .unwrap();
+    let (low, current) = (values[&(0, 0, "low".to_string())], values[&(0, 0, "current".to_string())]);
+
+    let load_current = 75.7e-6;
+    let channel = 0.030 / load_current * 2.0 / 0.99;
+    let estimate = load_current * channel;
+    println!("low level {:.4} V against {:.4} V, current {:e} A against {:e} A", low, estimate, current, load_current);
+    let ratio = low / estimate;
+    assert!((0.75..1.33).contains(&ratio), "low level {} V against {} V", low, estimate);
+    let ratio = current / load_current;
+    assert!((0.75..1.33).contains(&ratio), "current {} A against {} A", current, load_current);
+}

@@ -15,7 +15,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 | ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 12 | 22.522 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.57 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
 
-The pfet of ke12_inv_1 is 2.58 times its nfet, the ratio of the on-currents of 1 um devices given in "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise" (475.6 and 183.3 uA). The project's own on-current bench, which is to set this ratio, is not built yet (`plan:study:on_current`).
+The pfet of ke12_inv_1 is 2.58 times its nfet, from the on-currents of 1 um devices given in "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise" (475.6 and 183.3 uA). `scripts/study on_current` measures them with `benches/on_current.sp` at tt and 1.8 V: 476.9 and 183.0 uA, a ratio of 2.61, within 1% of the width ratio drawn.
 
 ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of A and BI. Its gates run A, BI, B_N from left to right, so the pfet chain VPWR, BI, A, Y needs no contact on its middle node and BI rises on the right edge of the cell.
 
@@ -27,7 +27,7 @@ ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of 
 
 ke12_pnor8en_1 is a pseudo-NMOS ROM column, Y = EN & !(A0 | ... | A7). Its load is a pfet_01v8 whose gate is ENB, the inverse of EN made inside the cell, and an nfet clamp on ENB holds Y low while EN is low. The low level with EN and one input high is set by the ratio of the load to one pull-down, so the load is drawn at 0.42 um against 0.99 um pull-downs, about six times weaker in on-current (6.2 at tt, 5.8 at ss).
 
-The figures below come from the schematic sizing run in ngspice before layout, one copy of the cell per input held high, at the two locked corners. Its decks were working files and are not kept. The bench that sign-off will hold to the margin row is `pnor8en_levels`, which is not built yet.
+The figures below come from the schematic sizing run in ngspice before layout, one copy of the cell per input held high, at the two locked corners. Its decks were working files and are not kept. `benches/pnor8en_levels.sp` now measures the threshold, the highest low level and the margin in one deck on the extracted cells, and `signoff sim signoff/ke12.toml pnor8en_levels` gave the same threshold, low level and margin to the digit shown (0.889 V, 64.6 mV and 0.158 V at tt, 0.834 V, 66.7 mV and 0.142 V at ss), because the extraction holds capacitance only. `tests/char.rs` holds the extracted low level and current to a hand calculation from the 2 um point of "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio", scaled to a 0.99 um pull-down in its linear region: 60.6 mV and 75.7 uA estimated against 64.6 mV and 75.1 uA simulated.
 
 | figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
 |---|---|---|
@@ -111,3 +111,16 @@ The figures below are from `./target/release/keslice taps build/gds/ke12_tap_1.g
 We hold each path under a tenth of its own well's resistance over the 15 um latch-up distance (LU.2 and LU.3), because the tap and not its contacts must set the well potential. The nwell is 2.47 um tall in each row and shared by two rows, which at 950 ohm per square gives about 2.9 kohm over 15 um. The substrate between two nwells is 3.6 um wide at 4400 ohm per square, about 18 kohm. The rows are `tap_vpwr_nwell` and `tap_vgnd_substrate` in `signoff/ke12.toml`. The licons dominate the substrate path, since a p+ contact is 585 ohm against 185 ohm on n+.
 
 `signoff run signoff/ke12.toml --only spec -v` does not judge the two rows yet. It runs the command at both corners despite `no_corners` and refuses its figures, because the command never reads `$SIGNOFF_NETLIST`.
+
+## Pseudo-NMOS reference sweep
+
+`scripts/study pseudo_nmos_sweep` runs `benches/pseudo_nmos_sweep.sp`: a 2 um nfet_01v8 with its input high against an always-on pfet_01v8 of six widths, at tt and 1.8 V in one ngspice session. It gates nothing and is set beside the table of "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio".
+
+| pfet width | low level, this study | low level, document | static current, this study | static current, document |
+|---|---|---|---|---|
+| 0.42 um | 29.9 mV | 30 mV | 75.6 uA | 75.7 uA |
+| 0.5 um | 36.2 mV | 36 mV | 90.9 uA | 91.1 uA |
+| 0.75 um | 56.2 mV | 57 mV | 139.0 uA | 139.3 uA |
+| 1 um | 73.8 mV | 74 mV | 180.1 uA | 180.5 uA |
+| 1.5 um | 114.3 mV | 115 mV | 270.5 uA | 270.9 uA |
+| 2 um | 156.4 mV | 158 mV | 358.0 uA | 358.5 uA |
