@@ -3,6 +3,7 @@
 CARGO    ?= cargo
 KESLICE  := target/release/keslice
 SIGNOFF  ?= signoff
+PYTHON   ?= build/venv/bin/python
 SOURCES  := $(wildcard src/*.rs src/cells/*.rs src/char/*.rs) Cargo.toml Cargo.lock template/ke12_row.toml
 
 # Budgets of the check stages, in seconds
@@ -53,8 +54,9 @@ studies:
 # committed LEF and Liberty.
 check: unit check-cells check-studies check-char check-signoff pending
 
+# The Python tests need a virtual environment with pytest in build/venv, which .ci/run makes.
 unit:
-	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps)
+	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps && $(PYTHON) -m pytest -q tests/python)
 
 check-cells: $(KESLICE)
 	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
