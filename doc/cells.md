@@ -39,7 +39,7 @@ The figures below come from the schematic sizing run in ngspice before layout, o
 | supply current, EN high and every input low | 33 pA | 157 pA |
 | Y rise, 20% to 80%, into 10 fF after the last high input falls | 263 ps | 367 ps |
 
-The slow rise is the price of the weak load, and the ROM read time of the datapath has not been measured yet. The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs.
+The slow rise is the price of the weak load, and the ROM read time of the datapath has not been measured yet. The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs. The specification also names a wide-load fault for the margin row, which is not planted. The margin crosses zero at a 1.31 um load in the schematic (0.59 um gave a margin of 0.128 V, 0.70 um 0.108 V), while the drawn cell takes no more than 0.59 um before the ENB poly contact meets the pfet strip.
 
 ## ke12_dlytrim_1
 
