@@ -48,7 +48,7 @@ fn node(port: &str, output: &str) -> String {
     }
 }
 
-fn header(title: &str, cards: &[String], corner: &Corner, netlist: &Path) -> String {
+pub(crate) fn header(title: &str, cards: &[String], corner: &Corner, netlist: &Path) -> String {
     let mut deck = format!("* keslice char: {}\n", title);
     for card in cards {
         deck.push_str(card);
@@ -148,20 +148,9 @@ pub fn arc_deck(cell: &CellSpec, arc: &ArcSpec, corner: &Corner, cards: &[String
                 let after = end - 5e-12;
                 let _ = writeln!(deck, "meas tran delay_{edge} trig {related} val={half} {input_edge}=1 targ v(out) val={half} {out}=1");
                 let _ = writeln!(deck, "meas tran slew_{edge} trig v(out) val={from} {out}=1 targ v(out) val={to} {out}=1");
-                let _ = writeln!(deck, "meas tran charge_{edge} integ i(vpwr) from={before:e} to={after:e}");
-                let _ = writeln!(deck, "meas tran leak_before_{edge} find i(vpwr) at={before:e}");
-                let _ = writeln!(deck, "meas tran leak_after_{edge} find i(vpwr) at={after:e}");
                 let _ = writeln!(deck, "meas tran input_{edge} integ {source} from={before:e} to={after:e}");
-
-                // Supply energy less the leakage of the state on each side of the input edge,
-                // and less the load's CV2 where the supply charges it.
                 let load_energy = if out == "rise" { load * 1e-12 * vdd * vdd } else { 0.0 };
-                let _ = writeln!(
-                    deck,
-                    "let energy_{edge} = -{vdd}*(charge_{edge} - leak_before_{edge}*{:e} - leak_after_{edge}*{:e}) - {load_energy:e}",
-                    middle - before,
-                    after - middle
-                );
+                energy_lines(&mut deck, edge, before, middle, after, vdd, load_energy);
                 let _ = writeln!(deck, "let capacitance_{edge} = abs(input_{edge})/{vdd}");
                 for key in ["delay", "slew", "energy", "capacitance"] {
                     let _ = writeln!(deck, "echo \"ks {i} {j} {key}_{edge} $&{key}_{edge}\"");
@@ -171,6 +160,21 @@ pub fn arc_deck(cell: &CellSpec, arc: &ArcSpec, corner: &Corner, cards: &[String
     }
     deck.push_str("quit\n.endc\n.end\n");
     deck
+}
+
+/// Lines that give an edge's internal energy: the supply energy over the window from `before`
+/// to `after`, less the leakage of the state on each side of the input's 50% point at
+/// `middle`, and less the load's CV2 where the supply charges it.
+pub(crate) fn energy_lines(deck: &mut String, label: &str, before: f64, middle: f64, after: f64, vdd: f64, load_energy: f64) {
+    let _ = writeln!(deck, "meas tran charge_{label} integ i(vpwr) from={before:e} to={after:e}");
+    let _ = writeln!(deck, "meas tran leak_before_{label} find i(vpwr) at={before:e}");
+    let _ = writeln!(deck, "meas tran leak_after_{label} find i(vpwr) at={after:e}");
+    let _ = writeln!(
+        deck,
+        "let energy_{label} = -{vdd}*(charge_{label} - leak_before_{label}*{:e} - leak_after_{label}*{:e}) - {load_energy:e}",
+        middle - before,
+        after - middle
+    );
 }
 
 /// One session for the input capacitance of a pin with no arc, at one slew and load.

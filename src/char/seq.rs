@@ -2,7 +2,7 @@ use std::fmt::Write;
 use std::path::Path;
 
 use super::cells::geometric;
-use super::deck::timing;
+use super::deck::{energy_lines, header, timing};
 use super::model::{
     ArcData, CellData, Constraint, ConstraintKind, Corner, InputPin, Leakage, OutputPin, Sense, Sequential, Table,
     TimingType,
@@ -55,19 +55,6 @@ pub fn flops() -> Vec<FlopSpec> {
 /// What decides a pass in every search: 1.5 ns after the deciding clock edge, plus the slower
 /// of the two ramps, Q lies within 10% of the rail that it must hold or take.
 pub const SETTLE_AFTER_CLOCK: f64 = 1.5e-9;
-
-fn header(title: &str, cards: &[String], corner: &Corner, netlist: &Path) -> String {
-    let mut deck = format!("* keslice char: {}\n", title);
-    for card in cards {
-        deck.push_str(card);
-        deck.push('\n');
-    }
-    let _ = writeln!(deck, ".temp {}", corner.temp);
-    let _ = writeln!(deck, ".param vdd={}", corner.vdd);
-    let _ = writeln!(deck, ".include \"{}\"", netlist.display());
-    deck.push_str("VPWR vpwr 0 {vdd}\n");
-    deck
-}
 
 /// Instance with the ports read from the extracted netlist.
 fn instance(ports: &[String], name: &str) -> Result<String, String> {
@@ -147,16 +134,8 @@ pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[Strin
                 let (from, to) = if out == "rise" { (0.2 * vdd, 0.8 * vdd) } else { (0.8 * vdd, 0.2 * vdd) };
                 let _ = writeln!(deck, "meas tran delay_{label} trig v(clk) val={half} rise=1 td={before:e} targ v({node}) val={half} {out}=1 td={before:e}");
                 let _ = writeln!(deck, "meas tran slew_{label} trig v({node}) val={from} {out}=1 td={before:e} targ v({node}) val={to} {out}=1 td={before:e}");
-                let _ = writeln!(deck, "meas tran charge_{label} integ i(vpwr) from={before:e} to={after:e}");
-                let _ = writeln!(deck, "meas tran leak_before_{label} find i(vpwr) at={before:e}");
-                let _ = writeln!(deck, "meas tran leak_after_{label} find i(vpwr) at={after:e}");
                 let load_energy = if out == "rise" { load * 1e-12 * vdd * vdd } else { 0.0 };
-                let _ = writeln!(
-                    deck,
-                    "let energy_{label} = -{vdd}*(charge_{label} - leak_before_{label}*{:e} - leak_after_{label}*{:e}) - {load_energy:e}",
-                    middle - before,
-                    after - middle
-                );
+                energy_lines(&mut deck, label, before, middle, after, vdd, load_energy);
                 for key in ["delay", "slew", "energy"] {
                     let _ = writeln!(deck, "echo \"ks {i} {j} {key}_{label} $&{key}_{label}\"");
                 }
