@@ -27,7 +27,7 @@ ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of 
 
 ke12_pnor8en_1 is a pseudo-NMOS ROM column, Y = EN & !(A0 | ... | A7). Its load is a pfet_01v8 whose gate is ENB, the inverse of EN made inside the cell, and an nfet clamp on ENB holds Y low while EN is low. The low level with EN and one input high is set by the ratio of the load to one pull-down, so the load is drawn at 0.42 um against 0.99 um pull-downs, about six times weaker in on-current (6.2 at tt, 5.8 at ss).
 
-The figures below come from the schematic sizing run in ngspice before layout, one copy of the cell per input held high, at the two locked corners. Its decks were working files and are not kept. `benches/pnor8en_levels.sp` now measures the threshold, the highest low level and the margin in one deck on the extracted cells, and `signoff sim signoff/ke12.toml pnor8en_levels` gave the same threshold, low level and margin to the digit shown (0.889 V, 64.6 mV and 0.158 V at tt, 0.834 V, 66.7 mV and 0.142 V at ss), because the extraction holds capacitance only. `tests/char.rs` holds the extracted low level and current to a hand calculation from the 2 um point of "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio", scaled to a 0.99 um pull-down in its linear region: 60.6 mV and 75.7 uA estimated against 64.6 mV and 75.1 uA simulated.
+The figures below come from the schematic sizing run in ngspice before layout, one copy of the cell per input held high, at the two locked corners. Its decks were working files and are not kept. `benches/pnor8en_levels.sp` now measures the threshold of ke12_inv_1 (the input at which Y equals A on a DC sweep), the highest low level and the margin in one deck on the extracted cells, and `signoff sim signoff/ke12.toml pnor8en_levels` gave the same threshold, low level and margin to the digit shown (0.889 V, 64.6 mV and 0.158 V at tt, 0.834 V, 66.7 mV and 0.142 V at ss), because the extraction holds capacitance only. `tests/char.rs` holds the extracted low level and current to a hand calculation from the 2 um point of "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio", scaled to a 0.99 um pull-down in its linear region: 60.6 mV and 75.7 uA estimated against 64.6 mV and 75.1 uA simulated.
 
 | figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
 |---|---|---|
