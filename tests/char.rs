@@ -1,25 +1,14 @@
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+
+use common::{kit, root, scratch};
 
 use keslice::char::cells::{combinational, CellSpec};
 use keslice::char::model::{ArcData, Corner, Sense, Table, TimingType};
 use keslice::char::seq::flops;
 use keslice::char::{characterise, corners, deck, models, plan, run, slowest};
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn kit() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit"))
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = root().join("target/test-scratch").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn typical() -> Corner {
     corners(&root().join("signoff/ke12.limits.toml")).unwrap().remove(0)

@@ -1,22 +1,9 @@
-use std::path::PathBuf;
+mod common;
+
+use common::{kit, root, scratch};
 
 use keslice::char::seq::{bisection, clock_deck, flops, FailEnd};
 use keslice::char::{corners, deck, models, run};
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn kit() -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit"))
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = root().join("target/test-scratch").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 // BISECTION ON MADE-UP PASS FUNCTIONS
 
