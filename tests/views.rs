@@ -312,3 +312,72 @@ fn layer_table_agrees_with_the_kit() {
     let kit = std::env::var_os("PDK_ROOT").map(PathBuf::from).expect("PDK_ROOT");
     keslice::tech::check_against_kit(&kit).unwrap();
 }
+
+// PIN ACCESS
+
+/// Pins whose met1 landing is known to meet a met1 obstruction, each listed in signoff/pending.
+const PIN_ACCESS_MISSES: &[(&str, &str)] = &[("ke12_dlytrim_1", "T1"), ("ke12_dlytrim_1", "A"), ("ke12_pnor8en_1", "A0")];
+
+/// A router reaches an li1 pin through an mcon on the pin square and a met1 pad around it
+/// (m1.4 and m1.5), which must keep m1.2 from every met1 shape of the cell that is not the pin's
+/// own net.
+fn blocked_pins(cell: &Cell) -> Vec<String> {
+    use keslice::tech::{MET1_OVER_MCON, MET1_OVER_MCON_END, MET1_SPACE};
+    let mut blocked = Vec::new();
+    for pin in cell.pins.iter().filter(|pin| pin.layer == Layer::Li1) {
+        let landings = [
+            pin.rect.grow(MET1_OVER_MCON_END, MET1_OVER_MCON),
+            pin.rect.grow(MET1_OVER_MCON, MET1_OVER_MCON_END),
+        ];
+        let clear = |landing: &Rect| {
+            cell.on(Layer::Met1).filter(|shape| shape.net.as_deref() != Some(pin.name.as_str())).all(|shape| {
+                let gap_x = (shape.rect.x0 - landing.x1).max(landing.x0 - shape.rect.x1);
+                let gap_y = (shape.rect.y0 - landing.y1).max(landing.y0 - shape.rect.y1);
+                gap_x >= MET1_SPACE || gap_y >= MET1_SPACE
+            })
+        };
+        if !landings.iter().any(clear) {
+            blocked.push(pin.name.clone());
+        }
+    }
+    blocked
+}
+
+#[test]
+fn every_pin_has_a_met1_landing_apart_from_the_listed_misses() {
+    let template = template();
+    let mut found = Vec::new();
+    for name in cells::NAMES {
+        let cell = cells::build(name, &template).unwrap();
+        for pin in blocked_pins(&cell) {
+            found.push((name.to_string(), pin));
+        }
+    }
+    let listed: Vec<(String, String)> = PIN_ACCESS_MISSES.iter().map(|(cell, pin)| (cell.to_string(), pin.to_string())).collect();
+    println!("pins without a met1 landing: {:?}", found);
+    assert_eq!(found, listed, "a pin gained or lost its met1 landing; update the list and signoff/pending");
+}
+
+#[test]
+fn a_met1_shape_beside_a_pin_blocks_it() {
+    let template = template();
+    let mut cell = cells::build("ke12_inv_1", &template).unwrap();
+    assert!(blocked_pins(&cell).is_empty());
+    let pin = cell.pin("A").unwrap().rect;
+    // just inside m1.2 of the wider landing on the left, and on every side of the narrower one
+    let wall = Rect::new(pin.x0 - 60 - 139 - 140, pin.y0 - 400, pin.x0 - 60 - 139, pin.y1 + 400);
+    cell.shapes.push(Shape { layer: Layer::Met1, rect: wall, net: Some("Y".into()) });
+    assert!(blocked_pins(&cell).is_empty(), "the narrower landing still clears the wall");
+    let ring = [
+        Rect::new(pin.x0 - 30 - 139 - 140, pin.y0 - 600, pin.x0 - 30 - 139, pin.y1 + 600),
+        Rect::new(pin.x1 + 30 + 139, pin.y0 - 600, pin.x1 + 30 + 139 + 140, pin.y1 + 600),
+    ];
+    for rect in ring {
+        cell.shapes.push(Shape { layer: Layer::Met1, rect, net: Some("Y".into()) });
+    }
+    let top = Rect::new(pin.x0 - 600, pin.y1 + 30 + 139, pin.x1 + 600, pin.y1 + 30 + 139 + 140);
+    let bottom = Rect::new(pin.x0 - 600, pin.y0 - 30 - 139 - 140, pin.x1 + 600, pin.y0 - 30 - 139);
+    cell.shapes.push(Shape { layer: Layer::Met1, rect: top, net: Some("Y".into()) });
+    cell.shapes.push(Shape { layer: Layer::Met1, rect: bottom, net: Some("Y".into()) });
+    assert_eq!(blocked_pins(&cell), vec!["A".to_string()]);
+}
