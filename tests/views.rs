@@ -316,7 +316,7 @@ fn layer_table_agrees_with_the_kit() {
 // PIN ACCESS
 
 /// Pins whose met1 landing is known to meet a met1 obstruction, each listed in signoff/pending.
-const PIN_ACCESS_MISSES: &[(&str, &str)] = &[("ke12_dlytrim_1", "T1"), ("ke12_dlytrim_1", "A"), ("ke12_pnor8en_1", "A0")];
+const PIN_ACCESS_MISSES: &[(&str, &str)] = &[("ke12_pnor8en_1", "A0")];
 
 /// A router reaches an li1 pin through an mcon on the pin square and a met1 pad around it
 /// (m1.4 and m1.5), which must keep m1.2 from every met1 shape of the cell that is not the pin's

@@ -21,6 +21,7 @@ const LINE_TB1: i32 = 1925;
 const LINE_TB0: i32 = 2265;
 const LINE_C1: i32 = 2605;
 const C0_CONTACT: i32 = 1000; // lowest poly contact that keeps licon.14 from the nfets
+const JOG_WIDTH: i32 = 180; // stepped join, m1.2 from both the pin's landing and the next join
 
 /// Gates left to right: T0 inverter, C1, C0, C1 capacitors, T1 inverter, (gap), the weight 1
 /// switch, the two weight 2 switch fingers, and the three stage fingers.
@@ -91,16 +92,33 @@ pub fn build(template: &Template) -> Cell {
 
     // COLUMN RISERS
     // Drains that face each other across the middle are joined on met1, because the li1
-    // between them carries the lines to the load group.
-    let risers = [(0, "TB0", LINE_TB0), (5, "TB1", LINE_TB1), (7, "C0", LINE_C0_Y), (8, "Y", LINE_C0_Y), (9, "C1", LINE_C1), (10, "Y", LINE_C0_Y), (12, "Y", LINE_C0_Y)];
-    for (column, net, line) in risers {
+    // between them carries the lines to the load group. The joins beside the T1 and A pins
+    // step aside over the pin's track, so that a met1 landing on the pin keeps m1.2 from them.
+    let t1_pin = (template.site_x(9), template.track_y(4));
+    let a_pin = (template.site_x(12), template.track_y(5));
+    let risers = [
+        (0, "TB0", LINE_TB0, None),
+        (5, "TB1", LINE_TB1, None),
+        (7, "C0", LINE_C0_Y, None),
+        (8, "Y", LINE_C0_Y, Some(t1_pin)),
+        (9, "C1", LINE_C1, Some(t1_pin)),
+        (10, "Y", LINE_C0_Y, None),
+        (12, "Y", LINE_C0_Y, Some(a_pin)),
+    ];
+    for (column, net, line, pin) in risers {
         let x = cell.column_x(column);
         let bottom = 530;
         let top = 3550;
         for y in [bottom, top, line] {
             cell.add(Layer::Mcon, Rect::centred(x, y, MCON, MCON), Some(net));
         }
-        cell.add(Layer::Met1, Rect::new(x - MCON / 2 - MET1_OVER_MCON, bottom - MCON / 2 - MET1_OVER_MCON_END, x + MCON / 2 + MET1_OVER_MCON, top + MCON / 2 + MET1_OVER_MCON_END), Some(net));
+        let half = MCON / 2 + MET1_OVER_MCON;
+        let y0 = bottom - MCON / 2 - MET1_OVER_MCON_END;
+        let y1 = top + MCON / 2 + MET1_OVER_MCON_END;
+        match pin {
+            None => cell.add(Layer::Met1, Rect::new(x - half, y0, x + half, y1), Some(net)),
+            Some((pin_x, pin_y)) => step_aside(&mut cell, x, y0, y1, pin_x, pin_y, net),
+        }
         cell.li(Rect::centred(x, line, LI_WIDTH, LI_WIDTH), net);
     }
 
@@ -129,6 +147,23 @@ pub fn build(template: &Template) -> Cell {
     cell.signal_pin("A", Direction::Input, 12, 5);
     cell.body_pins();
     cell.finish()
+}
+
+/// A met1 join at x from y0 to y1 that leaves the track of the pin at (pin_x, pin_y) free for a
+/// landing: over the track it narrows to JOG_WIDTH and moves away from the pin.
+fn step_aside(cell: &mut Builder, x: i32, y0: i32, y1: i32, pin_x: i32, pin_y: i32, net: &str) {
+    let half = MCON / 2 + MET1_OVER_MCON;
+    let clear_x = LICON / 2 + MET1_OVER_MCON + MET1_SPACE;
+    let clear_y = LICON / 2 + MET1_OVER_MCON_END + MET1_SPACE;
+    let (jog_x0, jog_x1) = if x < pin_x {
+        (pin_x - clear_x - JOG_WIDTH, pin_x - clear_x)
+    } else {
+        (pin_x + clear_x, pin_x + clear_x + JOG_WIDTH)
+    };
+    assert!(jog_x0 < x + half && jog_x1 > x - half, "the step must overlap its join");
+    cell.add(Layer::Met1, Rect::new(x - half, y0, x + half, pin_y - clear_y), Some(net));
+    cell.add(Layer::Met1, Rect::new(jog_x0, pin_y - clear_y - MET1_SPACE, jog_x1, pin_y + clear_y + MET1_SPACE), Some(net));
+    cell.add(Layer::Met1, Rect::new(x - half, pin_y + clear_y, x + half, y1), Some(net));
 }
 
 /// A diffusion strip over columns `first` to `last`.

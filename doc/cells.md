@@ -47,6 +47,8 @@ ke12_dlytrim_1 is an inverter (A to Y) of three fingers whose output can be load
 
 The stage pfets started at 2.58 times the nfets and were cut to 0.90 um (2.14 times), because at 2.58 the schematic fell slower than it rose by 7 to 10% at tt.
 
+The pins stand at T0 on site 3, track 4, T1 on site 9, track 4, Y on site 11, track 3 and A on site 12, track 5. The met1 drain joins on either side of T1 (columns 8 and 9) and to the right of A (column 12) narrow to 0.18 um and step away from the pin over its track, so that a met1 landing on the pin (an mcon with its m1.4 and m1.5 pad) keeps 0.14 um from them.
+
 `benches/dlytrim_balance.sp` drives the stage by another ke12_dlytrim_1 at the same code and loads it as in the datapath: the next stage, the D input of a ke12_dff_1 with CLK held low, and 2 fF of tap wire (about 20 um of met1 and met2 for the run between rows and the branch to the sampler). One ngspice session runs the four codes. Figures are rise and fall delay in ps, then their mismatch in %, for T1 T0 = 00, 01, 10 and 11.
 
 | run | 00 | 01 | 10 | 11 |
