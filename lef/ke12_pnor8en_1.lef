@@ -8,7 +8,7 @@ MACRO ke12_pnor8en_1
     CLASS CORE  ;
     FOREIGN ke12_pnor8en_1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 5.52 BY 4.08 ;
+    SIZE 5.98 BY 4.08 ;
     SYMMETRY X Y ;
     SITE ke12site ;
     PIN A0
@@ -16,7 +16,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.525 2.045 1.695 2.375 ;
+                RECT 0.985 1.785 1.315 1.955 ;
         END
     END A0
     PIN A1
@@ -24,7 +24,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 1.985 2.725 2.155 3.055 ;
+                RECT 1.525 2.385 1.695 2.715 ;
         END
     END A1
     PIN A2
@@ -32,7 +32,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.445 2.045 2.615 2.375 ;
+                RECT 1.905 1.785 2.235 1.955 ;
         END
     END A2
     PIN A3
@@ -40,7 +40,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.905 2.725 3.075 3.055 ;
+                RECT 2.445 2.385 2.615 2.715 ;
         END
     END A3
     PIN A4
@@ -48,7 +48,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.365 2.045 3.535 2.375 ;
+                RECT 2.825 1.785 3.155 1.955 ;
         END
     END A4
     PIN A5
@@ -56,7 +56,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 3.825 2.725 3.995 3.055 ;
+                RECT 3.365 2.385 3.535 2.715 ;
         END
     END A5
     PIN A6
@@ -64,7 +64,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.285 2.045 4.455 2.375 ;
+                RECT 3.745 1.785 4.075 1.955 ;
         END
     END A6
     PIN A7
@@ -72,7 +72,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 4.745 2.725 4.915 3.055 ;
+                RECT 4.285 2.385 4.455 2.715 ;
         END
     END A7
     PIN EN
@@ -80,7 +80,7 @@ MACRO ke12_pnor8en_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.605 2.045 0.775 2.375 ;
+                RECT 0.605 2.385 0.775 2.715 ;
         END
     END EN
     PIN VGND
@@ -89,7 +89,7 @@ MACRO ke12_pnor8en_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0 -0.24 5.52 0.24 ;
+                RECT 0 -0.24 5.98 0.24 ;
         END
     END VGND
     PIN VNB
@@ -114,7 +114,7 @@ MACRO ke12_pnor8en_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0 3.84 5.52 4.32 ;
+                RECT 0 3.84 5.98 4.32 ;
         END
     END VPWR
     PIN Y
@@ -124,25 +124,27 @@ MACRO ke12_pnor8en_1
             LAYER li1 ;
                 RECT 1.295 0.265 1.465 1.275 ;
                 RECT 1.295 0.265 1.465 1.615 ;
-                RECT 1.295 1.445 5.145 1.615 ;
-                RECT 1.295 3.43 1.465 3.76 ;
+                RECT 1.295 1.445 5.835 1.615 ;
                 RECT 2.215 0.265 2.385 1.275 ;
                 RECT 2.215 0.265 2.385 1.615 ;
                 RECT 3.135 0.265 3.305 1.275 ;
                 RECT 3.135 0.265 3.305 1.615 ;
                 RECT 4.055 0.265 4.225 1.275 ;
                 RECT 4.055 0.265 4.225 1.615 ;
-                RECT 4.975 0.265 5.145 1.275 ;
-                RECT 4.975 0.265 5.145 1.615 ;
+                RECT 5.435 0.265 5.605 1.275 ;
+                RECT 5.435 0.265 5.605 1.615 ;
+                RECT 5.435 3.43 5.605 3.76 ;
+                RECT 5.435 3.43 5.835 3.6 ;
+                RECT 5.665 1.445 5.835 3.6 ;
         END
     END Y
     OBS
         LAYER li1 ;
-            RECT 0 -0.085 5.52 0.085 ;
-            RECT 0 3.995 5.52 4.165 ;
+            RECT 0 -0.085 5.98 0.085 ;
+            RECT 0 3.995 5.98 4.165 ;
             RECT 0.145 1.105 0.315 3.6 ;
             RECT 0.145 1.105 0.545 1.275 ;
-            RECT 0.145 2.805 1.235 2.975 ;
+            RECT 0.145 2.885 4.805 3.055 ;
             RECT 0.145 3.43 0.545 3.6 ;
             RECT 0.375 0.265 0.545 1.275 ;
             RECT 0.375 3.43 0.545 3.76 ;
@@ -150,7 +152,6 @@ MACRO ke12_pnor8en_1
             RECT 0.835 0.265 1.005 1.275 ;
             RECT 0.835 3.43 1.005 3.76 ;
             RECT 0.835 3.43 1.005 4.08 ;
-            RECT 1.065 2.725 1.235 3.055 ;
             RECT 1.755 0 1.925 1.275 ;
             RECT 1.755 0.265 1.925 1.275 ;
             RECT 2.675 0 2.845 1.275 ;
@@ -159,8 +160,13 @@ MACRO ke12_pnor8en_1
             RECT 3.595 0.265 3.765 1.275 ;
             RECT 4.515 0 4.685 1.275 ;
             RECT 4.515 0.265 4.685 1.275 ;
-        LAYER met1 ;
-            RECT 1.265 1.385 1.495 3.7 ;
+            RECT 4.635 1.865 4.805 3.055 ;
+            RECT 4.635 1.865 5.375 2.035 ;
+            RECT 4.975 0 5.145 1.275 ;
+            RECT 4.975 0.265 5.145 1.275 ;
+            RECT 4.975 3.43 5.145 3.76 ;
+            RECT 4.975 3.43 5.145 4.08 ;
+            RECT 5.205 1.785 5.375 2.115 ;
     END
 END ke12_pnor8en_1
 END LIBRARY

@@ -178,7 +178,7 @@ fn lef_size_matches_a_hand_calculation() {
         ("ke12_inv_1", "1.38", 5.6304),
         ("ke12_nor2b_1", "2.3", 9.384),
         ("ke12_dlytrim_1", "6.9", 28.152),
-        ("ke12_pnor8en_1", "5.52", 22.5216),
+        ("ke12_pnor8en_1", "5.98", 24.3984),
         ("ke12_dff_1", "12.42", 50.6736),
         ("ke12_tap_1", "0.46", 1.8768),
     ];
@@ -316,7 +316,7 @@ fn layer_table_agrees_with_the_kit() {
 // PIN ACCESS
 
 /// Pins whose met1 landing is known to meet a met1 obstruction, each listed in signoff/pending.
-const PIN_ACCESS_MISSES: &[(&str, &str)] = &[("ke12_dlytrim_1", "T1"), ("ke12_dlytrim_1", "A"), ("ke12_pnor8en_1", "A0")];
+const PIN_ACCESS_MISSES: &[(&str, &str)] = &[("ke12_dlytrim_1", "T1"), ("ke12_dlytrim_1", "A")];
 
 /// A router reaches an li1 pin through an mcon on the pin square and a met1 pad around it
 /// (m1.4 and m1.5), which must keep m1.2 from every met1 shape of the cell that is not the pin's
