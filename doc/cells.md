@@ -12,7 +12,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
 | ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter: nfet 0.42, pfet 0.79; master and slave transmission gates, feedback clocked inverters: 0.42 and 0.42; MA and SA inverters: nfets 0.42, pfets 0.64; Q and Q_N buffers: nfets 0.65, pfets 1.00 | 27 | 50.674 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 2.13 |
 | ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
-| ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 12 | 22.522 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.57 |
+| ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 13 | 24.398 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.57 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
 
 The pfet of ke12_inv_1 is 2.58 times its nfet, from the on-currents of 1 um devices given in "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise" (475.6 and 183.3 uA). `scripts/study on_current` measures them with `benches/on_current.sp` at tt and 1.8 V: 476.9 and 183.0 uA, a ratio of 2.61, within 1% of the width ratio drawn.
@@ -39,7 +39,11 @@ The figures below come from the schematic sizing run in ngspice before layout, o
 | supply current, EN high and every input low | 33 pA | 157 pA |
 | Y rise, 20% to 80%, into 10 fF after the last high input falls | 263 ps | 367 ps |
 
-The slow rise is the price of the weak load, and the ROM read time of the datapath has not been measured yet. The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs. The specification also names a wide-load fault for the margin row, which is not planted. The margin crosses zero at a 1.31 um load in the schematic (0.59 um gave a margin of 0.128 V, 0.70 um 0.108 V), while the drawn cell takes no more than 0.59 um before the ENB poly contact meets the pfet strip.
+The slow rise is the price of the weak load, and the ROM read time of the datapath has not been measured yet.
+
+The EN inverter sits at the left end with its pfet on its own strip, and the clamp and load share the last gate at the right end, where the load has a pfet strip of its own. Its drain comes down to the Y bus on li1 at the right edge, so the cell has no met1 apart from the rails and every pin has a met1 landing. ENB runs on li1 above the pull-down pads, which alternate between tracks 5 and 7, and drops to the clamp's poly contact left of the load. The site next to the load carries no gate, because a pull-down pad there would be too close to a wide load. The cell is 13 sites (24.398 um2 from `signoff run build/dev/pn.toml --only drc,abutment,lvs,pex,lef,original,logic`). The load width is one constant in `src/cells/pnor8en.rs`. With it and the schematic set to 1.31, 1.35 and 1.40 um, `signoff run --only drc,lvs` on a scratch copy passed.
+
+The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs. The wide-load fault (`tests/faults/pnor8en_wide_load.patch`) widens the load to 1.31 um in the generator and the schematic, the smallest 0.01 um step with a negative margin at tt (`signoff sim signoff/ke12.toml pnor8en_levels --corner tt_025C_1v80` on the extracted cell gave -0.0019 V at 1.31 um and 0.00013 V at 1.30 um), and `signoff run signoff/ke12.toml --only faults,spec` catches it in spec:pnor8en_low_margin.
 
 ## ke12_dlytrim_1
 
