@@ -33,7 +33,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - A quarter of the ke12_inv_1 threshold (0.221 V at tt, 0.207 V at ss) is looser than the logic check, which holds an output within 10% of a rail (0.18 V and 0.16 V). A 0.42 um pull-down against a 0.42 um load gave 0.193 V at tt, which met the margin and failed logic. The threshold and the low level also came from two benches, while a row bounds one printed figure.
      - serious
      - One deck prints the threshold, the low level and the margin. The load is sized for 10% of VGND at ss as well (a 1 um pull-down gave 0.064 V at tt and 0.066 V at ss). ke12_pnor8en_1 is drawn with 0.99 um pull-downs against a 0.42 um load, 64.6 mV at tt and 66.7 mV at ss on the schematic. ``benches/pnor8en_levels.sp`` prints the threshold, the low level and the margin in one deck, and the margin row passes at tt (0.158 V) and ss (0.142 V).
-     - Row pnor8en_low_margin at tt and ss, which passes, and the logic check, which passes at both corners. The wide-load fault aimed at the margin row is not planted, a listed miss (``plan:fault:wide_load``): in the schematic the margin first fails with a 1.31 um load (vol_v 0.224 V), but the drawn cell stays clean only up to 0.59 um (margin 0.128 V), because the EN, ENB and A0 poly contacts sit where a wider strip would go. A patch that moved them would test a redrawn cell rather than a wider load.
+     - Row pnor8en_low_margin at tt and ss, which passes, and the logic check, which passes at both corners. The wide-load fault widens the load to 1.31 um in the generator and the schematic, the smallest 0.01 um step at which the margin at tt goes negative (-0.0019 V), and sign-off's faults check shows the margin row catching it. The first floor plan of ke12_pnor8en_1 could not take a load wider than 0.59 um, so the cell was redrawn with the load on a strip of its own at the right end, which draws clean up to 1.40 um.
    * - R4
      - Loading the combined models took 7.6 to 9.2 s per ngspice session, against about 0.1 s for one transient. With a session per table point and edge, both corners needed about 5,700 sessions, 101 min on 8 cores and 405 min on 2.
      - serious
@@ -90,7 +90,7 @@ A second pass over the plan found four more cases. Each entry gives the rule tha
    * - S2
      - A delay stage whose trim has no effect, or acts in reverse, passes every row. All four balance rows even pass more easily with small loads.
      - The stage delay at code 0 and the trim step are stated. Own rows from the balance bench bound the smallest delay increase from one code to the next (positive, so a reversed trim fails) and the total trim range, at each corner.
-     - Rows dlytrim_trim_step (at least 3 ps) and dlytrim_trim_range (at least 15 ps) are in ``signoff/ke12.toml`` and pass (7.2 and 25.7 ps at tt, 11.3 and 40.8 ps at ss). The code-0 delay is stated in the cell notes (54.0 ps at tt, 83.9 ps at ss) but no row holds it yet (``plan:review:S2``).
+     - Rows dlytrim_trim_step (at least 3 ps) and dlytrim_trim_range (at least 15 ps) are in ``signoff/ke12.toml`` and pass (7.2 and 25.6 ps at tt, 11.4 and 40.8 ps at ss). The code-0 delay is stated in the cell notes (54.1 ps at tt, 84.1 ps at ss) but no row holds it yet (``plan:review:S2``).
    * - S3
      - The high and low times of START are not stated. A short START pulse gives HIT low together with a code, and a short gap between measurements gives B = 15 instead of 4.
      - START stays high until STOP has sampled, and was low before that for at least the whole line delay at the slowest code and corner. The code bench runs at both limits.

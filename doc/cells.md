@@ -12,7 +12,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
 | ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter: nfet 0.42, pfet 0.79; master and slave transmission gates, feedback clocked inverters: 0.42 and 0.42; MA and SA inverters: nfets 0.42, pfets 0.64; Q and Q_N buffers: nfets 0.65, pfets 1.00 | 27 | 50.674 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 2.13 |
 | ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
-| ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 13 | 24.398 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.57 |
+| ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 13 | 24.398 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.79 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
 
 The pfet of ke12_inv_1 is 2.58 times its nfet, from the on-currents of 1 um devices given in "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise" (475.6 and 183.3 uA). `scripts/study on_current` measures them with `benches/on_current.sp` at tt and 1.8 V: 476.9 and 183.0 uA, a ratio of 2.61, within 1% of the width ratio drawn.
@@ -61,10 +61,10 @@ The pins stand at T0 on site 3, track 4, T1 on site 9, track 4, Y on site 11, tr
 | `signoff sim` on the schematic, ss | 53.9, 62.1, 14.2 | 62.7, 73.6, 16.0 | 71.6, 85.3, 17.5 | 80.5, 98.0, 19.6 |
 | `signoff sim` on the extracted cell, tt | 52.5, 52.3, 0.34 | 62.7, 60.7, 3.22 | 70.2, 67.6, 3.81 | 79.6, 76.4, 4.13 |
 | `signoff sim` on the extracted cell, ss | 76.1, 86.9, 13.2 | 89.5, 103.4, 14.4 | 99.3, 116.1, 15.6 | 111.7, 132.7, 17.1 |
-| `signoff run signoff/ke12.toml`, extracted cells with the extracted sampler, mismatch at tt | 0.55 | 3.17 | 3.59 | 3.84 |
+| `signoff run signoff/ke12.toml`, extracted cells with the extracted sampler, mismatch at tt | 0.55 | 3.15 | 3.58 | 3.83 |
 | the same, mismatch at ss | 12.9 | 14.3 | 15.6 | 17.2 |
 
-The `signoff sim` runs used a development configuration in which the sampler was the ke12_dff_1 schematic, before that cell was drawn. In the sign-off run the code-0 delay is 54.0 ps at tt and 83.9 ps at ss, the smallest step between codes 7.2 ps and 11.3 ps, and the range 25.7 ps and 40.8 ps (the bench prints them as delay_code0_ps, trim_step_min_ps and trim_range_ps, and the own rows dlytrim_trim_step and dlytrim_trim_range hold the last two).
+The `signoff sim` runs used a development configuration in which the sampler was the ke12_dff_1 schematic, before that cell was drawn. In the sign-off run the code-0 delay is 54.1 ps at tt and 84.1 ps at ss, the smallest step between codes 7.2 ps and 11.4 ps, and the range 25.6 ps and 40.8 ps (the bench prints them as delay_code0_ps, trim_step_min_ps and trim_range_ps, and the own rows dlytrim_trim_step and dlytrim_trim_range hold the last two).
 
 The balance aim of 10% holds at tt for every code and is missed at ss for every code, where the fall is slower. The extracted stage is also about 14 ps slower than the schematic, which is the met1 drain joins and the long li1 lines across the cell. Both are left to the ratio and balance study. The unused trim nodes float through their off switches, so they start near mid-rail in simulation.
 
@@ -81,7 +81,7 @@ The pfet of the D inverter sets the balance. On the schematic at tt, with 50 ps 
 | instant, D rising | 54.6 ps | 101.5 ps |
 | instant, D falling | 57.4 ps | 87.0 ps |
 | difference | 2.8 ps | 14.5 ps |
-| code-0 stage delay | 49.7 ps | 75.4 ps |
+| code-0 stage delay | 49.8 ps | 75.6 ps |
 | difference over the stage delay (at most 10%) | 5.6% | 19.2% |
 | clock to Q rising, Q falling (50% to 50%, D settled 1 ns early) | 417, 373 ps | 654, 588 ps |
 
