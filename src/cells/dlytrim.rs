@@ -27,9 +27,8 @@ const JOG_WIDTH: i32 = 180; // stepped join, m1.2 from both the pin's landing an
 /// switch, the two weight 2 switch fingers, and the three stage fingers.
 pub fn build(template: &Template) -> Cell {
     let mut cell = Builder::new(template, "ke12_dlytrim_1", 15, CellClass::Core);
-    let site = template.site_width;
-    let column_x = |column: i32| (column + 1) * site;
-    let gate_x = |gate: i32| column_x(gate) + site / 2;
+    let column_x = |column: i32| super::column_x(template, column);
+    let gate_x = |gate: i32| super::gate_x(template, gate);
     cell.rails();
     cell.logic_wells();
 
@@ -40,10 +39,10 @@ pub fn build(template: &Template) -> Cell {
     let load_p0 = p1 - LOAD_P_WIDTH;
 
     // DIFFUSION
-    strip(&mut cell, LOAD_FIRST, LOAD_LAST, n0, n1);
-    strip(&mut cell, LOAD_FIRST, LOAD_LAST, load_p0, p1);
-    strip(&mut cell, STAGE_FIRST, STAGE_LAST, n0, n1);
-    strip(&mut cell, STAGE_FIRST, STAGE_LAST, p0, p1);
+    cell.strip_between(LOAD_FIRST, LOAD_LAST, n0, n1);
+    cell.strip_between(LOAD_FIRST, LOAD_LAST, load_p0, p1);
+    cell.strip_between(STAGE_FIRST, STAGE_LAST, n0, n1);
+    cell.strip_between(STAGE_FIRST, STAGE_LAST, p0, p1);
 
     let load_columns = [("TB0", "TB0"), ("VGND", "VPWR"), ("VGND", "VPWR"), ("VGND", "VPWR"), ("VGND", "VPWR"), ("TB1", "TB1")];
     let stage_columns = [("C0", "C0"), ("Y", "Y"), ("C1", "C1"), ("Y", "Y"), ("VGND", "VPWR"), ("Y", "Y"), ("VGND", "VPWR")];
@@ -166,12 +165,6 @@ fn step_aside(cell: &mut Builder, x: i32, y0: i32, y1: i32, pin_x: i32, pin_y: i
     cell.add(Layer::Met1, Rect::new(x - half, pin_y + clear_y, x + half, y1), Some(net));
 }
 
-/// A diffusion strip over columns `first` to `last`.
-fn strip(cell: &mut Builder, first: i32, last: i32, y0: i32, y1: i32) {
-    let reach = LICON / 2 + DIFF_OVER_LICON_END;
-    let rect = Rect::new(cell.column_x(first) - reach, y0, cell.column_x(last) + reach, y1);
-    cell.add(Layer::Diff, rect, None);
-}
 
 /// Diffusion contacts of one column; rail columns are strapped to their rail.
 fn contacts(cell: &mut Builder, column: i32, y0: i32, y1: i32, net: &str, upper: bool) {

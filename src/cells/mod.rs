@@ -25,6 +25,16 @@ pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
     Ok(cell)
 }
 
+/// Contact column x of a strip whose first column sits on the first inner site edge.
+pub fn column_x(template: &Template, column: i32) -> i32 {
+    (column + 1) * template.site_width
+}
+
+/// Gate x between columns `gate` and `gate + 1`.
+pub fn gate_x(template: &Template, gate: i32) -> i32 {
+    column_x(template, gate) + template.site_width / 2
+}
+
 /// Gate lengths of every transistor (nm).
 pub const GATE_LENGTH: i32 = POLY_WIDTH;
 
@@ -155,20 +165,23 @@ impl<'a> Builder<'a> {
 
     // DEVICES
 
-    /// Contact column x of a strip whose first column sits on the first inner site edge.
     pub fn column_x(&self, column: i32) -> i32 {
-        (column + 1) * self.template.site_width
+        column_x(self.template, column)
     }
 
-    /// Gate x between columns `gate` and `gate + 1`.
     pub fn gate_x(&self, gate: i32) -> i32 {
-        self.column_x(gate) + self.template.site_width / 2
+        gate_x(self.template, gate)
     }
 
     /// A diffusion strip over columns 0 to `columns - 1`, from y0 to y1.
     pub fn strip(&mut self, columns: i32, y0: i32, y1: i32) {
+        self.strip_between(0, columns - 1, y0, y1);
+    }
+
+    /// A diffusion strip over columns `first` to `last`, from y0 to y1.
+    pub fn strip_between(&mut self, first: i32, last: i32, y0: i32, y1: i32) {
         let reach = LICON / 2 + DIFF_OVER_LICON_END;
-        let rect = Rect::new(self.column_x(0) - reach, y0, self.column_x(columns - 1) + reach, y1);
+        let rect = Rect::new(self.column_x(first) - reach, y0, self.column_x(last) + reach, y1);
         self.add(Layer::Diff, rect, None);
     }
 

@@ -36,9 +36,7 @@ pub fn build(template: &Template) -> Cell {
     assert!(LOAD_WIDTH >= FET_MIN_WIDTH);
     cell.strip(N_COLUMNS.len() as i32, n0, n1);
     cell.strip(2, p0, p1);
-    let reach = LICON / 2 + DIFF_OVER_LICON_END;
-    let load_diff = Rect::new(cell.column_x(LOAD_GATE) - reach, load0, cell.column_x(LOAD_GATE + 1) + reach, p1);
-    cell.add(Layer::Diff, load_diff, None);
+    cell.strip_between(LOAD_GATE, LOAD_GATE + 1, load0, p1);
 
     let n_straps: Vec<Rect> = cell.strip_contacts(n0, n1, &N_COLUMNS.map(Some)).into_iter().flatten().collect();
     let inverter_straps = cell.strip_contacts(p0, p1, &P_COLUMNS[..2]);
