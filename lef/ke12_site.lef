@@ -5,7 +5,7 @@ UNITS
     DATABASE MICRONS 1000 ;
 END UNITS
 SITE ke12site
-    CLASS CORE;
+    CLASS CORE ;
     SYMMETRY Y ;
     SIZE 0.46 BY 4.08 ;
 END ke12site

@@ -146,7 +146,9 @@ pub fn to_string(library: &LefLibrary, what: &str) -> Result<String, String> {
         .map_err(|error| format!("{}: cannot write LEF: {:?}", what, error))?;
 
     // lef21 0.2 ends the MACRO and SITE lines and their END lines with a semicolon, which the
-    // LEF syntax does not have and which readers such as OpenROAD refuse. Trailing blanks go too.
+    // LEF syntax does not have, and writes a site's class as "CLASS CORE;" with no blank before
+    // the semicolon, which OpenROAD's reader takes as one token. Both are mended here, and
+    // trailing blanks go too.
     let mut fixed = String::with_capacity(text.len());
     for line in text.lines() {
         let line = line.trim_end();
@@ -156,6 +158,9 @@ pub fn to_string(library: &LefLibrary, what: &str) -> Result<String, String> {
             && matches!(words.as_slice(), ["MACRO" | "SITE" | "END", name, ";"] if *name != "UNITS" && *name != "LIBRARY");
         if named {
             fixed.push_str(line.trim_end_matches(';').trim_end());
+        } else if let Some(body) = line.strip_suffix(';').filter(|body| !body.ends_with(char::is_whitespace)) {
+            fixed.push_str(body);
+            fixed.push_str(" ;");
         } else {
             fixed.push_str(line);
         }
