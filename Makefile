@@ -6,12 +6,14 @@ SIGNOFF  ?= signoff
 PYTHON   ?= build/venv/bin/python
 SOURCES  := $(wildcard src/*.rs src/cells/*.rs src/char/*.rs) Cargo.toml Cargo.lock template/ke12_row.toml
 
-# Budgets of the check stages, in seconds
-BUDGET_UNIT    := 300
-BUDGET_CELLS   := 60
-BUDGET_STUDIES := 60
-BUDGET_CHAR    := 600
-BUDGET_SIGNOFF := 900
+# Budgets of the stages, in seconds
+BUDGET_UNIT      := 300
+BUDGET_CELLS     := 60
+BUDGET_OPENROAD  := 120
+BUDGET_STUDIES   := 60
+BUDGET_CHAR      := 600
+BUDGET_CHARTESTS := 120
+BUDGET_SIGNOFF   := 900
 
 # Runs a stage and prints its elapsed time beside its budget: $(call stage,name,budget,commands)
 define stage
@@ -20,59 +22,53 @@ define stage
 	  echo "== stage $(1): $$(( $$(date +%s) - start )) s of $(2) s, exit $$status"; exit $$status
 endef
 
-.PHONY: all cells extract char views studies signoff check unit check-cells check-char check-studies check-signoff pending clean
+.PHONY: all check unit cells openroad-views studies char signoff char-tests pending views clean
 
-all: signoff studies
+# MAIN JOB
+# Every view is built afresh under build/, and sign-off's rebuilt check compares the committed
+# LEF and Liberty with them. `make check` runs these same stages after the unit tests.
+all: cells openroad-views studies char signoff
 
 $(KESLICE): $(SOURCES)
 	$(CARGO) build --release --locked
 
-# MAIN JOB
-# Cells and LEF, extraction, Liberty at every corner, Verilog specify delays, then sign-off.
 cells: $(KESLICE)
-	$(KESLICE) cells
+	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
 
-extract: cells
-	$(SIGNOFF) extract signoff/ke12.toml
-
-char: extract
-	$(KESLICE) char
-
-views: char
-	$(KESLICE) views
-
-signoff: views
-	$(SIGNOFF) run signoff/ke12.toml
+openroad-views:
+	$(call stage,LEF in OpenROAD,$(BUDGET_OPENROAD),python3 scripts/lef_read.py lef/*.lef)
 
 # Device-level studies beside the reference documents' tables; they gate nothing.
 studies:
-	scripts/study on_current
-	scripts/study pseudo_nmos_sweep
-
-# CHECK STAGES
-# Views are built afresh under build/, so that sign-off's rebuilt check compares them with the
-# committed LEF and Liberty.
-check: unit check-cells check-studies check-char check-signoff pending
-
-# The Python tests need a virtual environment with pytest in build/venv, which .ci/run makes.
-unit:
-	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps && $(PYTHON) -m pytest -q tests/python)
-
-check-cells: $(KESLICE)
-	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
-
-check-studies:
 	$(call stage,device studies,$(BUDGET_STUDIES),scripts/study on_current && scripts/study pseudo_nmos_sweep)
 
-check-char: check-cells
-	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(CARGO) test --release --locked --test char --test seq && $(KESLICE) char --lib build/lib)
+char: cells
+	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(KESLICE) char --lib build/lib)
 
-check-signoff: check-char
+signoff: char
 	$(call stage,signoff ke12,$(BUDGET_SIGNOFF),$(SIGNOFF) run signoff/ke12.toml)
+
+# CHECK
+check: unit all char-tests pending
+
+# The Python tests need a virtual environment with pytest in build/venv, which .ci/run makes.
+unit: $(KESLICE)
+	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps && $(PYTHON) -m pytest -q tests/python)
+
+# The characteriser's own tests simulate the extracted netlists that the char stage leaves.
+char-tests: char
+	$(call stage,characteriser tests,$(BUDGET_CHARTESTS),$(CARGO) test --release --locked --test char --test seq)
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# COMMITTED VIEWS
+# After a change to a cell or the characteriser: `make char views`, then commit lef/, lib/ and cells/.
+views:
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(KESLICE) views
 
 clean:
 	rm -rf build target

@@ -100,6 +100,40 @@ A second pass over the plan found four more cases. Each entry gives the rule tha
      - The comparison table gains mean tap delay, STOP-to-B delay and supply energy per conversion, measured by the same benches on all three builds.
      - Not built yet (``plan:review:S4``)
 
+Repairs after the first cells
+-----------------------------
+
+Trying the project as a new user would (``make`` on a fresh clone, the committed views read into OpenROAD) found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test
+   * - U1
+     - OpenROAD refused ``lef/ke12_site.lef`` (``LEFPARS-1`` syntax error at ``CORE;``, then ``ODB-0292``), because lef21 wrote the site class with no blank before the semicolon, and every cell names that site. Sign-off reads LEF with its own parser, so CI did not see it.
+     - ``src/lef.rs`` puts a blank before every closing semicolon that lacks one.
+     - ``scripts/lef_read.py lef/*.lef`` in every run of ``make`` and ``make check`` reads the kit's technology LEF and every committed LEF in OpenROAD and fails on any warning or error of its reader and on any stated site or macro that was not created. ``tests/python/test_lef_read.py`` holds the old site file, a macro on an unknown site, a cut-off macro and a missing file to a failure.
+   * - U2
+     - With the site mended, the detailed router stopped on ``[ERROR DRT-0073] No access point for u_dly0/A (ke12_dlytrim_1)``. The project's own landing test passed that pin, so it was weaker than the router.
+     - PIN_ACCESS_FIX
+     - PIN_ACCESS_TEST
+   * - U3
+     - ``keslice pitch`` took the largest distance from a cell's side to its diffusion off the latch-up distance, which LU.2 and LU.3 do not ask for, and gave 19.32 um where 29.90 um holds. ``tapcell -distance`` gives an in-row pitch of twice its value in a checkerboard, and without end caps the first tap of alternate rows landed 18.86 um from the row start.
+     - The pitch is the largest whole number of sites for which half the gap between two taps' diffusions is within 15 um (29.90 um). ``doc/cells.md`` gives ``tapcell -distance 14.95 -tapcell_master ke12_tap_1 -endcap_master ke12_tap_1`` for the row-cell proof.
+     - ``tests/views.rs`` holds the pitch, a pitch one site longer and a gap 10 nm past 30 um to a failure, and the tap's narrower diffusion in either order. ``tests/python/test_tapcell.py`` runs ``tapcell`` with those arguments on ten rows and holds every row's largest tap spacing to the pitch.
+   * - U4
+     - ``make`` failed on a fresh clone after 6 min 10 s with ``SIGNOFF FAIL ke12`` (no file ``build/lef/*.lef``), because the main job wrote the views into ``lef/`` and ``lib/`` while the rebuilt check compares them with ``build/``, which only ``make check`` wrote. CI runs only ``make check``.
+     - ``make`` runs the stages of the check after its unit tests, and both write fresh views only under ``build/``. ``make views`` copies them over the committed ones.
+     - ``make check`` is ``unit``, then every stage of ``make``, then the characteriser's tests, so CI runs what ``make`` runs. RUN_MAKE
+   * - U5
+     - The README named a package registry's host and listed ``keslice taps`` twice. ``keslice --help`` ended with "unknown command" and exit 1. ``keslice char`` printed nothing for four to five minutes.
+     - The README is rewritten. ``--help`` prints the usage and exits 0. ``keslice char`` prints a line as each session ends (sessions done of all, cell, arc, corner, time).
+     - ``tests/views.rs`` runs ``keslice --help`` and an unknown command, and the library's unit tests hold the progress line.
+
 Equal-length spread
 -------------------
 

@@ -27,30 +27,25 @@ pub struct View {
     pub bytes: Vec<u8>,
 }
 
-/// Smallest distance from a logic cell's side to its diffusion, over every logic cell.
-pub fn diffusion_offset(cells: &[Cell]) -> Result<i32, String> {
-    cells
-        .iter()
-        .filter(|cell| cell.class == CellClass::Core)
-        .flat_map(|cell| {
-            cell.on(Layer::Diff)
-                .map(move |shape| shape.rect.x0.min(cell.width - shape.rect.x1))
-        })
-        .max()
-        .ok_or_else(|| "no logic cell with diffusion to derive the tap pitch from".to_string())
+/// Narrowest tap diffusion of a tap cell, across the row. The pitch must hold for the nwell
+/// tap and the substrate tap alike.
+pub fn tap_diffusion_width(tap: &Cell) -> Result<i32, String> {
+    tap.on(Layer::Tap)
+        .map(|shape| shape.rect.width())
+        .min()
+        .ok_or_else(|| format!("{} has no tap diffusion to derive the tap pitch from", tap.name))
 }
 
-/// The tap pitch of the row, from the template and the drawn tap and logic cells.
+/// The tap pitch of the row, from the template and the drawn tap cell.
 pub fn row_tap_pitch(template: &Template) -> Result<i32, String> {
-    let mut cells = Vec::new();
-    for name in cells::NAMES {
-        cells.push(cells::build(name, template)?);
-    }
-    let tap = cells
+    let tap = cells::NAMES
         .iter()
+        .map(|name| cells::build(name, template))
+        .collect::<Result<Vec<Cell>, String>>()?
+        .into_iter()
         .find(|cell| cell.class == CellClass::WellTap)
         .ok_or("no tap cell")?;
-    template::tap_pitch(template, tap.width, diffusion_offset(&cells)?)
+    template::tap_pitch(template, tap_diffusion_width(&tap)?)
 }
 
 /// Every view of the named cells, made in memory so that a failure leaves no file half-written.

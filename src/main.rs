@@ -77,6 +77,10 @@ fn kit() -> Result<PathBuf, String> {
 
 fn run(arguments: &[String]) -> Result<(), String> {
     let (command, rest) = arguments.split_first().ok_or(USAGE)?;
+    if matches!(command.as_str(), "--help" | "-h" | "help") {
+        println!("{}", USAGE);
+        return Ok(());
+    }
     let mut options = options(rest)?;
     match command.as_str() {
         "cells" => {

@@ -231,33 +231,34 @@ fn key_at(text: &str, offset: usize) -> String {
 }
 
 /// Largest tap pitch (tap cell origin to tap cell origin, a whole number of sites) for which
-/// every diffusion lies within the latch-up distance of a tap of its well. The distance is
-/// counted from the tap's centre, so half the tap width is taken off it, and the widest
-/// cell's diffusion offset is taken off too, because that cell may sit astride the midpoint.
-pub fn tap_pitch(template: &Template, tap_width: i32, diffusion_offset: i32) -> Result<i32, String> {
-    let half = template.latchup_distance - tap_width / 2 - diffusion_offset;
-    if half <= 0 {
-        return Err(format!(
-            "{}: no tap pitch fits the latch-up distance of {} nm ({})",
-            template.path.display(),
-            template.latchup_distance,
-            template.latchup_rules.join(", ")
-        ));
-    }
-    let pitch = (2 * half) / template.site_width * template.site_width;
-    check_tap_pitch(template, pitch, tap_width, diffusion_offset)?;
+/// every point between two taps lies within the latch-up distance of one of them. The distance
+/// is counted from the edge of the tap's own diffusion, as Magic grows the tap in LU.2 and LU.3,
+/// so the gap between two taps' diffusions may be twice the distance. A diffusion inside a cell
+/// is no farther from a tap than any other point of the gap, so the cells do not enter.
+pub fn tap_pitch(template: &Template, tap_diffusion_width: i32) -> Result<i32, String> {
+    let longest = 2 * template.latchup_distance + tap_diffusion_width;
+    let pitch = longest / template.site_width * template.site_width;
+    check_tap_pitch(template, pitch, tap_diffusion_width).map_err(|error| {
+        format!("{}: no tap pitch fits: {}", template.path.display(), error)
+    })?;
     Ok(pitch)
 }
 
-/// Fails where a diffusion midway between taps placed `pitch` apart is past the latch-up distance.
-pub fn check_tap_pitch(
-    template: &Template,
-    pitch: i32,
-    tap_width: i32,
-    diffusion_offset: i32,
-) -> Result<(), String> {
-    let reach = pitch / 2 + pitch % 2 + tap_width / 2 + diffusion_offset;
-    if pitch <= 0 || reach > template.latchup_distance {
+/// Fails where the point midway between two taps placed `pitch` apart is past the latch-up
+/// distance from both taps' diffusions, or where the pitch is off the site grid.
+pub fn check_tap_pitch(template: &Template, pitch: i32, tap_diffusion_width: i32) -> Result<(), String> {
+    if tap_diffusion_width <= 0 {
+        return Err(format!("tap diffusion width {} nm is not a width", tap_diffusion_width));
+    }
+    if pitch <= tap_diffusion_width || pitch % template.site_width != 0 {
+        return Err(format!(
+            "tap pitch {} nm is not a whole number of {} nm sites wider than the tap",
+            pitch, template.site_width
+        ));
+    }
+    let gap = pitch - tap_diffusion_width;
+    let reach = gap / 2 + gap % 2;
+    if reach > template.latchup_distance {
         return Err(format!(
             "tap pitch {} nm leaves diffusion {} nm from a tap, past the {} nm of {}",
             pitch,

@@ -4,7 +4,7 @@ use std::process::Command;
 use keslice::layout::{Cell, CellClass, Rect, Shape};
 use keslice::tech::Layer;
 use keslice::template::{check_tap_pitch, tap_pitch, Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, diffusion_offset, gds, lef, row_tap_pitch, Outputs};
+use keslice::{cell_views, cells, gds, lef, row_tap_pitch, tap_diffusion_width, Outputs};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -70,53 +70,54 @@ fn tap_pitch_from_the_latch_up_distance() {
     let template = template();
     let pitch = row_tap_pitch(&template).unwrap();
 
-    // 15 um less 0.23 um (half the tap) less 4.915 um (the flop's feedback strip), twice, on 0.46 um sites
-    assert_eq!(pitch, 19320);
+    // twice 15 um plus the 0.17 um tap diffusion is 30.17 um, or 65 sites of 0.46 um
+    assert_eq!(pitch, 29900);
     assert_eq!(pitch % template.site_width, 0);
 }
 
 #[test]
 fn tap_pitch_one_site_longer_fails() {
     let template = template();
-    let pitch = tap_pitch(&template, 460, 315).unwrap();
-    assert!(check_tap_pitch(&template, pitch, 460, 315).is_ok());
-    let error = check_tap_pitch(&template, pitch + template.site_width, 460, 315).unwrap_err();
+    let pitch = tap_pitch(&template, 170).unwrap();
+    assert!(check_tap_pitch(&template, pitch, 170).is_ok());
+    let error = check_tap_pitch(&template, pitch + template.site_width, 170).unwrap_err();
     assert!(error.contains("LU.2") && error.contains("LU.3"), "{}", error);
 }
 
 #[test]
 fn tap_pitch_just_past_the_distance_fails() {
     let template = template();
-    // reach = 14900 + 230 + 0 = 15130 nm with 29800; 14770 + 230 = 15000 nm with 29540
-    assert!(check_tap_pitch(&template, 29540, 460, 0).is_ok());
-    assert!(check_tap_pitch(&template, 29550, 460, 0).is_err());
+    // the gap between the diffusions is 30.00 um at the limit and 30.01 um past it, on either side of a wider tap
+    assert!(check_tap_pitch(&template, 30360, 360).is_ok());
+    assert!(check_tap_pitch(&template, 30360, 350).is_err());
+    assert!(check_tap_pitch(&template, 29900, 0).is_err());
+    assert!(check_tap_pitch(&template, 29910, 170).is_err());
 }
 
-fn made_up_cell(name: &str, diffusion_x0: i32, width: i32) -> Cell {
+fn made_up_tap(widths: &[i32]) -> Cell {
     Cell {
-        name: name.to_string(),
-        width,
+        name: "made_up_tap".to_string(),
+        width: 460,
         height: 4080,
-        class: CellClass::Core,
-        shapes: vec![Shape {
-            layer: Layer::Diff,
-            rect: Rect::new(diffusion_x0, 300, width - 500, 900),
-            net: None,
-        }],
+        class: CellClass::WellTap,
+        shapes: widths
+            .iter()
+            .enumerate()
+            .map(|(index, width)| Shape {
+                layer: Layer::Tap,
+                rect: Rect::new(100, 300 + 2000 * index as i32, 100 + width, 900 + 2000 * index as i32),
+                net: None,
+            })
+            .collect(),
         pins: Vec::new(),
     }
 }
 
 #[test]
-fn diffusion_offset_takes_the_largest_in_either_order() {
-    let near = made_up_cell("near", 200, 2000);
-    let far = made_up_cell("far", 400, 2000);
-    assert_eq!(diffusion_offset(&[near.clone(), far.clone()]).unwrap(), 400);
-    let near = made_up_cell("near", 200, 1000);
-    let far = made_up_cell("far", 400, 1100);
-    assert_eq!(diffusion_offset(&[near.clone(), far.clone()]).unwrap(), 400);
-    assert_eq!(diffusion_offset(&[far, near]).unwrap(), 400);
-    assert!(diffusion_offset(&[]).is_err());
+fn tap_diffusion_takes_the_narrower_in_either_order() {
+    assert_eq!(tap_diffusion_width(&made_up_tap(&[170, 260])).unwrap(), 170);
+    assert_eq!(tap_diffusion_width(&made_up_tap(&[260, 170])).unwrap(), 170);
+    assert!(tap_diffusion_width(&made_up_tap(&[])).is_err());
 }
 
 // GDS AND LEF
@@ -250,6 +251,22 @@ fn keslice(arguments: &[&str], pdk_root: Option<&Path>) -> (bool, String) {
     };
     let output = command.output().unwrap();
     (output.status.success(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+#[test]
+fn help_prints_the_usage_and_succeeds() {
+    let output = Command::new(env!("CARGO_BIN_EXE_keslice")).arg("--help").output().unwrap();
+    assert!(output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(text.starts_with("usage: keslice cells"), "{}", text);
+    assert!(!text.contains("unknown command"), "{}", text);
+}
+
+#[test]
+fn unknown_command_fails_with_the_usage() {
+    let (passed, error) = keslice(&["nokit"], None);
+    assert!(!passed);
+    assert!(error.contains("unknown command nokit") && error.contains("usage:"), "{}", error);
 }
 
 fn lef_folder_is_empty(folder: &Path) -> bool {

@@ -87,18 +87,37 @@ pub fn run_one(session: &Session) -> Result<Values, String> {
     Ok(values)
 }
 
-/// Runs every session in a pool of `workers` threads. The first failure is returned, named.
+/// The progress line of a finished session: count, cell, arc, corner and its time.
+pub fn progress_line(done: usize, total: usize, name: &str, seconds: f64, failed: bool) -> String {
+    let mut parts = name.splitn(3, '/');
+    let cell = parts.next().unwrap_or(name);
+    let arc = parts.next().unwrap_or("-");
+    let corner = parts.next().unwrap_or("-");
+    let state = if failed { "failed" } else { "done" };
+    format!("session {}/{} {} {} {} {} in {:.1} s", done, total, cell, arc, corner, state, seconds)
+}
+
+/// Runs every session in a pool of `workers` threads, printing a line as each ends. The first
+/// failure is returned, named.
 pub fn run_all(sessions: &[Session], workers: usize) -> Result<Vec<Values>, String> {
     let queue = Mutex::new((0..sessions.len()).collect::<Vec<_>>());
     let results: Mutex<Vec<Option<Result<Values, String>>>> = Mutex::new(vec![None; sessions.len()]);
+    let finished = Mutex::new(0usize);
     std::thread::scope(|scope| {
         for _ in 0..workers.max(1) {
             scope.spawn(|| loop {
                 let Some(index) = queue.lock().unwrap().pop() else {
                     break;
                 };
+                let started = std::time::Instant::now();
                 let result = run_one(&sessions[index]);
                 let failed = result.is_err();
+                {
+                    let mut done = finished.lock().unwrap();
+                    *done += 1;
+                    let line = progress_line(*done, sessions.len(), &sessions[index].name, started.elapsed().as_secs_f64(), failed);
+                    println!("{}", line);
+                }
                 results.lock().unwrap()[index] = Some(result);
                 if failed {
                     queue.lock().unwrap().clear();
@@ -122,4 +141,20 @@ pub fn run_all(sessions: &[Session], workers: usize) -> Result<Vec<Values>, Stri
 
 pub fn folder(root: &Path, corner: &str, cell: &str, session: &str) -> PathBuf {
     root.join(corner).join(cell).join(session)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::progress_line;
+
+    #[test]
+    fn progress_names_cell_arc_and_corner() {
+        let line = progress_line(3, 62, "ke12_inv_1/A_Y/tt_025C_1v80", 0.42, false);
+        assert_eq!(line, "session 3/62 ke12_inv_1 A_Y tt_025C_1v80 done in 0.4 s");
+    }
+
+    #[test]
+    fn progress_of_a_failed_or_unnamed_session() {
+        assert_eq!(progress_line(1, 2, "odd", 1.0, true), "session 1/2 odd - - failed in 1.0 s");
+    }
 }

@@ -8,28 +8,30 @@ At present the package builds the row template, the tech table, the five central
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `lef/`), extraction by `signoff extract`, Liberty in `lib/`, Verilog `specify` delays in `cells/`, `signoff run signoff/ke12.toml`, and the device studies |
-| `make check` | the test command: the Rust and Python unit tests, the cells and their LEF, the device studies, extraction with the characteriser's tests and a characterisation into `build/lib`, `signoff run signoff/ke12.toml`, and last a print of `signoff/pending` |
-| `keslice cells` | the generator, which draws every built cell from `template/ke12_row.toml` |
-| `keslice char` | characterises the combinational cells at every corner of `signoff/ke12.limits.toml` and writes one Liberty file per corner |
+| `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD, the device studies, extraction by `signoff extract`, Liberty in `build/lib`, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
+| `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's tests on the extracted netlists, and last a print of `signoff/pending` |
+| `make views` | copies the fresh LEF and Liberty over the committed ones in `lef/` and `lib/` and rewrites the Verilog `specify` blocks, after a change to a cell or to the characteriser |
+| `keslice cells` | draws every built cell from `template/ke12_row.toml` (by default GDS in `build/gds` and LEF in `lef/`) |
+| `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the tap cell's diffusion |
+| `keslice char` | characterises the extracted logic cells at every corner of `signoff/ke12.limits.toml` and writes one Liberty file per corner, with a line as each ngspice session ends |
 | `keslice views` | writes the `specify` blocks of the Verilog models from the typical Liberty |
-| `keslice taps GDS` | the tap cell's path resistance from VPWR to the nwell and from VGND to the substrate, from the drawn geometry and the kit's extraction values |
-| `scripts/study NAME` | runs a device-level deck of `benches/` at tt (on_current, pseudo_nmos_sweep) |
-| `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the drawn cells |
 | `keslice taps GDS` | prints the resistance from each rail to its tap in a tap cell's GDS, with sheet and contact values from the kit's Magic technology file |
+| `keslice --help` | prints the usage |
+| `scripts/study NAME` | runs a device-level deck of `benches/` at tt (on_current, pseudo_nmos_sweep) |
+| `scripts/lef_read.py LEF ...` | reads the kit's technology LEF and the given LEF in OpenROAD and fails on any warning or error of its reader |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
-Every stage of `make check` prints its elapsed time beside its budget, and the run stops at the first failure.
+Every stage prints its elapsed time beside its budget, and the run stops at the first failure.
 
 ## Tools
 
-- GNU make, and Rust with cargo.
-- Python 3 with venv. `.ci/run` makes `build/venv` and installs pytest there for the tests under `tests/python`. `benches/pnor8en_static.py` uses the standard library only. The crates are gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each on crates.io apart from a 3.0 pre-release), serde, toml and chrono.
-- ngspice, Magic, Netgen and KLayout as installed with the set-up under `$PDK_ROOT`.
+- GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, toml, rust_decimal and chrono.
+- Python 3 with venv. `.ci/run` makes `build/venv` and installs pytest there from the Python registry for the tests under `tests/python`. `benches/pnor8en_static.py` and `scripts/lef_read.py` use the standard library only.
+- ngspice, Magic, Netgen, KLayout and OpenROAD as installed, with the set-up under `$PDK_ROOT` and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (for its technology LEF).
 - The sky130A PDK under `$PDK_ROOT`.
 - The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-The slice solver and the placed-and-routed builds will add Python with OR-Tools, Yosys and OpenROAD-flow-scripts.
+The slice solver and the placed-and-routed builds will add OR-Tools from the Python registry and Yosys.
 
 ## Pending list
 
@@ -43,18 +45,19 @@ CI prints the file last. No release is cut while it holds a row.
 
 ## Repository
 
-| folder | contents | now |
+| folder | contents | built so far |
 |---|---|---|
-| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, and later the characteriser, view writers, slice model, datapath and report) | tech table and the first generators |
+| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, tap resistance, and later the slice model, datapath and report) | all but the slice model, datapath and report |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
 | `cells/` | schematics and Verilog models | six cells |
 | `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and six cells |
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | five logic cells |
 | `solver/` | `solve.py`, its requirements and its tests | not yet |
 | `benches/` | ngspice testbenches and the static-power bench | `dlytrim_balance.sp`, `dff_sampling.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
+| `scripts/` | the device-study runner and the OpenROAD view checks | `study`, `lef_read.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
-| `signoff/` | sign-off configurations, locked limits, pending list | `ke12.toml`, limits, pending |
-| `tests/cases/`, `tests/fixtures/`, `tests/faults/` | test inputs written here, inputs taken from elsewhere, fault patches | `tests/cases/` (bad templates, bad technology files and made-up kit folders named nokit), `tests/faults/` (the EN and A0 exchange in ke12_pnor8en_1) |
-| `doc/` | design notes, `design_review.rst`, `ci_budget.md`, results | cell notes, characterisation, review table and CI budget |
+| `signoff/` | sign-off configuration, locked limits, pending list | `ke12.toml`, `ke12.limits.toml`, `pending` |
+| `tests/` | Rust tests, Python tests in `tests/python`, inputs written here in `tests/cases`, fault patches in `tests/faults` | `tests/fixtures` (inputs taken from elsewhere) is not needed yet |
+| `doc/` | cell and characterisation notes, `design_review.rst`, `ci_budget.md` | yes |
 
 Build output goes to `build/`, which is never committed.

@@ -21,7 +21,15 @@ ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of 
 
 ## Tap pitch
 
-`keslice pitch` derives the tap pitch from the template's latch-up distance of 15 um (LU.2 and LU.3). Half the pitch may not exceed that distance less half the tap cell's width (0.23 um) and the largest distance from a logic cell's side to its diffusion (4.915 um, the feedback strip in the middle of ke12_dff_1), so the pitch is 19.32 um (42 sites). Without the flop it was 28.52 um, set by the 0.315 um of the other cells. The rule is more cautious than LU.2 and LU.3 require, because a diffusion deep inside a cell is no farther from a tap than the cell's side is, and it costs taps. Whether to measure the distance from each diffusion's own position instead is left open.
+`keslice pitch` derives the tap pitch from the template's latch-up distance of 15 um (LU.2 and LU.3) and the tap cell's own geometry. Magic grows each tap diffusion by that distance to find the diffusion it covers, so the gap between the diffusions of two neighbouring taps may be twice the distance. With the tap diffusion 0.17 um wide, the pitch from tap origin to tap origin may be at most 30.17 um, and the largest whole number of sites under it is 65, or 29.90 um. A diffusion inside a logic cell is no farther from a tap than any other point of the gap, so the cells do not enter. `tests/views.rs` holds the pitch and a pitch one site longer, which fails, and `check_tap_pitch` is tried on either side of a 30.00 um gap.
+
+OpenROAD's `tapcell` places its taps in a checkerboard, so each row gets a tap every two `-distance`, and without end caps the first tap of alternate rows lands `-distance` from the row start. The row-cell proof must therefore place taps with
+
+```
+tapcell -distance 14.95 -tapcell_master ke12_tap_1 -endcap_master ke12_tap_1
+```
+
+which puts ke12_tap_1 at both ends of every row and no two taps of one row more than 29.90 um apart. `tests/python/test_tapcell.py` runs this on a floor plan of ten rows, 129.72 um long, and holds every row's largest tap spacing to the pitch. At `-distance 29.9` the same floor plan has rows whose taps stand 59.8 um apart, and the test holds that case past the pitch.
 
 ## ke12_pnor8en_1
 
