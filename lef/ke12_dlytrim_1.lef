@@ -146,16 +146,16 @@ MACRO ke12_dlytrim_1
             RECT 0.345 0.385 0.575 3.695 ;
             RECT 2.645 0.385 2.875 3.695 ;
             RECT 3.565 0.385 3.795 3.695 ;
-            RECT 3.935 1.105 4.115 1.955 ;
-            RECT 4.025 0.385 4.255 1.245 ;
-            RECT 4.025 1.815 4.255 3.695 ;
-            RECT 4.485 0.385 4.715 1.245 ;
-            RECT 4.485 1.815 4.715 3.695 ;
-            RECT 4.625 1.105 4.805 1.955 ;
+            RECT 3.935 0.905 4.115 3.55 ;
+            RECT 4.025 0.385 4.255 1.05 ;
+            RECT 4.025 3.405 4.255 3.695 ;
+            RECT 4.485 0.385 4.715 0.675 ;
+            RECT 4.485 2.46 4.715 3.695 ;
+            RECT 4.625 0.53 4.805 2.605 ;
             RECT 4.945 0.385 5.175 3.695 ;
-            RECT 5.865 0.385 6.095 1.585 ;
-            RECT 5.865 2.155 6.095 3.695 ;
-            RECT 6.005 1.445 6.185 2.295 ;
+            RECT 5.865 0.385 6.095 1.05 ;
+            RECT 5.865 3.405 6.095 3.695 ;
+            RECT 6.005 0.905 6.185 3.55 ;
     END
 END ke12_dlytrim_1
 END LIBRARY

@@ -320,15 +320,14 @@ const PIN_ACCESS_MISSES: &[(&str, &str)] = &[];
 
 /// A router reaches an li1 pin through an mcon on the pin square and a met1 pad around it
 /// (m1.4 and m1.5), which must keep m1.2 from every met1 shape of the cell that is not the pin's
-/// own net.
+/// own net. OpenROAD's pin access also wants a wire of the least met1 width to leave the mcon
+/// in one of the four directions, reaching ESCAPE past the mcon's centre.
+const ESCAPE: i32 = 490;
+
 fn blocked_pins(cell: &Cell) -> Vec<String> {
-    use keslice::tech::{MET1_OVER_MCON, MET1_OVER_MCON_END, MET1_SPACE};
+    use keslice::tech::{MET1_OVER_MCON, MET1_OVER_MCON_END, MET1_SPACE, MET1_WIDTH};
     let mut blocked = Vec::new();
     for pin in cell.pins.iter().filter(|pin| pin.layer == Layer::Li1) {
-        let landings = [
-            pin.rect.grow(MET1_OVER_MCON_END, MET1_OVER_MCON),
-            pin.rect.grow(MET1_OVER_MCON, MET1_OVER_MCON_END),
-        ];
         let clear = |landing: &Rect| {
             cell.on(Layer::Met1).filter(|shape| shape.net.as_deref() != Some(pin.name.as_str())).all(|shape| {
                 let gap_x = (shape.rect.x0 - landing.x1).max(landing.x0 - shape.rect.x1);
@@ -336,7 +335,19 @@ fn blocked_pins(cell: &Cell) -> Vec<String> {
                 gap_x >= MET1_SPACE || gap_y >= MET1_SPACE
             })
         };
-        if !landings.iter().any(clear) {
+        let landings = [
+            pin.rect.grow(MET1_OVER_MCON_END, MET1_OVER_MCON),
+            pin.rect.grow(MET1_OVER_MCON, MET1_OVER_MCON_END),
+        ];
+        let (x, y) = ((pin.rect.x0 + pin.rect.x1) / 2, (pin.rect.y0 + pin.rect.y1) / 2);
+        let half = MET1_WIDTH / 2;
+        let wires = [
+            Rect::new(x - half, y - half, x + ESCAPE, y + half),
+            Rect::new(x - ESCAPE, y - half, x + half, y + half),
+            Rect::new(x - half, y - half, x + half, y + ESCAPE),
+            Rect::new(x - half, y - ESCAPE, x + half, y + half),
+        ];
+        if !landings.iter().any(clear) || !wires.iter().any(clear) {
             blocked.push(pin.name.clone());
         }
     }
@@ -379,5 +390,26 @@ fn a_met1_shape_beside_a_pin_blocks_it() {
     let bottom = Rect::new(pin.x0 - 600, pin.y0 - 30 - 139 - 140, pin.x1 + 600, pin.y0 - 30 - 139);
     cell.shapes.push(Shape { layer: Layer::Met1, rect: top, net: Some("Y".into()) });
     cell.shapes.push(Shape { layer: Layer::Met1, rect: bottom, net: Some("Y".into()) });
+    assert_eq!(blocked_pins(&cell), vec!["A".to_string()]);
+}
+
+#[test]
+fn met1_shapes_round_a_clear_landing_block_its_way_out() {
+    let template = template();
+    let mut cell = cells::build("ke12_inv_1", &template).unwrap();
+    let pin = cell.pin("A").unwrap().rect;
+    let (x, y) = ((pin.x0 + pin.x1) / 2, (pin.y0 + pin.y1) / 2);
+    // 350 nm from the pin's centre on every side, m1.2 from either landing
+    let walls = [
+        Rect::new(x - 490, y - 600, x - 350, y + 600),
+        Rect::new(x + 350, y - 600, x + 490, y + 600),
+        Rect::new(x - 600, y + 350, x + 600, y + 490),
+        Rect::new(x - 600, y - 490, x + 600, y - 350),
+    ];
+    for rect in &walls[..3] {
+        cell.shapes.push(Shape { layer: Layer::Met1, rect: *rect, net: Some("Y".into()) });
+    }
+    assert!(blocked_pins(&cell).is_empty(), "the way down is still open");
+    cell.shapes.push(Shape { layer: Layer::Met1, rect: walls[3], net: Some("Y".into()) });
     assert_eq!(blocked_pins(&cell), vec!["A".to_string()]);
 }

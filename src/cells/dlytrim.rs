@@ -92,7 +92,9 @@ pub fn build(template: &Template) -> Cell {
     // COLUMN RISERS
     // Drains that face each other across the middle are joined on met1, because the li1
     // between them carries the lines to the load group. The joins beside the T1 and A pins
-    // step aside over the pin's track, so that a met1 landing on the pin keeps m1.2 from them.
+    // step aside between the contacts above and below the pin's track. Each of these pins sits
+    // between two joins, so a wire can leave its landing only along the pin's column, and
+    // OpenROAD takes no landing that no wire can leave.
     let t1_pin = (template.site_x(9), template.track_y(4));
     let a_pin = (template.site_x(12), template.track_y(5));
     let risers = [
@@ -111,12 +113,14 @@ pub fn build(template: &Template) -> Cell {
         for y in [bottom, top, line] {
             cell.add(Layer::Mcon, Rect::centred(x, y, MCON, MCON), Some(net));
         }
-        let half = MCON / 2 + MET1_OVER_MCON;
-        let y0 = bottom - MCON / 2 - MET1_OVER_MCON_END;
-        let y1 = top + MCON / 2 + MET1_OVER_MCON_END;
         match pin {
-            None => cell.add(Layer::Met1, Rect::new(x - half, y0, x + half, y1), Some(net)),
-            Some((pin_x, pin_y)) => step_aside(&mut cell, x, y0, y1, pin_x, pin_y, net),
+            None => {
+                let half = MCON / 2 + MET1_OVER_MCON;
+                let y0 = bottom - MCON / 2 - MET1_OVER_MCON_END;
+                let y1 = top + MCON / 2 + MET1_OVER_MCON_END;
+                cell.add(Layer::Met1, Rect::new(x - half, y0, x + half, y1), Some(net));
+            }
+            Some(pin) => step_aside(&mut cell, x, &[bottom, line, top], pin, net),
         }
         cell.li(Rect::centred(x, line, LI_WIDTH, LI_WIDTH), net);
     }
@@ -148,21 +152,27 @@ pub fn build(template: &Template) -> Cell {
     cell.finish()
 }
 
-/// A met1 join at x from y0 to y1 that leaves the track of the pin at (pin_x, pin_y) free for a
-/// landing: over the track it narrows to JOG_WIDTH and moves away from the pin.
-fn step_aside(cell: &mut Builder, x: i32, y0: i32, y1: i32, pin_x: i32, pin_y: i32, net: &str) {
+/// A met1 join of the contacts at x that leaves the column of the pin at (pin_x, pin_y) free for a
+/// landing and a wire from it: between the contacts below and above the pin's track it narrows to
+/// JOG_WIDTH and moves away from the pin.
+fn step_aside(cell: &mut Builder, x: i32, contacts: &[i32], pin: (i32, i32), net: &str) {
+    let (pin_x, pin_y) = pin;
     let half = MCON / 2 + MET1_OVER_MCON;
+    let pad = MCON / 2 + MET1_OVER_MCON_END;
     let clear_x = LICON / 2 + MET1_OVER_MCON + MET1_SPACE;
-    let clear_y = LICON / 2 + MET1_OVER_MCON_END + MET1_SPACE;
+    let below = contacts.iter().copied().filter(|&y| y < pin_y).max().expect("a contact below the pin");
+    let above = contacts.iter().copied().filter(|&y| y > pin_y).min().expect("a contact above the pin");
+    let lowest = contacts.iter().copied().min().unwrap();
+    let highest = contacts.iter().copied().max().unwrap();
     let (jog_x0, jog_x1) = if x < pin_x {
         (pin_x - clear_x - JOG_WIDTH, pin_x - clear_x)
     } else {
         (pin_x + clear_x, pin_x + clear_x + JOG_WIDTH)
     };
     assert!(jog_x0 < x + half && jog_x1 > x - half, "the step must overlap its join");
-    cell.add(Layer::Met1, Rect::new(x - half, y0, x + half, pin_y - clear_y), Some(net));
-    cell.add(Layer::Met1, Rect::new(jog_x0, pin_y - clear_y - MET1_SPACE, jog_x1, pin_y + clear_y + MET1_SPACE), Some(net));
-    cell.add(Layer::Met1, Rect::new(x - half, pin_y + clear_y, x + half, y1), Some(net));
+    cell.add(Layer::Met1, Rect::new(x - half, lowest - pad, x + half, below + pad), Some(net));
+    cell.add(Layer::Met1, Rect::new(jog_x0, below, jog_x1, above), Some(net));
+    cell.add(Layer::Met1, Rect::new(x - half, above - pad, x + half, highest + pad), Some(net));
 }
 
 
