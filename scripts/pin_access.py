@@ -78,6 +78,18 @@ def macros(paths):
     return found
 
 
+def sites(paths):
+    """Width of every site that the files declare."""
+    found = {}
+    for path in paths:
+        for name, body in re.findall(r"^SITE\s+(\S+)\s*$(.*?)^END\s+\1\s*$", read_text(path), re.MULTILINE | re.DOTALL):
+            size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.MULTILINE)
+            if not size:
+                raise Failure(f"{path}: site {name} has no SIZE")
+            found[name] = dbu(size.group(1))
+    return found
+
+
 def dbu(length):
     try:
         return round(float(length) * 1000)
@@ -93,10 +105,12 @@ def cut_layers(tech):
 # PLACEMENT
 
 class Placement:
-    def __init__(self, cells):
+    def __init__(self, cells, site_widths):
         tested = [cell for cell in cells if cell.pins]
         if not tested:
             raise Failure("no macro with a signal pin")
+        if tested[0].site not in site_widths:
+            raise Failure(f"site {tested[0].site} is not declared in the given files")
         for cell in cells:
             if (cell.site, cell.height) != (tested[0].site, tested[0].height):
                 raise Failure(f"macro {cell.name} is not on site {tested[0].site} of height {tested[0].height / 1000}")
@@ -118,7 +132,7 @@ class Placement:
                 x += cell.width
             self.rows.append((orient, x))
         self.width = max(width for _, width in self.rows)
-        self.site_width = min(cell.width for cell in cells)
+        self.site_width = site_widths[self.site]
 
     def orient(self, instance):
         for name, _, _, _, orient in self.instances:
@@ -266,7 +280,7 @@ def run(tech, tracks, paths, openroad="openroad", threads=2):
         if not Path(path).is_file():
             raise Failure(f"{path}: no such file")
     cuts = cut_layers(tech)
-    placement = Placement(macros(paths))
+    placement = Placement(macros(paths), sites(paths))
 
     # Sites are read before the macros that name them.
     paths = sorted(paths, key=lambda path: not re.search(r"^SITE\s", read_text(path), re.MULTILINE))

@@ -26,7 +26,7 @@ KNOWN_MISSES = []
 
 @pytest.fixture(scope="module")
 def placement():
-    return pin_access.Placement(pin_access.macros(COMMITTED))
+    return pin_access.Placement(pin_access.macros(COMMITTED), pin_access.sites(COMMITTED))
 
 
 def clean_log(placement, paths=COMMITTED):
@@ -146,6 +146,11 @@ def test_no_file_fails():
 def test_no_signal_pin_fails():
     with pytest.raises(pin_access.Failure, match="no macro with a signal pin"):
         pin_access.run(TECH, TRACKS, [SITE, str(ROOT / "lef" / "ke12_tap_1.lef")])
+
+
+def test_undeclared_site_fails():
+    with pytest.raises(pin_access.Failure, match="site ke12site is not declared"):
+        pin_access.run(TECH, TRACKS, [BOXED])
 
 
 def test_missing_openroad_fails():
