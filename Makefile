@@ -36,7 +36,7 @@ cells: $(KESLICE)
 	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
 
 openroad-views:
-	$(call stage,LEF in OpenROAD,$(BUDGET_OPENROAD),python3 scripts/lef_read.py lef/*.lef)
+	$(call stage,LEF and pin access in OpenROAD,$(BUDGET_OPENROAD),python3 scripts/lef_read.py lef/*.lef && python3 scripts/pin_access.py lef/*.lef)
 
 # Device-level studies beside the reference documents' tables; they gate nothing.
 studies:

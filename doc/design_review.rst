@@ -119,8 +119,8 @@ Trying the project as a new user would (``make`` on a fresh clone, the committed
      - ``scripts/lef_read.py lef/*.lef`` in every run of ``make`` and ``make check`` reads the kit's technology LEF and every committed LEF in OpenROAD and fails on any warning or error of its reader and on any stated site or macro that was not created. ``tests/python/test_lef_read.py`` holds the old site file, a macro on an unknown site, a cut-off macro and a missing file to a failure.
    * - U2
      - With the site mended, the detailed router stopped on ``[ERROR DRT-0073] No access point for u_dly0/A (ke12_dlytrim_1)``. The project's own landing test passed that pin, so it was weaker than the router.
-     - PIN_ACCESS_FIX
-     - PIN_ACCESS_TEST
+     - A sat between two met1 joins of Y, and the router takes a landing only where a minimum-width met1 wire can leave it in some direction. A wall moved beside A in 10 nm steps gave access with the wall 0.52 um to the west of the landing or 0.50 um above it. The narrow steps of the joins beside A and T1 now run from the contact below the pin's track to the contact above it, so A's column is free upwards. Pins, width and schematic are unchanged. The met1 shorts and spacing errors near ke12_dff_1 D and CLK and ke12_pnor8en_1 A0 to A6 came from the probe's set-up: with VPWR and VGND unconnected the router laid signal wires across the rails. With the supplies joined by ``global_connect``, three stacked rows of all six cells routed with no violation.
+     - ``scripts/pin_access.py lef/*.lef`` in every run of ``make`` and ``make check`` places every row cell upright and flipped in four rows that share rails, between other ke12 cells and taps, puts a net on every signal pin, and runs OpenROAD's ``pin_access``. A pin without an access point, a pin missing from the log, an unparsed line, and any warning or error fail it, apart from one kit warning (``DRT-0349``) allowed by its exact text for the cut layers of the technology LEF. ``tests/python/test_pin_access.py`` holds the committed cells to an empty list of misses and a made-up cell whose pin is boxed in to a failure. The project's own landing test in ``tests/views.rs`` now also wants a 0.14 um met1 wire to leave each landing, and flags the old A.
    * - U3
      - ``keslice pitch`` took the largest distance from a cell's side to its diffusion off the latch-up distance, which LU.2 and LU.3 do not ask for, and gave 19.32 um where 29.90 um holds. ``tapcell -distance`` gives an in-row pitch of twice its value in a checkerboard, and without end caps the first tap of alternate rows landed 18.86 um from the row start.
      - The pitch is the largest whole number of sites for which half the gap between two taps' diffusions is within 15 um (29.90 um). ``doc/cells.md`` gives ``tapcell -distance 14.95 -tapcell_master ke12_tap_1 -endcap_master ke12_tap_1`` for the row-cell proof.
@@ -128,7 +128,7 @@ Trying the project as a new user would (``make`` on a fresh clone, the committed
    * - U4
      - ``make`` failed on a fresh clone after 6 min 10 s with ``SIGNOFF FAIL ke12`` (no file ``build/lef/*.lef``), because the main job wrote the views into ``lef/`` and ``lib/`` while the rebuilt check compares them with ``build/``, which only ``make check`` wrote. CI runs only ``make check``.
      - ``make`` runs the stages of the check after its unit tests, and both write fresh views only under ``build/``. ``make views`` copies them over the committed ones.
-     - ``make check`` is ``unit``, then every stage of ``make``, then the characteriser's tests, so CI runs what ``make`` runs. RUN_MAKE
+     - ``make check`` is ``unit``, then every stage of ``make``, then the characteriser's tests, so CI runs what ``make`` runs. ``make`` on a fresh clone of this change (e6c0b35) with the locked files beside it ended with ``SIGNOFF OPEN ke12`` (11 checks passed, open routed, logic and spec, all on the pending list) and exit 0 after about 8.5 minutes.
    * - U5
      - The README named a package registry's host and listed ``keslice taps`` twice. ``keslice --help`` ended with "unknown command" and exit 1. ``keslice char`` printed nothing for four to five minutes.
      - The README is rewritten. ``--help`` prints the usage and exits 0. ``keslice char`` prints a line as each session ends (sessions done of all, cell, arc, corner, time).

@@ -8,7 +8,7 @@ At present the package builds the row template, the tech table, the five central
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD, the device studies, extraction by `signoff extract`, Liberty in `build/lib`, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
+| `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD and its pin access run on every signal pin, the device studies, extraction by `signoff extract`, Liberty in `build/lib`, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
 | `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's tests on the extracted netlists, and last a print of `signoff/pending` |
 | `make views` | copies the fresh LEF and Liberty over the committed ones in `lef/` and `lib/` and rewrites the Verilog `specify` blocks, after a change to a cell or to the characteriser |
 | `keslice cells` | draws every built cell from `template/ke12_row.toml` (by default GDS in `build/gds` and LEF in `lef/`) |
@@ -19,6 +19,7 @@ At present the package builds the row template, the tech table, the five central
 | `keslice --help` | prints the usage |
 | `scripts/study NAME` | runs a device-level deck of `benches/` at tt (on_current, pseudo_nmos_sweep) |
 | `scripts/lef_read.py LEF ...` | reads the kit's technology LEF and the given LEF in OpenROAD and fails on any warning or error of its reader |
+| `scripts/pin_access.py LEF ...` | places every row cell of the given LEF upright and flipped between neighbours and fails where OpenROAD's `pin_access` finds no access point on a signal pin |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
 Every stage prints its elapsed time beside its budget, and the run stops at the first failure.
@@ -26,7 +27,7 @@ Every stage prints its elapsed time beside its budget, and the run stops at the 
 ## Tools
 
 - GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, toml, rust_decimal and chrono.
-- Python 3 with venv. `.ci/run` makes `build/venv` and installs pytest there from the Python registry for the tests under `tests/python`. `benches/pnor8en_static.py` and `scripts/lef_read.py` use the standard library only.
+- Python 3 with venv. `.ci/run` makes `build/venv` and installs pytest there from the Python registry for the tests under `tests/python`. `benches/pnor8en_static.py` and the scripts use the standard library only.
 - ngspice, Magic, Netgen, KLayout and OpenROAD as installed, with the set-up under `$PDK_ROOT` and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (for its technology LEF).
 - The sky130A PDK under `$PDK_ROOT`.
 - The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
@@ -54,7 +55,7 @@ CI prints the file last. No release is cut while it holds a row.
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | five logic cells |
 | `solver/` | `solve.py`, its requirements and its tests | not yet |
 | `benches/` | ngspice testbenches and the static-power bench | `dlytrim_balance.sp`, `dff_sampling.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
-| `scripts/` | the device-study runner and the OpenROAD view checks | `study`, `lef_read.py` |
+| `scripts/` | the device-study runner and the OpenROAD view checks | `study`, `lef_read.py`, `pin_access.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configuration, locked limits, pending list | `ke12.toml`, `ke12.limits.toml`, `pending` |
 | `tests/` | Rust tests, Python tests in `tests/python`, inputs written here in `tests/cases`, fault patches in `tests/faults` | `tests/fixtures` (inputs taken from elsewhere) is not needed yet |
