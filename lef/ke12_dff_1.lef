@@ -8,7 +8,7 @@ MACRO ke12_dff_1
     CLASS CORE  ;
     FOREIGN ke12_dff_1 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 12.42 BY 4.08 ;
+    SIZE 8.74 BY 4.08 ;
     SYMMETRY X Y ;
     SITE ke12site ;
     PIN CLK
@@ -24,7 +24,8 @@ MACRO ke12_dff_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.445 1.365 2.615 1.695 ;
+                RECT 1.985 1.785 2.615 1.955 ;
+                RECT 2.445 1.705 2.615 2.035 ;
         END
     END D
     PIN Q
@@ -32,11 +33,13 @@ MACRO ke12_dff_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 11.875 0.265 12.045 0.935 ;
-                RECT 11.875 0.265 12.275 0.935 ;
-                RECT 11.875 2.8 12.045 3.81 ;
-                RECT 11.875 2.8 12.275 3.81 ;
-                RECT 12.105 0.265 12.275 3.81 ;
+                RECT 7.505 2.045 7.675 2.375 ;
+                RECT 7.505 2.125 8.51 2.295 ;
+                RECT 8.195 0.265 8.365 0.935 ;
+                RECT 8.195 0.265 8.595 0.935 ;
+                RECT 8.195 2.8 8.365 3.81 ;
+                RECT 8.195 2.8 8.595 3.81 ;
+                RECT 8.425 0.265 8.595 3.81 ;
         END
     END Q
     PIN Q_N
@@ -44,11 +47,12 @@ MACRO ke12_dff_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 10.725 0.265 10.895 3.81 ;
-                RECT 10.725 0.265 11.125 0.935 ;
-                RECT 10.725 2.8 11.125 3.81 ;
-                RECT 10.955 0.265 11.125 0.935 ;
-                RECT 10.955 2.8 11.125 3.81 ;
+                RECT 6.815 0.265 6.985 3.81 ;
+                RECT 6.815 0.265 7.445 0.935 ;
+                RECT 6.815 2.125 7.215 2.295 ;
+                RECT 6.815 2.8 7.445 3.81 ;
+                RECT 7.275 0.265 7.445 0.935 ;
+                RECT 7.275 2.8 7.445 3.81 ;
         END
     END Q_N
     PIN VGND
@@ -57,7 +61,7 @@ MACRO ke12_dff_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0 -0.24 12.42 0.24 ;
+                RECT 0 -0.24 8.74 0.24 ;
         END
     END VGND
     PIN VNB
@@ -82,132 +86,100 @@ MACRO ke12_dff_1
         SHAPE ABUTMENT ;
         PORT
             LAYER met1 ;
-                RECT 0 3.84 12.42 4.32 ;
+                RECT 0 3.84 8.74 4.32 ;
         END
     END VPWR
     OBS
         LAYER li1 ;
-            RECT 0 -0.085 12.42 0.085 ;
-            RECT 0 3.995 12.42 4.165 ;
-            RECT 0.145 0.32 0.315 3.82 ;
-            RECT 0.145 0.32 0.545 0.65 ;
-            RECT 0.145 3.15 0.545 3.82 ;
-            RECT 0.375 0.32 0.545 0.65 ;
-            RECT 0.375 3.15 0.545 3.82 ;
-            RECT 0.835 0 1.005 0.65 ;
-            RECT 0.835 0.32 1.005 0.65 ;
-            RECT 0.835 3.15 1.005 3.82 ;
-            RECT 0.835 3.15 1.005 4.08 ;
-            RECT 1.065 1.025 1.235 1.355 ;
-            RECT 1.295 0.32 1.465 0.65 ;
-            RECT 1.295 0.32 1.925 0.65 ;
-            RECT 1.295 3.15 1.465 3.82 ;
-            RECT 1.295 3.15 1.925 3.82 ;
-            RECT 1.755 0.32 1.925 3.82 ;
-            RECT 2.215 0 2.385 0.65 ;
-            RECT 2.215 0.32 2.385 0.65 ;
-            RECT 2.215 3.075 2.385 3.745 ;
-            RECT 2.215 3.075 2.385 4.08 ;
-            RECT 2.675 0.32 2.845 0.65 ;
-            RECT 2.675 0.32 3.305 0.65 ;
-            RECT 2.675 3.075 2.845 3.745 ;
-            RECT 2.675 3.075 3.305 3.745 ;
-            RECT 3.135 0.32 3.305 3.76 ;
-            RECT 3.135 0.32 3.765 0.65 ;
-            RECT 3.135 3.43 3.765 3.76 ;
-            RECT 3.595 0.32 3.765 0.65 ;
-            RECT 3.595 3.43 3.765 3.76 ;
-            RECT 3.825 1.025 3.995 1.355 ;
-            RECT 3.825 1.705 3.995 2.035 ;
-            RECT 4.055 0.32 4.225 0.65 ;
-            RECT 4.055 0.32 4.685 0.65 ;
-            RECT 4.055 3.43 4.225 3.76 ;
-            RECT 4.055 3.43 4.685 3.76 ;
-            RECT 4.515 0.32 4.685 3.76 ;
-            RECT 4.515 0.32 5.145 0.65 ;
-            RECT 4.515 3.43 5.145 3.76 ;
-            RECT 4.975 0.32 5.145 0.65 ;
-            RECT 4.975 3.43 5.145 3.76 ;
-            RECT 5.205 1.705 5.375 2.035 ;
-            RECT 5.205 2.385 5.375 2.715 ;
-            RECT 5.665 1.265 5.835 1.595 ;
-            RECT 5.665 1.265 5.835 1.615 ;
-            RECT 5.895 0 6.065 0.65 ;
-            RECT 5.895 0.32 6.065 0.65 ;
-            RECT 5.895 3.43 6.065 3.76 ;
-            RECT 5.895 3.43 6.065 4.08 ;
-            RECT 6.125 2.045 6.295 2.375 ;
-            RECT 6.585 1.025 6.755 1.355 ;
-            RECT 6.585 1.605 6.755 1.935 ;
-            RECT 6.585 1.605 6.755 1.955 ;
-            RECT 6.815 0.32 6.985 0.65 ;
-            RECT 6.815 0.32 7.445 0.65 ;
-            RECT 6.815 3.43 6.985 3.76 ;
-            RECT 6.815 3.43 7.445 3.76 ;
-            RECT 7.275 0.32 7.445 3.76 ;
-            RECT 7.275 0.32 7.905 0.65 ;
-            RECT 7.275 3.43 7.905 3.76 ;
-            RECT 7.735 0.32 7.905 0.65 ;
-            RECT 7.735 3.43 7.905 3.76 ;
-            RECT 7.965 1.705 8.135 2.035 ;
-            RECT 7.965 2.385 8.135 2.715 ;
-            RECT 8.195 0.32 8.365 0.65 ;
-            RECT 8.195 0.32 8.825 0.65 ;
-            RECT 8.195 3.43 8.365 3.76 ;
-            RECT 8.195 3.43 8.825 3.76 ;
-            RECT 8.655 0.32 8.825 3.82 ;
-            RECT 8.655 0.32 9.285 0.65 ;
-            RECT 8.655 3.15 9.285 3.82 ;
-            RECT 9.115 0.32 9.285 0.65 ;
-            RECT 9.115 3.15 9.285 3.82 ;
-            RECT 9.345 2.385 9.515 2.715 ;
-            RECT 9.345 2.385 9.515 2.975 ;
-            RECT 9.575 0 9.745 0.65 ;
-            RECT 9.575 0.32 9.745 0.65 ;
-            RECT 9.575 3.15 9.745 3.82 ;
-            RECT 9.575 3.15 9.745 4.08 ;
-            RECT 9.805 1.025 9.975 1.355 ;
-            RECT 10.035 0.32 10.205 0.65 ;
-            RECT 10.035 0.32 10.435 0.65 ;
-            RECT 10.035 3.15 10.205 3.82 ;
-            RECT 10.035 3.15 10.435 3.82 ;
-            RECT 10.265 0.32 10.435 3.82 ;
-            RECT 11.185 1.105 11.355 1.435 ;
-            RECT 11.415 0 11.585 0.935 ;
-            RECT 11.415 0.265 11.585 0.935 ;
-            RECT 11.415 2.8 11.585 3.81 ;
-            RECT 11.415 2.8 11.585 4.08 ;
-            RECT 11.645 2.045 11.815 2.375 ;
+            RECT 0 -0.085 8.74 0.085 ;
+            RECT 0 3.995 8.74 4.165 ;
+            RECT 0.145 0.255 0.315 3.825 ;
+            RECT 0.145 0.255 0.545 0.61 ;
+            RECT 0.145 0.78 5.375 0.95 ;
+            RECT 0.145 3.47 0.545 3.825 ;
+            RECT 0.375 0.255 0.545 0.61 ;
+            RECT 0.375 3.47 0.545 3.825 ;
+            RECT 0.835 0 1.005 0.585 ;
+            RECT 0.835 3.495 1.005 4.08 ;
+            RECT 1.065 0.78 1.235 1.45 ;
+            RECT 1.065 1.12 1.235 1.45 ;
+            RECT 1.295 0.255 1.465 0.61 ;
+            RECT 1.295 3.13 1.465 3.825 ;
+            RECT 1.295 3.13 5.385 3.3 ;
+            RECT 1.295 3.47 1.465 3.825 ;
+            RECT 2.215 0 2.385 0.585 ;
+            RECT 2.215 3.495 2.385 4.08 ;
+            RECT 2.675 0.255 2.845 0.61 ;
+            RECT 2.675 3.47 2.845 3.825 ;
+            RECT 2.895 2.36 3.065 2.69 ;
+            RECT 2.895 2.36 3.065 3.3 ;
+            RECT 2.905 0.78 3.075 1.45 ;
+            RECT 2.905 1.12 3.075 1.45 ;
+            RECT 3.135 0.255 3.305 0.61 ;
+            RECT 3.135 3.47 3.305 3.825 ;
+            RECT 3.375 0.78 3.545 2.35 ;
+            RECT 3.375 2.02 3.545 2.35 ;
+            RECT 3.825 1.365 3.995 1.695 ;
+            RECT 3.825 1.445 3.995 1.615 ;
+            RECT 4.055 0 4.225 0.585 ;
+            RECT 4.055 2.1 4.225 2.27 ;
+            RECT 4.055 2.1 4.425 2.27 ;
+            RECT 4.055 3.495 4.225 4.08 ;
+            RECT 4.255 2.02 4.425 2.35 ;
+            RECT 4.515 0.255 4.685 0.61 ;
+            RECT 4.515 3.47 4.685 3.825 ;
+            RECT 4.735 0.78 4.905 2.35 ;
+            RECT 4.735 2.02 4.905 2.35 ;
+            RECT 4.975 0.255 5.145 0.61 ;
+            RECT 4.975 3.47 5.145 3.825 ;
+            RECT 5.205 0.78 5.375 1.45 ;
+            RECT 5.205 1.12 5.375 1.45 ;
+            RECT 5.215 2.36 5.385 2.69 ;
+            RECT 5.215 2.36 5.385 3.3 ;
+            RECT 5.665 1.705 5.835 2.035 ;
+            RECT 5.665 1.785 5.835 1.955 ;
+            RECT 5.895 0 6.065 0.585 ;
+            RECT 5.895 2.44 6.065 2.61 ;
+            RECT 5.895 2.44 6.295 2.61 ;
+            RECT 5.895 3.495 6.065 4.08 ;
+            RECT 6.125 2.36 6.295 2.69 ;
+            RECT 6.355 0.255 6.525 0.61 ;
+            RECT 6.355 3.47 6.525 3.825 ;
+            RECT 7.735 0 7.905 0.935 ;
+            RECT 7.735 0.265 7.905 0.935 ;
+            RECT 7.735 2.8 7.905 3.81 ;
+            RECT 7.735 2.8 7.905 4.08 ;
+            RECT 7.965 1.365 8.135 1.695 ;
+            RECT 7.965 1.445 8.135 1.615 ;
         LAYER met1 ;
-            RECT 0.085 1.075 0.375 1.305 ;
-            RECT 0.085 2.435 0.375 2.665 ;
-            RECT 0.23 1.12 6.67 1.26 ;
-            RECT 0.23 2.48 8.05 2.62 ;
-            RECT 1.005 1.075 1.295 1.305 ;
-            RECT 1.695 1.755 1.985 1.985 ;
-            RECT 1.84 1.8 8.05 1.94 ;
-            RECT 3.765 1.075 4.055 1.305 ;
-            RECT 3.765 1.755 4.055 1.985 ;
-            RECT 4.455 2.775 4.745 3.005 ;
-            RECT 4.6 2.82 9.43 2.96 ;
-            RECT 5.145 1.755 5.435 1.985 ;
-            RECT 5.145 2.435 5.435 2.665 ;
-            RECT 5.605 1.415 5.895 1.645 ;
-            RECT 5.75 1.46 8.74 1.6 ;
-            RECT 6.065 2.095 6.355 2.325 ;
-            RECT 6.21 2.14 11.73 2.28 ;
-            RECT 6.525 1.075 6.815 1.305 ;
-            RECT 6.525 1.755 6.815 1.985 ;
-            RECT 7.215 1.075 7.505 1.305 ;
-            RECT 7.36 1.12 11.27 1.26 ;
-            RECT 7.905 1.755 8.195 1.985 ;
-            RECT 7.905 2.435 8.195 2.665 ;
-            RECT 8.595 1.415 8.885 1.645 ;
-            RECT 9.285 2.775 9.575 3.005 ;
-            RECT 9.745 1.075 10.035 1.305 ;
-            RECT 10.205 2.095 10.495 2.325 ;
-            RECT 11.125 1.075 11.415 1.305 ;
-            RECT 11.585 2.095 11.875 2.325 ;
+            RECT 1.265 0.38 1.495 0.67 ;
+            RECT 1.265 3.41 1.495 3.7 ;
+            RECT 1.31 0.525 1.45 3.555 ;
+            RECT 2.645 0.38 2.875 0.67 ;
+            RECT 2.645 3.41 2.875 3.7 ;
+            RECT 2.69 0.525 2.83 3.555 ;
+            RECT 3.105 0.38 3.335 0.67 ;
+            RECT 3.105 3.41 3.335 3.7 ;
+            RECT 3.15 0.525 3.29 3.555 ;
+            RECT 3.22 2.115 4.14 2.255 ;
+            RECT 3.765 1.415 4.055 1.645 ;
+            RECT 3.91 1.46 4.6 1.6 ;
+            RECT 3.995 2.07 4.285 2.3 ;
+            RECT 4.485 0.38 4.715 0.67 ;
+            RECT 4.485 3.41 4.715 3.7 ;
+            RECT 4.53 0.525 4.67 3.555 ;
+            RECT 4.945 0.38 5.175 0.67 ;
+            RECT 4.945 3.41 5.175 3.7 ;
+            RECT 4.99 0.525 5.13 3.555 ;
+            RECT 5.06 2.455 5.98 2.595 ;
+            RECT 5.605 1.755 5.895 1.985 ;
+            RECT 5.75 1.8 6.44 1.94 ;
+            RECT 5.835 2.41 6.125 2.64 ;
+            RECT 6.325 0.38 6.555 0.67 ;
+            RECT 6.325 3.41 6.555 3.7 ;
+            RECT 6.37 0.525 6.51 3.555 ;
+            RECT 6.44 1.46 8.05 1.6 ;
+            RECT 7.905 1.415 8.195 1.645 ;
     END
 END ke12_dff_1
 END LIBRARY

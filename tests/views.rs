@@ -180,7 +180,7 @@ fn lef_size_matches_a_hand_calculation() {
         ("ke12_nor2b_1", "2.3", 9.384),
         ("ke12_dlytrim_1", "6.9", 28.152),
         ("ke12_pnor8en_1", "5.98", 24.3984),
-        ("ke12_dff_1", "12.42", 50.6736),
+        ("ke12_dff_1", "8.74", 35.6592),
         ("ke12_tap_1", "0.46", 1.8768),
     ];
     for (name, width, area) in expected {

@@ -3,245 +3,300 @@ use crate::layout::{Cell, CellClass, Direction, Rect};
 use crate::tech::*;
 use crate::template::Template;
 
-pub const SITES: i32 = 27;
+pub const SITES: i32 = 19;
 
-/// One diffusion group: its first column, strip widths, and the nets of its columns (n, p).
-struct Group {
-    first: i32,
-    n_width: i32,
-    p_width: i32,
-    columns: &'static [(Option<&'static str>, Option<&'static str>)],
-}
+// DEVICE WIDTHS
+// Every device of a strip takes the strip's width. At one-site pitch a step in the diffusion
+// cannot keep poly.7 from the wider gate and poly.4 from the next one, so widths change only
+// between strips.
+pub const N_CLOCK: i32 = 420; // CLK inverter and CKP buffer
+pub const P_CLOCK: i32 = 640;
+pub const N_LATCH: i32 = 420; // D inverter, both latches, MB and SB inverters
+pub const P_LATCH: i32 = 640;
+pub const N_OUTPUT: i32 = 650; // Q inverter and Q_N inverter
+pub const P_OUTPUT: i32 = 1000;
 
-const NONE: (Option<&str>, Option<&str>) = (None, None);
-const RAILS: (Option<&str>, Option<&str>) = (Some("VGND"), Some("VPWR"));
+// The poly contacts of the latch stay where they are while N_LATCH is at most 0.73 um and
+// P_LATCH at most 0.96 um (licon.14 and licon.9 to the strips).
+const LATCH_N_LIMIT: i32 = 730;
+const LATCH_P_LIMIT: i32 = 960;
 
-const fn both(net: &'static str) -> (Option<&'static str>, Option<&'static str>) {
-    (Some(net), Some(net))
-}
-
-// Groups left to right: clock inverter and buffer, input inverter, master switch, both
-// feedback inverters around one rail column, slave switch, latch inverters, output buffers.
-const GROUPS: [Group; 7] = [
-    Group { first: 0, n_width: 420, p_width: 640, columns: &[both("CKN"), RAILS, both("CKP")] },
-    Group { first: 4, n_width: 420, p_width: 790, columns: &[RAILS, both("DN")] },
-    Group { first: 7, n_width: 420, p_width: 420, columns: &[both("DN"), both("MA")] },
-    Group { first: 10, n_width: 420, p_width: 420, columns: &[both("MA"), NONE, RAILS, NONE, both("SA")] },
-    Group { first: 16, n_width: 420, p_width: 420, columns: &[both("SA"), both("MB")] },
-    Group { first: 19, n_width: 420, p_width: 640, columns: &[both("MB"), RAILS, both("SB")] },
-    Group { first: 23, n_width: 650, p_width: 1000, columns: &[both("Q_N"), RAILS, both("Q")] },
+/// Contact columns of the three strips (None: shared diffusion without a contact).
+const CLOCK_FIRST: i32 = 0;
+const CLOCK: [Option<(&str, &str)>; 3] = [Some(("CKN", "CKN")), Some(("VGND", "VPWR")), Some(("CKP", "CKP"))];
+const LATCH_FIRST: i32 = 4;
+const LATCH: [Option<(&str, &str)>; 10] = [
+    Some(("VGND", "VPWR")),
+    Some(("DN", "DN")),
+    Some(("MA", "MA")),
+    None,
+    Some(("VGND", "VPWR")),
+    Some(("MB", "MB")),
+    Some(("SA", "SA")),
+    None,
+    Some(("VGND", "VPWR")),
+    Some(("SB", "SB")),
 ];
+const OUTPUT_FIRST: i32 = 15;
+const OUTPUT: [Option<(&str, &str)>; 3] = [Some(("Q_N", "Q_N")), Some(("VGND", "VPWR")), Some(("Q", "Q"))];
 
-// Met1 lines across the middle of the cell (track numbers)
-const CKN_LOW: u32 = 3;
-const CKN_HIGH: u32 = 7;
-const CKP_LINE: u32 = 5;
-const MB_LINE: u32 = 4;
-const SB_LINE: u32 = 6;
-const SA_LINE: u32 = 3;
-const MA_LINE: u32 = 8;
+// Gates by slot
+const CLK_GATE: i32 = 0;
+const CKN_GATE: i32 = 1;
+const D_GATE: i32 = 4;
+const MASTER_SWITCH: i32 = 5; // nfet CKN, pfet CKP
+const MASTER_HOLD: i32 = 6; // nfet CKP, pfet CKN
+const MB_GATE: i32 = 7;
+const MA_GATE: i32 = 8;
+const SLAVE_SWITCH: i32 = 9; // nfet CKP, pfet CKN
+const SLAVE_HOLD: i32 = 10; // nfet CKN, pfet CKP
+const SB_GATE: i32 = 11;
+const SA_GATE: i32 = 12;
+const Q_GATE: i32 = 15;
+const OUTPUT_SB_GATE: i32 = 16;
 
-/// A poly contact: gate slot, contact centre (nm), net, and the met1 track it drops onto.
-struct Contact {
-    slot: i32,
-    y: i32,
-    net: &'static str,
-    track: Option<u32>,
-}
-
-/// A gate: whole (one net over both strips) or split at a cut between its two contacts.
-enum Gate {
-    Whole(Contact),
-    Split(Contact, Contact),
-}
-
-/// Risers joining the nfet and pfet drains of a net: x as a half-site index (2 per site),
-/// the columns strapped to it, and the tracks where it meets met1.
-struct Riser {
-    half_site: i32,
-    net: &'static str,
-    columns: &'static [i32],
-    tracks: &'static [u32],
-}
-
-const RISERS: [Riser; 9] = [
-    Riser { half_site: 1, net: "CKN", columns: &[0], tracks: &[CKN_LOW, CKN_HIGH] },
-    Riser { half_site: 8, net: "CKP", columns: &[2], tracks: &[CKP_LINE] },
-    Riser { half_site: 14, net: "DN", columns: &[5, 7], tracks: &[] },
-    Riser { half_site: 20, net: "MA", columns: &[8, 10], tracks: &[MA_LINE] },
-    Riser { half_site: 32, net: "SA", columns: &[14, 16], tracks: &[SA_LINE] },
-    Riser { half_site: 38, net: "MB", columns: &[17, 19], tracks: &[MB_LINE] },
-    Riser { half_site: 45, net: "SB", columns: &[21], tracks: &[SB_LINE] },
-    Riser { half_site: 47, net: "Q_N", columns: &[23], tracks: &[] },
-    Riser { half_site: 53, net: "Q", columns: &[25], tracks: &[] },
-];
+// Met1 columns joining nfet and pfet drains
+const RISERS: [(i32, &str); 6] = [(2, "CKP"), (5, "DN"), (6, "MA"), (9, "MB"), (10, "SA"), (13, "SB")];
 
 pub fn build(template: &Template) -> Cell {
     let mut cell = Builder::new(template, "ke12_dff_1", SITES, CellClass::Core);
     cell.rails();
     cell.logic_wells();
+    let height = cell.height();
+    let site = template.site_width;
     let track = |index: u32| template.track_y(index);
+    let gate_x = |gate: i32| super::gate_x(template, gate);
+    let column_x = |column: i32| super::column_x(template, column);
 
+    // HEIGHTS
+    // Drain straps of the clock and latch strips stop where an mcon with its met1 end keeps m1.2
+    // from the rail, so that li1 tracks can cross every column just above and below them.
     let n0 = cell.ndiff_bottom();
     let p1 = cell.pdiff_top();
+    let via_low = template.rail_width / 2 + MET1_SPACE + MET1_OVER_MCON_END + MCON / 2;
+    let via_high = height - via_low;
+    let strap_low = via_low + MCON / 2;
+    let strap_high = height - strap_low;
+    let ckn_track = strap_low + LI_SPACE + LI_WIDTH / 2;
+    let ckp_track = height - ckn_track;
+    let pad_half = LICON / 2 + LI_OVER_LICON_END;
+    let pad_low = ckn_track + LI_WIDTH / 2 + LI_SPACE + pad_half;
+    let bar_y = pad_low + pad_half + POLY_SPACE + GATE_LENGTH / 2;
+    let pad_mid = bar_y + GATE_LENGTH / 2 + POLY_SPACE + pad_half;
+    let pad_high = pad_mid + 2 * pad_half + 2 * GRID;
+    assert!(pad_low >= n0 + LATCH_N_LIMIT + POLY_LICON_TO_DIFF + LICON / 2);
+    assert!(pad_high <= p1 - LATCH_P_LIMIT - POLY_LICON_TO_PDIFF - LICON / 2);
+    assert!(pad_high + pad_half + LI_SPACE <= ckp_track - LI_WIDTH / 2);
+    assert!(N_LATCH <= LATCH_N_LIMIT && P_LATCH <= LATCH_P_LIMIT);
+    assert!(N_CLOCK <= LATCH_N_LIMIT && P_CLOCK <= LATCH_P_LIMIT);
+
+    // Neighbouring poly pads at close heights move apart by this much each to keep poly.2.
+    let pad_poly_half = LICON / 2 + POLY_OVER_LICON;
+    let nudge = (POLY_SPACE - (site - 2 * pad_poly_half) + 1) / 2;
 
     // DIFFUSION
     let mut n_straps = std::collections::BTreeMap::new();
     let mut p_straps = std::collections::BTreeMap::new();
-    for group in GROUPS.iter() {
-        let last = group.first + group.columns.len() as i32 - 1;
-        let n1 = n0 + group.n_width;
-        let p0 = p1 - group.p_width;
-        strip(&mut cell, group.first, last, n0, n1);
-        strip(&mut cell, group.first, last, p0, p1);
-        for (offset, (n_net, p_net)) in group.columns.iter().enumerate() {
-            let column = group.first + offset as i32;
-            if let Some(net) = n_net {
-                n_straps.insert(column, contacts(&mut cell, column, n0, n1, net, false));
-            }
-            if let Some(net) = p_net {
-                p_straps.insert(column, contacts(&mut cell, column, p0, p1, net, true));
-            }
+    for (first, columns, n_width, p_width) in [
+        (CLOCK_FIRST, &CLOCK[..], N_CLOCK, P_CLOCK),
+        (LATCH_FIRST, &LATCH[..], N_LATCH, P_LATCH),
+    ] {
+        let last = first + columns.len() as i32 - 1;
+        cell.strip_between(first, last, n0, n0 + n_width);
+        cell.strip_between(first, last, p1 - p_width, p1);
+        for (offset, nets) in columns.iter().enumerate() {
+            let Some((n_net, p_net)) = nets else { continue };
+            let column = first + offset as i32;
+            n_straps.insert(column, end_contact(&mut cell, column, n0, strap_low, n_net));
+            p_straps.insert(column, end_contact(&mut cell, column, p1, strap_high, p_net));
         }
     }
+    let output_last = OUTPUT_FIRST + OUTPUT.len() as i32 - 1;
+    cell.strip_between(OUTPUT_FIRST, output_last, n0, n0 + N_OUTPUT);
+    cell.strip_between(OUTPUT_FIRST, output_last, p1 - P_OUTPUT, p1);
+    for (offset, nets) in OUTPUT.iter().enumerate() {
+        let Some((n_net, p_net)) = nets else { continue };
+        let column = OUTPUT_FIRST + offset as i32;
+        let n = cell.diff_contacts(column, n0, n0 + N_OUTPUT, n_net);
+        let p = cell.diff_contacts(column, p1 - P_OUTPUT, p1, p_net);
+        if *n_net == "VGND" {
+            cell.li(Rect::new(n.x0, 0, n.x1, n.y1), n_net);
+            cell.li(Rect::new(p.x0, p.y0, p.x1, height), p_net);
+        }
+        n_straps.insert(column, n);
+        p_straps.insert(column, p);
+    }
 
-    // GATES
-    let gates = [
-        Gate::Whole(Contact { slot: 0, y: track(5), net: "CLK", track: None }),
-        Gate::Whole(Contact { slot: 1, y: track(3), net: "CKN", track: Some(CKN_LOW) }),
-        Gate::Whole(Contact { slot: 4, y: track(4), net: "D", track: None }),
-        Gate::Split(
-            Contact { slot: 7, y: track(3), net: "CKN", track: Some(CKN_LOW) },
-            Contact { slot: 7, y: track(5), net: "CKP", track: Some(CKP_LINE) },
-        ),
-        Gate::Split(
-            Contact { slot: 10, y: track(5), net: "CKP", track: Some(CKP_LINE) },
-            Contact { slot: 10, y: track(7), net: "CKN", track: Some(CKN_HIGH) },
-        ),
-        // Pads of neighbouring gates stay 0.44 um apart vertically, so the MB pad sits
-        // below its track and the slave CKP pad below its own.
-        Gate::Whole(Contact { slot: 11, y: track(5) - 440, net: "MB", track: Some(MB_LINE) }),
-        Gate::Whole(Contact { slot: 12, y: track(6), net: "SB", track: Some(SB_LINE) }),
-        Gate::Split(
-            Contact { slot: 13, y: track(3), net: "CKN", track: Some(CKN_LOW) },
-            Contact { slot: 13, y: track(6) - 440, net: "CKP", track: Some(CKP_LINE) },
-        ),
-        Gate::Split(
-            Contact { slot: 16, y: track(5), net: "CKP", track: Some(CKP_LINE) },
-            Contact { slot: 16, y: track(7), net: "CKN", track: Some(CKN_HIGH) },
-        ),
-        Gate::Whole(Contact { slot: 19, y: track(7), net: "MA", track: Some(MA_LINE) }),
-        Gate::Whole(Contact { slot: 20, y: track(3), net: "SA", track: Some(SA_LINE) }),
-        // The output group's nfets are wider, so its lowest contact sits higher (licon.14).
-        Gate::Whole(Contact { slot: 23, y: track(3) + 80, net: "SA", track: Some(SA_LINE) }),
-        Gate::Whole(Contact { slot: 24, y: track(6), net: "SB", track: Some(SB_LINE) }),
-    ];
+    // WHOLE GATES
+    for gate in [CLK_GATE, CKN_GATE, D_GATE, MB_GATE, MA_GATE, SB_GATE, SA_GATE, Q_GATE, OUTPUT_SB_GATE] {
+        cell.gate(gate, n0, p1);
+    }
 
-    let mut lines: Vec<(u32, &'static str, i32)> = Vec::new();
+    // SPLIT GATES
+    // In each latch the CKP halves of the switch and the hold gate are one Z of poly, joined by
+    // a bar between the two gates. The CKN halves take their own contacts, the nfet one low and
+    // the pfet one above the bar.
+    let low_end = n0 - POLY_ENDCAP;
+    let high_end = p1 + POLY_ENDCAP;
     let half = GATE_LENGTH / 2;
-    for gate in gates.iter() {
-        match gate {
-            Gate::Whole(contact) => {
-                cell.gate(contact.slot, n0, p1);
-                pad(&mut cell, contact, &mut lines);
-            }
-            Gate::Split(low, high) => {
-                let x = cell.gate_x(low.slot);
-                let pad_reach = LICON / 2 + POLY_OVER_LICON_END;
-                cell.add(Layer::Poly, Rect::new(x - half, n0 - POLY_ENDCAP, x + half, low.y + pad_reach), None);
-                cell.add(Layer::Poly, Rect::new(x - half, high.y - pad_reach, x + half, p1 + POLY_ENDCAP), None);
-                pad(&mut cell, low, &mut lines);
-                pad(&mut cell, high, &mut lines);
-            }
-        }
+    let vertical = |x: i32, y0: i32, y1: i32| Rect::new(x - half, y0, x + half, y1);
+    for (left, right, ckp_goes_up_on_left) in [(MASTER_SWITCH, MASTER_HOLD, true), (SLAVE_SWITCH, SLAVE_HOLD, false)] {
+        let (left_x, right_x) = (gate_x(left), gate_x(right));
+        cell.add(Layer::Poly, Rect::new(left_x - half, bar_y - half, right_x + half, bar_y + half), None);
+        let (up_x, down_x) = if ckp_goes_up_on_left { (left_x, right_x) } else { (right_x, left_x) };
+        cell.add(Layer::Poly, vertical(up_x, bar_y - half, high_end), None);
+        cell.add(Layer::Poly, vertical(down_x, low_end, bar_y + half), None);
+        cell.add(Layer::Poly, vertical(up_x, low_end, pad_low), None);
+        cell.add(Layer::Poly, vertical(down_x, pad_mid, high_end), None);
     }
+
+    // POLY CONTACTS
+    let clk_y = track(5);
+    cell.poly_contact(CLK_GATE, clk_y, "CLK");
+    let d_y = track(5);
+    let d_pad = cell.poly_contact(D_GATE, d_y, "D");
+    let mb_y = track(4);
+    cell.poly_contact(MB_GATE, mb_y, "MB");
+    let sb_y = track(5);
+    cell.poly_contact(SB_GATE, sb_y, "SB");
+    let q_y = track(6);
+    let q_pad = cell.poly_contact(Q_GATE, q_y, "Q");
+    let output_sb_y = track(4);
+    cell.poly_contact(OUTPUT_SB_GATE, output_sb_y, "SB");
+    let ma_pad = contact(&mut cell, gate_x(MA_GATE) - 3 * nudge, pad_mid, "MA");
+    let sa_pad = contact(&mut cell, gate_x(SA_GATE), pad_high, "SA");
+
+    // CLOCK TRACKS
+    // CKN runs on li1 above the nfet straps and CKP below the pfet straps, from the clock strip
+    // to the slave. Each clock pad climbs or drops to its track on its own gate.
+    let ckn_contacts = [
+        (gate_x(CKN_GATE), pad_low),
+        (gate_x(MASTER_SWITCH), pad_low),
+        (gate_x(MASTER_HOLD) + nudge, pad_mid),
+        (gate_x(SLAVE_SWITCH) - nudge, pad_mid),
+        (gate_x(SLAVE_HOLD), pad_low),
+    ];
+    let ckp_contacts = [(gate_x(MASTER_SWITCH) - nudge, pad_high), (gate_x(SLAVE_HOLD) + nudge, pad_high)];
+    let ckn_x0 = template.site_x(0) - LI_WIDTH / 2;
+    let mut ckn_x1 = 0;
+    for (x, y) in ckn_contacts {
+        let pad = contact(&mut cell, x, y, "CKN");
+        cell.li(Rect::new(pad.x0, ckn_track - LI_WIDTH / 2, pad.x1, pad.y1), "CKN");
+        ckn_x1 = ckn_x1.max(pad.x1);
+    }
+    cell.li(Rect::new(ckn_x0, ckn_track - LI_WIDTH / 2, ckn_x1, ckn_track + LI_WIDTH / 2), "CKN");
+    let ckp_strap = p_straps[&2];
+    let mut ckp_x1 = 0;
+    for (x, y) in ckp_contacts {
+        let pad = contact(&mut cell, x, y, "CKP");
+        cell.li(Rect::new(pad.x0, pad.y0, pad.x1, ckp_track + LI_WIDTH / 2), "CKP");
+        ckp_x1 = ckp_x1.max(pad.x1);
+    }
+    cell.li(Rect::new(ckp_strap.x0, ckp_track - LI_WIDTH / 2, ckp_x1, ckp_track + LI_WIDTH / 2), "CKP");
+    cell.li(Rect::new(ckp_strap.x0, ckp_track - LI_WIDTH / 2, ckp_strap.x1, ckp_strap.y1), "CKP");
+
+    // CKN climbs on site 0, left of the CLK pad.
+    let n_ckn = n_straps[&0];
+    let p_ckn = p_straps[&0];
+    cell.li(Rect::new(ckn_x0, n_ckn.y0, n_ckn.x1, n_ckn.y1), "CKN");
+    cell.li(Rect::new(ckn_x0, n_ckn.y0, ckn_x0 + LI_WIDTH, p_ckn.y1), "CKN");
+    cell.li(Rect::new(ckn_x0, p_ckn.y0, p_ckn.x1, p_ckn.y1), "CKN");
 
     // RISERS
-    // Every drain net climbs in a gap between groups (or past an end column), where no
-    // poly pad sits beside it.
-    for riser in RISERS.iter() {
-        let x = riser.half_site * template.site_width / 2;
-        let mut bottom = i32::MAX;
-        let mut top = i32::MIN;
-        for column in riser.columns {
-            let n = n_straps[column];
-            let p = p_straps[column];
-            let column_x = (n.x0 + n.x1) / 2;
-            let (left, right) = (column_x.min(x) - LI_WIDTH / 2, column_x.max(x) + LI_WIDTH / 2);
-            cell.li(Rect::new(left, n.y0, right, n.y1), riser.net);
-            cell.li(Rect::new(left, p.y0, right, p.y1), riser.net);
-            bottom = bottom.min(n.y0);
-            top = top.max(p.y1);
-        }
-        cell.li(Rect::new(x - LI_WIDTH / 2, bottom, x + LI_WIDTH / 2, top), riser.net);
-        for index in riser.tracks {
-            via(&mut cell, x, track(*index), riser.net);
-            lines.push((*index, riser.net, x));
-        }
+    for (column, net) in RISERS {
+        let x = column_x(column);
+        via(&mut cell, x, via_low, net, true);
+        via(&mut cell, x, via_high, net, true);
+        cell.add(Layer::Met1, Rect::new(x - MET1_WIDTH / 2, via_low, x + MET1_WIDTH / 2, via_high), Some(net));
     }
 
-    // MET1 LINES
-    // Each net's drops on one track are joined by a 0.14 um line.
-    let mut keys: Vec<(u32, &'static str)> = lines.iter().map(|(index, net, _)| (*index, *net)).collect();
-    keys.sort();
-    keys.dedup();
-    for (index, net) in keys {
-        let xs: Vec<i32> = lines.iter().filter(|line| line.0 == index && line.1 == net).map(|line| line.2).collect();
-        let (x0, x1) = (*xs.iter().min().unwrap(), *xs.iter().max().unwrap());
-        if x1 > x0 {
-            let y = track(index);
-            cell.add(Layer::Met1, Rect::new(x0, y - MET1_WIDTH / 2, x1, y + MET1_WIDTH / 2), Some(net));
-        }
+    // GATE FEEDS
+    // Latch nets leave their risers on met1 and land on li1 where no riser stands beside the
+    // landing: MB and SB on their own pads, MA and SA one column short of theirs.
+    let feeds = [
+        ("MB", column_x(9), gate_x(MB_GATE), mb_y),
+        ("SB", column_x(13), gate_x(SB_GATE), sb_y),
+        ("SB", column_x(13), gate_x(OUTPUT_SB_GATE), output_sb_y),
+        ("MA", column_x(6), column_x(8), pad_mid),
+        ("SA", column_x(10), column_x(12), pad_high),
+    ];
+    for (net, from, to, y) in feeds {
+        cell.add(Layer::Met1, Rect::new(from.min(to), y - MET1_WIDTH / 2, from.max(to), y + MET1_WIDTH / 2), Some(net));
+        via(&mut cell, to, y, net, false);
+        cell.li(Rect::centred(to, y, LI_WIDTH, LI_WIDTH), net);
     }
+    cell.li(Rect::new(column_x(8) - LI_WIDTH / 2, pad_mid - LI_WIDTH / 2, ma_pad.x1, pad_mid + LI_WIDTH / 2), "MA");
+    cell.li(Rect::new(column_x(12) - LI_WIDTH / 2, pad_high - LI_WIDTH / 2, sa_pad.x1, pad_high + LI_WIDTH / 2), "SA");
+
+    // INPUT D
+    let d_x = template.site_x(4);
+    cell.li(Rect::new(d_x - LI_WIDTH / 2, d_y - LI_WIDTH / 2, d_pad.x1, d_y + LI_WIDTH / 2), "D");
+
+    // OUTPUTS
+    // Q_N climbs on the break column left of its drains, and Q on site 18 right of its own.
+    let qn_x = column_x(14);
+    let n_qn = n_straps[&15];
+    let p_qn = p_straps[&15];
+    cell.li(Rect::new(qn_x - LI_WIDTH / 2, n_qn.y0, n_qn.x1, n_qn.y1), "Q_N");
+    cell.li(Rect::new(qn_x - LI_WIDTH / 2, n_qn.y0, qn_x + LI_WIDTH / 2, p_qn.y1), "Q_N");
+    cell.li(Rect::new(qn_x - LI_WIDTH / 2, p_qn.y0, p_qn.x1, p_qn.y1), "Q_N");
+    let qn_pin_x = template.site_x(15);
+    let qn_y = track(6);
+    cell.li(Rect::new(qn_x - LI_WIDTH / 2, qn_y - LI_WIDTH / 2, qn_pin_x + LI_WIDTH / 2, qn_y + LI_WIDTH / 2), "Q_N");
+
+    let q_x = template.site_x(18);
+    let n_q = n_straps[&17];
+    let p_q = p_straps[&17];
+    cell.li(Rect::new(n_q.x0, n_q.y0, q_x + LI_WIDTH / 2, n_q.y1), "Q");
+    cell.li(Rect::new(q_x - LI_WIDTH / 2, n_q.y0, q_x + LI_WIDTH / 2, p_q.y1), "Q");
+    cell.li(Rect::new(p_q.x0, p_q.y0, q_x + LI_WIDTH / 2, p_q.y1), "Q");
+    cell.li(Rect::new(q_pad.x0, q_y - LI_WIDTH / 2, q_x, q_y + LI_WIDTH / 2), "Q");
 
     cell.npc();
     cell.signal_pin("CLK", Direction::Input, 1, 5);
-    cell.signal_pin("D", Direction::Input, 5, 4);
-    cell.signal_pin("Q_N", Direction::Output, 23, 5);
-    cell.signal_pin("Q", Direction::Output, 26, 5);
+    cell.signal_pin("D", Direction::Input, 4, 5);
+    cell.signal_pin("Q_N", Direction::Output, 15, 6);
+    cell.signal_pin("Q", Direction::Output, 18, 6);
     cell.body_pins();
     cell.finish()
 }
 
-/// A poly contact with its li1 pad, stretched to an mcon on its met1 track when it has one.
-fn pad(cell: &mut Builder, contact: &Contact, lines: &mut Vec<(u32, &'static str, i32)>) {
-    let pad = cell.poly_contact(contact.slot, contact.y, contact.net);
-    if let Some(index) = contact.track {
-        let x = cell.gate_x(contact.slot);
-        let y = cell.template.track_y(index);
-        let reach = MCON / 2;
-        cell.li(Rect::new(pad.x0, pad.y0.min(y - reach), pad.x1, pad.y1.max(y + reach)), contact.net);
-        via(cell, x, y, contact.net);
-        lines.push((index, contact.net, x));
-    }
-}
-
-/// An mcon with a met1 landing 0.06 um past it along the line and 0.03 um across it.
-fn via(cell: &mut Builder, x: i32, y: i32, net: &str) {
-    cell.add(Layer::Mcon, Rect::centred(x, y, MCON, MCON), Some(net));
-    cell.add(
-        Layer::Met1,
-        Rect::centred(x, y, MCON + 2 * MET1_OVER_MCON_END, MCON + 2 * MET1_OVER_MCON),
-        Some(net),
-    );
-}
-
-/// A diffusion strip over columns `first` to `last`.
-fn strip(cell: &mut Builder, first: i32, last: i32, y0: i32, y1: i32) {
-    let reach = LICON / 2 + DIFF_OVER_LICON_END;
-    let rect = Rect::new(cell.column_x(first) - reach, y0, cell.column_x(last) + reach, y1);
-    cell.add(Layer::Diff, rect, None);
-}
-
-/// Diffusion contacts of one column; rail columns are strapped to their rail.
-fn contacts(cell: &mut Builder, column: i32, y0: i32, y1: i32, net: &str, upper: bool) -> Rect {
-    let strap = cell.diff_contacts(column, y0, y1, net);
-    if net == "VGND" && !upper {
-        cell.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net);
-    }
-    if net == "VPWR" && upper {
-        let height = cell.height();
-        cell.li(Rect::new(strap.x0, strap.y0, strap.x1, height), net);
-    }
+/// One diffusion contact at the rail end of a column, with its li1 strap. A rail column's strap
+/// runs into the rail; any other reaches `inner`, far enough for an mcon.
+fn end_contact(cell: &mut Builder, column: i32, edge: i32, inner: i32, net: &str) -> Rect {
+    let x = cell.column_x(column);
+    let height = cell.height();
+    let upper = edge > height / 2;
+    let licon = if upper {
+        Rect::new(x - LICON / 2, edge - DIFF_OVER_LICON_END - LICON, x + LICON / 2, edge - DIFF_OVER_LICON_END)
+    } else {
+        Rect::new(x - LICON / 2, edge + DIFF_OVER_LICON_END, x + LICON / 2, edge + DIFF_OVER_LICON_END + LICON)
+    };
+    cell.add(Layer::Licon1, licon, Some(net));
+    let strap = match (net, upper) {
+        ("VGND", false) => Rect::new(licon.x0, 0, licon.x1, licon.y1 + LI_OVER_LICON_END),
+        ("VPWR", true) => Rect::new(licon.x0, licon.y0 - LI_OVER_LICON_END, licon.x1, height),
+        (_, false) => Rect::new(licon.x0, licon.y0 - LI_OVER_LICON_END, licon.x1, inner),
+        (_, true) => Rect::new(licon.x0, inner, licon.x1, licon.y1 + LI_OVER_LICON_END),
+    };
+    cell.li(strap, net);
     strap
+}
+
+/// A poly contact at (x, y) with its poly pad and a vertical li1 pad; returns the li1 pad.
+fn contact(cell: &mut Builder, x: i32, y: i32, net: &str) -> Rect {
+    let licon = Rect::centred(x, y, LICON, LICON);
+    cell.add(Layer::Licon1, licon, Some(net));
+    cell.add(Layer::Poly, licon.grow(POLY_OVER_LICON, POLY_OVER_LICON_END), None);
+    let pad = licon.grow(0, LI_OVER_LICON_END);
+    cell.li(pad, net);
+    pad
+}
+
+/// An mcon and its met1 landing, 0.06 um past the mcon along a vertical or horizontal line.
+fn via(cell: &mut Builder, x: i32, y: i32, net: &str, vertical: bool) {
+    cell.add(Layer::Mcon, Rect::centred(x, y, MCON, MCON), Some(net));
+    let (across, along) = (MCON + 2 * MET1_OVER_MCON, MCON + 2 * MET1_OVER_MCON_END);
+    let landing = if vertical { Rect::centred(x, y, across, along) } else { Rect::centred(x, y, along, across) };
+    cell.add(Layer::Met1, landing, Some(net));
 }
