@@ -33,13 +33,13 @@ MACRO ke12_dff_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 7.505 2.045 7.675 2.375 ;
-                RECT 7.505 2.125 8.51 2.295 ;
-                RECT 8.195 0.265 8.365 0.935 ;
-                RECT 8.195 0.265 8.595 0.935 ;
-                RECT 8.195 2.8 8.365 3.81 ;
-                RECT 8.195 2.8 8.595 3.81 ;
-                RECT 8.425 0.265 8.595 3.81 ;
+                RECT 6.815 0.255 6.985 3.825 ;
+                RECT 6.815 0.255 7.445 0.61 ;
+                RECT 6.815 2.125 8.135 2.295 ;
+                RECT 6.815 3.47 7.445 3.825 ;
+                RECT 7.275 0.255 7.445 0.61 ;
+                RECT 7.275 3.47 7.445 3.825 ;
+                RECT 7.965 2.045 8.135 2.375 ;
         END
     END Q
     PIN Q_N
@@ -47,12 +47,11 @@ MACRO ke12_dff_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 6.815 0.265 6.985 3.81 ;
-                RECT 6.815 0.265 7.445 0.935 ;
-                RECT 6.815 2.125 7.215 2.295 ;
-                RECT 6.815 2.8 7.445 3.81 ;
-                RECT 7.275 0.265 7.445 0.935 ;
-                RECT 7.275 2.8 7.445 3.81 ;
+                RECT 8.195 0.255 8.365 0.61 ;
+                RECT 8.195 0.255 8.595 0.61 ;
+                RECT 8.195 3.47 8.365 3.825 ;
+                RECT 8.195 3.47 8.595 3.825 ;
+                RECT 8.425 0.255 8.595 3.825 ;
         END
     END Q_N
     PIN VGND
@@ -145,12 +144,10 @@ MACRO ke12_dff_1
             RECT 6.125 2.36 6.295 2.69 ;
             RECT 6.355 0.255 6.525 0.61 ;
             RECT 6.355 3.47 6.525 3.825 ;
-            RECT 7.735 0 7.905 0.935 ;
-            RECT 7.735 0.265 7.905 0.935 ;
-            RECT 7.735 2.8 7.905 3.81 ;
-            RECT 7.735 2.8 7.905 4.08 ;
-            RECT 7.965 1.365 8.135 1.695 ;
-            RECT 7.965 1.445 8.135 1.615 ;
+            RECT 7.505 1.365 7.675 1.695 ;
+            RECT 7.505 1.445 7.675 1.615 ;
+            RECT 7.735 0 7.905 0.585 ;
+            RECT 7.735 3.495 7.905 4.08 ;
         LAYER met1 ;
             RECT 1.265 0.38 1.495 0.67 ;
             RECT 1.265 3.41 1.495 3.7 ;
@@ -178,8 +175,8 @@ MACRO ke12_dff_1
             RECT 6.325 0.38 6.555 0.67 ;
             RECT 6.325 3.41 6.555 3.7 ;
             RECT 6.37 0.525 6.51 3.555 ;
-            RECT 6.44 1.46 8.05 1.6 ;
-            RECT 7.905 1.415 8.195 1.645 ;
+            RECT 6.44 1.46 7.59 1.6 ;
+            RECT 7.445 1.415 7.735 1.645 ;
     END
 END ke12_dff_1
 END LIBRARY

@@ -38,7 +38,7 @@ const LATCH: [Option<(&str, &str)>; 10] = [
     Some(("SB", "SB")),
 ];
 const OUTPUT_FIRST: i32 = 15;
-const OUTPUT: [Option<(&str, &str)>; 3] = [Some(("Q_N", "Q_N")), Some(("VGND", "VPWR")), Some(("Q", "Q"))];
+const OUTPUT: [Option<(&str, &str)>; 3] = [Some(("Q", "Q")), Some(("VGND", "VPWR")), Some(("Q_N", "Q_N"))];
 
 // Gates by slot
 const CLK_GATE: i32 = 0;
@@ -52,8 +52,8 @@ const SLAVE_SWITCH: i32 = 9; // nfet CKP, pfet CKN
 const SLAVE_HOLD: i32 = 10; // nfet CKN, pfet CKP
 const SB_GATE: i32 = 11;
 const SA_GATE: i32 = 12;
-const Q_GATE: i32 = 15;
-const OUTPUT_SB_GATE: i32 = 16;
+const OUTPUT_SB_GATE: i32 = 15;
+const Q_GATE: i32 = 16;
 
 // Met1 columns joining nfet and pfet drains
 const RISERS: [(i32, &str); 6] = [(2, "CKP"), (5, "DN"), (6, "MA"), (9, "MB"), (10, "SA"), (13, "SB")];
@@ -100,6 +100,7 @@ pub fn build(template: &Template) -> Cell {
     for (first, columns, n_width, p_width) in [
         (CLOCK_FIRST, &CLOCK[..], N_CLOCK, P_CLOCK),
         (LATCH_FIRST, &LATCH[..], N_LATCH, P_LATCH),
+        (OUTPUT_FIRST, &OUTPUT[..], N_OUTPUT, P_OUTPUT),
     ] {
         let last = first + columns.len() as i32 - 1;
         cell.strip_between(first, last, n0, n0 + n_width);
@@ -110,21 +111,6 @@ pub fn build(template: &Template) -> Cell {
             n_straps.insert(column, end_contact(&mut cell, column, n0, strap_low, n_net));
             p_straps.insert(column, end_contact(&mut cell, column, p1, strap_high, p_net));
         }
-    }
-    let output_last = OUTPUT_FIRST + OUTPUT.len() as i32 - 1;
-    cell.strip_between(OUTPUT_FIRST, output_last, n0, n0 + N_OUTPUT);
-    cell.strip_between(OUTPUT_FIRST, output_last, p1 - P_OUTPUT, p1);
-    for (offset, nets) in OUTPUT.iter().enumerate() {
-        let Some((n_net, p_net)) = nets else { continue };
-        let column = OUTPUT_FIRST + offset as i32;
-        let n = cell.diff_contacts(column, n0, n0 + N_OUTPUT, n_net);
-        let p = cell.diff_contacts(column, p1 - P_OUTPUT, p1, p_net);
-        if *n_net == "VGND" {
-            cell.li(Rect::new(n.x0, 0, n.x1, n.y1), n_net);
-            cell.li(Rect::new(p.x0, p.y0, p.x1, height), p_net);
-        }
-        n_straps.insert(column, n);
-        p_straps.insert(column, p);
     }
 
     // WHOLE GATES
@@ -233,30 +219,28 @@ pub fn build(template: &Template) -> Cell {
     cell.li(Rect::new(d_x - LI_WIDTH / 2, d_y - LI_WIDTH / 2, d_pad.x1, d_y + LI_WIDTH / 2), "D");
 
     // OUTPUTS
-    // Q_N climbs on the break column left of its drains, and Q on site 18 right of its own.
-    let qn_x = column_x(14);
-    let n_qn = n_straps[&15];
-    let p_qn = p_straps[&15];
-    cell.li(Rect::new(qn_x - LI_WIDTH / 2, n_qn.y0, n_qn.x1, n_qn.y1), "Q_N");
-    cell.li(Rect::new(qn_x - LI_WIDTH / 2, n_qn.y0, qn_x + LI_WIDTH / 2, p_qn.y1), "Q_N");
-    cell.li(Rect::new(qn_x - LI_WIDTH / 2, p_qn.y0, p_qn.x1, p_qn.y1), "Q_N");
-    let qn_pin_x = template.site_x(15);
-    let qn_y = track(6);
-    cell.li(Rect::new(qn_x - LI_WIDTH / 2, qn_y - LI_WIDTH / 2, qn_pin_x + LI_WIDTH / 2, qn_y + LI_WIDTH / 2), "Q_N");
-
-    let q_x = template.site_x(18);
-    let n_q = n_straps[&17];
-    let p_q = p_straps[&17];
-    cell.li(Rect::new(n_q.x0, n_q.y0, q_x + LI_WIDTH / 2, n_q.y1), "Q");
+    // Q climbs on the break column left of its drains and crosses to the Q_N inverter on the pin
+    // track; Q_N climbs on site 18, right of its own drains.
+    let q_x = column_x(14);
+    let n_q = n_straps[&15];
+    let p_q = p_straps[&15];
+    cell.li(Rect::new(q_x - LI_WIDTH / 2, n_q.y0, n_q.x1, n_q.y1), "Q");
     cell.li(Rect::new(q_x - LI_WIDTH / 2, n_q.y0, q_x + LI_WIDTH / 2, p_q.y1), "Q");
-    cell.li(Rect::new(p_q.x0, p_q.y0, q_x + LI_WIDTH / 2, p_q.y1), "Q");
-    cell.li(Rect::new(q_pad.x0, q_y - LI_WIDTH / 2, q_x, q_y + LI_WIDTH / 2), "Q");
+    cell.li(Rect::new(q_x - LI_WIDTH / 2, p_q.y0, p_q.x1, p_q.y1), "Q");
+    cell.li(Rect::new(q_x - LI_WIDTH / 2, q_y - LI_WIDTH / 2, q_pad.x1, q_y + LI_WIDTH / 2), "Q");
+
+    let qn_x = template.site_x(18);
+    let n_qn = n_straps[&17];
+    let p_qn = p_straps[&17];
+    cell.li(Rect::new(n_qn.x0, n_qn.y0, qn_x + LI_WIDTH / 2, n_qn.y1), "Q_N");
+    cell.li(Rect::new(qn_x - LI_WIDTH / 2, n_qn.y0, qn_x + LI_WIDTH / 2, p_qn.y1), "Q_N");
+    cell.li(Rect::new(p_qn.x0, p_qn.y0, qn_x + LI_WIDTH / 2, p_qn.y1), "Q_N");
 
     cell.npc();
     cell.signal_pin("CLK", Direction::Input, 1, 5);
     cell.signal_pin("D", Direction::Input, 4, 5);
-    cell.signal_pin("Q_N", Direction::Output, 15, 6);
-    cell.signal_pin("Q", Direction::Output, 18, 6);
+    cell.signal_pin("Q", Direction::Output, 15, 6);
+    cell.signal_pin("Q_N", Direction::Output, 18, 6);
     cell.body_pins();
     cell.finish()
 }
