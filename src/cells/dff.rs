@@ -11,7 +11,7 @@ pub const SITES: i32 = 19;
 // between strips.
 pub const N_CLOCK: i32 = 420; // CLK inverter and CKP buffer
 pub const P_CLOCK: i32 = 640;
-pub const N_LATCH: i32 = 420; // D inverter, both latches, MB and SB inverters
+pub const N_LATCH: i32 = 520; // D inverter, both latches, MB and SB inverters
 pub const P_LATCH: i32 = 640;
 pub const N_OUTPUT: i32 = 650; // Q inverter and Q_N inverter
 pub const P_OUTPUT: i32 = 1000;
