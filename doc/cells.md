@@ -10,7 +10,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 |---|---|---|---|---|---|---|
 | ke12_inv_1 | nfet 0.65, pfet 1.68 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3.754 | 1.50 |
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
-| ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter: nfet 0.42, pfet 0.79; master and slave transmission gates, feedback clocked inverters: 0.42 and 0.42; MA and SA inverters: nfets 0.42, pfets 0.64; Q and Q_N buffers: nfets 0.65, pfets 1.00 | 27 | 50.674 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 2.13 |
+| ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter, transmission gates, feedback clocked inverters, MB and SB inverters: nfets 0.52, pfets 0.64; Q inverter and Q_N inverter (from Q): nfets 0.65, pfets 1.00 | 19 | 35.659 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 1.50 |
 | ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
 | ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 13 | 24.398 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.79 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
@@ -78,11 +78,11 @@ The balance aim of 10% holds at tt for every code and is missed at ss for every 
 
 ## ke12_dff_1
 
-ke12_dff_1 is a static master-slave flip-flop that samples on the rising CLK edge, with transmission gates into the master and slave, clocked-inverter feedback and buffered Q and Q_N. CLK is inverted (CKN) and buffered again (CKP) inside the cell. It samples taps that alternate between rising and falling edges, so its two sampling instants must agree. The instant is the latest D edge before CLK at which Q still takes the new value.
+ke12_dff_1 is a static master-slave flip-flop that samples on the rising CLK edge, with transmission gates into the master and slave and clocked-inverter feedback. Q is an inverter on SB, and Q_N an inverter on Q, so that the slave node SA carries no output load. CLK is inverted (CKN) and buffered again (CKP) inside the cell. It samples taps that alternate between rising and falling edges, so its two sampling instants must agree. The instant is the latest D edge before CLK at which Q still takes the new value.
 
-The pfet of the D inverter sets the balance. On the schematic at tt, with 50 ps edges and 5 fF on Q and Q_N, the difference went from -7.86 ps at 0.64 um through +2.09 ps at 0.84 um to +6.93 ps at 1.00 um, and 0.79 um gave +0.12 ps. Those sizing runs were working decks and are not kept.
+The pfet of the D inverter set the balance of the 27-site layout. On the schematic at tt, with 50 ps edges and 5 fF on Q and Q_N, the difference went from -7.86 ps at 0.64 um through +2.09 ps at 0.84 um to +6.93 ps at 1.00 um, and 0.79 um gave +0.12 ps. Those sizing runs were working decks and are not kept.
 
-`benches/dff_sampling.sp` finds each instant by 20 halvings of the D edge time between 2.0 ns (must pass) and 3.3 ns (must fail), with CLK rising at 3.0 ns. Q passes when it lies within 10% of the new rail at 4.5 ns. The same deck measures a ke12_dlytrim_1 stage at code 0, driven by a stage and loaded by a stage, a sampler and 2 fF, and prints the difference as a share of that stage delay. The figures below are from `signoff run signoff/ke12.toml` on the extracted cell.
+`benches/dff_sampling.sp` finds each instant by 20 halvings of the D edge time between 2.0 ns (must pass) and 3.3 ns (must fail), with CLK rising at 3.0 ns. Q passes when it lies within 10% of the new rail at 4.5 ns. The same deck measures a ke12_dlytrim_1 stage at code 0, driven by a stage and loaded by a stage, a sampler and 2 fF, and prints the difference as a share of that stage delay. The figures below are from `signoff run signoff/ke12.toml` on the extracted 27-site layout, before the cell was redrawn in 19 sites.
 
 | figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
 |---|---|---|
@@ -95,7 +95,7 @@ The pfet of the D inverter sets the balance. On the schematic at tt, with 50 ps 
 
 The flop meets the tenth of a stage at tt but not at ss, and the extracted cell is slower than its schematic (232 and 197 ps clock to Q at tt). The balance was struck on the schematic at tt only, so the ss miss is listed and the sizing has to be done again on the extracted netlist at both corners.
 
-`keslice char` characterises the extracted flop at both corners with the same kind of bisection (14 halvings, both outputs crossing 50% exactly once and ending within 10% of their rails). The table figures below are from the committed Liberty files, at 0.1 ns clock and data transitions and, for clock to Q, a 0.1225 ns clock transition into 7.7 fF.
+`keslice char` characterises the extracted flop at both corners with the same kind of bisection (14 halvings, both outputs crossing 50% exactly once and ending within 10% of their rails). The table figures below are from the committed Liberty files, which were characterised on the 27-site layout, at 0.1 ns clock and data transitions and, for clock to Q, a 0.1225 ns clock transition into 7.7 fF.
 
 | figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
 |---|---|---|
@@ -107,7 +107,22 @@ The flop meets the tenth of a stage at tt but not at ss, and the extracted cell 
 
 The instants from the tables and from `benches/dff_sampling.sp` differ because the transitions differ (0.1 ns against 50 ps ramps). Both agree within a tenth of a stage at tt and differ by more at ss, where D falling is taken about 22 ps later than D rising.
 
-The layout is 27 sites wide. Each group of devices that shares a drain net with the next stands one site apart, so that MA and SA never sit between split clock gates, where their nfet and pfet drains could not be joined on li1. The clocks run on met1 tracks, CKN on either side of CKP, so every split gate can reach its nfet contact below its pfet contact.
+The layout is 19 sites wide and holds three diffusion strips with one break site between each: the clock inverter and buffer, then one strip from the D inverter through the master, the MB inverter and the slave to the SB inverter, then the two output inverters. The nfet graph has six odd-degree nodes (VGND, CKN, CKP, SB, Q, Q_N), so three strips are the fewest. Every device of a strip has the strip's width, because a step in the diffusion cannot keep poly.7 from one gate and poly.4 from the next at one-site pitch. The widths are named constants at the top of `src/cells/dff.rs` (N_CLOCK, P_CLOCK, N_LATCH, P_LATCH, N_OUTPUT, P_OUTPUT), and a sizing pass can set the latch strip only as a whole. The latch poly contacts stay in place while N_LATCH is at most 0.73 um and P_LATCH at most 0.96 um.
+
+The clocks run on li1, CKN on a track just above the nfet drain straps and CKP just below the pfet straps, so each clock pad reaches its track on its own gate. In each latch the CKP halves of the transmission gate and the clocked inverter are one Z of poly, joined by a bar between the two gates, and the CKN halves take their own contacts. Because the tracks cross every column, the nfet and pfet drains of CKP, DN, MA, MB, SA and SB are joined by met1 risers, and MA, MB, SA and SB reach their gates over short met1 runs. CKN, Q and Q_N climb on li1 in columns with no gate beside them (site 0, the second break and site 18). No met1 stands within 0.69 um of a pin.
+
+We checked the redrawn cell with `signoff run signoff/ke12.toml --only drc,abutment,lvs,pex,lef,original` and with `signoff sim signoff/ke12.toml dff_sampling` at both corners.
+
+| check | result |
+|---|---|
+| drc, abutment, lvs, pex, lef, original | pass |
+| wiring (ke12_dff_1.wiring_fF) | 16.02 fF, of which 4.89 fF lies between supply nets |
+| CKN, CKP, SA, SB (sum of the extracted capacitors on each net) | 3.08, 2.55, 1.46, 1.81 fF |
+| sampling instants at tt, D rising and falling | 36.2, 37.8 ps (3.3% of a 49.9 ps stage) |
+| sampling instants at ss | 61.1, 44.2 ps (22.3% of a 75.8 ps stage) |
+| clock to Q at tt and ss (bench, Q rising and falling) | 297, 333 ps and 447, 508 ps |
+
+The wiring is over the goal of 13 fF, and so are the clocks (5.6 fF against 5 fF together) and SA and SB (against 1.2 fF each). About 5 fF of it is field poly, most of it in gates that cross the 2.4 um between the strips, and each drain net needs a riser of about 3 um. The ss instants still differ by more than a tenth of a stage, as in the 27-site layout.
 
 ## ke12_tap_1
 
