@@ -1,7 +1,7 @@
 use std::fmt::Write;
 
 use crate::char::model::{
-    ArcData, CellData, Constraint, ConstraintKind, LibraryData, Sense, Sequential, Table, TimingType,
+    ArcData, CellData, Constraint, ConstraintKind, InputPower, LibraryData, Sense, Sequential, Table, TimingType,
 };
 use crate::views::verilog_condition;
 
@@ -51,9 +51,13 @@ impl Templates {
         for (position, (slews, loads)) in self.indices.iter().enumerate() {
             writeln!(text, "    {} (\"{}_{}\") {{", group, self.prefix, position + 1).unwrap();
             writeln!(text, "        variable_1 : \"{}\";", slew).unwrap();
-            writeln!(text, "        variable_2 : \"{}\";", load).unwrap();
+            if !loads.is_empty() {
+                writeln!(text, "        variable_2 : \"{}\";", load).unwrap();
+            }
             writeln!(text, "        index_1 (\"{}\");", slews).unwrap();
-            writeln!(text, "        index_2 (\"{}\");", loads).unwrap();
+            if !loads.is_empty() {
+                writeln!(text, "        index_2 (\"{}\");", loads).unwrap();
+            }
             writeln!(text, "    }}").unwrap();
         }
     }
@@ -63,10 +67,21 @@ fn delay_tables(arc: &ArcData) -> [&Table; 4] {
     [&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition]
 }
 
+/// An input pin's power as a table of one row, indexed by its transition alone.
+fn input_tables(power: &InputPower) -> [Table; 2] {
+    [&power.rise, &power.fall].map(|values| Table {
+        slews: power.slews.clone(),
+        loads: Vec::new(),
+        values: vec![values.clone()],
+    })
+}
+
 fn table(text: &mut String, indent: &str, group: &str, template: &str, table: &Table) {
     writeln!(text, "{}{} (\"{}\") {{", indent, group, template).unwrap();
     writeln!(text, "{}    index_1 (\"{}\");", indent, list(&table.slews)).unwrap();
-    writeln!(text, "{}    index_2 (\"{}\");", indent, list(&table.loads)).unwrap();
+    if !table.loads.is_empty() {
+        writeln!(text, "{}    index_2 (\"{}\");", indent, list(&table.loads)).unwrap();
+    }
     let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", list(row))).collect();
     writeln!(
         text,
@@ -226,6 +241,13 @@ fn cell(text: &mut String, cell: &CellData, templates: &CellTemplates, ramp: boo
         }
         attribute(text, indent, "related_power_pin", "\"VPWR\"");
         attribute(text, indent, "related_ground_pin", "\"VGND\"");
+        if let Some(power) = &pin.power {
+            let [rise, fall] = input_tables(power);
+            writeln!(text, "            internal_power () {{").unwrap();
+            table(text, "                ", "rise_power", &templates.input_powers.name(&rise), &rise);
+            table(text, "                ", "fall_power", &templates.input_powers.name(&fall), &fall);
+            writeln!(text, "            }}").unwrap();
+        }
         for check in cell.constraints.iter().filter(|check| check.pin == pin.name) {
             constraint(text, check, &templates.constraints);
         }
@@ -319,6 +341,7 @@ fn comment(note: &str) -> String {
 struct CellTemplates {
     delays: Templates,
     powers: Templates,
+    input_powers: Templates,
     constraints: Templates,
 }
 
@@ -327,6 +350,7 @@ pub fn write(library: &LibraryData) -> String {
     let mut templates = CellTemplates {
         delays: Templates::new("del"),
         powers: Templates::new("power"),
+        input_powers: Templates::new("power_inputs"),
         constraints: Templates::new("constraint"),
     };
     let mut slews: Vec<f64> = Vec::new();
@@ -337,6 +361,11 @@ pub fn write(library: &LibraryData) -> String {
         }
         templates.powers.add(&arc.rise_power);
         templates.powers.add(&arc.fall_power);
+    }
+    for power in library.cells.iter().flat_map(|cell| &cell.inputs).filter_map(|pin| pin.power.as_ref()) {
+        for values in input_tables(power) {
+            templates.input_powers.add(&values);
+        }
     }
     for check in library.cells.iter().flat_map(|cell| &cell.constraints) {
         templates.constraints.add(&check.rise_constraint);
@@ -350,6 +379,7 @@ pub fn write(library: &LibraryData) -> String {
     let load = "total_output_net_capacitance";
     templates.delays.write(&mut text, "lu_table_template", "input_net_transition", load);
     templates.powers.write(&mut text, "power_lut_template", "input_transition_time", load);
+    templates.input_powers.write(&mut text, "power_lut_template", "input_transition_time", load);
     templates.constraints.write(
         &mut text,
         "lu_table_template",

@@ -46,9 +46,10 @@ fn session_count_of_the_library() {
         count += plan(&kit(), &corner, &cells, &flops(), &extracted(), &scratch("plan")).unwrap().sessions.len();
     }
     // Per corner: ke12_inv_1 1 arc, ke12_nor2b_1 2, ke12_dlytrim_1 4 and 2 trim pins,
-    // ke12_pnor8en_1 9, one leakage session per cell, and 9 for ke12_dff_1 (two clock-to-output
-    // arcs, setup and hold for each data edge, pulse widths, leakage and D's capacitance).
-    assert_eq!(count, 2 * (1 + 2 + 6 + 9 + 4 + 9));
+    // ke12_pnor8en_1 9, one leakage session per cell, and 10 for ke12_dff_1 (two clock-to-output
+    // arcs, setup and hold for each data edge, pulse widths, leakage, D's capacitance and the
+    // energy of CLK and D).
+    assert_eq!(count, 2 * (1 + 2 + 6 + 9 + 4 + 10));
 }
 
 #[test]

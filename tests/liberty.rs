@@ -58,6 +58,7 @@ fn input(name: &str, capacitance: f64) -> InputPin {
         clock: false,
         min_pulse_width_high: None,
         min_pulse_width_low: None,
+        power: None,
     }
 }
 

@@ -119,3 +119,86 @@ fn clock_to_q_against_a_second_simulation() {
     println!("clock to Q {:e} s in the tables, {:e} s in the plain deck", table, plain);
     assert!((table - plain).abs() <= 0.02 * plain, "{} against {}", table, plain);
 }
+
+// CYCLE ENERGY BY A SECOND SIMULATION
+
+/// One value of a Liberty power table of ke12_dff_1's pin, at index_1 `i` and index_2 `j`.
+fn power_entry(cell: &keslice::liberty::Group, pin: &str, group: &str, i: usize, j: usize) -> (f64, Option<f64>, f64) {
+    let pin_group = cell.children("pin").find(|found| found.arguments.first().map(String::as_str) == Some(pin)).unwrap();
+    let power = pin_group.children("internal_power").next().unwrap_or_else(|| panic!("{} has no internal_power", pin));
+    let table = power.children(group).next().unwrap_or_else(|| panic!("{} has no {}", pin, group));
+    let numbers = |name: &str| -> Vec<Vec<f64>> {
+        table
+            .attributes
+            .iter()
+            .find(|(key, _)| key == name)
+            .map(|(_, rows)| rows.iter().map(|row| row.trim_matches('"').split(',').map(|value| value.trim().parse().unwrap()).collect()).collect())
+            .unwrap_or_default()
+    };
+    let slews = numbers("index_1").concat();
+    let loads = numbers("index_2").concat();
+    let values = numbers("values");
+    // an input pin's table has one row, indexed by its transition alone
+    let value = if loads.is_empty() { values[0][i] } else { values[i][j] };
+    (slews[i], loads.get(j).copied(), value)
+}
+
+/// One clock cycle's supply energy from the Liberty of the fresh characterisation against the
+/// integral of the VPWR current over the same cycle of the extracted cell, for a cycle in which
+/// Q holds and one in which D rises and Q toggles.
+#[test]
+fn cycle_energy_against_a_second_simulation() {
+    let corner = corners(&root().join("signoff/ke12.limits.toml")).unwrap().remove(0);
+    let liberty_path = root().join(format!("build/lib/ke12__{}.lib", corner.name));
+    let text = std::fs::read_to_string(&liberty_path).unwrap_or_else(|_| panic!("run `keslice char --lib build/lib` first: no {}", liberty_path.display()));
+    let library = keslice::liberty::parse(&text).unwrap();
+    let cell = library.children("cell").find(|cell| cell.arguments.first().map(String::as_str) == Some("ke12_dff_1")).unwrap();
+
+    // the 0.1225 ns clock and data transition and the third load of the tables
+    let (slew, _, clock_rise) = power_entry(cell, "CLK", "rise_power", 3, 0);
+    let (_, _, clock_fall) = power_entry(cell, "CLK", "fall_power", 3, 0);
+    let (_, _, data_rise) = power_entry(cell, "D", "rise_power", 3, 0);
+    let (_, load, q_rise) = power_entry(cell, "Q", "rise_power", 3, 2);
+    let (_, load_n, q_n_fall) = power_entry(cell, "Q_N", "fall_power", 3, 2);
+    let (load, load_n) = (load.unwrap(), load_n.unwrap());
+    let vdd = corner.vdd;
+    let held_liberty = clock_rise + clock_fall;
+    let toggle_liberty = data_rise + clock_rise + clock_fall + q_rise + q_n_fall + load * vdd * vdd;
+
+    let cards = models::section_cards(&kit(), &corner).unwrap();
+    let netlist = std::path::absolute(root().join("build/extracted/ke12_dff_1.spice")).unwrap();
+    assert!(netlist.is_file(), "run `signoff extract signoff/ke12.toml` first");
+    let ramp = slew * 1e-9 / 0.6;
+    let mut deck = String::from("* ke12_dff_1 supply energy of one held and one toggling cycle\n");
+    for card in &cards {
+        deck.push_str(card);
+        deck.push('\n');
+    }
+    deck.push_str(&format!(".temp {}\n.param vdd={}\n.include \"{}\"\n", corner.temp, vdd, netlist.display()));
+    deck.push_str("VPWR vpwr 0 {vdd}\n");
+    deck.push_str(&format!("VCLK clk 0 pulse(0 {{vdd}} 1n {:e} {:e} 2n 4n)\n", ramp, ramp));
+    deck.push_str(&format!("VD d 0 pwl(0 0 12n 0 {:e} {{vdd}})\n", 12e-9 + ramp));
+    deck.push_str("X0 clk d q qn 0 0 vpwr vpwr ke12_dff_1\n");
+    deck.push_str(&format!("CQ q 0 {:e}\nCQN qn 0 {:e}\n", load * 1e-12, load_n * 1e-12));
+    deck.push_str(".tran 2p 17n 0 5p\n.control\nrun\n");
+    for (label, start) in [("held", 4.9e-9), ("toggle", 11.9e-9)] {
+        let end = start + 4e-9;
+        deck.push_str(&format!("meas tran charge_{label} integ i(vpwr) from={start:e} to={end:e}\n"));
+        deck.push_str(&format!("meas tran leak_{label} find i(vpwr) at={start:e}\n"));
+        deck.push_str(&format!("let energy_{label} = -{vdd}*(charge_{label} - leak_{label}*4e-9)*1e12\n"));
+        deck.push_str(&format!("echo \"ks 0 0 {label} $&energy_{label}\"\n"));
+    }
+    deck.push_str("quit\n.endc\n.end\n");
+    let values = run::run_one(&run::Session {
+        name: "ke12_dff_1/cycle_energy/tt".into(),
+        folder: scratch("cycle_energy"),
+        deck,
+    })
+    .unwrap();
+    let held = values[&(0, 0, "held".to_string())];
+    let toggle = values[&(0, 0, "toggle".to_string())];
+    println!("held cycle {:.4} pJ from Liberty, {:.4} pJ simulated", held_liberty, held);
+    println!("toggling cycle {:.4} pJ from Liberty, {:.4} pJ simulated", toggle_liberty, toggle);
+    assert!((held_liberty - held).abs() <= 0.2 * held, "held cycle {} against {}", held_liberty, held);
+    assert!((toggle_liberty - toggle).abs() <= 0.2 * toggle, "toggling cycle {} against {}", toggle_liberty, toggle);
+}

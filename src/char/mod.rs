@@ -265,6 +265,7 @@ pub fn assemble(plan: &Plan, cells: &[CellSpec], flops: &[seq::FlopSpec], values
                 clock: false,
                 min_pulse_width_high: None,
                 min_pulse_width_low: None,
+                power: None,
             });
         }
         if cell.slowest_default {

@@ -46,6 +46,14 @@ pub struct ArcData {
     pub fall_power: Table,
 }
 
+/// Internal energy of an input pin's own edges, indexed by its transition alone.
+#[derive(Clone, Debug, PartialEq)]
+pub struct InputPower {
+    pub slews: Vec<f64>, // ns
+    pub rise: Vec<f64>,  // pJ per rising edge, leakage taken off
+    pub fall: Vec<f64>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct InputPin {
     pub name: String,
@@ -54,6 +62,7 @@ pub struct InputPin {
     pub clock: bool,
     pub min_pulse_width_high: Option<f64>, // ns
     pub min_pulse_width_low: Option<f64>,
+    pub power: Option<InputPower>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]

@@ -4,8 +4,8 @@ use std::path::Path;
 use super::cells::geometric;
 use super::deck::{energy_lines, header, timing};
 use super::model::{
-    ArcData, CellData, Constraint, ConstraintKind, Corner, InputPin, Leakage, OutputPin, Sense, Sequential, Table,
-    TimingType,
+    ArcData, CellData, Constraint, ConstraintKind, Corner, InputPin, InputPower, Leakage, OutputPin, Sense, Sequential,
+    Table, TimingType,
 };
 use super::run::{Session, Values};
 
@@ -470,6 +470,88 @@ pub fn data_pin_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist
 
 // ASSEMBLY
 
+// INPUT ENERGY
+
+/// Internal energy of CLK edges with Q held (D equal to Q, both levels) and of D edges with CLK
+/// low, at each clock slew. Every clock edge costs the held energy, so the outputs' tables carry
+/// only what a toggle adds to it. The windows are those of the clock-to-output sessions.
+pub fn power_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
+    let title = format!("{} energy of CLK and D at {}", flop.name, corner.name);
+    let vdd = corner.vdd;
+    let mut deck = header(&title, cards, corner, netlist);
+    deck.push_str(&instance(ports, &flop.name)?);
+    deck.push_str(".control\n");
+
+    for (i, slew) in flop.clock_slews.iter().enumerate() {
+        let t = timing(*slew, flop.loads[0], flop.drive_kohm);
+        let phase = t.second - t.first;
+        let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * 2.0 * phase).collect();
+        let stop = edges[2] + 2.0 * phase;
+        let windows = |start: f64| (start - 20e-12, start + t.ramp / 2.0, start + phase - 5e-12);
+
+        // CLOCK WITH Q HELD
+        for level in [0u8, 1] {
+            let mut clock = vec![(0.0, 0.0)];
+            for start in &edges {
+                edge(&mut clock, *start, t.ramp, 1.0);
+                edge(&mut clock, start + phase, t.ramp, 0.0);
+            }
+            let data = [(0.0, level as f64), (stop, level as f64)];
+            deck.push_str("destroy all\nreset\n");
+            deck.push_str(&alter_pwl("vclk", &clock, vdd));
+            deck.push_str(&alter_pwl("vd", &data, vdd));
+            let _ = writeln!(deck, "tran {:e} {:e} 0 {:e}", t.max_step, stop, t.max_step);
+            for (label, start) in [("rise", edges[1]), ("fall", edges[1] + phase)] {
+                let (before, middle, after) = windows(start);
+                let name = format!("clock_{}_held_{}", label, level);
+                energy_lines(&mut deck, &name, before, middle, after, vdd, 0.0);
+                let _ = writeln!(deck, "echo \"ks {i} 0 {name} $&energy_{name}\"");
+            }
+        }
+
+        // DATA WITH CLK LOW
+        let mut data = vec![(0.0, 0.0)];
+        edge(&mut data, edges[0], t.ramp, 1.0);
+        edge(&mut data, edges[0] + phase, t.ramp, 0.0);
+        deck.push_str("destroy all\nreset\n");
+        deck.push_str(&alter_pwl("vclk", &[(0.0, 0.0), (stop, 0.0)], vdd));
+        deck.push_str(&alter_pwl("vd", &data, vdd));
+        let _ = writeln!(deck, "tran {:e} {:e} 0 {:e}", t.max_step, edges[0] + 2.0 * phase, t.max_step);
+        for (label, start) in [("rise", edges[0]), ("fall", edges[0] + phase)] {
+            let (before, middle, after) = windows(start);
+            let name = format!("data_{}", label);
+            energy_lines(&mut deck, &name, before, middle, after, vdd, 0.0);
+            let _ = writeln!(deck, "echo \"ks {i} 0 {name} $&energy_{name}\"");
+        }
+    }
+    deck.push_str("quit\n.endc\n");
+    deck.push_str("Vclk clk 0 pwl(0 0 1n 0)\nVd d 0 pwl(0 0 1n 0)\n.end\n");
+    Ok(deck)
+}
+
+/// Splits the extra energy of one clock event in which Q and Q_N both toggle. Each output's
+/// table was measured with its own load and the other output unloaded, so both hold the event's
+/// whole internal energy. The held clock energy of the same slew is taken off both, and half of
+/// the extra energy at the smallest load is taken off each, so that the two tables added at any
+/// pair of loads count the event once. Tables are in pJ, indexed [slew][load].
+pub fn split_event(q: &Table, q_n: &Table, held: &[f64]) -> Result<(Table, Table), String> {
+    if q.values.len() != held.len() || q_n.values.len() != held.len() {
+        return Err(format!("{} held energies for tables of {} and {} slews", held.len(), q.values.len(), q_n.values.len()));
+    }
+    let mut q_part = q.clone();
+    let mut q_n_part = q_n.clone();
+    for (i, held) in held.iter().enumerate() {
+        let (Some(q_first), Some(q_n_first)) = (q.values[i].first(), q_n.values[i].first()) else {
+            return Err(format!("an event table has no load at slew {}", i));
+        };
+        let shared = (q_first - held + q_n_first - held) / 2.0;
+        for value in q_part.values[i].iter_mut().chain(q_n_part.values[i].iter_mut()) {
+            *value -= held + shared / 2.0;
+        }
+    }
+    Ok((q_part, q_n_part))
+}
+
 fn get(values: &Values, session: &str, row: usize, column: usize, key: &str) -> Result<f64, String> {
     if values.keys().any(|(_, _, found)| found.starts_with("bracket_failed")) {
         let failed: Vec<String> = values
@@ -564,8 +646,31 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
     let data_rise = get(data, session, 0, 0, "data_capacitance_rise")? * 1e12;
     let data_fall = get(data, session, 0, 0, "data_capacitance_fall")? * 1e12;
 
-    let clock_q = found(values, "CLK_Q")?;
-    let clock_qn = found(values, "CLK_Q_N")?;
+    let (session, power) = found(values, "power")?;
+    let per_slew = |key: &str| -> Result<Vec<f64>, String> {
+        (0..flop.clock_slews.len()).map(|i| Ok(get(power, session, i, 0, key)? * 1e12)).collect()
+    };
+    let mean = |first: Vec<f64>, second: Vec<f64>| -> Vec<f64> { first.iter().zip(&second).map(|(a, b)| (a + b) / 2.0).collect() };
+    let clock_power = InputPower {
+        slews: flop.clock_slews.clone(),
+        rise: mean(per_slew("clock_rise_held_0")?, per_slew("clock_rise_held_1")?),
+        fall: mean(per_slew("clock_fall_held_0")?, per_slew("clock_fall_held_1")?),
+    };
+    let data_power = InputPower {
+        slews: flop.clock_slews.clone(),
+        rise: per_slew("data_rise")?,
+        fall: per_slew("data_fall")?,
+    };
+
+    // Q rises and Q_N falls at the second clock edge, and the reverse at the third.
+    let mut q_arc = arc("Q", found(values, "CLK_Q")?)?;
+    let mut q_n_arc = arc("Q_N", found(values, "CLK_Q_N")?)?;
+    let (q_rise, q_n_fall) = split_event(&q_arc.rise_power, &q_n_arc.fall_power, &clock_power.rise)?;
+    let (q_fall, q_n_rise) = split_event(&q_arc.fall_power, &q_n_arc.rise_power, &clock_power.rise)?;
+    q_arc.rise_power = q_rise;
+    q_arc.fall_power = q_fall;
+    q_n_arc.rise_power = q_n_rise;
+    q_n_arc.fall_power = q_n_fall;
     let (session, values) = found(values, "leakage")?;
     let mut leakage = Vec::new();
     for (index, (clock, data, stored)) in flop_states().into_iter().enumerate() {
@@ -609,6 +714,7 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
                 clock: true,
                 min_pulse_width_high: Some(high),
                 min_pulse_width_low: Some(low),
+                power: Some(clock_power),
             },
             InputPin {
                 name: "D".into(),
@@ -617,6 +723,7 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
                 clock: false,
                 min_pulse_width_high: None,
                 min_pulse_width_low: None,
+                power: Some(data_power),
             },
         ],
         outputs: vec![
@@ -631,7 +738,7 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
                 max_capacitance: *flop.loads.last().unwrap(),
             },
         ],
-        arcs: vec![arc("Q", clock_q)?, arc("Q_N", clock_qn)?],
+        arcs: vec![q_arc, q_n_arc],
         leakage,
         sequential: Some(Sequential {
             state: "IQ".into(),
@@ -645,7 +752,7 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
 }
 
 /// Session labels of one flop.
-pub const SESSIONS: [&str; 9] = ["CLK_Q", "CLK_Q_N", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse", "leakage", "D_capacitance"];
+pub const SESSIONS: [&str; 10] = ["CLK_Q", "CLK_Q_N", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "pulse", "leakage", "D_capacitance", "power"];
 
 pub fn sessions(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String], work: &Path) -> Result<Vec<Session>, String> {
     let decks = [
@@ -658,6 +765,7 @@ pub fn sessions(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Pa
         pulse_deck(flop, corner, cards, netlist, ports)?,
         flop_leakage_deck(flop, corner, cards, netlist, ports)?,
         data_pin_deck(flop, corner, cards, netlist, ports)?,
+        power_deck(flop, corner, cards, netlist, ports)?,
     ];
     Ok(SESSIONS
         .iter()
@@ -668,4 +776,38 @@ pub fn sessions(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &Pa
             deck,
         })
         .collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::split_event;
+    use crate::char::model::Table;
+
+    fn table(rows: Vec<Vec<f64>>) -> Table {
+        Table {
+            slews: (0..rows.len()).map(|i| i as f64).collect(),
+            loads: (0..rows[0].len()).map(|j| j as f64).collect(),
+            values: rows,
+        }
+    }
+
+    #[test]
+    fn both_outputs_at_the_smallest_load_add_to_the_event_once() {
+        // held 20 fJ; Q's session 70 and 75 fJ, Q_N's 66 and 90 fJ, so the shared extra is 48 fJ
+        let q = table(vec![vec![0.070, 0.075]]);
+        let q_n = table(vec![vec![0.066, 0.090]]);
+        let (q_part, q_n_part) = split_event(&q, &q_n, &[0.020]).unwrap();
+        let close = |a: f64, b: f64| (a - b).abs() < 1e-12;
+        assert!(close(q_part.values[0][0], 0.026) && close(q_part.values[0][1], 0.031), "{:?}", q_part);
+        assert!(close(q_n_part.values[0][0], 0.022) && close(q_n_part.values[0][1], 0.046), "{:?}", q_n_part);
+        assert!(close(q_part.values[0][0] + q_n_part.values[0][0], 0.048));
+    }
+
+    #[test]
+    fn held_energies_for_another_slew_count_fail() {
+        let q = table(vec![vec![0.070], vec![0.071]]);
+        assert!(split_event(&q, &q, &[0.020]).is_err());
+        let empty = Table { slews: vec![0.0], loads: Vec::new(), values: vec![Vec::new()] };
+        assert!(split_event(&empty, &empty, &[0.020]).is_err());
+    }
 }
