@@ -1,126 +1,208 @@
-* ke12_dff_1 sampling instants for a rising and a falling D, against the delay stage
+* ke12_dff_1 sampling instants for a rising and a falling D, with the datapath's edges
 
-* The instant is the latest D edge before the rising CLK edge (at 3 ns) for which Q still
-* takes the new value, found by bisection with a fixed count of halvings between D at 2.0 ns,
-* which must pass, and D at 3.3 ns, which must fail. Q passes when it lies within 10% of the
-* new rail at 4.5 ns. Edges are 50 ps ramps, and Q and Q_N carry 5 fF each.
-.param old=0 td=2.0n
+* D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the
+* next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. Every sampler shares CLK,
+* a ramp with the STOP driver's 20 to 80% slew: 90 ps at ss, and at tt 55 ps, which is the ss
+* figure scaled by the kit's inv_4 ratio of tt to ss slew into the 48 fF of the STOP line. The instant is the latest D edge (50%)
+* before the CLK edge (50%) at 3 ns for which Q still takes the new value. It is found by a fixed
+* count of halvings of the input's time, between one that must pass and one that must fail. Q
+* passes when it lies within 10% of the new rail at 4.5 ns.
+.param cwire=2f
 
 VPWR vpwr 0 {vdd}
-VCLK clk 0 pwl(0 0 0.475n 0 0.525n {vdd} 1.475n {vdd} 1.525n 0 2.975n 0 3.025n {vdd})
-VD d 0 pwl(0 {old*vdd} {td-25p} {old*vdd} {td+25p} {(1-old)*vdd})
-xdut clk d q qn 0 0 vpwr vpwr ke12_dff_1
-cq q 0 5f
-cqn qn 0 5f
+VT0 t0 0 0
+VT1 t1 0 0
+VCLK clk 0 pwl(0 0 1n 0)
+VIN in 0 pwl(0 0 1n 0 1.04n 0)
 
-* DELAY STAGE AT CODE 0
-* Driven by a stage and loaded by a stage, a sampler's D input and 2 fF of tap wire.
-VIN in 0 pwl(0 0 0.2n 0 0.24n {vdd} 2.2n {vdd} 2.24n 0)
-xsrc in 0 0 0 0 vpwr vpwr a ke12_dlytrim_1
-xstage a 0 0 0 0 vpwr vpwr y ke12_dlytrim_1
-xnext y 0 0 0 0 vpwr vpwr z ke12_dlytrim_1
-xsample 0 y qs qns 0 0 vpwr vpwr ke12_dff_1
-cy y 0 2f
-cz z 0 2f
+* DELAY LINE
+* The input edge passes three inverting stages before the tap y, so y rises when the input falls.
+xsrc in t0 t1 0 0 vpwr vpwr a0 ke12_dlytrim_1
+xdrv a0 t0 t1 0 0 vpwr vpwr a ke12_dlytrim_1
+xstage a t0 t1 0 0 vpwr vpwr y ke12_dlytrim_1
+xnext y t0 t1 0 0 vpwr vpwr z ke12_dlytrim_1
+xlast z t0 t1 0 0 vpwr vpwr z1 ke12_dlytrim_1
+
+* SAMPLERS
+xdut clk y q qn 0 0 vpwr vpwr ke12_dff_1
+xsa0 clk a0 qa0 qna0 0 0 vpwr vpwr ke12_dff_1
+xsa clk a qa qna 0 0 vpwr vpwr ke12_dff_1
+xsz clk z qz qnz 0 0 vpwr vpwr ke12_dff_1
+xsz1 clk z1 qz1 qnz1 0 0 vpwr vpwr ke12_dff_1
+ca0 a0 0 {cwire}
+ca a 0 {cwire}
+cy y 0 {cwire}
+cz z 0 {cwire}
+cz1 z1 0 {cwire}
 
 .tran 2p 4.5n 0 20p
 
 .control
 set num_threads=1
 set bracket = 1
+let full = @vpwr[dc]
+set full = "$&full"
 
-* Vectors live in the plot of one run, so every value kept across runs is a variable.
+* CLOCK
+* A first edge at 0.5 ns stores the old value, and the deciding edge is centred on 3 ns. The
+* ramp lasts the 20 to 80% slew over 0.6.
+if $full > 1.7
+  let clock_ramp = 55e-12/0.6
+else
+  let clock_ramp = 90e-12/0.6
+end
+let first_top = 0.5e-9 + clock_ramp
+let fall_bottom = 1.5e-9 + clock_ramp
+let last_start = 3.0e-9 - clock_ramp/2
+let last_top = 3.0e-9 + clock_ramp/2
+set clock = "0 0 0.5e-9 0 $&first_top $full 1.5e-9 $full $&fall_bottom 0 $&last_start 0 $&last_top $full"
 
-* STAGE DELAY
-alterparam old=0
-alterparam td=2.0n
-reset
-run
-let half = v(vpwr)[0]/2
-meas tran stage_fall trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
-meas tran stage_rise trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1
-let stage = (stage_fall + stage_rise)/2*1e12
-set stage_ps = "$&stage"
+* Sources are changed by alter, which keeps the parsed circuit, and values kept across runs are
+* variables, because every run makes a new plot.
 
-foreach old 0 1
-  alterparam old=$old
-
-  * CLOCK TO Q
-  alterparam td=2.0n
-  reset
-  run
-  let half = v(vpwr)[0]/2
-  if $old = 0
-    meas tran clk_q when v(q)=$&half rise=1 from=2.9n
-  else
-    meas tran clk_q when v(q)=$&half fall=1 from=2.9n
+foreach code 0 1 2 3
+  if $code = 0
+    alter vt0 dc = 0
+    alter vt1 dc = 0
   end
-  let clk_q_ps = (clk_q - 3.0e-9)*1e12
-  echo "clk_to_q_old{$old}_ps = $&clk_q_ps"
+  if $code = 1
+    alter vt0 dc = $full
+    alter vt1 dc = 0
+  end
+  if $code = 2
+    alter vt0 dc = 0
+    alter vt1 dc = $full
+  end
+  if $code = 3
+    alter vt0 dc = $full
+    alter vt1 dc = $full
+  end
 
-  * BISECTION
-  set pass = 2.0e-9
-  set fail = 3.3e-9
-  foreach end 0 1
-    if $end = 0
-      alterparam td=$pass
+  * STAGE DELAY
+  * A pulse passes the stage with CLK held low throughout, as in dlytrim_balance.
+  alter @vclk[pwl] = [ 0 0 3.0e-9 0 ]
+  alter @vin[pwl] = [ 0 0 2.0e-9 0 2.04e-9 $full 2.3e-9 $full 2.34e-9 0 ]
+  destroy all
+  tran 2p 3.0n 0 20p
+  alter @vclk[pwl] = [ $clock ]
+  let half = $full/2
+  meas tran stage_fall trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
+  meas tran stage_rise trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1
+  let stage = (stage_fall + stage_rise)/2*1e12
+  set stage{$code} = "$&stage"
+
+  * rising = 1: the input falls and y rises; rising = 0: y falls
+  foreach rising 1 0
+    if $rising = 1
+      set from = $full
+      set to = 0
     else
-      alterparam td=$fail
+      set from = 0
+      set to = $full
     end
-    reset
-    run
-    let full = v(vpwr)[0]
-    let final = v(q)[length(v(q)) - 1]
-    if $old = 0
-      let ok = final gt 0.9*full
-    else
-      let ok = final lt 0.1*full
-    end
-    if $end = 0
-      if ok eq 0
-        set bracket = 0
+
+    * BRACKET AND BISECTION
+    * Run 0 must pass and run 1 must fail; the halvings follow.
+    set pass = 2.3e-9
+    set fail = 3.1e-9
+    set trial = 0
+    repeat 14
+      if $trial = 0
+        set time = $pass
       end
-    else
-      if ok eq 1
-        set bracket = 0
+      if $trial = 1
+        set time = $fail
       end
+      if $trial > 1
+        let middle = ($pass + $fail)/2
+        set time = "$&middle"
+      end
+      let ramp_end = $time + 40e-12
+      alter @vin[pwl] = [ 0 $from $time $from $&ramp_end $to ]
+      destroy all
+      tran 2p 4.5n 0 20p
+      let final = v(q)[length(v(q)) - 1]
+      if $rising = 1
+        let ok = final gt 0.9*$full
+      else
+        let ok = final lt 0.1*$full
+      end
+      if $trial = 0
+        if ok eq 0
+          set bracket = 0
+        end
+      end
+      if $trial = 1
+        if ok eq 1
+          set bracket = 0
+        end
+      end
+      if $trial > 1
+        if ok
+          set pass = $time
+        else
+          set fail = $time
+        end
+      end
+      let next = $trial + 1
+      set trial = "$&next"
     end
-  end
-  repeat 20
-    let middle = ($pass + $fail)/2
-    set middle = "$&middle"
-    alterparam td=$middle
-    reset
-    run
-    let full = v(vpwr)[0]
-    let final = v(q)[length(v(q)) - 1]
-    if $old = 0
-      let ok = final gt 0.9*full
+
+    * INSTANT
+    * Taken from the last passing run, between the 50% points of D and of CLK.
+    let ramp_end = $pass + 40e-12
+    alter @vin[pwl] = [ 0 $from $pass $from $&ramp_end $to ]
+    destroy all
+    tran 2p 4.5n 0 20p
+    let half = $full/2
+    meas tran clock_at when v(clk)=$&half rise=2
+    if $rising = 1
+      meas tran data_at when v(y)=$&half rise=1
     else
-      let ok = final lt 0.1*full
+      meas tran data_at when v(y)=$&half fall=1
     end
-    if ok
-      set pass = $middle
-    else
-      set fail = $middle
-    end
+    let instant = (clock_at - data_at)*1e12
+    set instant{$rising} = "$&instant"
   end
-  let instant = (3.0e-9 - $pass)*1e12
-  set instant{$old} = "$&instant"
+
+  let difference = $instant1 - $instant0
+  set difference{$code} = "$&difference"
+  set rising{$code} = "$instant1"
+  set falling{$code} = "$instant0"
 end
 
 * FIGURES
-* They are printed only when both ends of the bracket behaved, so a broken bracket leaves the
-* rows without a figure and fails them.
+* They are printed only when every bracket behaved, so a broken bracket leaves the rows without
+* a figure and fails them. The share is the worst code's difference over the code-0 stage delay.
 if $bracket = 1
-  let rising = $instant0
-  let falling = $instant1
-  let difference = abs(rising - falling)
-  let share = 100*difference/$stage_ps
-  echo "instant_rise_ps = $&rising"
-  echo "instant_fall_ps = $&falling"
-  echo "instant_difference_ps = $&difference"
-  echo "stage_delay_ps = $stage_ps"
+  echo "instant_rise_code0_ps = $rising0"
+  echo "instant_fall_code0_ps = $falling0"
+  echo "instant_difference_code0_ps = $difference0"
+  echo "stage_delay_code0_ps = $stage0"
+  echo "instant_rise_code1_ps = $rising1"
+  echo "instant_fall_code1_ps = $falling1"
+  echo "instant_difference_code1_ps = $difference1"
+  echo "stage_delay_code1_ps = $stage1"
+  echo "instant_rise_code2_ps = $rising2"
+  echo "instant_fall_code2_ps = $falling2"
+  echo "instant_difference_code2_ps = $difference2"
+  echo "stage_delay_code2_ps = $stage2"
+  echo "instant_rise_code3_ps = $rising3"
+  echo "instant_fall_code3_ps = $falling3"
+  echo "instant_difference_code3_ps = $difference3"
+  echo "stage_delay_code3_ps = $stage3"
+  let worst = abs($difference0)
+  if abs($difference1) > worst
+    let worst = abs($difference1)
+  end
+  if abs($difference2) > worst
+    let worst = abs($difference2)
+  end
+  if abs($difference3) > worst
+    let worst = abs($difference3)
+  end
+  let share = 100*worst/$stage0
+  echo "instant_difference_worst_ps = $&worst"
   echo "instant_difference_stage_pct = $&share"
 else
   echo "bracket_failed = 1"

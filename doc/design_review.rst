@@ -134,6 +134,40 @@ Trying the project as a new user would (``make`` on a fresh clone, the committed
      - The README is rewritten. ``--help`` prints the usage and exits 0. ``keslice char`` prints a line as each session ends (sessions done of all, cell, arc, corner, time).
      - ``tests/views.rs`` runs ``keslice --help`` and an unknown command, and the library's unit tests hold the progress line.
 
+Third review
+------------
+
+A third pass read the plan and the next four work items against the cells as built, and reran each case on the extracted netlists. R11 and R12 are graded serious and R13 to R15 moderate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test
+   * - R11
+     - The sampling bench ramped D and CLK in 50 ps. In place a code-0 tap moves in about 68 ps, and ke12_inv_4 driving 18 CLK pins and the STOP wire gives about 90 ps at ss, and with those edges the difference of the instants moved from -2.8 to +1.9 ps at tt and from +14.5 to +22.0 ps at ss.
+     - ``benches/dff_sampling.sp`` takes D from a ke12_dlytrim_1 stage at each trim code, driven and loaded as in dlytrim_balance, and CLK from a ramp of the STOP driver's slew (90 ps at ss, 55 ps at tt). It prints the signed difference at each code, and the row takes the worst code over the code-0 stage delay. CLK goes through ke12_inv_1 and ke12_inv_4 once ke12_inv_4 exists (``plan:review:R11``).
+     - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. R11_RUN
+   * - R12
+     - No sizing holds the stage's balance over tt, ss and ff: the worst code is 3.8% at tt, 17.2% at ss (fall slower) and 23.5% at ff_n40C_1v95 (rise slower).
+     - The balance is held at tt and ss and measured at ff. Not built yet (``plan:study:dlytrim_balance``).
+     - The balance rows at tt and ss, and the ff figure in the cell notes. Not built yet.
+   * - R13
+     - The sampling bench timed a stage with an unloaded input (49.8 ps at tt), while dlytrim_balance gives 54.1 ps for the same stage in place.
+     - The sampling bench builds the same line as dlytrim_balance and times the stage with CLK held low, as there.
+     - R13_RUN
+   * - R14
+     - The flop's clock-to-Q target came from a deck with a 50 ps rail-to-rail clock ramp, while the kit's figure (333 and 322 ps) is at a 0.05 ns 20 to 80% transition.
+     - Both figures are read from the Liberty tables at 0.05 ns and 5 fF by ``scripts/compare_kit.py``.
+     - R14_RUN
+   * - R15
+     - A slice narrower than one tap pitch can put its only tap at one end, leaving diffusion past the latch-up distance.
+     - The slice model keeps every diffusion within the distance of a tap. Not built yet (``plan:flow:slice_model``).
+     - A test in which keslice's answer check refuses such a slice. Not built yet.
+
 Equal-length spread
 -------------------
 

@@ -1,0 +1,25 @@
+library ("made_up") {
+    cell ("made_up_inv_1") {
+        area : 5.63;
+        pin ("A") {
+            direction : "input";
+            internal_power () {
+                rise_power ("power_inputs_1") {
+                    index_1 ("0.01, 0.1");
+                    values ("0.002, 0.004");
+                }
+            }
+        }
+        pin ("Y") {
+            timing () {
+                related_pin : "A";
+                cell_rise ("del_1") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.011");
+                    values ("0.010, 0.030", \
+                            "0.020, 0.060");
+                }
+            }
+        }
+    }
+}

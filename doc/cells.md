@@ -80,49 +80,48 @@ The balance aim of 10% holds at tt for every code and is missed at ss for every 
 
 ke12_dff_1 is a static master-slave flip-flop that samples on the rising CLK edge, with transmission gates into the master and slave and clocked-inverter feedback. Q is an inverter on SB, and Q_N an inverter on Q, so that the slave node SA carries no output load. CLK is inverted (CKN) and buffered again (CKP) inside the cell. It samples taps that alternate between rising and falling edges, so its two sampling instants must agree. The instant is the latest D edge before CLK at which Q still takes the new value.
 
-The pfet of the D inverter set the balance of the 27-site layout. On the schematic at tt, with 50 ps edges and 5 fF on Q and Q_N, the difference went from -7.86 ps at 0.64 um through +2.09 ps at 0.84 um to +6.93 ps at 1.00 um, and 0.79 um gave +0.12 ps. Those sizing runs were working decks and are not kept.
+### Layout
 
-`benches/dff_sampling.sp` finds each instant by 20 halvings of the D edge time between 2.0 ns (must pass) and 3.3 ns (must fail), with CLK rising at 3.0 ns. Q passes when it lies within 10% of the new rail at 4.5 ns. The same deck measures a ke12_dlytrim_1 stage at code 0, driven by a stage and loaded by a stage, a sampler and 2 fF, and prints the difference as a share of that stage delay. The figures below are from `signoff run signoff/ke12.toml` on the extracted 27-site layout, before the cell was redrawn in 19 sites.
+The cell is 19 sites wide (35.659 um2, the kit's dfxbp_1 times the 1.5 of the row heights) and holds three diffusion strips with one break site between each: the clock inverter and buffer, then one strip from the D inverter through the master, the MB inverter and the slave to the SB inverter, then the two output inverters. The nfet graph has six odd-degree nodes (VGND, CKN, CKP, SB, Q, Q_N), so three strips are the fewest. Every device of a strip has the strip's width, because a step in the diffusion cannot keep poly.7 from one gate and poly.4 from the next at one-site pitch. The widths are named constants at the top of `src/cells/dff.rs`, and the latch poly contacts stay in place while N_LATCH is at most 0.73 um and P_LATCH at most 0.96 um.
 
-| figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
-|---|---|---|
-| instant, D rising | 54.6 ps | 101.5 ps |
-| instant, D falling | 57.4 ps | 87.0 ps |
-| difference | 2.8 ps | 14.5 ps |
-| code-0 stage delay | 49.8 ps | 75.6 ps |
-| difference over the stage delay (at most 10%) | 5.6% | 19.2% |
-| clock to Q rising, Q falling (50% to 50%, D settled 1 ns early) | 417, 373 ps | 654, 588 ps |
+The clocks run on li1, CKN on a track just above the nfet drain straps and CKP just below the pfet straps, so each clock pad reaches its track on its own gate. In each latch the CKP halves of the transmission gate and the clocked inverter are one Z of poly, joined by a bar between the two gates, and the CKN halves take their own contacts. Because the tracks cross every column, the nfet and pfet drains of CKP, DN, MA, MB, SA and SB are joined by met1 risers, and MA, MB, SA and SB reach their gates over short met1 runs. CKN, Q and Q_N climb on li1 in columns with no gate beside them. No met1 stands within 0.69 um of a pin.
 
-The flop meets the tenth of a stage at tt but not at ss, and the extracted cell is slower than its schematic (232 and 197 ps clock to Q at tt). The balance was struck on the schematic at tt only, so the ss miss is listed and the sizing has to be done again on the extracted netlist at both corners.
+WIRING_PARAGRAPH
 
-`keslice char` characterises the extracted flop at both corners with the same kind of bisection (14 halvings, both outputs crossing 50% exactly once and ending within 10% of their rails). The table figures below are from the committed Liberty files, which were characterised on the 27-site layout, at 0.1 ns clock and data transitions and, for clock to Q, a 0.1225 ns clock transition into 7.7 fF.
+### Sampling balance
 
-| figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
-|---|---|---|
-| setup, D rising and D falling (the sampling instants) | 62.0, 61.6 ps | 106.8, 84.3 ps |
-| their difference | 0.4 ps | 22.6 ps |
-| hold, D rising and D falling after the clock | -46.4, -29.0 ps | -78.0, -29.5 ps |
-| clock to Q, rising and falling | 473, 422 ps | 724, 651 ps |
-| least CLK high and low pulse | 240, 222 ps | 384, 318 ps |
+`benches/dff_sampling.sp` measures the instants with the datapath's edges. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK is a ramp of the STOP driver's 20 to 80% slew, which the review put at about 90 ps for ke12_inv_4 into the 48 fF of the STOP line at ss. At tt we take 55 ps, the same figure scaled by the kit's inv_4 (mean of rise and fall transition into 48 fF at a 0.05 to 0.08 ns input, 98 ps at tt against 162 ps at ss). Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with CLK held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
 
-The instants from the tables and from `benches/dff_sampling.sp` differ because the transitions differ (0.1 ns against 50 ps ramps). Both agree within a tenth of a stage at tt and differ by more at ss, where D falling is taken about 22 ps later than D rising.
+The flop was sized on its extracted netlist at tt and ss together. Each point below is a scratch copy of the project with the four widths changed in the generator and the schematic, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dff_sampling` at both corners. Differences are the rising-D instant less the falling-D instant, and the percentages are the worst code over the code-0 stage delay (54.8 to 55.1 ps at tt, 84.2 to 84.6 ps at ss). N_OUTPUT and P_OUTPUT stayed at 0.65 and 1.00 um.
 
-The layout is 19 sites wide and holds three diffusion strips with one break site between each: the clock inverter and buffer, then one strip from the D inverter through the master, the MB inverter and the slave to the SB inverter, then the two output inverters. The nfet graph has six odd-degree nodes (VGND, CKN, CKP, SB, Q, Q_N), so three strips are the fewest. Every device of a strip has the strip's width, because a step in the diffusion cannot keep poly.7 from one gate and poly.4 from the next at one-site pitch. The widths are named constants at the top of `src/cells/dff.rs` (N_CLOCK, P_CLOCK, N_LATCH, P_LATCH, N_OUTPUT, P_OUTPUT), and a sizing pass can set the latch strip only as a whole. The latch poly contacts stay in place while N_LATCH is at most 0.73 um and P_LATCH at most 0.96 um.
+| point | N_CLOCK | P_CLOCK | N_LATCH | P_LATCH | tt, codes 0 to 3 (ps) | tt worst (%) | ss, codes 0 to 3 (ps) | ss worst (%) |
+|---|---|---|---|---|---|---|---|---|
+| A | 0.420 | 0.640 | 0.520 | 0.640 | +5.4, +3.6, +1.9, -0.2 | 9.9 | +22.8, +21.2, +20.1, +19.0 | 27.0 |
+| B | 0.630 | 0.960 | 0.520 | 0.640 | -10.2, -12.8, -14.4, -16.9 | 30.8 | -9.5, -10.9, -11.9, -13.6 | 16.1 |
+| C | 0.420 | 0.640 | 0.520 | 0.960 | +35.1, +33.7, +33.0, +32.1 | 62.8 | +70.3, +71.1, +71.7, +72.6 | 84.6 |
+| D | 0.420 | 0.640 | 0.730 | 0.640 | -12.1, -15.1, -17.4, -20.3 | 36.4 | -6.7, -9.9, -12.6, -14.5 | 17.0 |
+| E | 0.630 | 0.960 | 0.730 | 0.960 | +2.6, +0.3, -1.6, -3.6 | 6.3 | +13.6, +11.4, +9.9, +8.4 | 15.6 |
+| I | 0.420 | 0.800 | 0.520 | 0.640 | +0.6, -1.4, -3.2, -5.1 | 9.3 | +15.0, +13.2, +12.3, +10.9 | 17.7 |
+| J | 0.420 | 0.900 | 0.520 | 0.640 | -1.3, -3.4, -4.9, -7.2 | 13.2 | +12.1, +10.3, +9.3, +7.9 | 14.3 |
+| K | 0.630 | 0.640 | 0.520 | 0.640 | -0.9, -3.3, -4.9, -7.0 | 12.8 | +6.7, +4.9, +4.0, +2.8 | 8.0 |
+| L | 0.730 | 0.640 | 0.520 | 0.640 | -2.7, -5.0, -6.9, -8.9 | 16.2 | +3.0, +1.2, +0.6, -0.8 | 3.6 |
+| M | 0.730 | 0.800 | 0.520 | 0.640 | -8.8, -11.6, -13.0, -15.3 | 27.9 | -7.1, -9.4, -10.0, -11.5 | 13.6 |
+| N | 0.730 | 0.640 | 0.520 | 0.680 | +2.3, -0.3, -1.9, -3.2 | 5.9 | +11.8, +10.3, +9.7, +8.8 | 14.0 |
+| O | 0.730 | 0.640 | 0.520 | 0.700 | +4.8, +2.2, +1.5, -0.7 | 8.7 | +15.7, +14.6, +14.0, +13.1 | 18.5 |
+| P | 0.680 | 0.640 | 0.520 | 0.660 | +0.8, -1.4, -3.1, -5.4 | 9.8 | +9.1, +7.6, +7.0, +5.7 | 10.7 |
+| Q | 0.730 | 0.600 | 0.520 | 0.640 | -0.4, -2.8, -4.6, -7.0 | 12.8 | +6.9, +5.1, +4.5, +2.9 | 8.2 |
+| S | 0.700 | 0.640 | 0.520 | 0.660 | +0.6, -1.8, -3.5, -5.8 | 10.5 | +8.7, +6.8, +6.4, +5.1 | 10.3 |
+| T | 0.680 | 0.640 | 0.520 | 0.655 | +0.2, -2.2, -3.8, -6.0 | 10.8 | +8.1, +6.4, +5.8, +4.5 | 9.6 |
+| U | 0.680 | 0.620 | 0.520 | 0.650 | +0.6, -1.8, -3.4, -5.8 | 10.5 | +8.7, +7.0, +6.2, +5.1 | 10.3 |
+| W | 0.680 | 0.640 | 0.500 | 0.640 | +0.0, -2.4, -3.8, -6.1 | 11.2 | +8.3, +7.0, +6.4, +5.3 | 9.8 |
 
-The clocks run on li1, CKN on a track just above the nfet drain straps and CKP just below the pfet straps, so each clock pad reaches its track on its own gate. In each latch the CKP halves of the transmission gate and the clocked inverter are one Z of poly, joined by a bar between the two gates, and the CKN halves take their own contacts. Because the tracks cross every column, the nfet and pfet drains of CKP, DN, MA, MB, SA and SB are joined by met1 risers, and MA, MB, SA and SB reach their gates over short met1 runs. CKN, Q and Q_N climb on li1 in columns with no gate beside them (site 0, the second break and site 18). No met1 stands within 0.69 um of a pin.
+Widening the latch pfets moves the difference up and widening the clock nfets moves it down, and every width moves it about twice as far at ss as at tt. The tt difference also spreads by about 6 ps over the four codes, because the tap's edges slow with the code, and no width of this topology narrows that spread. The best points (P, S, T, U) therefore leave about 10.3 to 10.8% at one corner or the other. Point S (N_CLOCK 0.70, P_CLOCK 0.64, N_LATCH 0.52, P_LATCH 0.66 um) is drawn, because it gives the smallest larger share. The 8% aim is not met, and the row misses 10% by half a point at both corners. Separate widths for the D inverter and the master switch would need a fourth strip and a break site, which the 19-site budget does not hold.
 
-We checked the redrawn cell with `signoff run signoff/ke12.toml --only drc,abutment,lvs,pex,lef,original` and with `signoff sim signoff/ke12.toml dff_sampling` at both corners.
+FINAL_FIGURES
 
-| check | result |
-|---|---|
-| drc, abutment, lvs, pex, lef, original | pass |
-| wiring (ke12_dff_1.wiring_fF) | 16.02 fF, of which 4.89 fF lies between supply nets |
-| CKN, CKP, SA, SB (sum of the extracted capacitors on each net) | 3.08, 2.55, 1.46, 1.81 fF |
-| sampling instants at tt, D rising and falling | 36.2, 37.8 ps (3.3% of a 49.9 ps stage) |
-| sampling instants at ss | 61.1, 44.2 ps (22.3% of a 75.8 ps stage) |
-| clock to Q at tt and ss (bench, Q rising and falling) | 297, 333 ps and 447, 508 ps |
+### Against the kit
 
-The wiring is over the goal of 13 fF, and so are the clocks (5.6 fF against 5 fF together) and SA and SB (against 1.2 fF each). About 5 fF of it is field poly, most of it in gates that cross the 2.4 um between the strips, and each drain net needs a riser of about 3 um. The ss instants still differ by more than a tenth of a stage, as in the 27-site layout.
+KIT_TABLE
 
 ## ke12_tap_1
 

@@ -6,7 +6,7 @@
 
 Every deck includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` directly. For the ss corner the kit's typical passive files are swapped for the high ones that the corner names. Loading the models this way took 0.35 to 0.46 s a session against 8.14 s through `.lib`, in a one-resistor deck on this machine. A cargo test holds the two forms to the same delay at one point.
 
-One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the nine sessions of ke12_dff_1 (below) that is 31 sessions a corner and 62 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
+One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the ten sessions of ke12_dff_1 (below) that is 32 sessions a corner and 64 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
 
 ## Measurements
 
@@ -38,7 +38,8 @@ ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and
 - The sampling instants of R10 are the setup values for a rising and a falling D at the middle point of the table (0.1 ns on both transitions). `keslice char` prints them and writes them as a comment at the top of the cell in each Liberty file.
 - Leakage is read for every state of CLK, D and the stored value, each reached by a clock edge, as the mean supply current over the last 1.5 ns of a settled transient. One time point of a transient carries integration noise larger than the flop's leakage.
 - CLK's capacitance is the charge over the second clock edge of the clock-to-Q session, and D's is read with CLK low so that the master's input switches.
+- Energy follows the kit's convention. CLK carries the energy of its rising and falling edges with Q held (D equal to Q, the mean of both levels), and D carries the energy of its own edges with CLK low, when the master follows it. Both are tables of the transition alone, from a tenth session. The clock-to-output sessions measure the whole event of a clock edge that toggles the outputs, with the load on one output and the other unloaded, so both outputs' sessions see the same event. The held clock energy of the same slew is taken off each, and half of the extra energy at the smallest load is taken off each again, so that Q and Q_N added at any pair of loads count the toggle once. A cycle therefore costs CLK's two edges when Q holds, and D's edge, CLK's two edges and Q's and Q_N's entries when it toggles.
 
 ## Checks
 
-`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. Two figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF.
+`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. Sign-off's energy check of an output adds the related clock's energy to the output's entries and compares the sum with its own simulation of the event, so a Liberty that counted the toggle in both Q and Q_N, or the clock edge in both CLK and the outputs, would fail it. Two figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. `tests/seq.rs` also holds the energy of one whole cycle from the fresh Liberty at tt (0.1225 ns transitions, the third load on Q and Q_N) to the integral of the VPWR current over the same cycle of the extracted cell, within 20%, for a cycle in which Q holds and one in which D rises and Q toggles. CYCLE_FIGURES It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF.
