@@ -22,7 +22,7 @@ define stage
 	  echo "== stage $(1): $$(( $$(date +%s) - start )) s of $(2) s, exit $$status"; exit $$status
 endef
 
-.PHONY: all check unit cells openroad-views studies char signoff char-tests pending views clean
+.PHONY: all check unit cells openroad-views studies char signoff char-tests pending fixtures views clean
 
 # MAIN JOB
 # Every view is built afresh under build/, and sign-off's rebuilt check compares the committed
@@ -38,9 +38,12 @@ cells: $(KESLICE)
 openroad-views:
 	$(call stage,LEF and pin access in OpenROAD,$(BUDGET_OPENROAD),python3 scripts/lef_read.py lef/*.lef && python3 scripts/pin_access.py lef/*.lef)
 
-# Device-level studies beside the reference documents' tables; they gate nothing.
+# Device-level studies beside the reference documents' tables. The figures gate nothing, but a
+# study or comparison that cannot run fails the stage.
+STUDY = mkdir -p build/studies && scripts/study $(1) > build/studies/$(1).out && python3 scripts/reference_compare.py $(1) build/studies/$(1).out
+
 studies:
-	$(call stage,device studies,$(BUDGET_STUDIES),scripts/study on_current && scripts/study pseudo_nmos_sweep)
+	$(call stage,device studies,$(BUDGET_STUDIES),$(call STUDY,on_current) && $(call STUDY,pseudo_nmos_sweep))
 
 char: cells
 	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(KESLICE) char --lib build/lib)
@@ -62,6 +65,11 @@ char-tests: char
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# REFERENCE FIXTURES
+# The reference documents' tables are copied into tests/fixtures once; CI reads only the copies.
+fixtures:
+	python3 scripts/reference_fixtures.py --reference ../shared/reference --fixtures tests/fixtures
 
 # COMMITTED VIEWS
 # After a change to a cell or the characteriser: `make char views`, then commit lef/, lib/ and cells/.

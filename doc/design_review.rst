@@ -150,7 +150,7 @@ A third pass read the plan and the next four work items against the cells as bui
    * - R11
      - The sampling bench ramped D and CLK in 50 ps. In place a code-0 tap moves in about 68 ps, and ke12_inv_4 driving 18 CLK pins and the STOP wire gives about 90 ps at ss, and with those edges the difference of the instants moved from -2.8 to +1.9 ps at tt and from +14.5 to +22.0 ps at ss.
      - ``benches/dff_sampling.sp`` takes D from a ke12_dlytrim_1 stage at each trim code, driven and loaded as in dlytrim_balance, and CLK from a ramp of the STOP driver's slew (90 ps at ss, 55 ps at tt). It prints the signed difference at each code, and the row takes the worst code over the code-0 stage delay. CLK goes through ke12_inv_1 and ke12_inv_4 once ke12_inv_4 exists (``plan:review:R11``).
-     - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. R11_RUN
+     - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. In ``signoff run signoff/ke12.toml`` on the redrawn flop the row reads 10.48% at tt and 10.28% at ss, a listed miss (``ke12:spec:dff_sampling_balance``), and ``doc/cells.md`` gives the sizing sweep.
    * - R12
      - No sizing holds the stage's balance over tt, ss and ff: the worst code is 3.8% at tt, 17.2% at ss (fall slower) and 23.5% at ff_n40C_1v95 (rise slower).
      - The balance is held at tt and ss and measured at ff. Not built yet (``plan:study:dlytrim_balance``).
@@ -158,11 +158,11 @@ A third pass read the plan and the next four work items against the cells as bui
    * - R13
      - The sampling bench timed a stage with an unloaded input (49.8 ps at tt), while dlytrim_balance gives 54.1 ps for the same stage in place.
      - The sampling bench builds the same line as dlytrim_balance and times the stage with CLK held low, as there.
-     - R13_RUN
+     - The same run gives the stage 54.9 ps at code 0 and tt in ``dff_sampling`` and the same stage in ``dlytrim_balance``, whose line and loads are the same.
    * - R14
      - The flop's clock-to-Q target came from a deck with a 50 ps rail-to-rail clock ramp, while the kit's figure (333 and 322 ps) is at a 0.05 ns 20 to 80% transition.
      - Both figures are read from the Liberty tables at 0.05 ns and 5 fF by ``scripts/compare_kit.py``.
-     - R14_RUN
+     - ``scripts/compare_kit.py`` on the committed Liberty: 277.2 and 315.2 ps for ke12_dff_1 at tt against 331.5 and 320.6 ps for dfxbp_1, with the table in ``doc/cells.md``. Its tests in ``tests/python/test_compare_kit.py`` hold the interpolation to a hand calculation.
    * - R15
      - A slice narrower than one tap pitch can put its only tap at one end, leaving diffusion past the latch-up distance.
      - The slice model keeps every diffusion within the distance of a tap. Not built yet (``plan:flow:slice_model``).

@@ -8,7 +8,7 @@ At present the package builds the row template, the tech table, the five central
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD and its pin access run on every signal pin, the device studies, extraction by `signoff extract`, Liberty in `build/lib`, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
+| `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD and its pin access run on every signal pin, the device studies beside the reference tables, extraction by `signoff extract`, Liberty in `build/lib`, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
 | `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's tests on the extracted netlists, and last a print of `signoff/pending` |
 | `make views` | copies the fresh LEF and Liberty over the committed ones in `lef/` and `lib/` and rewrites the Verilog `specify` blocks, after a change to a cell or to the characteriser |
 | `keslice cells` | draws every built cell from `template/ke12_row.toml` (by default GDS in `build/gds` and LEF in `lef/`) |
@@ -20,6 +20,9 @@ At present the package builds the row template, the tech table, the five central
 | `scripts/study NAME` | runs a device-level deck of `benches/` at tt (on_current, pseudo_nmos_sweep) |
 | `scripts/lef_read.py LEF ...` | reads the kit's technology LEF and the given LEF in OpenROAD and fails on any warning or error of its reader |
 | `scripts/pin_access.py LEF ...` | places every row cell of the given LEF upright and flipped between neighbours and fails where OpenROAD's `pin_access` finds no access point on a signal pin |
+| `scripts/compare_kit.py` | prints ke12_dff_1 beside the kit's dfxbp_1 from the committed Liberty and the kit's, at 0.05 ns transitions and 5 fF |
+| `scripts/reference_compare.py NAME OUT` | prints a device study's output beside the reference document's table in `tests/fixtures`, and fails on an unparsed or missing figure |
+| `make fixtures` | copies the reference documents' tables into `tests/fixtures` with `scripts/reference_fixtures.py`; CI reads only the committed copies |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
 Every stage prints its elapsed time beside its budget, and the run stops at the first failure.
@@ -55,10 +58,10 @@ CI prints the file last. No release is cut while it holds a row.
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | five logic cells |
 | `solver/` | `solve.py`, its requirements and its tests | not yet |
 | `benches/` | ngspice testbenches and the static-power bench | `dlytrim_balance.sp`, `dff_sampling.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
-| `scripts/` | the device-study runner and the OpenROAD view checks | `study`, `lef_read.py`, `pin_access.py` |
+| `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks and the comparison with the kit | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configuration, locked limits, pending list | `ke12.toml`, `ke12.limits.toml`, `pending` |
-| `tests/` | Rust tests, Python tests in `tests/python`, inputs written here in `tests/cases`, fault patches in `tests/faults` | `tests/fixtures` (inputs taken from elsewhere) is not needed yet |
+| `tests/` | Rust tests, Python tests in `tests/python`, inputs written here in `tests/cases`, inputs taken from elsewhere in `tests/fixtures`, fault patches in `tests/faults` | yes |
 | `doc/` | cell and characterisation notes, `design_review.rst`, `ci_budget.md` | yes |
 
 Build output goes to `build/`, which is never committed.

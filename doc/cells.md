@@ -86,7 +86,7 @@ The cell is 19 sites wide (35.659 um2, the kit's dfxbp_1 times the 1.5 of the ro
 
 The clocks run on li1, CKN on a track just above the nfet drain straps and CKP just below the pfet straps, so each clock pad reaches its track on its own gate. In each latch the CKP halves of the transmission gate and the clocked inverter are one Z of poly, joined by a bar between the two gates, and the CKN halves take their own contacts. Because the tracks cross every column, the nfet and pfet drains of CKP, DN, MA, MB, SA and SB are joined by met1 risers, and MA, MB, SA and SB reach their gates over short met1 runs. CKN, Q and Q_N climb on li1 in columns with no gate beside them. No met1 stands within 0.69 um of a pin.
 
-WIRING_PARAGRAPH
+The extracted wiring is 15.93 fF (`signoff run signoff/ke12.toml`, figure ke12_dff_1.wiring_fF), against 21.1 fF for the 27-site layout and 13.38 fF for the kit's dfxbp_1 extracted by `signoff extract signoff/ke12.toml sky130_fd_sc_hd__dfxbp_1`. By net, summing the extracted capacitors on each, CKN carries 3.03 fF, CKP 2.55 fF, SA 1.46 fF and SB 1.81 fF, so the goals of 5 fF on the two clocks and 1.2 fF each on SA and SB are missed as well. About 4.9 fF lies between supply nets and is set by the cell's area, and about 5 fF is field poly, most of it in gates that cross the 2.4 um between the strips. Each drain net also needs a riser of about 3 um. The wiring goal stands on the pending list.
 
 ### Sampling balance
 
@@ -117,11 +117,27 @@ The flop was sized on its extracted netlist at tt and ss together. Each point be
 
 Widening the latch pfets moves the difference up and widening the clock nfets moves it down, and every width moves it about twice as far at ss as at tt. The tt difference also spreads by about 6 ps over the four codes, because the tap's edges slow with the code, and no width of this topology narrows that spread. The best points (P, S, T, U) therefore leave about 10.3 to 10.8% at one corner or the other. Point S (N_CLOCK 0.70, P_CLOCK 0.64, N_LATCH 0.52, P_LATCH 0.66 um) is drawn, because it gives the smallest larger share. The 8% aim is not met, and the row misses 10% by half a point at both corners. Separate widths for the D inverter and the master switch would need a fourth strip and a break site, which the 19-site budget does not hold.
 
-FINAL_FIGURES
+The drawn point S gives, in `signoff run signoff/ke12.toml` on the extracted cell, a worst difference of 5.8 ps at tt (code 3) and 8.7 ps at ss (code 0), 10.48% and 10.28% of the code-0 stage delays of 54.9 and 84.4 ps. The row misses at both corners and stands on the pending list.
 
 ### Against the kit
 
-KIT_TABLE
+The table is printed by `python3 scripts/compare_kit.py` from the committed Liberty files and the kit's sky130_fd_sc_hd Liberty files of the same corners (`libs.ref/sky130_fd_sc_hd/lib` under `$PDK_ROOT/sky130A`). Every figure is read at a 0.05 ns clock and data transition (20 to 80%) and 5 fF on Q and Q_N, interpolated between table points, so the clock-to-Q figures of both cells are taken alike. The kit's least pulse widths come from its min_pulse_width tables and ours from the attributes. Energy per cycle is CLK's rise and fall when Q holds, and adds D's edge, Q's and Q_N's entries and the 5 fF load's CV2 when Q toggles. The kit's internal power holds negative entries at small loads, so its cycle energies are only as good as its tables.
+
+| figure | ke12_dff_1, tt_025C_1v80 | dfxbp_1, tt_025C_1v80 | ke12_dff_1, ss_100C_1v60 | dfxbp_1, ss_100C_1v60 |
+|---|---|---|---|---|
+| area (um2) | 35.659 | 23.773 | 35.659 | 23.773 |
+| clock to Q rising (ps) | 277.2 | 331.5 | 403.4 | 668.7 |
+| clock to Q falling (ps) | 315.2 | 320.6 | 468.0 | 614.8 |
+| setup, D rising (ps) | 51.2 | 56.9 | 83.7 | 128.4 |
+| setup, D falling (ps) | 57.6 | 111.5 | 81.4 | 266.0 |
+| hold, D rising (ps) | -41.7 | -32.7 | -66.3 | -70.5 |
+| hold, D falling (ps) | -33.0 | -50.6 | -40.7 | -98.7 |
+| least CLK high pulse (ps) | 167.7 | 229.0 | 171.9 | 450.7 |
+| least CLK low pulse (ps) | 202.0 | 258.3 | 272.2 | 514.0 |
+| energy of a cycle with Q held (fJ) | 49.3 | 39.8 | 39.4 | 31.4 |
+| energy of a cycle with D and Q toggling, mean of both senses (fJ) | 114.4 | 73.9 | 92.3 | 53.2 |
+
+The redrawn flop is 1.5 times the kit's area, as the row heights allow, and is faster from clock to Q at both corners (277 and 315 ps at tt against 332 and 321 ps). Its sampling instants lie within 6.4 ps of each other at this transition, where the kit's differ by 54.6 ps at tt and 137.6 ps at ss. It costs more energy: 49 fJ a cycle with Q held against 40 fJ, and 114 fJ with Q toggling against 74 fJ.
 
 ## ke12_tap_1
 
