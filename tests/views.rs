@@ -177,6 +177,8 @@ fn lef_size_matches_a_hand_calculation() {
     let template = template();
     let expected = [
         ("ke12_inv_1", "1.38", 5.6304),
+        ("ke12_inv_4", "2.3", 9.384),
+        ("ke12_buf_2", "2.3", 9.384),
         ("ke12_nor2b_1", "2.3", 9.384),
         ("ke12_dlytrim_1", "6.9", 28.152),
         ("ke12_pnor8en_1", "5.98", 24.3984),

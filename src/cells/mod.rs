@@ -1,6 +1,8 @@
+mod buf2;
 mod dff;
 mod dlytrim;
 mod inv;
+mod inv4;
 mod nor2b;
 mod pnor8en;
 mod tap;
@@ -10,11 +12,13 @@ use crate::tech::*;
 use crate::template::Template;
 
 /// Row cells that the generators draw, in build order.
-pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_nor2b_1", "ke12_dlytrim_1", "ke12_pnor8en_1", "ke12_dff_1", "ke12_tap_1"];
+pub const NAMES: &[&str] = &["ke12_inv_1", "ke12_inv_4", "ke12_buf_2", "ke12_nor2b_1", "ke12_dlytrim_1", "ke12_pnor8en_1", "ke12_dff_1", "ke12_tap_1"];
 
 pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
     let cell = match name {
         "ke12_inv_1" => inv::build(template),
+        "ke12_inv_4" => inv4::build(template),
+        "ke12_buf_2" => buf2::build(template),
         "ke12_nor2b_1" => nor2b::build(template),
         "ke12_pnor8en_1" => pnor8en::build(template),
         "ke12_tap_1" => tap::build(template),

@@ -1,0 +1,9 @@
+* ke12_inv_4
+.subckt ke12_inv_4 A VGND VNB VPB VPWR Y
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XMN2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.76 l=0.15
+XMP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.82 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.82 l=0.15
+XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.82 l=0.15
+.ends
