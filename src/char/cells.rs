@@ -78,6 +78,30 @@ pub fn combinational() -> Vec<CellSpec> {
     });
 
     cells.push(CellSpec {
+        name: "ke12_inv_4".into(),
+        inputs: names(&["A"]),
+        output: "Y".into(),
+        function: "(!A)".into(),
+        arcs: vec![arc("A", Sense::Negative, &[], None, "A_Y")],
+        slews: slews.clone(),
+        loads: geometric(0.0005, 0.56),
+        drive_kohm: 3.0,
+        slowest_default: false,
+    });
+
+    cells.push(CellSpec {
+        name: "ke12_buf_2".into(),
+        inputs: names(&["A"]),
+        output: "X".into(),
+        function: "(A)".into(),
+        arcs: vec![ArcSpec { output: "X".into(), ..arc("A", Sense::Positive, &[], None, "A_X") }],
+        slews: slews.clone(),
+        loads: geometric(0.0005, 0.32),
+        drive_kohm: 5.0,
+        slowest_default: false,
+    });
+
+    cells.push(CellSpec {
         name: "ke12_nor2b_1".into(),
         inputs: names(&["A", "B_N"]),
         output: "Y".into(),
