@@ -45,11 +45,11 @@ fn session_count_of_the_library() {
     for corner in corners(&root().join("signoff/ke12.limits.toml")).unwrap() {
         count += plan(&kit(), &corner, &cells, &flops(), &extracted(), &scratch("plan")).unwrap().sessions.len();
     }
-    // Per corner: ke12_inv_1 1 arc, ke12_nor2b_1 2, ke12_dlytrim_1 4 and 2 trim pins,
-    // ke12_pnor8en_1 9, one leakage session per cell, and 10 for ke12_dff_1 (two clock-to-output
-    // arcs, setup and hold for each data edge, pulse widths, leakage, D's capacitance and the
-    // energy of CLK and D).
-    assert_eq!(count, 2 * (1 + 2 + 6 + 9 + 4 + 10));
+    // Per corner: ke12_inv_1, ke12_inv_4 and ke12_buf_2 1 arc each, ke12_nor2b_1 2,
+    // ke12_dlytrim_1 4 and 2 trim pins, ke12_pnor8en_1 9, one leakage session per cell, and 10
+    // for ke12_dff_1 (two clock-to-output arcs, setup and hold for each data edge, pulse widths,
+    // leakage, D's capacitance and the energy of CLK and D).
+    assert_eq!(count, 2 * (3 + 2 + 6 + 9 + 6 + 10));
 }
 
 #[test]
