@@ -9,6 +9,8 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 | cell | transistors (W in um) | sites | area (um2) | nearest kit cell | kit area (um2) | ratio |
 |---|---|---|---|---|---|---|
 | ke12_inv_1 | nfet 0.65, pfet 1.68 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3.754 | 1.50 |
+| ke12_inv_4 | three fingers: nfets 0.76, pfets 1.82 | 5 | 9.384 | sky130_fd_sc_hd__inv_4 | 6.256 | 1.50 |
+| ke12_buf_2 | input inverter: nfet 0.65, pfet 1.69; output inverter, two fingers: nfets 0.65, pfets 1.69 | 5 | 9.384 | sky130_fd_sc_hd__buf_2 | 5.005 | 1.87 |
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
 | ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter, transmission gates, feedback clocked inverters, MB and SB inverters: nfets 0.52, pfets 0.64; Q inverter and Q_N inverter (from Q): nfets 0.65, pfets 1.00 | 19 | 35.659 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 1.50 |
 | ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
@@ -30,6 +32,53 @@ tapcell -distance 14.95 -tapcell_master ke12_tap_1 -endcap_master ke12_tap_1
 ```
 
 which puts ke12_tap_1 at both ends of every row and no two taps of one row more than 29.90 um apart. `tests/python/test_tapcell.py` runs this on a floor plan of ten rows, 129.72 um long, and holds every row's largest tap spacing to the pitch. At `-distance 29.9` the same floor plan has rows whose taps stand 59.8 um apart, and the test holds that case past the pitch.
+
+## ke12_inv_4 and ke12_buf_2
+
+These are the drivers of the datapath. ke12_inv_4 (Y = !A) is the second stage of the STOP driver, which loads it with 18 flip-flop CLK pins and the STOP wire, about 48 fF. ke12_buf_2 (X = A) drives START, the trim bits and the enables.
+
+### Layout
+
+Both cells are 5 sites wide, which holds three gates. ke12_inv_4 is therefore three fingers and not four, because a fourth gate would take a sixth site (11.26 um2, 1.8 times the kit's inv_4). Its columns are VGND, Y, VGND, Y. The drains rise on columns 1 and 3 and join on an li1 bar on track 4. Every gate stands beside a drain riser, so the gates join on a poly bar and take one contact over column 0, where no li1 crosses the middle of the cell.
+
+ke12_buf_2 has its input inverter on gate 0 and the two output fingers on gates 1 and 2, over the columns AI, VGND, X, VGND (AI is the inverted input). The input inverter has the width of one output finger, because a step in a strip cannot keep poly.7 from one gate and poly.4 from the next at one-site pitch (0.325 um needed between the gate edges, 0.31 um available). AI rises on site 0, crosses just above the nfet straps to a contact on gate 1, and a poly bar carries it on to gate 2. X rises right of its own column to keep clear of that contact. The A contact stands left of its gate, so that its poly keeps poly.2 from the AI contact diagonally below it.
+
+| cell | pin | site | track |
+|---|---|---|---|
+| ke12_inv_4 | A | 0 | 4 |
+| ke12_inv_4 | Y | 3 | 4 |
+| ke12_buf_2 | A | 1 | 4 |
+| ke12_buf_2 | X | 3 | 4 |
+
+Neither cell has met1 apart from the rails. `python3 scripts/pin_access.py lef/*.lef` finds an access point for every pin, placed N and FS.
+
+### Sizing
+
+The pfets started at 2.6 times the nfets, from the on-current ratio above. In ke12_inv_4 the pfet is 1.82 um, the widest that keeps diff/tap.8 from the nwell edge at 1.80 um, so the first nfet was 0.70 um. Each point below was drawn, extracted by `signoff extract signoff/ke12.toml` and simulated in ngspice with a 50 ps (20 to 80%) ramp on A and a load of four times the cell's own A capacitance, measured as charge over swing in the same deck. The mismatch is rise less fall over their mean.
+
+| cell | nfet, pfet (um) | tt rise, fall (ps) | tt mismatch | ss rise, fall (ps) | ss mismatch |
+|---|---|---|---|---|---|
+| ke12_inv_4 | 0.70, 1.82 | 70.3, 69.9 | +0.6% | 85.3, 98.5 | -14.3% |
+| ke12_inv_4 | 0.77, 1.82 | 71.7, 66.1 | +8.2% | 87.1, 92.3 | -5.8% |
+| ke12_inv_4 | 0.76, 1.82 (drawn) | 71.5, 66.6 | +7.2% | 86.9, 93.1 | -6.9% |
+| ke12_buf_2 | 0.65, 1.69 (drawn) | 96.4, 102.4 | -6.0% | 133.9, 139.1 | -3.8% |
+
+At 0.70 um the ke12_inv_4 fall lagged the rise by 14% at ss. The nfet was widened to 0.76 um (a ratio of 2.39), which splits the mismatch evenly between the corners. ke12_buf_2 keeps the ratio of 2.6. Each of its edges passes one nfet and one pfet stage, so a wider nfet would speed both edges alike.
+
+### Against the kit
+
+The figures below are read from the Liberty files of `./target/release/keslice char --lib build/lib` at 0.05 ns input transition and a load of four times each cell's own A capacitance, and the kit's from its own Liberty files in the same way. They agree with the sizing runs within 0.3 ps. Delays are rise and fall in ps.
+
+| cell | A capacitance, tt (fF) | tt | ss | tt, 48 fF | ss, 48 fF |
+|---|---|---|---|---|---|
+| ke12_inv_4 | 10.68 | 71.5, 66.4 | 86.7, 92.9 | 76.8, 71.3 | 94.4, 101.1 |
+| sky130_fd_sc_hd__inv_4 | 9.00 | 103.3, 57.8 | 154.3, 94.2 | 125.5, 68.2 | 189.7, 112.9 |
+| ke12_buf_2 | 3.51 | 96.4, 102.2 | 133.8, 138.9 | 152.3, 159.1 | 206.5, 225.1 |
+| sky130_fd_sc_hd__buf_2 | 1.73 | 108.1, 127.8 | 184.8, 236.4 | 245.6, 205.8 | 407.7, 379.8 |
+
+ke12_buf_2 is faster than the kit's buf_2 on both edges at both corners. ke12_inv_4 rises much faster than the kit's inv_4, but its fall at tt is 8.6 ps slower, because the kit's inv_4 has pfets only 1.54 times its nfets and so a lighter load of its own inputs. At ss its fall is 1.3 ps faster. ke12_buf_2 is 1.87 times the kit's area, over the aim of 1.5, since its three gates need five sites.
+
+`signoff run signoff/ke12.toml --only drc,abutment,lvs,pex,lef,original,logic` passed drc, abutment, lvs, pex, lef and original for both cells, and logic passed for them against their Verilog models. Logic stays open for the whole library on the tap_ties bench, as described under ke12_tap_1. With the Liberty of build/lib in a copy of the configuration, `--only liberty,arcs` passed (85 of 85 and 298 of 298 items).
 
 ## ke12_pnor8en_1
 
