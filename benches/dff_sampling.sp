@@ -1,18 +1,18 @@
 * ke12_dff_1 sampling instants for a rising and a falling D, with the datapath's edges
 
 * D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the
-* next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. Every sampler shares CLK,
-* a ramp with the STOP driver's 20 to 80% slew: 90 ps at ss, and at tt 55 ps, which is the ss
-* figure scaled by the kit's inv_4 ratio of tt to ss slew into the 48 fF of the STOP line. The instant is the latest D edge (50%)
-* before the CLK edge (50%) at 3 ns for which Q still takes the new value. It is found by a fixed
-* count of halvings of the input's time, between one that must pass and one that must fail. Q
-* passes when it lies within 10% of the new rail at 4.5 ns.
-.param cwire=2f
+* next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP through
+* ke12_inv_1 and ke12_inv_4, loaded as the STOP line: the five samplers of the deck, 13 more CLK
+* pins (2.51 fF each in the typical Liberty) and 9 fF of wire. STOP itself is a 50 ps ramp. The
+* instant is the latest D edge (50%) before the deciding CLK edge (50%) for which Q still takes
+* the new value. It is found by a fixed count of halvings of the input's time, between one that
+* must pass and one that must fail. Q passes when it lies within 10% of the new rail at 4.5 ns.
+.param cwire=2f cstop=41.6f
 
 VPWR vpwr 0 {vdd}
 VT0 t0 0 0
 VT1 t1 0 0
-VCLK clk 0 pwl(0 0 1n 0)
+VSTOP stop 0 pwl(0 0 1n 0)
 VIN in 0 pwl(0 0 1n 0 1.04n 0)
 
 * DELAY LINE
@@ -22,6 +22,11 @@ xdrv a0 t0 t1 0 0 vpwr vpwr a ke12_dlytrim_1
 xstage a t0 t1 0 0 vpwr vpwr y ke12_dlytrim_1
 xnext y t0 t1 0 0 vpwr vpwr z ke12_dlytrim_1
 xlast z t0 t1 0 0 vpwr vpwr z1 ke12_dlytrim_1
+
+* STOP DRIVER
+xstop1 stop 0 0 vpwr vpwr stopn ke12_inv_1
+xstop4 stopn 0 0 vpwr vpwr clk ke12_inv_4
+cstop clk 0 {cstop}
 
 * SAMPLERS
 xdut clk y q qn 0 0 vpwr vpwr ke12_dff_1
@@ -43,19 +48,10 @@ set bracket = 1
 let full = @vpwr[dc]
 set full = "$&full"
 
-* CLOCK
-* A first edge at 0.5 ns stores the old value, and the deciding edge is centred on 3 ns. The
-* ramp lasts the 20 to 80% slew over 0.6.
-if $full > 1.7
-  let clock_ramp = 55e-12/0.6
-else
-  let clock_ramp = 90e-12/0.6
-end
-let first_top = 0.5e-9 + clock_ramp
-let fall_bottom = 1.5e-9 + clock_ramp
-let last_start = 3.0e-9 - clock_ramp/2
-let last_top = 3.0e-9 + clock_ramp/2
-set clock = "0 0 0.5e-9 0 $&first_top $full 1.5e-9 $full $&fall_bottom 0 $&last_start 0 $&last_top $full"
+* STOP
+* A first edge at 0.5 ns stores the old value, and the deciding edge starts at 2.975 ns. The
+* 50 ps slew from 20 to 80% is a ramp of 83 ps.
+set stop = "0 0 0.5e-9 0 0.583e-9 $full 1.5e-9 $full 1.583e-9 0 2.975e-9 0 3.058e-9 $full"
 
 * Sources are changed by alter, which keeps the parsed circuit, and values kept across runs are
 * variables, because every run makes a new plot.
@@ -80,11 +76,11 @@ foreach code 0 1 2 3
 
   * STAGE DELAY
   * A pulse passes the stage with CLK held low throughout, as in dlytrim_balance.
-  alter @vclk[pwl] = [ 0 0 3.0e-9 0 ]
+  alter @vstop[pwl] = [ 0 0 3.0e-9 0 ]
   alter @vin[pwl] = [ 0 0 2.0e-9 0 2.04e-9 $full 2.3e-9 $full 2.34e-9 0 ]
   destroy all
   tran 2p 3.0n 0 20p
-  alter @vclk[pwl] = [ $clock ]
+  alter @vstop[pwl] = [ $stop ]
   let half = $full/2
   meas tran stage_fall trig v(a) val=$&half rise=1 targ v(y) val=$&half fall=1
   meas tran stage_rise trig v(a) val=$&half fall=1 targ v(y) val=$&half rise=1

@@ -265,11 +265,59 @@ def flop_table(corners, slew, load):
     return "\n".join(lines)
 
 
+# EVERY CELL
+
+# (ours, kit's nearest, input, our output, kit's output)
+PAIRS = [
+    ("ke12_inv_1", "sky130_fd_sc_hd__inv_1", "A", "Y", "Y"),
+    ("ke12_inv_4", "sky130_fd_sc_hd__inv_4", "A", "Y", "Y"),
+    ("ke12_buf_2", "sky130_fd_sc_hd__buf_2", "A", "X", "X"),
+    ("ke12_nor2b_1", "sky130_fd_sc_hd__nor2b_1", "A", "Y", "Y"),
+    ("ke12_dlytrim_1", "sky130_fd_sc_hd__inv_2", "A", "Y", "Y"),
+    ("ke12_pnor8en_1", "sky130_fd_sc_hd__nor4b_1", "A0", "Y", "Y"),
+    ("ke12_dff_1", "sky130_fd_sc_hd__dfxbp_1", "CLK", "Q", "Q"),
+]
+
+
+def arc_figures(library, name, related, output, slew, load):
+    """Area, delays, output slews (ps) and mean internal energy per output edge (fJ) of one arc."""
+    cell = cell_of(library, name)
+    timing = arc(cell, output, related)
+    energy = power(cell, output, related)
+    return {
+        "area": float(cell.attributes["area"]),
+        "rise": 1000 * lookup(timing.child("cell_rise"), slew, load),
+        "fall": 1000 * lookup(timing.child("cell_fall"), slew, load),
+        "rise_slew": 1000 * lookup(timing.child("rise_transition"), slew, load),
+        "fall_slew": 1000 * lookup(timing.child("fall_transition"), slew, load),
+        "energy": 1000 * (lookup(energy.child("rise_power"), slew, load) + lookup(energy.child("fall_power"), slew, load)) / 2,
+    }
+
+
+def cells_table(our_path, kit_path, slew, load, pairs=PAIRS):
+    ours, kit = read(our_path), read(kit_path)
+    present = {group.arguments[0] for group in ours.children("cell")}
+    lines = ["| ke12 cell | kit cell | arc | area (um2) | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy (fJ) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    missing = []
+    for name, kit_name, related, output, kit_output in pairs:
+        if name not in present:
+            missing.append(name)
+            continue
+        mine = arc_figures(ours, name, related, output, slew, load)
+        theirs = arc_figures(kit, kit_name, related if related != "A0" else "A", kit_output, slew, load)
+        cells = [f"{mine[key]:.{3 if key == 'area' else 1}f} / {theirs[key]:.{3 if key == 'area' else 1}f}"
+                 for key in ["area", "rise", "fall", "rise_slew", "fall_slew", "energy"]]
+        lines.append(f"| {name} | {kit_name.replace('sky130_fd_sc_hd__', '')} | {related} to {output} | " + " | ".join(cells) + " |")
+    return lines, missing
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Prints ke12_dff_1 beside the kit's dfxbp_1 from the two Liberty files of each corner.")
+    parser = argparse.ArgumentParser(description="Prints ke12 cells beside the kit's nearest from the Liberty files of each corner.")
     parser.add_argument("--lib", default="lib", help="folder of the ke12 Liberty files")
     parser.add_argument("--slew", type=float, default=0.05, help="clock and data transition, ns (20 to 80%%)")
     parser.add_argument("--load", type=float, default=0.005, help="load on Q and Q_N, pF")
+    parser.add_argument("--cells", action="store_true", help="every ke12 cell beside the kit's nearest, one table per corner")
     arguments = parser.parse_args(argv)
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -280,6 +328,15 @@ def main(argv=None):
         kit = KIT_LIBERTY.replace("$PDK_ROOT", root).format(corner=name)
         corners.append((name, f"{arguments.lib}/ke12__{name}.lib", kit, vdd))
     try:
+        if arguments.cells:
+            for name, our_path, kit_path, _ in corners:
+                lines, missing = cells_table(our_path, kit_path, arguments.slew, arguments.load)
+                print(f"{name}: {our_path} beside {kit_path}, at {arguments.slew} ns input transition and {arguments.load} pF")
+                print("\n".join(lines))
+                for cell in missing:
+                    print(f"{cell}: not in {our_path}")
+                print()
+            return 0
         print(flop_table(corners, arguments.slew, arguments.load))
     except Failure as failure:
         print(f"compare_kit: {failure}", file=sys.stderr)

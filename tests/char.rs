@@ -177,8 +177,9 @@ fn inverter_input_capacitance_against_gate_area() {
     let pin = &libraries[0].cells[0].inputs[0];
 
     let permittivity = 3.9 * 8.854e-12;
-    let gate = (0.65 * 0.15) * permittivity / 4.148e-9 + (1.68 * 0.15) * permittivity / 4.23e-9; // pF, um2 times F/m2
-    let overlap = 0.65 * 3.0 * 0.2449e-3 + 1.68 * 3.0 * 0.0525e-3; // pF
+    let (n_width, p_width) = (keslice::cells::inv::N_WIDTH as f64 / 1000.0, keslice::cells::inv::P_WIDTH as f64 / 1000.0);
+    let gate = (n_width * 0.15) * permittivity / 4.148e-9 + (p_width * 0.15) * permittivity / 4.23e-9; // pF, um2 times F/m2
+    let overlap = n_width * 3.0 * 0.2449e-3 + p_width * 3.0 * 0.0525e-3; // pF
     let estimate = gate + overlap;
     let measured = (pin.rise_capacitance + pin.fall_capacitance) / 2.0;
     println!("input capacitance {:.5} pF against {:.5} pF", measured, estimate);

@@ -1,7 +1,7 @@
 mod buf2;
 mod dff;
 mod dlytrim;
-mod inv;
+pub mod inv;
 mod inv4;
 mod nor2b;
 mod pnor8en;

@@ -65,3 +65,9 @@ def test_missing_cell_or_arc_fails():
         compare.cell_of(small(), "nokit_inv_1")
     with pytest.raises(compare.Failure, match="0 unconditional arcs"):
         compare.arc(compare.cell_of(small(), "made_up_inv_1"), "Y", "B")
+
+
+def test_cell_missing_from_our_library_is_reported():
+    lines, missing = compare.cells_table(CASES / "compare_small.lib", CASES / "compare_small.lib", 0.05, 0.005,
+                                         pairs=[("nokit_inv_1", "made_up_inv_1", "A", "Y", "Y")])
+    assert missing == ["nokit_inv_1"] and len(lines) == 2

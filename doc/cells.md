@@ -8,16 +8,27 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 
 | cell | transistors (W in um) | sites | area (um2) | nearest kit cell | kit area (um2) | ratio |
 |---|---|---|---|---|---|---|
-| ke12_inv_1 | nfet 0.65, pfet 1.68 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3.754 | 1.50 |
+| ke12_inv_1 | nfet 0.71, pfet 1.68 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3.754 | 1.50 |
 | ke12_inv_4 | three fingers: nfets 0.76, pfets 1.82 | 5 | 9.384 | sky130_fd_sc_hd__inv_4 | 6.256 | 1.50 |
 | ke12_buf_2 | input inverter: nfet 0.65, pfet 1.69; output inverter, two fingers: nfets 0.65, pfets 1.69 | 5 | 9.384 | sky130_fd_sc_hd__buf_2 | 5.005 | 1.87 |
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
-| ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter, transmission gates, feedback clocked inverters, MB and SB inverters: nfets 0.52, pfets 0.64; Q inverter and Q_N inverter (from Q): nfets 0.65, pfets 1.00 | 19 | 35.659 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 1.50 |
+| ke12_dff_1 | clock inverter and buffer: nfets 0.70, pfets 0.64; D inverter, transmission gates, feedback clocked inverters, MB and SB inverters: nfets 0.52, pfets 0.66; Q inverter and Q_N inverter (from Q): nfets 0.65, pfets 1.00 | 19 | 35.659 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 1.50 |
 | ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
 | ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 13 | 24.398 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.79 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
 
-The pfet of ke12_inv_1 is 2.58 times its nfet, from the on-currents of 1 um devices given in "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise" (475.6 and 183.3 uA). `scripts/study on_current` measures them with `benches/on_current.sp` at tt and 1.8 V: 476.9 and 183.0 uA, a ratio of 2.61, within 1% of the width ratio drawn.
+## Ratio sizing
+
+The first pfet to nfet width ratio of the inverting cells comes from the on-currents of 1 um devices given in "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise" (475.6 and 183.3 uA, a ratio of 2.59). `scripts/study on_current` measures them with `benches/on_current.sp` at tt and 1.8 V and prints them beside the document's table: 476.9 and 183.0 uA, a ratio of 2.61. Each cell then had its widths trimmed against the extracted rise and fall delays at tt and ss together, because at the same widths the fall is relatively slower at ss_100C_1v60 than at tt.
+
+| cell | first widths (nfet, pfet in um) | final widths | why it moved |
+|---|---|---|---|
+| ke12_inv_1 | 0.65, 1.68 (2.58) | 0.71, 1.68 (2.37) | at 0.65 the rise and fall at 0.05 ns and 5 fF were equal at tt and the fall 13.6% slower at ss; 0.70 gave +5.5% and -7.9%, 0.75 gave +10.1% and -2.9% (rise less fall over the mean, from `keslice char` of the extracted cell on scratch copies), and 0.71 splits the two corners |
+| ke12_inv_4 | 0.70, 1.82 per finger (2.6) | 0.76, 1.82 (2.39) | at 0.70 the fall lagged by 14.3% at ss; 0.76 leaves the rise 7.2% slower at tt and the fall 6.9% slower at ss |
+| ke12_buf_2 | 0.65, 1.69 (2.6) | unchanged | the fall is 6.0% slower at tt and 3.8% at ss |
+| ke12_dlytrim_1 | 0.42, 1.08 (2.58) | DLYTRIM_WIDTHS | DLYTRIM_WHY |
+
+ke12_inv_1 is 1.5 times the kit's inv_1 in area and faster at 0.05 ns and 5 fF: 46 and 44 ps against 63 and 45 ps at tt. The table of every cell against the kit, with the run that made it, is at the end of this note.
 
 ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of A and BI. Its gates run A, BI, B_N from left to right, so the pfet chain VPWR, BI, A, Y needs no contact on its middle node and BI rises on the right edge of the cell.
 
