@@ -24,10 +24,10 @@ MACRO ke12_dlytrim_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.525 1.5 0.855 1.67 ;
-                RECT 0.525 1.5 4.075 1.67 ;
-                RECT 1.525 1.445 1.695 1.67 ;
-                RECT 3.745 1.5 4.075 1.67 ;
+                RECT 0.525 1.565 0.855 1.735 ;
+                RECT 0.525 1.565 4.075 1.735 ;
+                RECT 1.525 1.445 1.695 1.735 ;
+                RECT 3.745 1.565 4.075 1.735 ;
         END
     END T0
     PIN T1
@@ -35,10 +35,10 @@ MACRO ke12_dlytrim_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 2.365 1.16 2.695 1.33 ;
-                RECT 2.365 1.16 4.765 1.33 ;
-                RECT 4.285 1.245 4.455 1.615 ;
-                RECT 4.435 1.16 4.765 1.33 ;
+                RECT 2.365 1.225 2.695 1.395 ;
+                RECT 2.365 1.225 4.765 1.395 ;
+                RECT 4.285 1.31 4.455 1.615 ;
+                RECT 4.435 1.225 4.765 1.395 ;
         END
     END T1
     PIN VGND
@@ -81,16 +81,16 @@ MACRO ke12_dlytrim_1
         PORT
             LAYER li1 ;
                 RECT 4.055 0.32 4.225 0.65 ;
-                RECT 4.055 0.82 4.225 0.99 ;
-                RECT 4.055 3.02 4.225 3.69 ;
-                RECT 4.14 0.82 5.98 0.99 ;
+                RECT 4.055 0.885 4.225 1.055 ;
+                RECT 4.055 3.04 4.225 3.71 ;
+                RECT 4.14 0.885 5.98 1.055 ;
                 RECT 4.975 0.32 5.145 0.65 ;
-                RECT 4.975 0.82 5.145 0.99 ;
-                RECT 4.975 3.02 5.145 3.69 ;
-                RECT 5.205 0.905 5.375 1.275 ;
+                RECT 4.975 0.32 5.145 3.71 ;
+                RECT 4.975 0.885 5.375 1.275 ;
+                RECT 4.975 3.04 5.145 3.71 ;
                 RECT 5.895 0.32 6.065 0.65 ;
-                RECT 5.895 0.82 6.065 0.99 ;
-                RECT 5.895 3.02 6.065 3.69 ;
+                RECT 5.895 0.885 6.065 1.055 ;
+                RECT 5.895 3.04 6.065 3.71 ;
         END
     END Y
     OBS
@@ -98,64 +98,63 @@ MACRO ke12_dlytrim_1
             RECT 0 -0.085 6.9 0.085 ;
             RECT 0 3.995 6.9 4.165 ;
             RECT 0.375 0.32 0.545 0.65 ;
-            RECT 0.375 2.18 0.545 2.35 ;
+            RECT 0.375 2.245 0.545 2.415 ;
             RECT 0.375 3.43 0.545 3.76 ;
-            RECT 0.46 2.18 4.075 2.35 ;
+            RECT 0.46 2.245 4.075 2.415 ;
             RECT 0.835 0 1.005 0.65 ;
             RECT 0.835 0.32 1.005 0.65 ;
             RECT 0.835 3.43 1.005 3.76 ;
             RECT 0.835 3.43 1.005 4.08 ;
-            RECT 0.985 2.52 1.315 2.69 ;
-            RECT 0.985 2.52 4.6 2.69 ;
+            RECT 0.985 2.585 1.315 2.755 ;
+            RECT 0.985 2.585 4.6 2.755 ;
             RECT 1.295 0 1.465 0.65 ;
             RECT 1.295 0.32 1.465 0.65 ;
             RECT 1.295 3.43 1.465 3.76 ;
             RECT 1.295 3.43 1.465 4.08 ;
-            RECT 1.525 0.82 3.68 0.99 ;
             RECT 1.525 0.835 1.695 1.165 ;
+            RECT 1.525 0.885 3.68 1.055 ;
             RECT 1.755 0 1.925 0.65 ;
             RECT 1.755 0.32 1.925 0.65 ;
             RECT 1.755 3.43 1.925 3.76 ;
             RECT 1.755 3.43 1.925 4.08 ;
-            RECT 1.905 2.52 2.235 2.69 ;
+            RECT 1.905 2.585 2.235 2.755 ;
             RECT 2.215 0 2.385 0.65 ;
             RECT 2.215 0.32 2.385 0.65 ;
             RECT 2.215 3.43 2.385 3.76 ;
             RECT 2.215 3.43 2.385 4.08 ;
             RECT 2.675 0.32 2.845 0.65 ;
-            RECT 2.675 1.84 2.845 2.01 ;
+            RECT 2.675 1.905 2.845 2.075 ;
             RECT 2.675 3.43 2.845 3.76 ;
-            RECT 2.76 1.84 4.765 2.01 ;
+            RECT 2.76 1.905 4.765 2.075 ;
             RECT 3.595 0.32 3.765 0.65 ;
-            RECT 3.595 0.82 3.765 0.99 ;
-            RECT 3.595 3.02 3.765 3.69 ;
-            RECT 3.745 2.18 4.075 2.35 ;
-            RECT 4.435 1.84 4.765 2.01 ;
+            RECT 3.595 0.885 3.765 1.055 ;
+            RECT 3.595 3.04 3.765 3.71 ;
+            RECT 3.745 2.245 4.075 2.415 ;
+            RECT 4.435 1.905 4.765 2.075 ;
             RECT 4.515 0.32 4.685 0.65 ;
-            RECT 4.515 2.52 4.685 2.69 ;
-            RECT 4.515 3.02 4.685 3.69 ;
+            RECT 4.515 2.585 4.685 2.755 ;
+            RECT 4.515 3.04 4.685 3.71 ;
             RECT 5.435 0 5.605 0.65 ;
             RECT 5.435 0.32 5.605 0.65 ;
-            RECT 5.435 3.02 5.605 3.69 ;
-            RECT 5.435 3.02 5.605 4.08 ;
+            RECT 5.435 3.04 5.605 3.71 ;
+            RECT 5.435 3.04 5.605 4.08 ;
             RECT 6.355 0 6.525 0.65 ;
             RECT 6.355 0.32 6.525 0.65 ;
-            RECT 6.355 3.02 6.525 3.69 ;
-            RECT 6.355 3.02 6.525 4.08 ;
+            RECT 6.355 3.04 6.525 3.71 ;
+            RECT 6.355 3.04 6.525 4.08 ;
         LAYER met1 ;
             RECT 0.345 0.385 0.575 3.695 ;
             RECT 2.645 0.385 2.875 3.695 ;
             RECT 3.565 0.385 3.795 3.695 ;
-            RECT 3.935 0.905 4.115 3.55 ;
-            RECT 4.025 0.385 4.255 1.05 ;
+            RECT 3.935 0.97 4.115 3.55 ;
+            RECT 4.025 0.385 4.255 1.115 ;
             RECT 4.025 3.405 4.255 3.695 ;
             RECT 4.485 0.385 4.715 0.675 ;
-            RECT 4.485 2.46 4.715 3.695 ;
-            RECT 4.625 0.53 4.805 2.605 ;
-            RECT 4.945 0.385 5.175 3.695 ;
-            RECT 5.865 0.385 6.095 1.05 ;
+            RECT 4.485 2.525 4.715 3.695 ;
+            RECT 4.625 0.53 4.805 2.67 ;
+            RECT 5.865 0.385 6.095 1.115 ;
             RECT 5.865 3.405 6.095 3.695 ;
-            RECT 6.005 0.905 6.185 3.55 ;
+            RECT 6.005 0.97 6.185 3.55 ;
     END
 END ke12_dlytrim_1
 END LIBRARY

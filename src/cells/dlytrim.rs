@@ -3,8 +3,9 @@ use crate::layout::{Cell, CellClass, Direction, Rect};
 use crate::tech::*;
 use crate::template::Template;
 
-pub const N_WIDTH: i32 = 420; // every nfet
-pub const P_WIDTH: i32 = 900; // stage and switch pfets, trimmed from 2.58 for equal rise and fall
+pub const N_WIDTH: i32 = 550; // stage and switch nfets
+pub const P_WIDTH: i32 = 1100; // stage and switch pfets
+pub const LOAD_N_WIDTH: i32 = 420; // trim inverter and capacitor nfets
 pub const LOAD_P_WIDTH: i32 = 420; // trim inverter and capacitor pfets, equal to the nfets
 
 // Columns of the load group: TB0, rails, TB1; of the stage group: C0, Y, C1, Y, rail, Y, rail.
@@ -14,12 +15,12 @@ const STAGE_FIRST: i32 = 7;
 const STAGE_LAST: i32 = 13;
 
 // Routing lines across the middle of the cell, bottom up (nm)
-const LINE_C0_Y: i32 = 905;
-const LINE_T1: i32 = 1245;
-const LINE_T0: i32 = 1585;
-const LINE_TB1: i32 = 1925;
-const LINE_TB0: i32 = 2265;
-const LINE_C1: i32 = 2605;
+const LINE_C0_Y: i32 = 970;
+const LINE_T1: i32 = 1310;
+const LINE_T0: i32 = 1650;
+const LINE_TB1: i32 = 1990;
+const LINE_TB0: i32 = 2330;
+const LINE_C1: i32 = 2670;
 const C0_CONTACT: i32 = 1000; // lowest poly contact that keeps licon.14 from the nfets
 const JOG_WIDTH: i32 = 180; // stepped join, m1.2 from both the pin's landing and the next join
 
@@ -34,12 +35,20 @@ pub fn build(template: &Template) -> Cell {
 
     let n0 = cell.ndiff_bottom();
     let n1 = n0 + N_WIDTH;
+    let load_n1 = n0 + LOAD_N_WIDTH;
     let p1 = cell.pdiff_top();
     let p0 = p1 - P_WIDTH;
     let load_p0 = p1 - LOAD_P_WIDTH;
+    assert!(LINE_T1 - LICON / 2 - POLY_LICON_TO_DIFF >= n1, "licon.14 from the switch nfets");
+    assert!(LINE_TB0 + LICON / 2 + POLY_LICON_TO_PDIFF <= p0, "licon.9 from the switch pfets");
+
+    // The nfet contacts of the stage group stay below the lowest line, and its pfet contacts
+    // above the C1 line and clear of the npc over the poly contacts.
+    let n_band = n1.min(LINE_C0_Y - LI_WIDTH / 2 - LI_SPACE - LI_OVER_LICON_END + DIFF_OVER_LICON_END);
+    let p_band = p0.max(LINE_C1 + LI_WIDTH / 2 + LI_SPACE + LI_OVER_LICON_END - DIFF_OVER_LICON_END);
 
     // DIFFUSION
-    cell.strip_between(LOAD_FIRST, LOAD_LAST, n0, n1);
+    cell.strip_between(LOAD_FIRST, LOAD_LAST, n0, load_n1);
     cell.strip_between(LOAD_FIRST, LOAD_LAST, load_p0, p1);
     cell.strip_between(STAGE_FIRST, STAGE_LAST, n0, n1);
     cell.strip_between(STAGE_FIRST, STAGE_LAST, p0, p1);
@@ -48,13 +57,17 @@ pub fn build(template: &Template) -> Cell {
     let stage_columns = [("C0", "C0"), ("Y", "Y"), ("C1", "C1"), ("Y", "Y"), ("VGND", "VPWR"), ("Y", "Y"), ("VGND", "VPWR")];
     for (offset, (n_net, p_net)) in load_columns.iter().enumerate() {
         let column = LOAD_FIRST + offset as i32;
-        contacts(&mut cell, column, n0, n1, n_net, false);
+        contacts(&mut cell, column, n0, load_n1, n_net, false);
         contacts(&mut cell, column, load_p0, p1, p_net, true);
     }
     for (offset, (n_net, p_net)) in stage_columns.iter().enumerate() {
         let column = STAGE_FIRST + offset as i32;
-        contacts(&mut cell, column, n0, n1, n_net, false);
-        contacts(&mut cell, column, p0, p1, p_net, true);
+        let n_strap = contacts(&mut cell, column, n0, n_band, n_net, false);
+        let p_strap = contacts(&mut cell, column, p_band, p1, p_net, true);
+        // Y of the middle stage finger climbs on li1, since no line crosses its column.
+        if column == 10 {
+            cell.li(Rect::new(n_strap.x0, n_strap.y0, n_strap.x1, p_strap.y1), "Y");
+        }
     }
 
     // GATES
@@ -92,9 +105,9 @@ pub fn build(template: &Template) -> Cell {
     // COLUMN RISERS
     // Drains that face each other across the middle are joined on met1, because the li1
     // between them carries the lines to the load group. The joins beside the T1 and A pins
-    // step aside between the contacts above and below the pin's track. Each of these pins sits
-    // between two joins, so a wire can leave its landing only along the pin's column, and
-    // OpenROAD takes no landing that no wire can leave.
+    // step aside between the contacts above and below the pin's track. T1 sits between two
+    // joins, so a wire can leave its landing only along the pin's column, and OpenROAD takes
+    // no landing that no wire can leave.
     let t1_pin = (template.site_x(9), template.track_y(4));
     let a_pin = (template.site_x(12), template.track_y(5));
     let risers = [
@@ -103,7 +116,6 @@ pub fn build(template: &Template) -> Cell {
         (7, "C0", LINE_C0_Y, None),
         (8, "Y", LINE_C0_Y, Some(t1_pin)),
         (9, "C1", LINE_C1, Some(t1_pin)),
-        (10, "Y", LINE_C0_Y, None),
         (12, "Y", LINE_C0_Y, Some(a_pin)),
     ];
     for (column, net, line, pin) in risers {
@@ -141,7 +153,8 @@ pub fn build(template: &Template) -> Cell {
     let t1_x = template.site_x(9);
     cell.li(Rect::new(t1_x - LI_WIDTH / 2, LINE_T1, t1_x + LI_WIDTH / 2, template.track_y(4) + LI_WIDTH / 2), "T1");
     let y_x = template.site_x(11);
-    cell.li(Rect::new(y_x - LI_WIDTH / 2, LINE_C0_Y, y_x + LI_WIDTH / 2, template.track_y(3) + LI_WIDTH / 2), "Y");
+    let y_track = template.track_y(3);
+    cell.li(Rect::new(column_x(10) - LI_WIDTH / 2, LINE_C0_Y - LI_WIDTH / 2, y_x + LI_WIDTH / 2, y_track + LI_WIDTH / 2), "Y");
 
     cell.npc();
     cell.signal_pin("T0", Direction::Input, 3, 4);
@@ -176,8 +189,8 @@ fn step_aside(cell: &mut Builder, x: i32, contacts: &[i32], pin: (i32, i32), net
 }
 
 
-/// Diffusion contacts of one column; rail columns are strapped to their rail.
-fn contacts(cell: &mut Builder, column: i32, y0: i32, y1: i32, net: &str, upper: bool) {
+/// Diffusion contacts of one column, centred in y0..y1; rail columns are strapped to their rail.
+fn contacts(cell: &mut Builder, column: i32, y0: i32, y1: i32, net: &str, upper: bool) -> Rect {
     let strap = cell.diff_contacts(column, y0, y1, net);
     if net == "VGND" && !upper {
         cell.li(Rect::new(strap.x0, 0, strap.x1, strap.y1), net);
@@ -186,6 +199,7 @@ fn contacts(cell: &mut Builder, column: i32, y0: i32, y1: i32, net: &str, upper:
         let height = cell.height();
         cell.li(Rect::new(strap.x0, strap.y0, strap.x1, height), net);
     }
+    strap
 }
 
 /// A poly contact on a routing line, with its li1 pad lying along the line.
