@@ -3,7 +3,7 @@ use crate::layout::{Cell, CellClass, Direction, Rect};
 use crate::tech::*;
 use crate::template::Template;
 
-pub const N_WIDTH: i32 = 550; // stage and switch nfets
+pub const N_WIDTH: i32 = 555; // stage and switch nfets
 pub const P_WIDTH: i32 = 1100; // stage and switch pfets
 pub const LOAD_N_WIDTH: i32 = 420; // trim inverter and capacitor nfets
 pub const LOAD_P_WIDTH: i32 = 420; // trim inverter and capacitor pfets, equal to the nfets
