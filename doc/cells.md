@@ -11,7 +11,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 | ke12_inv_1 | nfet 0.65, pfet 1.68 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3.754 | 1.50 |
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
 | ke12_dff_1 | clock inverter and buffer: nfets 0.42, pfets 0.64; D inverter, transmission gates, feedback clocked inverters, MB and SB inverters: nfets 0.52, pfets 0.64; Q inverter and Q_N inverter (from Q): nfets 0.65, pfets 1.00 | 19 | 35.659 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 1.50 |
-| ke12_dlytrim_1 | stage: 3 nfets 0.42, 3 pfets 0.90; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.42 and pfet 0.90, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
+| ke12_dlytrim_1 | stage: 3 nfets 0.555, 3 pfets 1.10; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.555 and pfet 1.10, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
 | ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 13 | 24.398 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.79 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
 
@@ -57,24 +57,54 @@ The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pno
 
 ke12_dlytrim_1 is an inverter (A to Y) of three fingers whose output can be loaded by two switched capacitors, weighted 1 and 2 and selected by T0 and T1. Each load is a complementary switch, with the inverted trim made inside the cell, into an nfet_01v8 capacitor to VGND paired with an equal pfet_01v8 capacitor to VPWR. An nfet switch alone passes a weak high, and an nfet gate capacitor alone loads a falling output more than a rising one, so both halves are paired to keep rise and fall together at every code. Weight 2 is two copies of weight 1, switch included, because doubling the capacitor alone gave a step of 1 ps for code 1 to 2 against 4 ps for code 0 to 1 in an early sizing run.
 
-The stage pfets started at 2.58 times the nfets and were cut to 0.90 um (2.14 times), because at 2.58 the schematic fell slower than it rose by 7 to 10% at tt.
+The stage pfets started at 2.58 times the nfets, the ratio of ke12_inv_1 from the on-current study, and were cut to 0.90 um (2.14 times), because at 2.58 the schematic fell slower than it rose by 7 to 10% at tt. That sizing balanced the extracted stage at tt but fell 13 to 18% slower than it rose at ss.
 
-The pins stand at T0 on site 3, track 4, T1 on site 9, track 4, Y on site 11, track 3 and A on site 12, track 5. The met1 drain joins on either side of T1 (columns 8 and 9) and to the right of A (column 12) narrow to 0.18 um and step away from the pin over its track, so that a met1 landing on the pin (an mcon with its m1.4 and m1.5 pad) keeps 0.14 um from them.
+### Sizing
 
-`benches/dlytrim_balance.sp` drives the stage by another ke12_dlytrim_1 at the same code and loads it as in the datapath: the next stage, the D input of a ke12_dff_1 with CLK held low, and 2 fF of tap wire (about 20 um of met1 and met2 for the run between rows and the branch to the sampler). One ngspice session runs the four codes. Figures are rise and fall delay in ps, then their mismatch in %, for T1 T0 = 00, 01, 10 and 11.
+The stage and switch devices share one strip on each side, so the stage and the switches of both weights are sized together (N_WIDTH and P_WIDTH in `src/cells/dlytrim.rs`). The trim inverters and capacitors keep their own 0.42 um strips. The widths stand at 0.555 um for the nfets and 1.10 um for the pfets (1.98 times), for these reasons:
+
+- A stronger stage narrows the gap between the tt and ss balance, because less of its delay comes from the fixed load of the sampler and the tap wire. Scaling the stage and switches by 1.3 to 1.4 cut the gap at code 0 from 13.6 to about 9.6 points.
+- The trim loads make rise slower with the code at tt and fall slower with the code at ss. Wider switches shield less of the capacitors behind them and flatten that slope, whereas larger capacitors steepen it, so the capacitors stay at the smallest device.
+- The ratio of 1.98 centres the remaining gap of about 14 points between the two corners. Both corners move by about 1.2 points for each 0.01 um of nfet width, so the sizing is held to 5 nm.
+
+The balance was first probed by scaling the widths in the extracted netlist of the 15-site cell, and then swept on the redrawn cell. Each point below is a scratch copy of the project with the two widths changed in the generator and the schematic, built with `keslice cells --gds build/gds --lef build/lef`, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dlytrim_balance` at both corners. Mismatch is given for codes 0 to 3, positive where the rise is slower. Point A was run in the worktree itself. In points E and I the schematic held 0.56 um while the layout held 0.555 and 0.565 um, and the figures come from the extracted layout. Point E was then drawn and rerun with a matching schematic, and gave the same figures.
+
+| point | nfet | pfet | tt mismatch (%) | ss mismatch (%) | tt code-0 delay (ps) | tt step, range (ps) | ss step, range (ps) |
+|---|---|---|---|---|---|---|---|
+| A | 0.550 | 1.10 | +2.74, +5.71, +6.30, +6.57 | -6.85, -6.30, -6.65, -7.57 | 49.2 | 7.04, 23.5 | 10.50, 35.5 |
+| B | 0.570 | 1.10 | +4.44, +7.84, +8.62, +9.10 | -5.32, -4.20, -4.32, -5.02 | 48.6 | 6.91, 23.1 | 10.29, 34.8 |
+| C | 0.600 | 1.15 | +5.15, +8.68, +9.51, +10.03 | -4.62, -3.24, -3.27, -3.91 | 47.3 | 6.68, 22.4 | 9.92, 33.7 |
+| D | 0.500 | 1.00 | +3.12, +6.30, +7.04, +7.48 | -9.02, -8.61, -9.03, -9.93 | 51.3 | 7.38, 24.4 | 11.16, 37.5 |
+| E | 0.555 | 1.10 | +3.17, +6.25, +6.89, +7.22 | -6.46, -5.76, -6.05, -6.91 | 49.1 | 7.01, 23.4 | 10.44, 35.3 |
+| F | 0.560 | 1.12 | +2.92, +5.93, +6.52, +6.80 | -6.65, -6.03, -6.35, -7.25 | 48.7 | 6.95, 23.2 | 10.35, 35.1 |
+| G | 0.550 | 1.08 | +3.43, +6.59, +7.27, +7.65 | -6.25, -5.49, -5.75, -6.56 | 49.4 | 7.07, 23.5 | 10.54, 35.6 |
+| H | 0.560 | 1.11 | +3.26, +6.36, +7.00, +7.32 | -6.36, -5.63, -5.91, -6.76 | 48.8 | 6.96, 23.2 | 10.37, 35.1 |
+| I | 0.565 | 1.12 | +3.34, +6.46, +7.10, +7.42 | -6.27, -5.51, -5.77, -6.62 | 48.6 | 6.92, 23.1 | 10.30, 34.9 |
+
+Point E is drawn, since its worst code is the lowest at the larger of the two corners (7.22% at tt and 6.91% at ss, both at code 3). The 8% aim holds at every code at both corners, and the own row dlytrim_delay_code0 holds the code-0 delay at tt to 50 ps.
+
+At ff (ff process, 1.95 V, -40 C, low res and cap, from `signoff sim` with that corner added to a copy of the configuration) the stage rises slower than it falls by 20.7, 25.5, 26.9 and 28.2% for codes 0 to 3, with a code-0 delay of 36.6 ps, a smallest step of 5.16 ps and a range of 17.0 ps. The wider nfets move ff further from balance than the 0.42 um stage, and no width of this topology holds all three corners, so ff is measured only.
+
+### Layout
+
+The cell is 15 sites wide. The load group (the trim inverters and the three capacitor gates) sits on the left, and the stage group (the weight 1 switch, the two weight 2 switch fingers and the three stage fingers) on the right, with one break site between them. Every row of the cell needs two strips, because each of the nfet and pfet graphs has four odd nodes (TB0, TB1, C0 and Y), so the eleven devices of a row take eleven gates, two strips and one break. Twelve sites would leave room for eight devices a row, and fourteen would need a stage of two fingers as wide as the switches, whose split gates then leave no room between the strips for a T and a TB contact on one gate. The cell therefore stays at 15 sites.
+
+The pins stand at T0 on site 3, track 4, T1 on site 9, track 4, Y on site 11, track 3 and A on site 12, track 5. Six li1 lines cross the middle at a pitch of 0.34 um from 0.97 um (C0 and Y, T1, T0, TB1, TB0, C1). The stage group's nfet contacts stay below the lowest line and its pfet contacts above the C1 line, so that the wider devices leave room for the lines. The middle stage finger joins its Y drains on li1, since no line crosses its column, and the other drains that face each other across the middle are joined on met1. The met1 drain joins on either side of T1 (columns 8 and 9) and to the right of A (column 12) narrow to 0.18 um and step away from the pin over its track, so that a met1 landing on the pin (an mcon with its m1.4 and m1.5 pad) keeps 0.14 um from them.
+
+### Balance
+
+`benches/dlytrim_balance.sp` drives the stage by another ke12_dlytrim_1 at the same code and loads it as in the datapath: the next stage, the D input of a ke12_dff_1 with CLK held low, and 2 fF of tap wire (about 20 um of met1 and met2 for the run between rows and the branch to the sampler). One ngspice session runs the four codes. Figures are rise and fall delay in ps, then their mismatch in %, for T1 T0 = 00, 01, 10 and 11, from `signoff sim signoff/ke12.toml dlytrim_balance` on the drawn cell with the drawn sampler.
 
 | run | 00 | 01 | 10 | 11 |
 |---|---|---|---|---|
-| `signoff sim` on the schematic, tt | 37.6, 37.8, 0.62 | 44.3, 44.0, 0.50 | 51.0, 50.6, 0.86 | 57.7, 57.7, 0.10 |
-| `signoff sim` on the schematic, ss | 53.9, 62.1, 14.2 | 62.7, 73.6, 16.0 | 71.6, 85.3, 17.5 | 80.5, 98.0, 19.6 |
-| `signoff sim` on the extracted cell, tt | 52.5, 52.3, 0.34 | 62.7, 60.7, 3.22 | 70.2, 67.6, 3.81 | 79.6, 76.4, 4.13 |
-| `signoff sim` on the extracted cell, ss | 76.1, 86.9, 13.2 | 89.5, 103.4, 14.4 | 99.3, 116.1, 15.6 | 111.7, 132.7, 17.1 |
-| `signoff run signoff/ke12.toml`, extracted cells with the extracted sampler, mismatch at tt | 0.55 | 3.15 | 3.58 | 3.83 |
-| the same, mismatch at ss | 12.9 | 14.3 | 15.6 | 17.2 |
+| schematic, tt | 35.7, 35.0, 2.05 | 41.9, 40.5, 3.42 | 48.2, 46.2, 4.13 | 54.4, 52.6, 3.37 |
+| extracted cell, tt | 49.8, 48.3, 3.17 | 59.1, 55.5, 6.25 | 66.6, 62.1, 6.89 | 75.0, 69.8, 7.22 |
+| extracted cell, ss | 70.2, 74.9, 6.46 | 82.8, 87.7, 5.76 | 92.8, 98.6, 6.05 | 104.2, 111.6, 6.91 |
+| extracted cell, ff | 40.4, 32.8, 20.7 | 48.0, 37.1, 25.5 | 54.1, 41.3, 26.9 | 61.2, 46.1, 28.2 |
 
-The `signoff sim` runs used a development configuration in which the sampler was the ke12_dff_1 schematic, before that cell was drawn. In the sign-off run the code-0 delay is 54.1 ps at tt and 84.1 ps at ss, the smallest step between codes 7.2 ps and 11.4 ps, and the range 25.6 ps and 40.8 ps (the bench prints them as delay_code0_ps, trim_step_min_ps and trim_range_ps, and the own rows dlytrim_trim_step and dlytrim_trim_range hold the last two).
+The code-0 delay is 49.1 ps at tt and 72.6 ps at ss, the smallest step 7.01 and 10.44 ps, and the range 23.4 and 35.3 ps. The 15-site cell before this sizing gave 54.4 ps at tt on its extracted netlist against 37.6 ps on its schematic in the same configuration, and the redrawn cell gives 49.1 against 35.4 ps, so the extracted penalty fell from 16.8 to 13.7 ps. The wiring capacitance of the cell fell only from 13.45 to 13.16 fF (2.44 to 2.35 fF on Y), so most of the penalty is the diffusion capacitance that the extraction adds and the schematic leaves out. The unused trim nodes float through their off switches, so they start near mid-rail in simulation.
 
-The balance aim of 10% holds at tt for every code and is missed at ss for every code, where the fall is slower. The extracted stage is also about 14 ps slower than the schematic, which is the met1 drain joins and the long li1 lines across the cell. Both are left to the ratio and balance study. The unused trim nodes float through their off switches, so they start near mid-rail in simulation.
+The sampler's balance depends on the stage's edges. With this stage `signoff sim signoff/ke12.toml dff_sampling` gives differences of +0.89, -0.68, -1.94 and -3.66 ps for codes 0 to 3 at tt (7.37% of the code-0 stage delay) and +11.28, +10.32, +9.31 and +8.36 ps at ss (15.5%). The flop was sized against the 0.42 um stage (10.5% at tt, 10.3% at ss), so dff_sampling_balance now misses at ss by 5.5 points and is left to a resizing of the flop.
 
 ## ke12_dff_1
 
