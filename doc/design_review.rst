@@ -32,7 +32,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
    * - R3
      - A quarter of the ke12_inv_1 threshold (0.221 V at tt, 0.207 V at ss) is looser than the logic check, which holds an output within 10% of a rail (0.18 V and 0.16 V). A 0.42 um pull-down against a 0.42 um load gave 0.193 V at tt, which met the margin and failed logic. The threshold and the low level also came from two benches, while a row bounds one printed figure.
      - serious
-     - One deck prints the threshold, the low level and the margin. The load is sized for 10% of VGND at ss as well (a 1 um pull-down gave 0.064 V at tt and 0.066 V at ss). ke12_pnor8en_1 is drawn with 0.99 um pull-downs against a 0.42 um load, 64.6 mV at tt and 66.7 mV at ss on the schematic. ``benches/pnor8en_levels.sp`` prints the threshold, the low level and the margin in one deck, and the margin row passes at tt (0.158 V) and ss (0.142 V).
+     - One deck prints the threshold, the low level and the margin. The load is sized for 10% of VGND at ss as well (a 1 um pull-down gave 0.064 V at tt and 0.066 V at ss). ke12_pnor8en_1 is drawn with 0.99 um pull-downs against a 0.42 um load, 64.6 mV at tt and 66.7 mV at ss on the schematic. ``benches/pnor8en_levels.sp`` prints the threshold, the low level and the margin in one deck, and the margin row passes at tt (0.158 V) and ss (0.142 V), and at 0.156 V and 0.140 V after ke12_inv_1's nfet was trimmed to 0.71 um.
      - Row pnor8en_low_margin at tt and ss, which passes, and the logic check, which passes at both corners. The wide-load fault widens the load to 1.31 um in the generator and the schematic, the smallest 0.01 um step at which the margin at tt goes negative (-0.0019 V), and sign-off's faults check shows the margin row catching it. The first floor plan of ke12_pnor8en_1 could not take a load wider than 0.59 um, so the cell was redrawn with the load on a strip of its own at the right end, which draws clean up to 1.40 um.
    * - R4
      - Loading the combined models took 7.6 to 9.2 s per ngspice session, against about 0.1 s for one transient. With a session per table point and edge, both corners needed about 5,700 sessions, 101 min on 8 cores and 405 min on 2.
@@ -63,7 +63,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - An nfet gate capacitor alone loads a falling output more than a rising one. With code 3 equal to the fixed load, the fall to rise ratio moved by 1.27 between codes 0 and 3, about 12% at each end.
      - moderate
      - Each trim load is a complementary switch into an nfet capacitor paired with an equal pfet capacitor, and the four-code bench is run on the schematic before the layout is drawn. Built in ke12_dlytrim_1, and the bench was run on the schematic first.
-     - Rows dlytrim_balance_code0 to dlytrim_balance_code3 at tt and ss. On the extracted cell they pass at tt (0.55 to 3.8%) and fail at ss (12.9 to 17.2%, fall slower), so they are listed misses (``ke12:spec:dlytrim_balance_code0`` to ``code3``, ``plan:study:dlytrim_balance``).
+     - Rows dlytrim_balance_code0 to dlytrim_balance_code3 at tt and ss. After the ratio and balance sizing (R12) they pass at both corners on the extracted cell (at most 7.20% at tt and 6.94% at ss).
    * - R10
      - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
      - not graded
@@ -90,7 +90,7 @@ A second pass over the plan found four more cases. Each entry gives the rule tha
    * - S2
      - A delay stage whose trim has no effect, or acts in reverse, passes every row. All four balance rows even pass more easily with small loads.
      - The stage delay at code 0 and the trim step are stated. Own rows from the balance bench bound the smallest delay increase from one code to the next (positive, so a reversed trim fails) and the total trim range, at each corner.
-     - Rows dlytrim_trim_step (at least 3 ps) and dlytrim_trim_range (at least 15 ps) are in ``signoff/ke12.toml`` and pass (7.2 and 25.6 ps at tt, 11.4 and 40.8 ps at ss). The code-0 delay is stated in the cell notes (54.1 ps at tt, 84.1 ps at ss) but no row holds it yet (``plan:review:S2``).
+     - Rows dlytrim_trim_step (at least 3 ps) and dlytrim_trim_range (at least 15 ps) are in ``signoff/ke12.toml`` and pass (7.2 and 25.6 ps at tt, 11.4 and 40.8 ps at ss). After the ratio and balance sizing the code-0 delay is stated in the cell notes, and the own row dlytrim_delay_code0 holds it at tt to 50 ps, the figure that the sizing reached. The last ``signoff run signoff/ke12.toml`` gave 49.0 ps at code 0 at tt (72.5 ps at ss), a smallest step of 7.0 and 10.4 ps and a range of 23.4 and 35.3 ps.
    * - S3
      - The high and low times of START are not stated. A short START pulse gives HIT low together with a code, and a short gap between measurements gives B = 15 instead of 4.
      - START stays high until STOP has sampled, and was low before that for at least the whole line delay at the slowest code and corner. The code bench runs at both limits.
@@ -149,16 +149,16 @@ A third pass read the plan and the next four work items against the cells as bui
      - Test
    * - R11
      - The sampling bench ramped D and CLK in 50 ps. In place a code-0 tap moves in about 68 ps, and ke12_inv_4 driving 18 CLK pins and the STOP wire gives about 90 ps at ss, and with those edges the difference of the instants moved from -2.8 to +1.9 ps at tt and from +14.5 to +22.0 ps at ss.
-     - ``benches/dff_sampling.sp`` takes D from a ke12_dlytrim_1 stage at each trim code, driven and loaded as in dlytrim_balance, and CLK from a ramp of the STOP driver's slew (90 ps at ss, 55 ps at tt). It prints the signed difference at each code, and the row takes the worst code over the code-0 stage delay. CLK goes through ke12_inv_1 and ke12_inv_4 once ke12_inv_4 exists (``plan:review:R11``).
-     - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. In ``signoff run signoff/ke12.toml`` on the redrawn flop the row reads 10.48% at tt and 10.28% at ss, a listed miss (``ke12:spec:dff_sampling_balance``), and ``doc/cells.md`` gives the sizing sweep.
+     - ``benches/dff_sampling.sp`` takes D from a ke12_dlytrim_1 stage at each trim code, driven and loaded as in dlytrim_balance. CLK first came from a ramp of the STOP driver's slew (90 ps at ss, 55 ps at tt), and now from STOP through ke12_inv_1 and ke12_inv_4 loaded as the STOP line. It prints the signed difference at each code, and the row takes the worst code over the code-0 stage delay.
+     - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. In ``signoff run signoff/ke12.toml`` on the flop as sized for that bench the row reads 10.15% at tt and 10.17% at ss, a listed miss (``ke12:spec:dff_sampling_balance``), and ``doc/cells.md`` gives both sizing sweeps.
    * - R12
      - No sizing holds the stage's balance over tt, ss and ff: the worst code is 3.8% at tt, 17.2% at ss (fall slower) and 23.5% at ff_n40C_1v95 (rise slower).
-     - The balance is held at tt and ss and measured at ff. Not built yet (``plan:study:dlytrim_balance``).
-     - The balance rows at tt and ss, and the ff figure in the cell notes. Not built yet.
+     - The balance is held at tt and ss and measured at ff. ke12_dlytrim_1's stage and switch strips were widened to 0.555 and 1.10 um (1.98 times), which centres the gap between tt and ss, and the cell was redrawn for them (``doc/cells.md`` gives the sweep).
+     - Rows dlytrim_balance_code0 to code3 in ``signoff run signoff/ke12.toml``: at most 7.20% at tt and 6.94% at ss. At ff_n40C_1v95 ``signoff sim`` on a copy of the configuration with that corner gave 20.7 to 28.2% (rise slower), recorded in the cell notes for the datapath's stretch row.
    * - R13
      - The sampling bench timed a stage with an unloaded input (49.8 ps at tt), while dlytrim_balance gives 54.1 ps for the same stage in place.
      - The sampling bench builds the same line as dlytrim_balance and times the stage with CLK held low, as there.
-     - The same run gives the stage 54.9 ps at code 0 and tt in ``dff_sampling`` and the same stage in ``dlytrim_balance``, whose line and loads are the same.
+     - The same run gives the code-0 stage 49.5 ps at tt in ``dff_sampling`` and 49.0 ps in ``dlytrim_balance``, whose line and loads are the same. The 1% between them is the two benches' time steps (2 ps against 1 ps).
    * - R14
      - The flop's clock-to-Q target came from a deck with a 50 ps rail-to-rail clock ramp, while the kit's figure (333 and 322 ps) is at a 0.05 ns 20 to 80% transition.
      - Both figures are read from the Liberty tables at 0.05 ns and 5 fF by ``scripts/compare_kit.py``.

@@ -58,19 +58,19 @@ MACRO ke12_inv_1
         USE SIGNAL ;
         PORT
             LAYER li1 ;
-                RECT 0.835 0.265 1.005 0.935 ;
-                RECT 0.835 0.765 1.235 0.935 ;
+                RECT 0.835 0.295 1.005 0.965 ;
+                RECT 0.835 0.795 1.235 0.965 ;
                 RECT 0.835 2.12 1.005 3.81 ;
                 RECT 0.835 2.12 1.235 2.29 ;
-                RECT 1.065 0.765 1.235 2.29 ;
+                RECT 1.065 0.795 1.235 2.29 ;
         END
     END Y
     OBS
         LAYER li1 ;
             RECT 0 -0.085 1.38 0.085 ;
             RECT 0 3.995 1.38 4.165 ;
-            RECT 0.375 0 0.545 0.935 ;
-            RECT 0.375 0.265 0.545 0.935 ;
+            RECT 0.375 0 0.545 0.965 ;
+            RECT 0.375 0.295 0.545 0.965 ;
             RECT 0.375 2.12 0.545 3.81 ;
             RECT 0.375 2.12 0.545 4.08 ;
     END

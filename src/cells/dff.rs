@@ -9,10 +9,10 @@ pub const SITES: i32 = 19;
 // Every device of a strip takes the strip's width. At one-site pitch a step in the diffusion
 // cannot keep poly.7 from the wider gate and poly.4 from the next one, so widths change only
 // between strips.
-pub const N_CLOCK: i32 = 700; // CLK inverter and CKP buffer
-pub const P_CLOCK: i32 = 640;
+pub const N_CLOCK: i32 = 730; // CLK inverter and CKP buffer
+pub const P_CLOCK: i32 = 760;
 pub const N_LATCH: i32 = 520; // D inverter, both latches, MB and SB inverters
-pub const P_LATCH: i32 = 660;
+pub const P_LATCH: i32 = 640;
 pub const N_OUTPUT: i32 = 650; // Q inverter and Q_N inverter
 pub const P_OUTPUT: i32 = 1000;
 

@@ -2,7 +2,7 @@
 
 keslice generates ke12, a 12-track standard-cell library for SKY130, and draws from it a 16-slice time-to-digital converter as a pitch-matched, bit-sliced datapath. The cells are drawn by Rust generators from one row template, with schematics written apart from the layout, and are signed off by the machine's `signoff` command. The same TDC RTL is also placed and routed by OpenROAD on ke12 and on sky130_fd_sc_hd, and the three builds are extracted and measured by the same testbenches for comparison.
 
-At present the package builds the row template, the tech table, the five central cells (ke12_inv_1, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1 and ke12_pnor8en_1) and ke12_tap_1 with their GDS, LEF, schematics and Verilog models, Liberty at tt and ss for the five logic cells, and the benches that the specification names for them. Everything else in the design is listed as not built yet in `signoff/pending`.
+At present the package builds the row template, the tech table, seven logic cells (ke12_inv_1, ke12_inv_4, ke12_buf_2, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1 and ke12_pnor8en_1) and ke12_tap_1 with their GDS, LEF, schematics and Verilog models, Liberty at tt and ss for the logic cells, and the benches that the specification names for them. Everything else in the design is listed as not built yet in `signoff/pending`.
 
 ## Commands
 
@@ -20,7 +20,7 @@ At present the package builds the row template, the tech table, the five central
 | `scripts/study NAME` | runs a device-level deck of `benches/` at tt (on_current, pseudo_nmos_sweep) |
 | `scripts/lef_read.py LEF ...` | reads the kit's technology LEF and the given LEF in OpenROAD and fails on any warning or error of its reader |
 | `scripts/pin_access.py LEF ...` | places every row cell of the given LEF upright and flipped between neighbours and fails where OpenROAD's `pin_access` finds no access point on a signal pin |
-| `scripts/compare_kit.py` | prints ke12_dff_1 beside the kit's dfxbp_1 from the committed Liberty and the kit's, at 0.05 ns transitions and 5 fF |
+| `scripts/compare_kit.py [--cells]` | prints ke12_dff_1 beside the kit's dfxbp_1, or with `--cells` every ke12 cell beside the kit's nearest, from the committed Liberty and the kit's, at 0.05 ns transitions and 5 fF |
 | `scripts/reference_compare.py NAME OUT` | prints a device study's output beside the reference document's table in `tests/fixtures`, and fails on an unparsed or missing figure |
 | `make fixtures` | copies the reference documents' tables into `tests/fixtures` with `scripts/reference_fixtures.py`; CI reads only the committed copies |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
@@ -53,9 +53,9 @@ CI prints the file last. No release is cut while it holds a row.
 |---|---|---|
 | `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, tap resistance, and later the slice model, datapath and report) | all but the slice model, datapath and report |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
-| `cells/` | schematics and Verilog models | six cells |
-| `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and six cells |
-| `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | five logic cells |
+| `cells/` | schematics and Verilog models | eight cells |
+| `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and eight cells |
+| `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | seven logic cells |
 | `solver/` | `solve.py`, its requirements and its tests | not yet |
 | `benches/` | ngspice testbenches and the static-power bench | `dlytrim_balance.sp`, `dff_sampling.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
 | `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks and the comparison with the kit | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py` |

@@ -12,7 +12,7 @@ Sizes below are drawn widths with L = 0.15 um. Areas are the drawn outline, as `
 | ke12_inv_4 | three fingers: nfets 0.76, pfets 1.82 | 5 | 9.384 | sky130_fd_sc_hd__inv_4 | 6.256 | 1.50 |
 | ke12_buf_2 | input inverter: nfet 0.65, pfet 1.69; output inverter, two fingers: nfets 0.65, pfets 1.69 | 5 | 9.384 | sky130_fd_sc_hd__buf_2 | 5.005 | 1.87 |
 | ke12_nor2b_1 | B_N inverter: nfet 0.65, pfet 1.26; NOR: nfets 0.65 (A, BI), series pfets 1.26 | 5 | 9.384 | sky130_fd_sc_hd__nor2b_1 | 6.256 | 1.50 |
-| ke12_dff_1 | clock inverter and buffer: nfets 0.70, pfets 0.64; D inverter, transmission gates, feedback clocked inverters, MB and SB inverters: nfets 0.52, pfets 0.66; Q inverter and Q_N inverter (from Q): nfets 0.65, pfets 1.00 | 19 | 35.659 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 1.50 |
+| ke12_dff_1 | clock inverter and buffer: nfets 0.73, pfets 0.76; D inverter, transmission gates, feedback clocked inverters, MB and SB inverters: nfets 0.52, pfets 0.64; Q inverter and Q_N inverter (from Q): nfets 0.65, pfets 1.00 | 19 | 35.659 | sky130_fd_sc_hd__dfxbp_1 | 23.773 | 1.50 |
 | ke12_dlytrim_1 | stage: 3 nfets 0.555, 3 pfets 1.10; trim inverters: nfet 0.42, pfet 0.42; weight 1: switch nfet 0.555 and pfet 1.10, capacitors nfet 0.42 and pfet 0.42; weight 2: two of weight 1 | 15 | 28.152 | sky130_fd_sc_hd__inv_2 (no kit cell has a trimmed delay) | 3.754 | 7.50 |
 | ke12_pnor8en_1 | pull-downs A0 to A7 and clamp: nfets 0.99; load pfet 0.42; EN inverter: nfet 0.99, pfet 0.42 | 13 | 24.398 | sky130_fd_sc_hd__nor4b_1 (no kit cell has eight inputs) | 8.758 | 2.79 |
 | ke12_tap_1 | none; one substrate tap and one nwell tap, two licons each | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 | 1.50 |
@@ -26,9 +26,9 @@ The first pfet to nfet width ratio of the inverting cells comes from the on-curr
 | ke12_inv_1 | 0.65, 1.68 (2.58) | 0.71, 1.68 (2.37) | at 0.65 the rise and fall at 0.05 ns and 5 fF were equal at tt and the fall 13.6% slower at ss; 0.70 gave +5.5% and -7.9%, 0.75 gave +10.1% and -2.9% (rise less fall over the mean, from `keslice char` of the extracted cell on scratch copies), and 0.71 splits the two corners |
 | ke12_inv_4 | 0.70, 1.82 per finger (2.6) | 0.76, 1.82 (2.39) | at 0.70 the fall lagged by 14.3% at ss; 0.76 leaves the rise 7.2% slower at tt and the fall 6.9% slower at ss |
 | ke12_buf_2 | 0.65, 1.69 (2.6) | unchanged | the fall is 6.0% slower at tt and 3.8% at ss |
-| ke12_dlytrim_1 | 0.42, 1.08 (2.58) | DLYTRIM_WIDTHS | DLYTRIM_WHY |
+| ke12_dlytrim_1 | 0.42, 1.08 (2.58) | stage and switches 0.555, 1.10 (1.98); trim inverters and capacitors 0.42 | 2.58 fell 7 to 10% slower than it rose on the schematic at tt, 2.14 balanced the extracted stage at tt and fell 13 to 18% slower at ss, and wider stage and switch strips at 1.98 centre the two corners (see below) |
 
-ke12_inv_1 is 1.5 times the kit's inv_1 in area and faster at 0.05 ns and 5 fF: 46 and 44 ps against 63 and 45 ps at tt. The table of every cell against the kit, with the run that made it, is at the end of this note.
+ke12_inv_1 is 1.5 times the kit's inv_1 in area and faster at 0.05 ns and 5 fF: 46 and 43 ps against 63 and 45 ps at tt. The table of every cell against the kit, with the run that made it, is at the end of this note.
 
 ke12_nor2b_1 is Y = !A & B_N, drawn as an inverter on B_N (net BI) and a NOR of A and BI. Its gates run A, BI, B_N from left to right, so the pfet chain VPWR, BI, A, Y needs no contact on its middle node and BI rises on the right edge of the cell.
 
@@ -95,14 +95,15 @@ ke12_buf_2 is faster than the kit's buf_2 on both edges at both corners. ke12_in
 
 ke12_pnor8en_1 is a pseudo-NMOS ROM column, Y = EN & !(A0 | ... | A7). Its load is a pfet_01v8 whose gate is ENB, the inverse of EN made inside the cell, and an nfet clamp on ENB holds Y low while EN is low. The low level with EN and one input high is set by the ratio of the load to one pull-down, so the load is drawn at 0.42 um against 0.99 um pull-downs, about six times weaker in on-current (6.2 at tt, 5.8 at ss).
 
-The figures below come from the schematic sizing run in ngspice before layout, one copy of the cell per input held high, at the two locked corners. Its decks were working files and are not kept. `benches/pnor8en_levels.sp` now measures the threshold of ke12_inv_1 (the input at which Y equals A on a DC sweep), the highest low level and the margin in one deck on the extracted cells, and `signoff sim signoff/ke12.toml pnor8en_levels` gave the same threshold, low level and margin to the digit shown (0.889 V, 64.6 mV and 0.158 V at tt, 0.834 V, 66.7 mV and 0.142 V at ss), because the extraction holds capacitance only. `tests/char.rs` holds the extracted low level and current to a hand calculation from the 2 um point of "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio", scaled to a 0.99 um pull-down in its linear region: 60.6 mV and 75.7 uA estimated against 64.6 mV and 75.1 uA simulated.
+The figures below come from the schematic sizing run in ngspice before layout, one copy of the cell per input held high, at the two locked corners. Its decks were working files and are not kept. `benches/pnor8en_levels.sp` now measures the threshold of ke12_inv_1 (the input at which Y equals A on a DC sweep), the highest low level and the margin in one deck on the extracted cells, and `signoff sim signoff/ke12.toml pnor8en_levels` gave the same threshold, low level and margin to the digit shown (0.889 V, 64.6 mV and 0.158 V at tt, 0.834 V, 66.7 mV and 0.142 V at ss), because the extraction holds capacitance only. After ke12_inv_1's nfet was trimmed to 0.71 um, `signoff run signoff/ke12.toml` gave a threshold of 0.883 V and a margin of 0.156 V at tt, and 0.828 V and 0.140 V at ss. `tests/char.rs` holds the extracted low level and current to a hand calculation from the 2 um point of "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio", scaled to a 0.99 um pull-down in its linear region: 60.6 mV and 75.7 uA estimated against 64.6 mV and 75.1 uA simulated.
 
 | figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
 |---|---|---|
 | highest low level over A0 to A7 | 64.6 mV | 66.7 mV |
 | 10% of VDD | 180 mV | 160 mV |
-| ke12_inv_1 switching threshold | 0.889 V | 0.834 V |
+| ke12_inv_1 switching threshold (0.65 um nfet) | 0.889 V | 0.834 V |
 | margin (a quarter of the threshold less the low level) | 0.158 V | 0.142 V |
+| threshold and margin with the 0.71 um nfet (`signoff run signoff/ke12.toml`) | 0.883 V, 0.156 V | 0.828 V, 0.140 V |
 | supply current and power, EN and one input high | 75.1 uA, 135 uW | 47.3 uA, 75.7 uW |
 | supply current, EN high and every input low | 33 pA | 157 pA |
 | Y rise, 20% to 80%, into 10 fF after the last high input falls | 263 ps | 367 ps |
@@ -164,7 +165,7 @@ The pins stand at T0 on site 3, track 4, T1 on site 9, track 4, Y on site 11, tr
 
 The code-0 delay is 49.1 ps at tt and 72.6 ps at ss, the smallest step 7.01 and 10.44 ps, and the range 23.4 and 35.3 ps. The 15-site cell before this sizing gave 54.4 ps at tt on its extracted netlist against 37.6 ps on its schematic in the same configuration, and the redrawn cell gives 49.1 against 35.4 ps, so the extracted penalty fell from 16.8 to 13.7 ps. The wiring capacitance of the cell fell only from 13.45 to 13.16 fF (2.44 to 2.35 fF on Y), so most of the penalty is the diffusion capacitance that the extraction adds and the schematic leaves out. The unused trim nodes float through their off switches, so they start near mid-rail in simulation.
 
-The sampler's balance depends on the stage's edges. With this stage `signoff sim signoff/ke12.toml dff_sampling` gives differences of +0.89, -0.68, -1.94 and -3.66 ps for codes 0 to 3 at tt (7.37% of the code-0 stage delay) and +11.28, +10.32, +9.31 and +8.36 ps at ss (15.5%). The flop was sized against the 0.42 um stage (10.5% at tt, 10.3% at ss), so dff_sampling_balance now misses at ss by 5.5 points and is left to a resizing of the flop.
+The sampler's balance depends on the stage's edges. With the stated clock ramp of the first flop sweep, this stage gave differences of +0.89, -0.68, -1.94 and -3.66 ps for codes 0 to 3 at tt (7.37% of the code-0 stage delay) and +11.28, +10.32, +9.31 and +8.36 ps at ss (15.5%), against 10.5% and 10.3% with the 0.42 um stage. The flop was then sized again with this stage and CLK through ke12_inv_1 and ke12_inv_4 (see ke12_dff_1).
 
 ## ke12_dff_1
 
@@ -176,13 +177,15 @@ The cell is 19 sites wide (35.659 um2, the kit's dfxbp_1 times the 1.5 of the ro
 
 The clocks run on li1, CKN on a track just above the nfet drain straps and CKP just below the pfet straps, so each clock pad reaches its track on its own gate. In each latch the CKP halves of the transmission gate and the clocked inverter are one Z of poly, joined by a bar between the two gates, and the CKN halves take their own contacts. Because the tracks cross every column, the nfet and pfet drains of CKP, DN, MA, MB, SA and SB are joined by met1 risers, and MA, MB, SA and SB reach their gates over short met1 runs. CKN, Q and Q_N climb on li1 in columns with no gate beside them. No met1 stands within 0.69 um of a pin.
 
-The extracted wiring is 15.93 fF (`signoff run signoff/ke12.toml`, figure ke12_dff_1.wiring_fF), against 21.1 fF for the 27-site layout and 13.38 fF for the kit's dfxbp_1 extracted by `signoff extract signoff/ke12.toml sky130_fd_sc_hd__dfxbp_1`. By net, summing the extracted capacitors on each, CKN carries 3.03 fF, CKP 2.55 fF, SA 1.46 fF and SB 1.81 fF, so the goals of 5 fF on the two clocks and 1.2 fF each on SA and SB are missed as well. About 4.9 fF lies between supply nets and is set by the cell's area, and about 5 fF is field poly, most of it in gates that cross the 2.4 um between the strips. Each drain net also needs a riser of about 3 um. The wiring goal stands on the pending list.
+The extracted wiring is 15.91 fF (`signoff run signoff/ke12.toml`, figure ke12_dff_1.wiring_fF), against 21.1 fF for the 27-site layout and 13.38 fF for the kit's dfxbp_1 extracted by `signoff extract signoff/ke12.toml sky130_fd_sc_hd__dfxbp_1`. By net, summing the extracted capacitors on each, CKN carries 3.01 fF, CKP 2.56 fF, SA 1.46 fF and SB 1.81 fF, so the goals of 5 fF on the two clocks and 1.2 fF each on SA and SB are missed as well. About 4.9 fF lies between supply nets and is set by the cell's area, and about 5 fF is field poly, most of it in gates that cross the 2.4 um between the strips. Each drain net also needs a riser of about 3 um. The wiring goal stands on the pending list.
 
 ### Sampling balance
 
-`benches/dff_sampling.sp` measures the instants with the datapath's edges. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK is a ramp of the STOP driver's 20 to 80% slew, which the review put at about 90 ps for ke12_inv_4 into the 48 fF of the STOP line at ss. At tt we take 55 ps, the same figure scaled by the kit's inv_4 (mean of rise and fall transition into 48 fF at a 0.05 to 0.08 ns input, 98 ps at tt against 162 ps at ss). Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with CLK held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
+`benches/dff_sampling.sp` measures the instants with the datapath's edges. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.51 fF (the typical Liberty's figure) and 9 fF of wire, about 18 CLK pins and 48 fF in all. Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
 
-The flop was sized on its extracted netlist at tt and ss together. Each point below is a scratch copy of the project with the four widths changed in the generator and the schematic, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dff_sampling` at both corners. Differences are the rising-D instant less the falling-D instant, and the percentages are the worst code over the code-0 stage delay (54.8 to 55.1 ps at tt, 84.2 to 84.6 ps at ss). N_OUTPUT and P_OUTPUT stayed at 0.65 and 1.00 um.
+The flop was sized on its extracted netlist at tt and ss together, twice. Each point below is a scratch copy of the project with the four widths changed in the generator and the schematic, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dff_sampling` at both corners. Differences are the rising-D instant less the falling-D instant, and the percentages are the worst code over the code-0 stage delay. N_OUTPUT and P_OUTPUT stayed at 0.65 and 1.00 um.
+
+The first sweep was run before ke12_inv_4 existed and before the stage's resizing, with CLK a stated ramp of the STOP driver's slew (90 ps from 20 to 80% at ss, and 55 ps at tt, the ss figure scaled by the kit's inv_4 ratio of tt to ss slew into 48 fF) and the 0.42 um stage (code-0 delay 54.8 to 55.1 ps at tt, 84.2 to 84.6 ps at ss).
 
 | point | N_CLOCK | P_CLOCK | N_LATCH | P_LATCH | tt, codes 0 to 3 (ps) | tt worst (%) | ss, codes 0 to 3 (ps) | ss worst (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -205,9 +208,24 @@ The flop was sized on its extracted netlist at tt and ss together. Each point be
 | U | 0.680 | 0.620 | 0.520 | 0.650 | +0.6, -1.8, -3.4, -5.8 | 10.5 | +8.7, +7.0, +6.2, +5.1 | 10.3 |
 | W | 0.680 | 0.640 | 0.500 | 0.640 | +0.0, -2.4, -3.8, -6.1 | 11.2 | +8.3, +7.0, +6.4, +5.3 | 9.8 |
 
-Widening the latch pfets moves the difference up and widening the clock nfets moves it down, and every width moves it about twice as far at ss as at tt. The tt difference also spreads by about 6 ps over the four codes, because the tap's edges slow with the code, and no width of this topology narrows that spread. The best points (P, S, T, U) therefore leave about 10.3 to 10.8% at one corner or the other. Point S (N_CLOCK 0.70, P_CLOCK 0.64, N_LATCH 0.52, P_LATCH 0.66 um) is drawn, because it gives the smallest larger share. The 8% aim is not met, and the row misses 10% by half a point at both corners. Separate widths for the D inverter and the master switch would need a fourth strip and a break site, which the 19-site budget does not hold.
+Widening the latch pfets moves the difference up and widening the clock nfets moves it down, and every width moves it about twice as far at ss as at tt. The tt difference also spreads by about 6 ps over the four codes, because the tap's edges slow with the code, and no width of this topology narrows that spread. The best points of that sweep (P, S, T, U) left about 10.3 to 10.8% at one corner or the other.
 
-The drawn point S gives, in `signoff run signoff/ke12.toml` on the extracted cell, a worst difference of 5.8 ps at tt (code 3) and 8.7 ps at ss (code 0), 10.48% and 10.28% of the code-0 stage delays of 54.9 and 84.4 ps. The row misses at both corners and stands on the pending list.
+The second sweep has CLK through ke12_inv_1 and ke12_inv_4 and the resized stage (code-0 delay 49.5 to 49.6 ps at tt, 72.7 to 72.9 ps at ss). The sharper clock edge moved every point up by about 7 ps at tt and 12 ps at ss, and the faster stage shrank the allowance of a tenth to about 5 and 7 ps.
+
+| point | N_CLOCK | P_CLOCK | N_LATCH | P_LATCH | tt, codes 0 to 3 (ps) | tt worst (%) | ss, codes 0 to 3 (ps) | ss worst (%) |
+|---|---|---|---|---|---|---|---|---|
+| Y1 | 0.700 | 0.640 | 0.520 | 0.660 | +7.5, +6.2, +4.4, +2.8 | 15.1 | +20.3, +19.6, +18.4, +17.8 | 27.9 |
+| Y2 | 0.730 | 0.640 | 0.560 | 0.640 | +0.5, -1.3, -2.8, -4.7 | 9.4 | +9.4, +7.9, +6.7, +5.4 | 12.8 |
+| Y3 | 0.730 | 0.800 | 0.520 | 0.640 | -1.2, -3.7, -4.8, -6.1 | 12.3 | +5.6, +4.7, +3.4, +2.1 | 7.6 |
+| Y4 | 0.730 | 0.640 | 0.520 | 0.620 | +1.9, -0.5, -1.9, -3.9 | 7.8 | +10.2, +9.3, +8.2, +6.9 | 14.0 |
+| Z1 | 0.730 | 0.800 | 0.520 | 0.650 | +0.2, -1.7, -3.2, -4.8 | 9.7 | +7.7, +6.9, +5.8, +4.6 | 10.6 |
+| Z3 | 0.730 | 0.720 | 0.520 | 0.640 | +1.4, -1.1, -2.3, -4.3 | 8.6 | +9.6, +8.7, +7.5, +6.1 | 13.2 |
+| Z4 | 0.730 | 0.760 | 0.520 | 0.640 | +0.1, -2.4, -3.6, -5.0 | 10.2 | +7.4, +6.5, +5.4, +4.0 | 10.2 |
+| Z5 | 0.730 | 0.740 | 0.520 | 0.640 | +0.8, -1.3, -3.0, -4.3 | 8.6 | +8.7, +7.5, +6.5, +5.2 | 12.0 |
+
+Point Z4 (N_CLOCK 0.73, P_CLOCK 0.76, N_LATCH 0.52, P_LATCH 0.64 um) is drawn, because it gives the smallest larger share, 10.2% at both corners. N_CLOCK stands at the largest width that keeps the latch poly contacts in place. The 8% aim is not met, and the row misses 10% by about 0.2 points at both corners. Separate widths for the D inverter and the master switch would need a fourth strip and a break site, which the 19-site budget does not hold.
+
+The drawn point Z4 gives, in `signoff run signoff/ke12.toml` on the extracted cell, differences of +0.1, -2.4, -3.6 and -5.0 ps for codes 0 to 3 at tt and +7.4, +6.5, +5.4 and +4.0 ps at ss, so the worst codes are 10.15% of the 49.5 ps stage at tt and 10.17% of the 72.7 ps stage at ss. The row misses at both corners and stands on the pending list.
 
 ### Against the kit
 
@@ -216,18 +234,18 @@ The table is printed by `python3 scripts/compare_kit.py` from the committed Libe
 | figure | ke12_dff_1, tt_025C_1v80 | dfxbp_1, tt_025C_1v80 | ke12_dff_1, ss_100C_1v60 | dfxbp_1, ss_100C_1v60 |
 |---|---|---|---|---|
 | area (um2) | 35.659 | 23.773 | 35.659 | 23.773 |
-| clock to Q rising (ps) | 277.2 | 331.5 | 403.4 | 668.7 |
-| clock to Q falling (ps) | 315.2 | 320.6 | 468.0 | 614.8 |
-| setup, D rising (ps) | 51.2 | 56.9 | 83.7 | 128.4 |
-| setup, D falling (ps) | 57.6 | 111.5 | 81.4 | 266.0 |
-| hold, D rising (ps) | -41.7 | -32.7 | -66.3 | -70.5 |
-| hold, D falling (ps) | -33.0 | -50.6 | -40.7 | -98.7 |
-| least CLK high pulse (ps) | 167.7 | 229.0 | 171.9 | 450.7 |
-| least CLK low pulse (ps) | 202.0 | 258.3 | 272.2 | 514.0 |
-| energy of a cycle with Q held (fJ) | 49.3 | 39.8 | 39.4 | 31.4 |
-| energy of a cycle with D and Q toggling, mean of both senses (fJ) | 114.4 | 73.9 | 92.3 | 53.2 |
+| clock to Q rising (ps) | 277.9 | 331.5 | 405.4 | 668.7 |
+| clock to Q falling (ps) | 305.1 | 320.6 | 451.9 | 614.8 |
+| setup, D rising (ps) | 51.4 | 56.9 | 84.0 | 128.4 |
+| setup, D falling (ps) | 66.0 | 111.5 | 96.3 | 266.0 |
+| hold, D rising (ps) | -41.2 | -32.7 | -65.7 | -70.5 |
+| hold, D falling (ps) | -39.5 | -50.6 | -50.8 | -98.7 |
+| least CLK high pulse (ps) | 167.7 | 229.0 | 176.5 | 450.7 |
+| least CLK low pulse (ps) | 190.3 | 258.3 | 256.0 | 514.0 |
+| energy of a cycle with Q held (fJ) | 50.6 | 39.8 | 40.3 | 31.4 |
+| energy of a cycle with D and Q toggling, mean of both senses (fJ) | 115.1 | 73.9 | 93.3 | 53.2 |
 
-The redrawn flop is 1.5 times the kit's area, as the row heights allow, and is faster from clock to Q at both corners (277 and 315 ps at tt against 332 and 321 ps). Its sampling instants lie within 6.4 ps of each other at this transition, where the kit's differ by 54.6 ps at tt and 137.6 ps at ss. It costs more energy: 49 fJ a cycle with Q held against 40 fJ, and 114 fJ with Q toggling against 74 fJ.
+The redrawn flop is 1.5 times the kit's area, as the row heights allow, and is faster from clock to Q at both corners (278 and 305 ps at tt against 332 and 321 ps). Its setup times for a rising and a falling D lie 14.6 ps apart at this transition, where the kit's lie 54.6 ps apart at tt and 137.6 ps at ss. It costs more energy: 51 fJ a cycle with Q held against 40 fJ, and 115 fJ with Q toggling against 74 fJ.
 
 ## ke12_tap_1
 
@@ -245,6 +263,36 @@ The figures below are from `./target/release/keslice taps build/gds/ke12_tap_1.g
 We hold each path under a tenth of its own well's resistance over the 15 um latch-up distance (LU.2 and LU.3), because the tap and not its contacts must set the well potential. The nwell is 2.47 um tall in each row and shared by two rows, which at 950 ohm per square gives about 2.9 kohm over 15 um. The substrate between two nwells is 3.6 um wide at 4400 ohm per square, about 18 kohm. The rows are `tap_vpwr_nwell` and `tap_vgnd_substrate` in `signoff/ke12.toml`. The licons dominate the substrate path, since a p+ contact is 585 ohm against 185 ohm on n+.
 
 `signoff run signoff/ke12.toml --only spec -v` does not judge the two rows yet. It runs the command at both corners despite `no_corners` and refuses its figures, because the command never reads `$SIGNOFF_NETLIST`.
+
+## Every cell against the kit
+
+The tables are printed by `python3 scripts/compare_kit.py --cells` from the committed Liberty files and the kit's sky130_fd_sc_hd Liberty files of the same corners, each at a 0.05 ns input transition (20 to 80%) and a load of 5 fF, interpolated between table points. Each cell is set beside the kit's nearest (sky130_fd_sc_hd__inv_2 for ke12_dlytrim_1, since the kit has no trimmed stage, and sky130_fd_sc_hd__nor4b_1 for ke12_pnor8en_1, since it has no eight-input gate). Figures are ours, then the kit's. The delay of ke12_dlytrim_1 is its unconditional arc, the slowest trim code, and energy is the mean of the rise and fall internal energy of the arc.
+
+At tt_025C_1v80:
+
+| ke12 cell | kit cell | arc | area (um2) | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| ke12_inv_1 | inv_1 | A to Y | 5.630 / 3.754 | 46.2 / 63.4 | 43.3 / 44.8 | 36.9 / 51.8 | 29.4 / 30.6 | 4.0 / 2.8 |
+| ke12_inv_4 | inv_4 | A to Y | 9.384 / 6.256 | 31.0 / 45.7 | 29.1 / 27.3 | 22.7 / 25.8 | 17.7 / 16.5 | 9.8 / 8.0 |
+| ke12_buf_2 | buf_2 | A to X | 9.384 / 5.005 | 79.5 / 101.3 | 84.3 / 123.0 | 23.9 / 37.4 | 22.5 / 29.4 | 21.0 / 13.2 |
+| ke12_nor2b_1 | nor2b_1 | A to Y | 9.384 / 6.256 | 87.3 / 133.3 | 46.4 / 48.5 | 94.7 / 123.2 | 31.7 / 34.0 | 4.3 / 5.4 |
+| ke12_dlytrim_1 | inv_2 | A to Y | 28.152 / 3.754 | 53.6 / 49.9 | 46.7 / 32.7 | 49.3 / 32.3 | 37.3 / 20.2 | 30.2 / 3.9 |
+| ke12_pnor8en_1 | nor4b_1 | A0 to Y | 24.398 / 8.758 | 151.2 / 351.2 | 47.6 / 52.7 | 232.8 / 327.9 | 40.5 / 42.1 | 8.6 / 10.1 |
+| ke12_dff_1 | dfxbp_1 | CLK to Q | 35.659 / 23.773 | 277.9 / 331.5 | 305.1 / 320.6 | 84.6 / 64.1 | 55.6 / 41.7 | 14.2 / 8.0 |
+
+At ss_100C_1v60:
+
+| ke12 cell | kit cell | arc | area (um2) | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy (fJ) |
+|---|---|---|---|---|---|---|---|---|
+| ke12_inv_1 | inv_1 | A to Y | 5.630 / 3.754 | 55.5 / 87.7 | 59.4 / 72.5 | 45.0 / 78.7 | 41.6 / 55.0 | 3.5 / 2.6 |
+| ke12_inv_4 | inv_4 | A to Y | 9.384 / 6.256 | 37.8 / 62.1 | 40.6 / 44.5 | 24.7 / 38.2 | 20.9 / 21.6 | 8.4 / 7.3 |
+| ke12_buf_2 | buf_2 | A to X | 9.384 / 5.005 | 111.4 / 174.2 | 112.9 / 227.9 | 33.5 / 62.9 | 33.2 / 54.8 | 16.6 / 11.2 |
+| ke12_nor2b_1 | nor2b_1 | A to Y | 9.384 / 6.256 | 112.2 / 216.9 | 63.9 / 79.5 | 126.1 / 207.1 | 46.3 / 62.0 | 3.6 / 4.6 |
+| ke12_dlytrim_1 | inv_2 | A to Y | 28.152 / 3.754 | 63.7 / 69.0 | 65.2 / 52.6 | 60.9 / 49.5 | 55.6 / 29.7 | 24.8 / 3.6 |
+| ke12_pnor8en_1 | nor4b_1 | A0 to Y | 24.398 / 8.758 | 219.8 / 617.9 | 65.4 / 86.6 | 335.0 / 570.3 | 61.0 / 79.1 | 7.4 / 8.5 |
+| ke12_dff_1 | dfxbp_1 | CLK to Q | 35.659 / 23.773 | 405.4 / 668.7 | 451.9 / 614.8 | 110.4 / 105.8 | 82.3 / 75.1 | 13.1 / 3.7 |
+
+Every ke12 cell is 1.5 times the kit's area or less, apart from ke12_buf_2 (1.87) and the two cells that the kit has no match for. The logic cells are faster than the kit's at this point, most of all at ss, because the 12-track row holds wider pfets, and several spend more energy for the same reason. ke12_dlytrim_1 is slower and far larger than a plain inverter, since it carries its trim loads.
 
 ## Pseudo-NMOS reference sweep
 

@@ -6,7 +6,7 @@
 
 Every deck includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` directly. For the ss corner the kit's typical passive files are swapped for the high ones that the corner names. Loading the models this way took 0.35 to 0.46 s a session against 8.14 s through `.lib`, in a one-resistor deck on this machine. A cargo test holds the two forms to the same delay at one point.
 
-One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the ten sessions of ke12_dff_1 (below) that is 32 sessions a corner and 64 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
+One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the ten sessions of ke12_dff_1 (below) that is 36 sessions a corner and 72 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
 
 ## Measurements
 
@@ -42,4 +42,4 @@ ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and
 
 ## Checks
 
-`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. A trial of sign-off's arcs check on hand-edited copies of the Liberty showed that its energy item for Q or Q_N compares Q's and Q_N's entries together with CLK's rising edges against its own simulation of the toggling events (103.8 fJ at tt), so a Liberty that left Q_N without its share failed it. Two figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. `tests/seq.rs` also holds the energy of one whole cycle from the fresh Liberty at tt (0.1225 ns transitions, the third load on Q and Q_N) to the integral of the VPWR current over the same cycle of the extracted cell, within 20%, for a cycle in which Q holds and one in which D rises and Q toggles. On the committed flop the held cycle was 47.5 fJ from the Liberty against 49.0 fJ simulated, and the toggling cycle 103.0 fJ against 105.1 fJ. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF.
+`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. A trial of sign-off's arcs check on hand-edited copies of the Liberty showed that its energy item for Q or Q_N compares Q's and Q_N's entries together with CLK's rising edges against its own simulation of the toggling events (103.8 fJ at tt), so a Liberty that left Q_N without its share failed it. Two figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. `tests/seq.rs` also holds the energy of one whole cycle from the fresh Liberty at tt (0.1225 ns transitions, the third load on Q and Q_N) to the integral of the VPWR current over the same cycle of the extracted cell, within 20%, for a cycle in which Q holds and one in which D rises and Q toggles. On the committed flop the held cycle was 51.2 fJ from the Liberty against 47.7 fJ simulated, and the toggling cycle 102.9 fJ against 103.5 fJ. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF.
