@@ -67,9 +67,11 @@ pending:
 	@cat signoff/pending
 
 # REFERENCE FIXTURES
-# The reference documents' tables are copied into tests/fixtures once; CI reads only the copies.
+# The reference documents' tables are copied into tests/fixtures once, with REFERENCE naming the
+# folder of the documents; CI reads only the copies.
 fixtures:
-	python3 scripts/reference_fixtures.py --reference ../shared/reference --fixtures tests/fixtures
+	@[ -n "$(REFERENCE)" ] || { echo "make fixtures needs REFERENCE=folder of the reference documents" >&2; exit 1; }
+	python3 scripts/reference_fixtures.py --reference $(REFERENCE) --fixtures tests/fixtures
 
 # COMMITTED VIEWS
 # After a change to a cell or the characteriser: `make char views`, then commit lef/, lib/ and cells/.

@@ -7,14 +7,12 @@ from pathlib import Path
 
 SOURCES = {
     "pseudo_nmos_sweep": {
-        "file": "ratioed-logic-pseudo-nmos.txt",
         "title": "Ratioed Logic: Pseudo-NMOS",
         "section": "The Low Level Is Set by a Ratio",
         "header": "| PMOS width | Low level | Static current | Static power |",
         "columns": "pmos_width_um,low_level_mv,static_current_ua",
     },
     "on_current": {
-        "file": "nand-nor-and-why-nand-wins.txt",
         "title": "NAND, NOR and Why NAND Wins",
         "section": "Why the NOR Is Slower to Rise",
         "header": "| Transistor, 1 µm wide | Current when fully on |",
@@ -69,19 +67,29 @@ def fixture_lines(name, text):
     ] + lines
 
 
+def find_document(folder, title):
+    """The text of the document in `folder` whose first line is its title."""
+    found = []
+    for path in sorted(Path(folder).glob("*.txt")):
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise Failure(f"{path}: {error.strerror}")
+        if text.splitlines()[:1] == [title]:
+            found.append(text)
+    if len(found) != 1:
+        raise Failure(f"{folder} holds {len(found)} documents titled '{title}', not one")
+    return found[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Copies the reference documents' tables into tests/fixtures.")
-    parser.add_argument("--reference", default="../shared/reference", help="folder of the reference documents")
+    parser.add_argument("--reference", required=True, help="folder of the reference documents")
     parser.add_argument("--fixtures", default="tests/fixtures")
     arguments = parser.parse_args(argv)
     try:
         for name, source in SOURCES.items():
-            path = Path(arguments.reference) / source["file"]
-            try:
-                text = path.read_text()
-            except OSError as error:
-                raise Failure(f"{path}: {error.strerror}")
-            lines = fixture_lines(name, text)
+            lines = fixture_lines(name, find_document(arguments.reference, source["title"]))
             target = Path(arguments.fixtures) / f"{name}.csv"
             target.write_text("\n".join(lines) + "\n")
             print(f"wrote {target}")

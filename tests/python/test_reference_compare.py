@@ -85,3 +85,8 @@ def test_sweep_point_against_a_hand_calculation():
     print(f"0.42 um: {current:.1f} uA and {low:.1f} mV by hand, {sweep['current_ua_w042']:.1f} uA and {sweep['low_mv_w042']:.1f} mV simulated")
     assert abs(current - sweep["current_ua_w042"]) <= 0.1 * sweep["current_ua_w042"]
     assert abs(low - sweep["low_mv_w042"]) <= 0.1 * sweep["low_mv_w042"]
+
+
+def test_folder_without_the_titled_document_fails():
+    with pytest.raises(fixtures.Failure, match="0 documents titled"):
+        fixtures.find_document(CASES, "Ratioed Logic: Pseudo-NMOS")

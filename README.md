@@ -22,7 +22,7 @@ At present the package builds the row template, the tech table, seven logic cell
 | `scripts/pin_access.py LEF ...` | places every row cell of the given LEF upright and flipped between neighbours and fails where OpenROAD's `pin_access` finds no access point on a signal pin |
 | `scripts/compare_kit.py [--cells]` | prints ke12_dff_1 beside the kit's dfxbp_1, or with `--cells` every ke12 cell beside the kit's nearest, from the committed Liberty and the kit's, at 0.05 ns transitions and 5 fF |
 | `scripts/reference_compare.py NAME OUT` | prints a device study's output beside the reference document's table in `tests/fixtures`, and fails on an unparsed or missing figure |
-| `make fixtures` | copies the reference documents' tables into `tests/fixtures` with `scripts/reference_fixtures.py`; CI reads only the committed copies |
+| `make fixtures REFERENCE=DIR` | copies the tables of the reference documents in DIR into `tests/fixtures` with `scripts/reference_fixtures.py`, which finds each document by its title; CI reads only the committed copies |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
 Every stage prints its elapsed time beside its budget, and the run stops at the first failure.
