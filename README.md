@@ -23,6 +23,7 @@ At present the package builds the row template, the tech table, seven logic cell
 | `scripts/compare_kit.py [--cells]` | prints ke12_dff_1 beside the kit's dfxbp_1, or with `--cells` every ke12 cell beside the kit's nearest, from the committed Liberty and the kit's, at 0.05 ns transitions and 5 fF |
 | `scripts/reference_compare.py NAME OUT` | prints a device study's output beside the reference document's table in `tests/fixtures`, and fails on an unparsed or missing figure |
 | `make fixtures REFERENCE=DIR` | copies the tables of the reference documents in DIR into `tests/fixtures` with `scripts/reference_fixtures.py`, which finds each document by its title; CI reads only the committed copies |
+| `build/venv/bin/python solver/solve.py MODEL ANSWER` | solves a solver-neutral model in CP-SAT with one worker, a fixed seed and a deterministic work limit, and writes the answer only when every objective is optimal |
 | `bash .ci/run` | installs what the build uses and calls `make check` |
 
 Every stage prints its elapsed time beside its budget, and the run stops at the first failure.
@@ -35,7 +36,9 @@ Every stage prints its elapsed time beside its budget, and the run stops at the 
 - The sky130A PDK under `$PDK_ROOT`.
 - The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-The slice solver and the placed-and-routed builds will add OR-Tools from the Python registry and Yosys.
+- OR-Tools (ortools 9.15 from the Python registry, pinned in `solver/requirements.txt`), which `.ci/run` installs into `build/venv` for `solver/solve.py`, the slice solver.
+
+The placed-and-routed builds will add Yosys and OpenROAD-flow-scripts.
 
 ## Pending list
 
@@ -56,7 +59,7 @@ CI prints the file last. No release is cut while it holds a row.
 | `cells/` | schematics and Verilog models | eight cells |
 | `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and eight cells |
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | seven logic cells |
-| `solver/` | `solve.py`, its requirements and its tests | not yet |
+| `solver/` | `solve.py`, its requirements and its tests | yes |
 | `benches/` | ngspice testbenches and the static-power bench | `dlytrim_balance.sp`, `dff_sampling.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
 | `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks and the comparison with the kit | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |

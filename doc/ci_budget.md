@@ -4,19 +4,23 @@ CI must end within 60 minutes, and we aim for 40 minutes on the 8-core runner. E
 
 ## Measured
 
-The table is from `make check` in the working tree on a machine with 8 cores, after the last change to the cells. The unit-test stage there found the crates built. The clean-clone run of `bash .ci/run` with an empty HOME, which fetches and builds every crate first, took 468 s in all on the commit before.
+The table is from `bash .ci/run` on a fresh clone of 2b72fe7 with an empty HOME and the locked files beside it, on a machine with 8 cores and no other load. The clone fetched and built every crate in its unit-test stage. `make check` took 752 s.
 
 | stage | budget (s) | measured (s) |
 |---|---|---|
-| unit tests (Rust library, views, Liberty and tap tests; Python tests) | 300 | 3 |
+| unit tests (Rust library, views, Liberty and tap tests; Python tests, with two device studies run by the hand-calculation test) | 300 | 34 |
 | cells and LEF (`keslice cells` into `build/`) | 60 | 0 |
-| device studies (`scripts/study`, two ngspice sessions through `.lib`) | 60 | 23 |
-| extraction, the characteriser's tests and `keslice char` into `build/lib` | 600 | 321 |
-| `signoff run signoff/ke12.toml` (six cells, four benches, arcs at two corners, two faults) | 900 | 81 |
-| whole of `make check` | 2400 | about 430 |
+| LEF and pin access in OpenROAD (`scripts/lef_read.py`, `scripts/pin_access.py`) | 120 | 7 |
+| device studies (`scripts/study` and `scripts/reference_compare.py`, two ngspice sessions through `.lib`) | 60 | 20 |
+| extraction and `keslice char` into `build/lib` | 600 | 340 |
+| `signoff run signoff/ke12.toml` (eight cells, five benches at two corners, arcs at two corners, two faults) | 900 | 292 |
+| characteriser tests (`tests/char.rs`, `tests/seq.rs` on the extracted netlists) | 120 | 25 |
+| whole of `make check` | 2400 | 752 |
 
-Characterisation of the five logic cells took 62 ngspice sessions and 297 s on 8 workers in that run. Run alone it took 261 s with 31.4 minutes of processor time (`time keslice char`). The flip-flop's nine sessions per corner take most of it, because its setup and hold searches run about 300 transients each. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`. The characteriser's tests (`tests/char.rs`, `tests/seq.rs`) run about 20 more sessions. Sign-off runs the four benches in eight more (dlytrim_balance, dff_sampling and pnor8en_levels as decks, pnor8en_static as a command, each at tt and ss). The ke12 block, the datapath, the sky130hd block and `signoff run signoff/tdc16.toml` are not built yet and have no measured time.
+Characterisation of the seven logic cells took 72 ngspice sessions and 337 s on 8 workers in that run. The flip-flop's ten sessions per corner take most of it, because its setup and hold searches run about 300 transients each. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`. Sign-off's longest items are the two runs of `benches/dff_sampling.sp`, each about 120 transients of the extracted line and samplers. The ke12 block, the datapath, the sky130hd block and `signoff run signoff/tdc16.toml` are not built yet and have no measured time.
+
+When the machine was shared with sizing sweeps, the same run took up to 1370 s, with characterisation at 747 s, over its stage budget. The stage budgets are printed, not enforced, so such a run still passes.
 
 ## Estimate for 2 cores
 
-Characterisation is bound by processor time, so on 2 cores it should take about 31.4 / 2, some 16 minutes. Sign-off spreads its cells and benches over the cores and should take about three times as long (about 3 minutes). The unit-test stage, with its crate build, should take about 2 minutes. The whole run is therefore about 22 minutes on 2 cores, inside the 40-minute aim. The estimate has to be redone once the flip-flop's sequential arcs and the placed-and-routed builds exist.
+Characterisation and sign-off are bound by processor time, which we did not measure in this run. 337 s on 8 workers is at most 45 minutes of processor time, so on 2 cores characterisation should take at most about 23 minutes. Sign-off runs its benches and checks in parallel, and its longest item, the sampling bench, runs one corner on each core, so it should take about twice as long (about 10 minutes). The unit tests, with the crate build, should take about 2 minutes and the rest about 1 minute. The whole run is therefore about 36 minutes on 2 cores, under the 60-minute limit and the 40-minute aim. The estimate has to be redone once the placed-and-routed builds exist, and if it passes 60 minutes the two comparison builds are measured at tt only.
