@@ -468,8 +468,6 @@ pub fn data_pin_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist
     Ok(deck)
 }
 
-// ASSEMBLY
-
 // INPUT ENERGY
 
 /// Internal energy of CLK edges with Q held (D equal to Q, both levels) and of D edges with CLK
@@ -551,6 +549,8 @@ pub fn split_event(q: &Table, q_n: &Table, held: &[f64]) -> Result<(Table, Table
     }
     Ok((q_part, q_n_part))
 }
+
+// ASSEMBLY
 
 fn get(values: &Values, session: &str, row: usize, column: usize, key: &str) -> Result<f64, String> {
     if values.keys().any(|(_, _, found)| found.starts_with("bracket_failed")) {
