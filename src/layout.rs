@@ -85,6 +85,7 @@ pub enum CellClass {
     Core,
     WellTap,
     Spacer,
+    Block, // several row cells drawn as one macro, with its own tap
 }
 
 impl Cell {
@@ -106,6 +107,8 @@ pub fn pin_purposes(layer: Layer) -> (Layer, Layer) {
     match layer {
         Layer::Li1 => (Layer::Li1Label, Layer::Li1Pin),
         Layer::Met1 => (Layer::Met1Label, Layer::Met1Pin),
+        Layer::Met2 => (Layer::Met2Label, Layer::Met2Pin),
+        Layer::Met3 => (Layer::Met3Label, Layer::Met3Pin),
         Layer::Nwell => (Layer::NwellLabel, Layer::NwellPin),
         _ => (Layer::PwellLabel, Layer::PwellPin),
     }

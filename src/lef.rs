@@ -52,15 +52,14 @@ pub fn site(template: &Template) -> LefLibrary {
     library
 }
 
-/// The abstract of one row cell: pins on their own shapes, every other li1 and met1 shape as OBS.
+/// The abstract of one row cell or block: pins on their own shapes, every other li1 and met1 shape as OBS.
 pub fn abstract_of(cell: &Cell, template: &Template) -> LefLibrary {
     let mut lef = LefMacro::new(&cell.name);
-    lef.class = Some(LefMacroClass::Core {
-        tp: match cell.class {
-            CellClass::Core => None,
-            CellClass::WellTap => Some(LefCoreClassType::WellTap),
-            CellClass::Spacer => Some(LefCoreClassType::Spacer),
-        },
+    lef.class = Some(match cell.class {
+        CellClass::Core => LefMacroClass::Core { tp: None },
+        CellClass::WellTap => LefMacroClass::Core { tp: Some(LefCoreClassType::WellTap) },
+        CellClass::Spacer => LefMacroClass::Core { tp: Some(LefCoreClassType::Spacer) },
+        CellClass::Block => LefMacroClass::Block { tp: None },
     });
     lef.foreign = Some(LefForeign {
         cell_name: cell.name.clone(),
@@ -70,18 +69,15 @@ pub fn abstract_of(cell: &Cell, template: &Template) -> LefLibrary {
     lef.origin = Some(LefPoint::new(um(0), um(0)));
     lef.size = Some((um(cell.width), um(cell.height)));
     lef.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
-    lef.site = Some(template.site_name.clone());
+    if cell.class != CellClass::Block {
+        lef.site = Some(template.site_name.clone());
+    }
 
     let mut pinned: Vec<(Layer, Rect)> = Vec::new();
     let mut pins: Vec<_> = cell.pins.iter().collect();
     pins.sort_by(|a, b| a.name.cmp(&b.name));
     for pin in pins {
-        let layer_name = match pin.layer {
-            Layer::Nwell => "nwell",
-            Layer::Li1 => "li1",
-            Layer::Met1 => "met1",
-            _ => "pwell",
-        };
+        let layer_name = pin.layer.lef_name().unwrap_or("pwell");
         let mut rects: Vec<Rect> = match pin.use_ {
             Use::Signal => cell
                 .on(pin.layer)
@@ -121,7 +117,7 @@ pub fn abstract_of(cell: &Cell, template: &Template) -> LefLibrary {
 
     // OBSTRUCTIONS
     let mut obstructions: BTreeMap<&str, Vec<Rect>> = BTreeMap::new();
-    for layer in [Layer::Li1, Layer::Met1] {
+    for layer in [Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3] {
         for shape in cell.on(layer) {
             let covered = pinned.iter().any(|(pin_layer, rect)| *pin_layer == layer && *rect == shape.rect);
             if !covered {

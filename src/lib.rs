@@ -4,6 +4,7 @@ pub mod gds;
 pub mod layout;
 pub mod lef;
 pub mod liberty;
+pub mod slice_draw;
 pub mod taps;
 pub mod tech;
 pub mod template;
@@ -48,11 +49,20 @@ pub fn row_tap_pitch(template: &Template) -> Result<i32, String> {
     template::tap_pitch(template, tap_diffusion_width(&tap)?)
 }
 
+/// A row cell or a block, by name.
+pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
+    if slice_draw::NAMES.contains(&name) {
+        slice_draw::build(name, template)
+    } else {
+        cells::build(name, template)
+    }
+}
+
 /// Every view of the named cells, made in memory so that a failure leaves no file half-written.
 pub fn cell_views(template: &Template, names: &[String], outputs: &Outputs) -> Result<Vec<View>, String> {
     let mut views = Vec::new();
     for name in names {
-        let cell = cells::build(name, template)?;
+        let cell = build(name, template)?;
         views.push(View {
             path: outputs.gds.join(format!("{}.gds", name)),
             bytes: gds::to_bytes(&cell)?,

@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, char, liberty, row_tap_pitch, taps, tech, views, write_views, Outputs, View};
+use keslice::{cell_views, cells, char, liberty, row_tap_pitch, slice_draw, taps, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
        keslice pitch [--template FILE]
@@ -87,7 +87,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
             tech::check_against_kit(&kit()?)?;
             let template = Template::load(&options.template)?;
             if options.cells.is_empty() {
-                options.cells = cells::NAMES.iter().map(|name| name.to_string()).collect();
+                options.cells = cells::NAMES.iter().chain(slice_draw::NAMES).map(|name| name.to_string()).collect();
             }
             let outputs = Outputs {
                 gds: options.gds,

@@ -22,6 +22,14 @@ pub enum Layer {
     Met1,
     Met1Label,
     Met1Pin,
+    Via,
+    Met2,
+    Met2Label,
+    Met2Pin,
+    Via2,
+    Met3,
+    Met3Label,
+    Met3Pin,
     Nsdm,
     Psdm,
     AreaidSc,
@@ -48,6 +56,14 @@ pub const LAYERS: &[(Layer, &str, &str, i16, i16)] = &[
     (Layer::Met1, "met1", "drawing", 68, 20),
     (Layer::Met1Label, "met1", "label", 68, 5),
     (Layer::Met1Pin, "met1", "pin", 68, 16),
+    (Layer::Via, "via", "drawing", 68, 44),
+    (Layer::Met2, "met2", "drawing", 69, 20),
+    (Layer::Met2Label, "met2", "label", 69, 5),
+    (Layer::Met2Pin, "met2", "pin", 69, 16),
+    (Layer::Via2, "via2", "drawing", 69, 44),
+    (Layer::Met3, "met3", "drawing", 70, 20),
+    (Layer::Met3Label, "met3", "label", 70, 5),
+    (Layer::Met3Pin, "met3", "pin", 70, 16),
     (Layer::Nsdm, "nsdm", "drawing", 93, 44),
     (Layer::Psdm, "psdm", "drawing", 94, 20),
     (Layer::AreaidSc, "areaid.sc", "identifier", 81, 4),
@@ -73,6 +89,8 @@ impl Layer {
         match self {
             Layer::Li1 => Some("li1"),
             Layer::Met1 => Some("met1"),
+            Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
             Layer::Nwell => Some("nwell"),
             _ => None,
         }
@@ -117,10 +135,29 @@ pub const LI_WIDTH: i32 = 170; // li.1
 pub const LI_SPACE: i32 = 170; // li.3
 pub const LI_OVER_LICON_END: i32 = 80; // li.5
 pub const MCON: i32 = 170; // ct.1
+pub const MCON_SPACE: i32 = 190; // ct.2
 pub const MET1_OVER_MCON: i32 = 30; // m1.4
 pub const MET1_OVER_MCON_END: i32 = 60; // m1.5
 pub const MET1_WIDTH: i32 = 140; // m1.1
 pub const MET1_SPACE: i32 = 140; // m1.2
+pub const MET1_AREA: i64 = 83_000; // m1.6, in nm squared
+pub const VIA: i32 = 150; // via.1a
+pub const VIA_SPACE: i32 = 170; // via.2
+pub const MET1_OVER_VIA: i32 = 55; // via.4a
+pub const MET1_OVER_VIA_END: i32 = 85; // via.5a
+pub const MET2_OVER_VIA: i32 = 55; // m2.4
+pub const MET2_OVER_VIA_END: i32 = 85; // m2.5
+pub const MET2_WIDTH: i32 = 140; // m2.1
+pub const MET2_SPACE: i32 = 140; // m2.2
+pub const MET2_AREA: i64 = 67_600; // m2.6, in nm squared
+pub const VIA2: i32 = 200; // via2.1a
+pub const VIA2_SPACE: i32 = 200; // via2.2
+pub const MET2_OVER_VIA2: i32 = 40; // via2.4
+pub const MET2_OVER_VIA2_END: i32 = 85; // via2.4a
+pub const MET3_OVER_VIA2: i32 = 65; // m3.4
+pub const MET3_WIDTH: i32 = 300; // m3.1
+pub const MET3_SPACE: i32 = 300; // m3.2
+pub const MET3_AREA: i64 = 240_000; // m3.6, in nm squared
 
 /// Checks the layer table against the kit's KLayout layer map, so a wrong number fails before any GDS is written.
 pub fn check_against_kit(pdk_root: &Path) -> Result<(), String> {
@@ -148,6 +185,12 @@ pub fn check_against_kit(pdk_root: &Path) -> Result<(), String> {
         (Layer::Mcon, "mcon VIA"),
         (Layer::Met1, "met1 NET"),
         (Layer::Met1Pin, "met1 PIN"),
+        (Layer::Via, "via VIA"),
+        (Layer::Met2, "met2 NET"),
+        (Layer::Met2Pin, "met2 PIN"),
+        (Layer::Via2, "via2 VIA"),
+        (Layer::Met3, "met3 NET"),
+        (Layer::Met3Pin, "met3 PIN"),
         (Layer::NwellPin, "nwell LEFPIN"),
         (Layer::PwellPin, "pwell LEFPIN"),
     ];
