@@ -59,12 +59,16 @@ def read_text(path):
 
 
 def macros(paths):
-    """Macros that the files declare, each with its signal pins, read from their text."""
+    """Row cells that the files declare, each with its signal pins, read from their text."""
     found = []
     for path in paths:
         text = read_text(path)
         for match in re.finditer(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", text, re.MULTILINE | re.DOTALL):
             name, body = match.groups()
+
+            # A block has no site and is not placed in the rows, so it is left out by its class.
+            if re.search(r"^\s*CLASS\s+BLOCK\b", body, re.MULTILINE):
+                continue
             size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.MULTILINE)
             site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.MULTILINE)
             if not size or not site:
@@ -309,9 +313,10 @@ def run(tech, tracks, paths, openroad="openroad", threads=2):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Places every cell of the given LEF files upright and flipped between other "
+        description="Places every row cell of the given LEF files upright and flipped between other "
         "cells, with a net on every signal pin, runs OpenROAD's pin access and fails on any pin "
-        "without an access point, any error or warning, or any pin that the log does not report."
+        "without an access point, any error or warning, or any pin that the log does not report. "
+        "Macros of CLASS BLOCK are not placed."
     )
     parser.add_argument("lef", nargs="+", help="LEF files, read after the technology LEF")
     parser.add_argument("--tech", default=os.path.expandvars(TECH_LEF), help="technology LEF")

@@ -17,6 +17,7 @@ TRACKS = os.path.expandvars(pin_access.TRACKS)
 COMMITTED = sorted(str(path) for path in (ROOT / "lef").glob("*.lef"))
 SITE = str(ROOT / "lef" / "ke12_site.lef")
 BOXED = str(CASES / "macro_pin_boxed.lef")
+BLOCK = str(CASES / "macro_block.lef")
 
 # Pins of the committed cells without an access point, as (cell, pin, orientation)
 KNOWN_MISSES = []
@@ -146,6 +147,20 @@ def test_no_file_fails():
 def test_no_signal_pin_fails():
     with pytest.raises(pin_access.Failure, match="no macro with a signal pin"):
         pin_access.run(TECH, TRACKS, [SITE, str(ROOT / "lef" / "ke12_tap_1.lef")])
+
+
+def test_block_is_left_out_by_its_class():
+    assert [cell.name for cell in pin_access.macros([BLOCK])] == []
+    placed = {cell.name for cell in pin_access.macros(COMMITTED)}
+    assert "ke12_slice_up" not in placed and "ke12_slice_dn" not in placed
+    assert "ke12_dff_1" in placed
+
+
+def test_core_macro_without_a_site_still_fails(tmp_path):
+    core = tmp_path / "core_no_site.lef"
+    core.write_text(Path(BLOCK).read_text().replace("CLASS BLOCK ;", "CLASS CORE ;"))
+    with pytest.raises(pin_access.Failure, match="has no SIZE or no SITE"):
+        pin_access.macros([str(core)])
 
 
 def test_undeclared_site_fails():
