@@ -4,7 +4,7 @@ use std::process::Command;
 use keslice::layout::{Cell, CellClass, Rect, Shape};
 use keslice::tech::Layer;
 use keslice::template::{check_tap_pitch, tap_pitch, Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, gds, lef, row_tap_pitch, tap_diffusion_width, Outputs};
+use keslice::{cell_views, cells, gds, lef, row_tap_pitch, slice_draw, tap_diffusion_width, Outputs};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -431,4 +431,88 @@ fn met1_shapes_round_a_clear_landing_block_its_way_out() {
     assert!(blocked_pins(&cell).is_empty(), "the way down is still open");
     cell.shapes.push(Shape { layer: Layer::Met1, rect: walls[3], net: Some("Y".into()) });
     assert_eq!(blocked_pins(&cell), vec!["A".to_string()]);
+}
+
+// SLICE BLOCKS
+
+fn centre_x(rect: &Rect) -> i32 {
+    (rect.x0 + rect.x1) / 2
+}
+
+#[test]
+fn slice_blocks_read_back_as_blocks_with_met3_ports() {
+    let template = template();
+    let folder = scratch("slice_read_back");
+    for name in slice_draw::NAMES {
+        let cell = keslice::build(name, &template).unwrap();
+        assert_eq!(cell.width, 40 * template.site_width, "{}", name);
+        assert_eq!(cell.height, template.height, "{}", name);
+
+        let library = gds::from_bytes(&gds::to_bytes(&cell).unwrap()).unwrap();
+        assert_eq!(library.structs.len(), 1);
+        assert_eq!(library.structs[0].name, *name);
+
+        let text = lef::to_string(&lef::abstract_of(&cell, &template), name).unwrap();
+        assert!(text.contains("CLASS BLOCK") && !text.contains("SITE "), "{}", text);
+        let path = folder.join(format!("{}.lef", name));
+        std::fs::write(&path, &text).unwrap();
+        let read = lef21::LefLibrary::open(&path).unwrap();
+        let mut names: Vec<&str> = read.macros[0].pins.iter().map(|pin| pin.name.as_str()).collect();
+        names.sort();
+        assert_eq!(names, ["A", "DBN", "HOT", "QN", "STOP", "T0", "T1", "TAP", "VGND", "VPWR"]);
+    }
+}
+
+#[test]
+fn flipped_slice_mirrors_the_upright_one_and_keeps_its_stripes() {
+    let template = template();
+    let up = keslice::build("ke12_slice_up", &template).unwrap();
+    let down = keslice::build("ke12_slice_dn", &template).unwrap();
+    assert_eq!(up.shapes.len(), down.shapes.len());
+    for (a, b) in up.shapes.iter().zip(down.shapes.iter()) {
+        assert_eq!(a.layer, b.layer);
+        assert_eq!(b.rect, Rect::new(a.rect.x0, up.height - a.rect.y1, a.rect.x1, up.height - a.rect.y0));
+    }
+    assert_eq!(up.pin("VGND").unwrap().rect.y0, -template.rail_width / 2);
+    assert_eq!(down.pin("VPWR").unwrap().rect.y0, -template.rail_width / 2);
+
+    for pin in up.pins.iter().filter(|pin| pin.layer == Layer::Met3) {
+        let other = down.pin(&pin.name).unwrap();
+        assert_eq!(centre_x(&pin.rect), centre_x(&other.rect), "{}", pin.name);
+        assert_eq!((centre_x(&pin.rect) - template.pin_x_offset) % template.pin_x_pitch, 0, "{}", pin.name);
+    }
+}
+
+#[test]
+fn slice_stripes_keep_m3_2_from_each_other_and_from_abutted_blocks() {
+    use keslice::tech::MET3_SPACE;
+    let template = template();
+    let up = keslice::build("ke12_slice_up", &template).unwrap();
+    let mut stripes: Vec<Rect> = up.on(Layer::Met3).map(|shape| shape.rect).collect();
+    stripes.sort();
+    assert_eq!(stripes.len(), slice_draw::STRIPES.len());
+    for pair in stripes.windows(2) {
+        assert!(pair[1].x0 - pair[0].x1 >= MET3_SPACE, "{:?}", pair);
+    }
+    let first = stripes.first().unwrap();
+    let last = stripes.last().unwrap();
+    assert!(first.x0 + up.width - last.x1 >= MET3_SPACE);
+    for stripe in &stripes {
+        assert!(stripe.y0 >= MET3_SPACE / 2 && up.height - stripe.y1 >= MET3_SPACE / 2, "{:?}", stripe);
+    }
+}
+
+#[test]
+fn slice_blocks_give_identical_bytes_twice() {
+    let template = template();
+    let names: Vec<String> = slice_draw::NAMES.iter().map(|name| name.to_string()).collect();
+    let outputs = Outputs {
+        gds: PathBuf::from("gds"),
+        lef: PathBuf::from("lef"),
+    };
+    let first = cell_views(&template, &names, &outputs).unwrap();
+    let second = cell_views(&template, &names, &outputs).unwrap();
+    for (a, b) in first.iter().zip(second.iter()) {
+        assert!(a.bytes == b.bytes, "{} differs between builds", a.path.display());
+    }
 }
