@@ -4,6 +4,7 @@ pub mod gds;
 pub mod layout;
 pub mod lef;
 pub mod liberty;
+pub mod slice;
 pub mod taps;
 pub mod tech;
 pub mod template;

@@ -4,13 +4,14 @@ use std::process::ExitCode;
 use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, char, liberty, row_tap_pitch, taps, tech, views, write_views, Outputs, View};
+use keslice::{cell_views, cells, char, liberty, row_tap_pitch, slice, taps, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
        keslice pitch [--template FILE]
        keslice char [--lib DIR] [--extracted DIR] [--work DIR] [--limits FILE] [--corner NAME ...] [CELL ...]
        keslice views [--liberty FILE] [--verilog DIR]
-       keslice taps GDS";
+       keslice taps GDS
+       keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]";
 
 struct Options {
     template: PathBuf,
@@ -80,6 +81,9 @@ fn run(arguments: &[String]) -> Result<(), String> {
     if matches!(command.as_str(), "--help" | "-h" | "help") {
         println!("{}", USAGE);
         return Ok(());
+    }
+    if command == "slice" {
+        return slice::run(rest);
     }
     let mut options = options(rest)?;
     match command.as_str() {
