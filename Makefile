@@ -56,7 +56,7 @@ check: unit all char-tests pending
 
 # The Python tests need a virtual environment with pytest in build/venv, which .ci/run makes.
 unit: $(KESLICE)
-	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps && $(PYTHON) -m pytest -q tests/python)
+	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps --test slice && $(PYTHON) -m pytest -q tests/python)
 
 # The characteriser's own tests simulate the extracted netlists that the char stage leaves.
 char-tests: char

@@ -1093,7 +1093,10 @@ pub fn run(arguments: &[String]) -> Result<(), String> {
     let free_model_path = beside(&model_path, "free");
     let free_answer_path = beside(&answer_path, "free");
     write(&free_model_path, &free_model.to_json())?;
-    let (_, free_answer) = solve(&python, &free_model_path, &free_answer_path)?;
+    let (free_lines, free_answer) = solve(&python, &free_model_path, &free_answer_path)?;
+    for line in &free_lines {
+        println!("{}", line);
+    }
     check(&slice, &free_model, &free_answer).map_err(|error| format!("{}: {}", free_answer_path.display(), error))?;
     let lengths: Vec<String> = (0..slice.rows)
         .map(|row| free_answer.value(&tap_length_var(row)).map(um))
