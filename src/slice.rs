@@ -7,7 +7,7 @@ use serde::{Deserialize, Serialize};
 use crate::cells;
 use crate::layout::{Cell, Rect};
 use crate::liberty;
-use crate::tech::Layer;
+use crate::tech::{Layer, MET1_WIDTH};
 use crate::template::{Template, DEFAULT_PATH};
 
 pub const MODEL_FORMAT: &str = "keslice-model-1";
@@ -644,7 +644,11 @@ pub fn solve(python: &Python, model: &Path, answer: &Path) -> Result<(Vec<String
     if !output.status.success() {
         let reason = if errors.is_empty() { lines.last().cloned().unwrap_or_default() } else { errors };
         let code = output.status.code().map(|code| code.to_string()).unwrap_or_else(|| "a signal".to_string());
-        return Err(format!("{} on {} failed with exit {}: {}", python.script.display(), model.display(), code, reason));
+        let mut message = format!("{} on {} failed with exit {}: {}", python.script.display(), model.display(), code, reason);
+        for line in &lines {
+            message.push_str(&format!("\n  {}", line));
+        }
+        return Err(message);
     }
     if !answer.exists() {
         return Err(format!("{} exited 0 but wrote no answer {}", python.script.display(), answer.display()));
@@ -905,6 +909,52 @@ pub fn placement(slice: &Slice, answer: &Answer) -> Result<String, String> {
     Ok(text)
 }
 
+/// Segments that cross a cell's own met1 on their track. The model does not see the cells'
+/// met1, so these are listed for the drawing rather than refused.
+pub fn met1_crossings(slice: &Slice, answer: &Answer) -> Result<Vec<String>, String> {
+    let site = slice.site_nm();
+    let height = slice.height_nm();
+    let mut found = Vec::new();
+    for row in 0..slice.rows {
+        let mut blockages = Vec::new();
+        for part in &slice.parts {
+            let position = answer.value(&cell_var(row, part.key))?;
+            for shape in part.cell.on(Layer::Met1) {
+                if matches!(shape.net.as_deref(), Some("VGND") | Some("VPWR")) {
+                    continue;
+                }
+                let (y0, y1) = if Slice::upright(row) {
+                    (shape.rect.y0 as i64, shape.rect.y1 as i64)
+                } else {
+                    (height - shape.rect.y1 as i64, height - shape.rect.y0 as i64)
+                };
+                let x0 = position * site + shape.rect.x0 as i64;
+                let net = shape.net.clone().unwrap_or_default();
+                blockages.push((x0, y0, x0 + shape.rect.width() as i64, y1, part, net));
+            }
+        }
+        for (net, points) in NETS {
+            let track = answer.value(&track_var(row, net))?;
+            let y = slice.template.track_y(track as u32) as i64;
+            let sites: Vec<i64> = points.iter().map(|point| answer.value(&slice.point_var(row, *point))).collect::<Result<_, _>>()?;
+            let x0 = sites.iter().min().unwrap() * site + slice.template.pin_x_offset as i64;
+            let x1 = sites.iter().max().unwrap() * site + slice.template.pin_x_offset as i64;
+            let half = MET1_WIDTH as i64 / 2;
+            let mut cells: Vec<&str> = blockages
+                .iter()
+                .filter(|(bx0, by0, bx1, by1, _, _)| *bx0 < x1 + half && *bx1 > x0 - half && *by0 < y + half && *by1 > y - half)
+                .filter(|(_, _, _, _, part, net)| !points.iter().any(|point| matches!(point, Point::Pin(key, pin) if *key == part.key && pin == net)))
+                .map(|blockage| blockage.4.cell.name.as_str())
+                .collect();
+            cells.dedup();
+            if !cells.is_empty() {
+                found.push(format!("row {} net {} on track {} crosses the met1 of {}", row, net, track, cells.join(", ")));
+            }
+        }
+    }
+    Ok(found)
+}
+
 /// Input capacitance of a pin in a Liberty file, in fF.
 pub fn pin_capacitance(liberty_path: &Path, cell: &str, pin: &str) -> Result<f64, String> {
     let text = std::fs::read_to_string(liberty_path).map_err(|error| format!("{}: {}", liberty_path.display(), error))?;
@@ -1086,6 +1136,11 @@ pub fn run(arguments: &[String]) -> Result<(), String> {
     check(&slice, &model, &answer).map_err(|error| format!("{}: {}", answer_path.display(), error))?;
     println!("checked {}", answer_path.display());
     print!("{}", placement(&slice, &answer)?);
+    let crossings = met1_crossings(&slice, &answer)?;
+    println!("met1 crossings of the cells' own met1, not in the model: {}", crossings.len());
+    for crossing in &crossings {
+        println!("  {}", crossing);
+    }
     println!("{}", benchmark_line(slices, &model, &answer));
 
     // EQUAL-LENGTH STUDY
