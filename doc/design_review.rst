@@ -165,8 +165,8 @@ A third pass read the plan and the next four work items against the cells as bui
      - ``scripts/compare_kit.py`` on the committed Liberty: 277.2 and 315.2 ps for ke12_dff_1 at tt against 331.5 and 320.6 ps for dfxbp_1, with the table in ``doc/cells.md``. Its tests in ``tests/python/test_compare_kit.py`` hold the interpolation to a hand calculation.
    * - R15
      - A slice narrower than one tap pitch can put its only tap at one end, leaving diffusion past the latch-up distance.
-     - The slice model keeps every diffusion within the distance of a tap. Not built yet (``plan:flow:slice_model``).
-     - A test in which keslice's answer check refuses such a slice. Not built yet.
+     - The slice model keeps both slice ends within the distance of the tap's diffusion, and keslice's answer check measures every diffusion of both variants from the tap again (``doc/slice.md``).
+     - ``tests/slice.rs`` solves a slice with its tap held at site 0 and no latch-up constraints, and the check refuses it.
 
 Equal-length spread
 -------------------
@@ -183,7 +183,9 @@ R5 needs the numbers that decide whether the no-equal-length fault can be caught
      - 5 and 3
    * - Run difference between upright and flipped slices (um)
      - 2.04
-   * - Spread from that difference with the extracted tap load (%)
-     - not computed
+   * - Spread from that difference with the tap load from the Liberty pins and 2 fF of wire (%)
+     - 1.75
+   * - Tap wire difference and spread from ``keslice slice`` without the equal-length constraint (um, %)
+     - 2.16, 1.85
    * - Spread measured with equal lengths (%)
      - not measured

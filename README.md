@@ -16,6 +16,7 @@ At present the package builds the row template, the tech table, seven logic cell
 | `keslice char` | characterises the extracted logic cells at every corner of `signoff/ke12.limits.toml` and writes one Liberty file per corner, with a line as each ngspice session ends |
 | `keslice views` | writes the `specify` blocks of the Verilog models from the typical Liberty |
 | `keslice taps GDS` | prints the resistance from each rail to its tap in a tap cell's GDS, with sheet and contact values from the kit's Magic technology file |
+| `keslice slice [--slices N]` | places the upright and flipped slice (N copies of both for the benchmark) through `solver/solve.py`, checks the answer, and prints the placement and the equal-length study (`doc/slice.md`) |
 | `keslice --help` | prints the usage |
 | `scripts/study NAME` | runs a device-level deck of `benches/` at tt (on_current, pseudo_nmos_sweep) |
 | `scripts/lef_read.py LEF ...` | reads the kit's technology LEF and the given LEF in OpenROAD and fails on any warning or error of its reader |
@@ -29,13 +30,13 @@ Every stage prints its elapsed time beside its budget, and the run stops at the 
 
 ## Tools
 
-- GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, toml, rust_decimal and chrono.
+- GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, serde_json, toml, rust_decimal and chrono.
 - Python 3 with venv. `.ci/run` makes `build/venv` and installs pytest there from the Python registry for the tests under `tests/python`. `benches/pnor8en_static.py` and the scripts use the standard library only.
 - ngspice, Magic, Netgen, KLayout and OpenROAD as installed, with the set-up under `$PDK_ROOT` and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (for its technology LEF).
 - The sky130A PDK under `$PDK_ROOT`.
 - The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-The slice solver and the placed-and-routed builds will add OR-Tools from the Python registry and Yosys.
+`.ci/run` also installs OR-Tools from the Python registry into `build/venv` for the slice solver. The placed-and-routed builds will add Yosys.
 
 ## Pending list
 
@@ -51,12 +52,12 @@ CI prints the file last. No release is cut while it holds a row.
 
 | folder | contents | built so far |
 |---|---|---|
-| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, tap resistance, and later the slice model, datapath and report) | all but the slice model, datapath and report |
+| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, tap resistance, slice model and check, and later the datapath and report) | all but the datapath and report |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
 | `cells/` | schematics and Verilog models | eight cells |
 | `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and eight cells |
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | seven logic cells |
-| `solver/` | `solve.py`, its requirements and its tests | not yet |
+| `solver/` | `solve.py` and its requirements | yes |
 | `benches/` | ngspice testbenches and the static-power bench | `dlytrim_balance.sp`, `dff_sampling.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
 | `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks and the comparison with the kit | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
