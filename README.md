@@ -2,7 +2,7 @@
 
 keslice generates ke12, a 12-track standard-cell library for SKY130, and draws from it a 16-slice time-to-digital converter as a pitch-matched, bit-sliced datapath. The cells are drawn by Rust generators from one row template, with schematics written apart from the layout, and are signed off by the machine's `signoff` command. The same TDC RTL is also placed and routed by OpenROAD on ke12 and on sky130_fd_sc_hd, and the three builds are extracted and measured by the same testbenches for comparison.
 
-At present the package builds the row template, the tech table, seven logic cells (ke12_inv_1, ke12_inv_4, ke12_buf_2, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1 and ke12_pnor8en_1) and ke12_tap_1 with their GDS, LEF, schematics and Verilog models, Liberty at tt and ss for the logic cells, and the benches that the specification names for them. Everything else in the design is listed as not built yet in `signoff/pending`.
+At present the package builds the row template, the tech table, seven logic cells (ke12_inv_1, ke12_inv_4, ke12_buf_2, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1 and ke12_pnor8en_1) and ke12_tap_1 with their GDS, LEF, schematics and Verilog models, Liberty at tt and ss for the logic cells, the benches that the specification names for them, the slice placement model with its solver and check, and the upright and flipped slice blocks (ke12_slice_up and ke12_slice_dn). Everything else in the design is listed as not built yet in `signoff/pending`.
 
 ## Commands
 
@@ -11,11 +11,12 @@ At present the package builds the row template, the tech table, seven logic cell
 | `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD and its pin access run on every signal pin, the device studies beside the reference tables, extraction by `signoff extract`, Liberty in `build/lib`, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
 | `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's tests on the extracted netlists, and last a print of `signoff/pending` |
 | `make views` | copies the fresh LEF and Liberty over the committed ones in `lef/` and `lib/` and rewrites the Verilog `specify` blocks, after a change to a cell or to the characteriser |
-| `keslice cells` | draws every built cell from `template/ke12_row.toml` (by default GDS in `build/gds` and LEF in `lef/`) |
+| `keslice cells` | draws every built cell and the two slice blocks from `template/ke12_row.toml` (by default GDS in `build/gds` and LEF in `lef/`) |
 | `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the tap cell's diffusion |
 | `keslice char` | characterises the extracted logic cells at every corner of `signoff/ke12.limits.toml` and writes one Liberty file per corner, with a line as each ngspice session ends |
 | `keslice views` | writes the `specify` blocks of the Verilog models from the typical Liberty |
 | `keslice taps GDS` | prints the resistance from each rail to its tap in a tap cell's GDS, with sheet and contact values from the kit's Magic technology file |
+| `keslice slice [--slices N]` | places the upright and flipped slice (N copies of both for the benchmark) through `solver/solve.py`, checks the answer, and prints the placement and the equal-length study (`doc/slice.md`) |
 | `keslice --help` | prints the usage |
 | `scripts/study NAME` | runs a device-level deck of `benches/` at tt (on_current, pseudo_nmos_sweep) |
 | `scripts/lef_read.py LEF ...` | reads the kit's technology LEF and the given LEF in OpenROAD and fails on any warning or error of its reader |
@@ -30,7 +31,7 @@ Every stage prints its elapsed time beside its budget, and the run stops at the 
 
 ## Tools
 
-- GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, toml, rust_decimal and chrono.
+- GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, serde_json, toml, rust_decimal and chrono.
 - Python 3 with venv. `.ci/run` makes `build/venv` and installs pytest there from the Python registry for the tests under `tests/python`. `benches/pnor8en_static.py` and the scripts use the standard library only.
 - ngspice, Magic, Netgen, KLayout and OpenROAD as installed, with the set-up under `$PDK_ROOT` and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (for its technology LEF).
 - The sky130A PDK under `$PDK_ROOT`.
@@ -54,7 +55,7 @@ CI prints the file last. No release is cut while it holds a row.
 
 | folder | contents | built so far |
 |---|---|---|
-| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, tap resistance, and later the slice model, datapath and report) | all but the slice model, datapath and report |
+| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, tap resistance, slice model and check, and later the datapath and report) | all but the datapath and report |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
 | `cells/` | schematics and Verilog models | eight cells |
 | `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and eight cells |
