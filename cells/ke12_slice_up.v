@@ -7,7 +7,9 @@ module ke12_slice_up (
     input  wire T1,
     input  wire STOP,
     output wire TAP,
+    output reg  Q,
     output wire QN,
+    input  wire DA,
     input  wire DBN,
     output wire HOT
 `ifdef USE_POWER_PINS
@@ -16,12 +18,10 @@ module ke12_slice_up (
     inout  wire VGND
 `endif
 );
-    reg Q;
-
     // T0 and T1 set the stage delay only
     assign TAP = ~A;
     always @(posedge STOP) Q <= TAP;
     assign QN = ~Q;
-    assign HOT = ~Q & DBN;
+    assign HOT = ~DA & DBN;
 endmodule
 `default_nettype wire

@@ -18,6 +18,14 @@ MACRO ke12_slice_dn
                 RECT 4.205 0.15 4.535 3.93 ;
         END
     END A
+    PIN DA
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met3 ;
+                RECT 16.165 0.15 16.495 3.93 ;
+        END
+    END DA
     PIN DBN
         DIRECTION INPUT ;
         USE SIGNAL ;
@@ -34,6 +42,14 @@ MACRO ke12_slice_dn
                 RECT 17.085 0.15 17.415 3.93 ;
         END
     END HOT
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met3 ;
+                RECT 14.325 0.15 14.655 3.93 ;
+        END
+    END Q
     PIN QN
         DIRECTION OUTPUT ;
         USE SIGNAL ;
@@ -319,12 +335,10 @@ MACRO ke12_slice_dn
             RECT 5.13 2.75 9.155 3.03 ;
             RECT 6.945 2.07 8.21 2.35 ;
             RECT 8.785 2.07 9.59 2.35 ;
-            RECT 14.33 1.74 14.65 2 ;
-            RECT 14.42 1.87 14.56 2.55 ;
-            RECT 14.42 2.48 16.79 2.62 ;
+            RECT 14.305 1.73 14.675 2.01 ;
             RECT 15.225 1.73 16.03 2.01 ;
+            RECT 16.145 2.41 16.95 2.69 ;
             RECT 16.17 1.73 17.435 2.01 ;
-            RECT 16.63 2.42 16.95 2.68 ;
             RECT 17.55 2.41 18.355 2.69 ;
     END
 END ke12_slice_dn

@@ -18,6 +18,14 @@ MACRO ke12_slice_up
                 RECT 4.205 0.15 4.535 3.93 ;
         END
     END A
+    PIN DA
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met3 ;
+                RECT 16.165 0.15 16.495 3.93 ;
+        END
+    END DA
     PIN DBN
         DIRECTION INPUT ;
         USE SIGNAL ;
@@ -34,6 +42,14 @@ MACRO ke12_slice_up
                 RECT 17.085 0.15 17.415 3.93 ;
         END
     END HOT
+    PIN Q
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met3 ;
+                RECT 14.325 0.15 14.655 3.93 ;
+        END
+    END Q
     PIN QN
         DIRECTION OUTPUT ;
         USE SIGNAL ;
@@ -319,12 +335,10 @@ MACRO ke12_slice_up
             RECT 5.13 1.05 9.155 1.33 ;
             RECT 6.945 1.73 8.21 2.01 ;
             RECT 8.785 1.73 9.59 2.01 ;
-            RECT 14.33 2.08 14.65 2.34 ;
-            RECT 14.42 1.46 16.79 1.6 ;
-            RECT 14.42 1.53 14.56 2.21 ;
+            RECT 14.305 2.07 14.675 2.35 ;
             RECT 15.225 2.07 16.03 2.35 ;
+            RECT 16.145 1.39 16.95 1.67 ;
             RECT 16.17 2.07 17.435 2.35 ;
-            RECT 16.63 1.4 16.95 1.66 ;
             RECT 17.55 1.39 18.355 1.67 ;
     END
 END ke12_slice_up

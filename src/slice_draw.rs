@@ -28,13 +28,17 @@ pub const STRIPES: &[(&str, Direction, u32)] = &[
     ("A", Direction::Input, 9),
     ("STOP", Direction::Input, 15),
     ("TAP", Direction::Output, 19),
+    ("Q", Direction::Output, 31),
     ("QN", Direction::Output, 33),
+    ("DA", Direction::Input, 35),
     ("HOT", Direction::Output, 37),
     ("DBN", Direction::Input, 39),
 ];
 
 // CONNECTIONS
-// (net, instance, pin). Q has no stripe and joins the sampler to the detector on met2.
+// (net, instance, pin). The detector takes T[i] from this slice's sampler on B_N and T[i+1]
+// inverted from the next slice's on A, with Q or Q_N chosen by the slice's parity, so both
+// outputs and both detector inputs are ports and the datapath joins them.
 pub const CONNECTIONS: &[(&str, &str, &str)] = &[
     ("T0", "stage", "T0"),
     ("T1", "stage", "T1"),
@@ -44,7 +48,7 @@ pub const CONNECTIONS: &[(&str, &str, &str)] = &[
     ("TAP", "sampler", "D"),
     ("Q", "sampler", "Q"),
     ("QN", "sampler", "Q_N"),
-    ("Q", "detector", "A"),
+    ("DA", "detector", "A"),
     ("DBN", "detector", "B_N"),
     ("HOT", "detector", "Y"),
 ];
@@ -253,8 +257,7 @@ fn upright(template: &Template) -> Result<Cell, String> {
     }
 
     // MET2
-    // A net with a stripe runs from each via1 along its own track to a via2 on the stripe. Q,
-    // the only net without one, drops from the sampler's via1 to the detector's track.
+    // Every net runs from each via1 along its own track to a via2 on its stripe.
     for (net, point) in &reached {
         let (x, y) = ((point.via.x0 + point.via.x1) / 2, (point.via.y0 + point.via.y1) / 2);
         let stripe = STRIPES.iter().find(|(port, _, _)| port == net);
@@ -274,20 +277,9 @@ fn upright(template: &Template) -> Result<Cell, String> {
                 };
                 Rect::new(x0, y - RUN_HALF, x1, y + RUN_HALF)
             }
-            None => point.via.grow(MET2_OVER_VIA_END, MET2_OVER_VIA),
+            None => return Err(format!("net {} has no stripe", net)),
         };
         block.shapes.push(Shape { layer: Layer::Met2, rect: run, net: Some(net.to_string()) });
-    }
-    let ends: Vec<&Access> = reached.iter().filter(|(net, _)| *net == "Q").map(|(_, point)| point).collect();
-    if let [from, to] = ends.as_slice() {
-        let half = MET2_WIDTH / 2;
-        let (fx, fy) = ((from.via.x0 + from.via.x1) / 2, (from.via.y0 + from.via.y1) / 2);
-        let (tx, ty) = ((to.via.x0 + to.via.x1) / 2, (to.via.y0 + to.via.y1) / 2);
-        for rect in [Rect::new(fx - half, fy, fx + half, ty), Rect::new(fx - half, ty - half, tx, ty + half)] {
-            block.shapes.push(Shape { layer: Layer::Met2, rect, net: Some("Q".to_string()) });
-        }
-    } else {
-        return Err("Q must join exactly two pins".to_string());
     }
 
     Ok(block)

@@ -459,7 +459,7 @@ fn slice_blocks_read_back_as_blocks_with_met3_ports() {
         let read = lef21::LefLibrary::open(&path).unwrap();
         let mut names: Vec<&str> = read.macros[0].pins.iter().map(|pin| pin.name.as_str()).collect();
         names.sort();
-        assert_eq!(names, ["A", "DBN", "HOT", "QN", "STOP", "T0", "T1", "TAP", "VGND", "VPWR"]);
+        assert_eq!(names, ["A", "DA", "DBN", "HOT", "Q", "QN", "STOP", "T0", "T1", "TAP", "VGND", "VPWR"]);
     }
 }
 

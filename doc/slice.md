@@ -156,7 +156,6 @@ The cells' own met1 blocks most horizontal met1 tracks, so the slice routes on m
 - Each li1 pin is reached by an mcon and a met1 landing of at least 0.32 by 0.26 um. The landing holds a via1 and keeps m1.2 (0.14 um) from every met1 shape of the cell. The via1 is stacked on the mcon where the cell allows it.
 - From each via1 a met2 run (0.28 um, for the via2 enclosure) goes along its own horizontal track to a via2 on the port's met3 stripe.
 - Each port that leaves the row has a met3 stripe 0.33 um wide on a site centre. The stripes stop 0.15 um short of the upper and lower edges, so that stacked blocks keep m3.2 between their stripes and a slice's ports never join those of the row above.
-- Q has no stripe. It drops from the sampler's via1 on met2 and runs on the detector's track to its input A.
 
 Two pins do not take the plain stacked access. The stage's T1 pin square lies 0.51 um between two met1 risers of the cell, which leaves 0.23 um for a landing where via1 needs 0.26 um. Its mcon and via1 are therefore placed on the T1 li1 bar at (3.295, 1.31) um. The stage's A pin has a riser 0.17 um to its right, so its via1 is moved 15 nm left of the mcon.
 
@@ -171,13 +170,15 @@ The stripes stand at the same x in both variants. Sites count from the block's l
 | A | input | 9 | 4.37 | stage A, from the previous slice's TAP |
 | STOP | input | 15 | 7.13 | sampler CLK |
 | TAP | output | 19 | 8.97 | stage Y and sampler D, to the next slice's A |
-| QN | output | 33 | 15.41 | sampler Q_N, to the previous slice's DBN |
+| Q | output | 31 | 14.49 | sampler Q |
+| QN | output | 33 | 15.41 | sampler Q_N |
+| DA | input | 35 | 16.33 | detector A |
 | HOT | output | 37 | 17.25 | detector Y |
-| DBN | input | 39 | 18.17 | detector B_N, from the next slice's QN |
+| DBN | input | 39 | 18.17 | detector B_N |
 | VPWR | inout | | | met1 rail, 0.48 um |
 | VGND | inout | | | met1 rail, 0.48 um |
 
-We tie the detector's A (DA) to the sampler's Q inside the slice, so neither Q nor DA is a port. The block has no VPB or VNB port either. Its tap joins the nwell to VPWR and the substrate to VGND, and LVS reports such ports as shorted ("the ports VPB and VPWR are shorted"), so the schematic connects every cell's VPB to VPWR and VNB to VGND. The T0, T1 and STOP stripes are shared by every slice and must be joined above the blocks by the datapath, because the stripes do not reach the row edges.
+The detector of slice i computes T[i] & !T[i+1] (Y = !A & B_N), where T[i] is Q of an even tap and Q_N of an odd one. So the datapath joins DBN to this slice's own Q (even slice) or QN (odd slice), and DA to the next slice's QN (even) or Q (odd), and both outputs and both detector inputs are ports. The block has no VPB or VNB port either. Its tap joins the nwell to VPWR and the substrate to VGND, and LVS reports such ports as shorted ("the ports VPB and VPWR are shorted"), so the schematic connects every cell's VPB to VPWR and VNB to VGND. The T0, T1 and STOP stripes are shared by every slice and must be joined above the blocks by the datapath, because the stripes do not reach the row edges.
 
 ### Results
 
