@@ -1093,6 +1093,25 @@ pub fn benchmark_line(slices: usize, model: &Model, answer: &Answer) -> String {
 
 pub const USAGE: &str = "keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]";
 
+/// Fails unless every cell of both rows of a one-slice answer stands on the site that the drawn
+/// blocks (`slice_draw::PLACEMENT`) give it, so that the blocks signed off are the placement solved.
+pub fn drawn_placement_agrees(answer: &Answer) -> Result<(), String> {
+    for row in 0..2 {
+        for (key, cell) in PARTS {
+            let drawn = crate::slice_draw::PLACEMENT
+                .iter()
+                .find(|(_, name, _)| name == cell)
+                .map(|(_, _, site)| *site as i64)
+                .ok_or_else(|| format!("the drawn blocks hold no {}", cell))?;
+            let solved = answer.value(&cell_var(row, key))?;
+            if solved != drawn {
+                return Err(format!("row {} places {} on site {}, but the drawn blocks have it on site {}", row, cell, solved, drawn));
+            }
+        }
+    }
+    Ok(())
+}
+
 pub fn run(arguments: &[String]) -> Result<(), String> {
     let mut slices = 1usize;
     let mut model_path = None;
@@ -1136,6 +1155,10 @@ pub fn run(arguments: &[String]) -> Result<(), String> {
     check(&slice, &model, &answer).map_err(|error| format!("{}: {}", answer_path.display(), error))?;
     println!("checked {}", answer_path.display());
     print!("{}", placement(&slice, &answer)?);
+    if slices == 1 {
+        drawn_placement_agrees(&answer)?;
+        println!("the drawn slice blocks stand on the answer's sites");
+    }
     let crossings = met1_crossings(&slice, &answer)?;
     println!("met1 crossings of the cells' own met1, not in the model: {}", crossings.len());
     for crossing in &crossings {

@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-use keslice::slice::{self, cell_var, check, check_geometry, model, solve, Answer, Model, Python, Slice, DEFAULT_WORK, WIDTH};
+use keslice::slice::{self, cell_var, check, check_geometry, drawn_placement_agrees, model, solve, Answer, Model, Python, Slice, DEFAULT_WORK, WIDTH};
 use keslice::template::{Template, DEFAULT_PATH};
 
 fn root() -> PathBuf {
@@ -232,4 +232,21 @@ fn same_seed_gives_identical_answers() {
     let first = std::fs::read(folder.join("first.json")).unwrap();
     let second = std::fs::read(folder.join("second.json")).unwrap();
     assert!(first == second, "two solves with seed {} differ", slice::SEED);
+}
+
+#[test]
+fn drawn_blocks_stand_on_the_solved_sites() {
+    let (_, answer) = solved();
+    drawn_placement_agrees(answer).unwrap();
+}
+
+#[test]
+fn a_solved_site_off_the_drawn_one_is_refused() {
+    let (_, answer) = solved();
+    for (row, key, shift) in [(0, "dff", 1), (1, "dlytrim", -1)] {
+        let mut moved = answer.clone();
+        *moved.values.get_mut(&cell_var(row, key)).unwrap() += shift;
+        let error = drawn_placement_agrees(&moved).unwrap_err();
+        assert!(error.contains(&format!("row {}", row)) && error.contains("drawn blocks"), "{}", error);
+    }
 }

@@ -199,4 +199,4 @@ The views tests (`cargo test --test views`) check that the flipped block mirrors
 
 ## Not built yet
 
-The drawing takes the fixed placement table of `src/slice_draw.rs`, which is the placement that the model's one-slice answer gives (stage, tap, sampler, detector on sites 0 to 14, 15, 16 to 34 and 35 to 39 in both rows), but it is not yet drawn from the answer itself, and the model's met1 segments are drawn on met2 and met3 instead. The model does not see the cells' own met1 or the pin landings, and solving two or four slices together does not reach an optimum within the work limit.
+The drawing takes the placement table of `src/slice_draw.rs`, and `keslice slice` fails unless every cell of both rows of the one-slice answer stands on the site that the table gives it (`tests/slice.rs` holds this, and a moved cell is refused), so the blocks signed off are the placement solved. The drawing's met3 stripes and met2 runs are its own, however, and not the model's channels and met1 tracks. The model does not see the cells' own met1 or the pin landings, and solving two or four slices together does not reach an optimum within the work limit.
