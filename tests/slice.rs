@@ -6,19 +6,12 @@ use std::sync::OnceLock;
 use keslice::slice::{self, cell_var, check, check_geometry, drawn_placement_agrees, model, solve, Answer, Model, Python, Slice, DEFAULT_WORK, WIDTH};
 use keslice::template::{Template, DEFAULT_PATH};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
+
+use common::{root, scratch};
 
 fn case(name: &str) -> PathBuf {
     root().join("tests/cases").join(name)
-}
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = root().join("target/test-scratch").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
 }
 
 fn template() -> Template {
