@@ -58,7 +58,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - ke12_pnor8en_1 draws about 73 uA with one input high and 11 pA with none. A 100 ps integration window then adds about 13 fJ to a 16 fJ switching energy (a factor of 1.8).
      - moderate
      - The leakage of the state on each side of the input edge is subtracted from the supply energy. Built in ``keslice char``, which reads each side's supply current just before the edge and just before the next one.
-     - The arcs check of ``signoff/ke12.toml`` on both Liberty files, which passes for ke12_pnor8en_1 at tt and ss. The hand calculation of one energy is not built yet (``plan:review:R8``, ``plan:test:pnor8en_energy``).
+     - The arcs check of ``signoff/ke12.toml`` on both Liberty files, which passes for ke12_pnor8en_1 at tt and ss. ``tests/char.rs`` holds the internal energy of Y's rising edge (A0 falling) at 0.05 ns and 5 fF at tt to a hand calculation: the extracted wiring on Y, the junctions of every drain and source on Y from the kit's model cards averaged over the swing, and the gate overlaps, charged over the swing from the low level to the rail. It gave 20.56 fJ against 21.45 fJ from 6.87 fF, and the 0.7 to 1.4 band would refuse the 13 fJ of static current that R8 describes.
    * - R9
      - An nfet gate capacitor alone loads a falling output more than a rising one. With code 3 equal to the fixed load, the fall to rise ratio moved by 1.27 between codes 0 and 3, about 12% at each end.
      - moderate

@@ -252,3 +252,63 @@ fn pnor8en_low_level_against_a_ratio_estimate() {
     let ratio = current / load_current;
     assert!((0.75..1.33).contains(&ratio), "current {} A against {} A", current, load_current);
 }
+
+// PNOR8EN ENERGY BY HAND
+
+/// Capacitance on Y of the extracted ke12_pnor8en_1 that the supply charges when Y rises, in fF:
+/// the wiring capacitors on Y, the junctions of every drain or source on Y (area, field sidewall
+/// and gate-edge sidewall, each averaged over a reverse bias of 0 to 1.8 V), and the overlap of
+/// every gate on Y but A0's, whose own edge drives its share. The junction and overlap values are
+/// the kit's tt model cards of nfet_01v8 (cjs 1.3397e-3 F/m2 with mjs 0.44 and pbs 0.729, cjsws
+/// 3.67e-11 F/m, cjswgs 2.382e-10 F/m with mjswgs 0.8 and pbswgs 0.956, cgdo 2.449e-10 F/m) and
+/// pfet_01v8 (cjs 7.38e-4, cjsws 9.89e-11, cjswgs 2.392e-10, cgdo 5.25e-11).
+fn y_capacitance_by_hand(netlist: &Path) -> f64 {
+    let text = std::fs::read_to_string(netlist).unwrap();
+    let average = |m: f64, pb: f64| pb / (1.0 - m) * ((1.0 + 1.8 / pb).powf(1.0 - m) - 1.0) / 1.8;
+    let (area_factor, gate_edge_factor) = (average(0.44, 0.729), average(0.8, 0.956));
+    let mut total = 0.0;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        if first.starts_with('C') && words.len() >= 4 && (words[1] == "Y" || words[2] == "Y") {
+            total += words[3].parse::<f64>().unwrap() * 1e15;
+        }
+        if !first.starts_with('X') || words.len() < 6 {
+            continue;
+        }
+        let (drain, gate, source) = (words[1], words[2], words[3]);
+        let value = |key: &str| -> f64 {
+            words.iter().find_map(|word| word.strip_prefix(&format!("{}=", key))).unwrap().parse().unwrap()
+        };
+        let pfet = words[5].contains("pfet");
+        let (cj, cjsw, cjswg, cgdo) = if pfet { (0.738, 0.0989, 0.2392, 0.0525) } else { (1.3397, 0.0367, 0.2382, 0.2449) };
+        let width = value("w");
+        for (node, area, perimeter) in [(drain, value("ad"), value("pd")), (source, value("as"), value("ps"))] {
+            if node == "Y" {
+                total += area * cj * area_factor + (perimeter - width) * cjsw + width * cjswg * gate_edge_factor;
+                if gate != "A0" {
+                    total += width * cgdo;
+                }
+            }
+        }
+    }
+    total
+}
+
+/// The internal energy of Y's rising edge (A0 falling, EN high) against the charge that the
+/// supply puts on Y's own capacitance over the swing from the low level to the rail.
+#[test]
+fn pnor8en_rise_energy_against_a_hand_calculation() {
+    let mut cell = small("ke12_pnor8en_1", [0.01, 0.05, 0.1], [0.001, 0.005, 0.01]);
+    cell.arcs.retain(|arc| arc.related == "A0");
+    let (libraries, _) = characterise(&kit(), &[typical()], &[cell.clone()], &[], &extracted(), &scratch("pnor8en_energy"), &areas(&[cell]), 2).unwrap();
+    let arc = &libraries[0].cells[0].arcs[0];
+    let measured = arc.rise_power.values[1][1] * 1e3; // fJ at 0.05 ns and 5 fF
+
+    let capacitance = y_capacitance_by_hand(&std::path::absolute(extracted().join("ke12_pnor8en_1.spice")).unwrap());
+    let swing = 1.8 - 0.0646; // from the low level of the ratio estimate above to the rail
+    let estimate = capacitance * swing * 1.8;
+    println!("Y rise energy {:.2} fJ against {:.2} fJ from {:.2} fF", measured, estimate, capacitance);
+    let ratio = measured / estimate;
+    assert!((0.7..1.4).contains(&ratio), "measured {} fJ against {} fJ", measured, estimate);
+}
