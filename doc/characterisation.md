@@ -42,4 +42,4 @@ ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and
 
 ## Checks
 
-`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. A trial of sign-off's arcs check on hand-edited copies of the Liberty showed that its energy item for Q or Q_N compares Q's and Q_N's entries together with CLK's rising edges against its own simulation of the toggling events (103.7 fJ at tt in the last `signoff run signoff/ke12.toml`), so a Liberty that left Q_N without its share failed it. Two figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. `tests/seq.rs` also holds the energy of one whole cycle from the fresh Liberty at tt (0.1225 ns transitions, the third load on Q and Q_N) to the integral of the VPWR current over the same cycle of the extracted cell, within 20%, for a cycle in which Q holds and one in which D rises and Q toggles. On the committed flop the held cycle was 51.2 fJ from the Liberty against 47.7 fJ simulated, and the toggling cycle 102.9 fJ against 103.5 fJ. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. A third holds the internal energy of ke12_pnor8en_1's rising Y (A0 falling) at 0.05 ns and 5 fF to the charge that the supply puts on Y's own capacitance over the swing (wiring, junctions and overlaps from the extracted netlist and the kit's model cards): 20.56 fJ against 21.45 fJ. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF with the first 0.65 um nfet, and 3.38 fF against 3.73 fF (0.91 times) with the trimmed 0.71 um nfet.
+`signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. A trial of sign-off's arcs check on hand-edited copies of the Liberty showed that its energy item for Q or Q_N compares Q's and Q_N's entries together with CLK's rising edges against its own simulation of the toggling events (103.7 fJ at tt in the last `signoff run signoff/ke12.toml`), so a Liberty that left Q_N without its share failed it. Three figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. `tests/seq.rs` also holds the energy of one whole cycle from the fresh Liberty at tt (0.1225 ns transitions, the third load on Q and Q_N) to the integral of the VPWR current over the same cycle of the extracted cell, within 20%, for a cycle in which Q holds and one in which D rises and Q toggles. On the committed flop the held cycle was 51.2 fJ from the Liberty against 47.7 fJ simulated, and the toggling cycle 102.9 fJ against 103.5 fJ. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF with the first 0.65 um nfet, and 3.38 fF against 3.73 fF (0.91 times) with the trimmed 0.71 um nfet. The third is the internal energy of ke12_pnor8en_1's rising Y (A0 falling) at 0.05 ns and 5 fF, against the charge that the supply puts on Y's own capacitance over the swing (wiring, junctions and overlaps from the extracted netlist and the kit's model cards): 20.56 fJ against 21.45 fJ.
