@@ -3,11 +3,11 @@
 * D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the
 * next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP through
 * ke12_inv_1 and ke12_inv_4, loaded as the STOP line: the five samplers of the deck, 13 more CLK
-* pins (2.51 fF each in the typical Liberty) and 9 fF of wire. STOP itself is a 50 ps ramp. The
+* pins (2.67 fF each in the typical Liberty) and 9 fF of wire. STOP itself is a 50 ps ramp. The
 * instant is the latest D edge (50%) before the deciding CLK edge (50%) for which Q still takes
 * the new value. It is found by a fixed count of halvings of the input's time, between one that
 * must pass and one that must fail. Q passes when it lies within 10% of the new rail at 4.5 ns.
-.param cwire=2f cstop=41.6f
+.param cwire=2f cstop=43.7f
 
 VPWR vpwr 0 {vdd}
 VT0 t0 0 0

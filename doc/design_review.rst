@@ -150,7 +150,7 @@ A third pass read the plan and the next four work items against the cells as bui
    * - R11
      - The sampling bench ramped D and CLK in 50 ps. In place a code-0 tap moves in about 68 ps, and ke12_inv_4 driving 18 CLK pins and the STOP wire gives about 90 ps at ss, and with those edges the difference of the instants moved from -2.8 to +1.9 ps at tt and from +14.5 to +22.0 ps at ss.
      - ``benches/dff_sampling.sp`` takes D from a ke12_dlytrim_1 stage at each trim code, driven and loaded as in dlytrim_balance. CLK first came from a ramp of the STOP driver's slew (90 ps at ss, 55 ps at tt), and now from STOP through ke12_inv_1 and ke12_inv_4 loaded as the STOP line. It prints the signed difference at each code, and the row takes the worst code over the code-0 stage delay.
-     - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. In ``signoff run signoff/ke12.toml`` on the flop as sized for that bench the row reads 10.15% at tt and 10.17% at ss, a listed miss (``ke12:spec:dff_sampling_balance``), and ``doc/cells.md`` gives both sizing sweeps.
+     - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. With the STOP line's CLK pins at the drawn flop's 2.67 fF, ``signoff sim signoff/ke12.toml dff_sampling`` gives 9.85% at tt and 11.21% at ss, a listed miss at ss, a listed miss (``ke12:spec:dff_sampling_balance``), and ``doc/cells.md`` gives both sizing sweeps.
    * - R12
      - No sizing holds the stage's balance over tt, ss and ff: the worst code is 3.8% at tt, 17.2% at ss (fall slower) and 23.5% at ff_n40C_1v95 (rise slower).
      - The balance is held at tt and ss and measured at ff. ke12_dlytrim_1's stage and switch strips were widened to 0.555 and 1.10 um (1.98 times), which centres the gap between tt and ss, and the cell was redrawn for them (``doc/cells.md`` gives the sweep).

@@ -181,7 +181,7 @@ The extracted wiring is 15.91 fF (`signoff run signoff/ke12.toml`, figure ke12_d
 
 ### Sampling balance
 
-`benches/dff_sampling.sp` measures the instants with the datapath's edges. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.51 fF (the typical Liberty's figure) and 9 fF of wire, about 18 CLK pins and 48 fF in all. Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
+`benches/dff_sampling.sp` measures the instants with the datapath's edges. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.67 fF (the typical Liberty's figure for the drawn flop) and 9 fF of wire, about 18 CLK pins and 52 fF in all. Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
 
 The flop was sized on its extracted netlist at tt and ss together, twice. Each point below is a scratch copy of the project with the four widths changed in the generator and the schematic, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dff_sampling` at both corners. Differences are the rising-D instant less the falling-D instant, and the percentages are the worst code over the code-0 stage delay. N_OUTPUT and P_OUTPUT stayed at 0.65 and 1.00 um.
 
@@ -225,7 +225,7 @@ The second sweep has CLK through ke12_inv_1 and ke12_inv_4 and the resized stage
 
 Point Z4 (N_CLOCK 0.73, P_CLOCK 0.76, N_LATCH 0.52, P_LATCH 0.64 um) is drawn, because it gives the smallest larger share, 10.2% at both corners. N_CLOCK stands at the largest width that keeps the latch poly contacts in place. The 8% aim is not met, and the row misses 10% by about 0.2 points at both corners. Separate widths for the D inverter and the master switch would need a fourth strip and a break site, which the 19-site budget does not hold.
 
-The drawn point Z4 gives, in `signoff run signoff/ke12.toml` on the extracted cell, differences of +0.1, -2.4, -3.6 and -5.0 ps for codes 0 to 3 at tt and +7.4, +6.5, +5.4 and +4.0 ps at ss, so the worst codes are 10.15% of the 49.5 ps stage at tt and 10.17% of the 72.7 ps stage at ss. The row misses at both corners and stands on the pending list.
+The second sweep loaded the STOP line with CLK pins of 2.51 fF, the figure of the flop before it. The drawn flop's pin is 2.67 fF, and with the bench corrected to it, `signoff sim signoff/ke12.toml dff_sampling` on the extracted cell gives differences of -0.2, -1.7, -3.1 and -4.9 ps for codes 0 to 3 at tt and +8.2, +6.8, +6.0 and +4.9 ps at ss, so the worst codes are 9.85% of the 49.5 ps stage at tt and 11.21% of the 72.7 ps stage at ss. The row passes at tt, misses at ss and stands on the pending list. The flop was not swept again with the corrected load.
 
 ### Against the kit
 
