@@ -11,6 +11,7 @@ BUDGET_UNIT      := 300
 BUDGET_CELLS     := 60
 BUDGET_OPENROAD  := 120
 BUDGET_STUDIES   := 60
+BUDGET_SLICE     := 300
 BUDGET_CHAR      := 600
 BUDGET_CHARTESTS := 120
 BUDGET_SIGNOFF   := 900
@@ -22,12 +23,12 @@ define stage
 	  echo "== stage $(1): $$(( $$(date +%s) - start )) s of $(2) s, exit $$status"; exit $$status
 endef
 
-.PHONY: all check unit cells openroad-views studies char signoff char-tests pending fixtures views clean
+.PHONY: all check unit cells openroad-views studies slice char signoff char-tests pending fixtures views clean
 
 # MAIN JOB
 # Every view is built afresh under build/, and sign-off's rebuilt check compares the committed
 # LEF and Liberty with them. `make check` runs these same stages after the unit tests.
-all: cells openroad-views studies char signoff
+all: cells openroad-views studies slice char signoff
 
 $(KESLICE): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -44,6 +45,11 @@ STUDY = mkdir -p build/studies && scripts/study $(1) > build/studies/$(1).out &&
 
 studies:
 	$(call stage,device studies,$(BUDGET_STUDIES),$(call STUDY,on_current) && $(call STUDY,pseudo_nmos_sweep))
+
+# The slice is solved afresh, and keslice refuses it unless the committed answer that the blocks
+# are drawn from is the same.
+slice: $(KESLICE)
+	$(call stage,slice placement,$(BUDGET_SLICE),mkdir -p build/slice && { $(KESLICE) slice > build/slice/slice.out 2>&1 || { cat build/slice/slice.out; false; }; } && cat build/slice/slice.out)
 
 char: cells
 	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(KESLICE) char --lib build/lib)

@@ -1,4 +1,4 @@
-// One TDC slice of the ke12 datapath, drawn flipped: stage, tap, sampler and detector.
+// One TDC slice of the ke12 datapath, drawn flipped, for an odd slice: stage, tap, sampler and detector.
 `timescale 1ns / 1ps
 `default_nettype none
 module ke12_slice_dn (
@@ -7,10 +7,8 @@ module ke12_slice_dn (
     input  wire T1,
     input  wire STOP,
     output wire TAP,
-    output reg  Q,
-    output wire QN,
-    input  wire DA,
-    input  wire DBN,
+    output wire BIT,
+    input  wire NEXT,
     output wire HOT
 `ifdef USE_POWER_PINS
     ,
@@ -18,10 +16,12 @@ module ke12_slice_dn (
     inout  wire VGND
 `endif
 );
+    reg Q;
+
     // T0 and T1 set the stage delay only
     assign TAP = ~A;
     always @(posedge STOP) Q <= TAP;
-    assign QN = ~Q;
-    assign HOT = ~DA & DBN;
+    assign BIT = ~Q;
+    assign HOT = ~NEXT & BIT;
 endmodule
 `default_nettype wire

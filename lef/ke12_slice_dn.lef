@@ -15,55 +15,39 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 4.205 0.15 4.535 3.93 ;
+                RECT 6.505 0 6.835 1.695 ;
         END
     END A
-    PIN DA
-        DIRECTION INPUT ;
+    PIN BIT
+        DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 16.165 0.15 16.495 3.93 ;
+                RECT 17.085 0 17.415 2.715 ;
         END
-    END DA
-    PIN DBN
-        DIRECTION INPUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 18.005 0.15 18.335 3.93 ;
-        END
-    END DBN
+    END BIT
     PIN HOT
-        DIRECTION OUTPUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 17.085 0.15 17.415 3.93 ;
-        END
-    END HOT
-    PIN Q
-        DIRECTION OUTPUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 14.325 0.15 14.655 3.93 ;
-        END
-    END Q
-    PIN QN
         DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
                 RECT 15.245 0.15 15.575 3.93 ;
         END
-    END QN
+    END HOT
+    PIN NEXT
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met3 ;
+                RECT 16.165 3.065 16.495 4.08 ;
+        END
+    END NEXT
     PIN STOP
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 6.965 0.15 7.295 3.93 ;
+                RECT 8.345 0 8.675 4.08 ;
         END
     END STOP
     PIN T0
@@ -71,7 +55,7 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0.525 0.15 0.855 3.93 ;
+                RECT 0.985 0 1.315 4.08 ;
         END
     END T0
     PIN T1
@@ -79,7 +63,7 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 2.365 0.15 2.695 3.93 ;
+                RECT 3.285 0 3.615 4.08 ;
         END
     END T1
     PIN TAP
@@ -87,7 +71,7 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 8.805 0.15 9.135 3.93 ;
+                RECT 4.665 0.685 4.995 4.08 ;
         END
     END TAP
     PIN VGND
@@ -280,7 +264,7 @@ MACRO ke12_slice_dn
             RECT 0.345 0.385 0.575 3.695 ;
             RECT 1.45 2.42 1.77 2.68 ;
             RECT 2.645 0.385 2.875 3.695 ;
-            RECT 3.165 2.61 3.425 2.93 ;
+            RECT 3.09 2.625 3.35 3.05 ;
             RECT 3.565 0.385 3.795 3.695 ;
             RECT 3.935 0.53 4.115 3.11 ;
             RECT 4.025 0.385 4.255 0.675 ;
@@ -288,12 +272,12 @@ MACRO ke12_slice_dn
             RECT 4.485 0.385 4.715 1.555 ;
             RECT 4.485 3.405 4.715 3.695 ;
             RECT 4.625 1.41 4.805 3.55 ;
-            RECT 5.13 2.76 5.45 3.02 ;
-            RECT 5.605 2.05 5.865 2.37 ;
+            RECT 4.93 0.56 5.19 1.01 ;
+            RECT 5.39 1.37 5.865 2.355 ;
             RECT 5.865 0.385 6.095 0.675 ;
             RECT 5.865 2.965 6.095 3.695 ;
             RECT 6.005 0.53 6.185 3.11 ;
-            RECT 7.89 2.08 8.21 2.34 ;
+            RECT 7.92 1.37 8.18 2.355 ;
             RECT 8.625 0.38 8.855 0.67 ;
             RECT 8.625 3.41 8.855 3.7 ;
             RECT 8.67 0.525 8.81 3.555 ;
@@ -322,24 +306,22 @@ MACRO ke12_slice_dn
             RECT 13.685 3.41 13.915 3.7 ;
             RECT 13.73 0.525 13.87 3.555 ;
             RECT 13.8 2.48 14.95 2.62 ;
-            RECT 14.33 1.74 14.65 2 ;
             RECT 14.805 2.435 15.095 2.665 ;
             RECT 15.71 1.74 16.03 2 ;
-            RECT 16.17 1.74 16.49 2 ;
-            RECT 16.63 2.42 16.95 2.68 ;
+            RECT 16.2 1.03 16.46 1.47 ;
+            RECT 16.66 2.405 16.92 3.39 ;
             RECT 17.55 2.42 17.87 2.68 ;
         LAYER met2 ;
-            RECT 0.505 2.41 1.77 2.69 ;
-            RECT 2.345 2.63 3.455 2.91 ;
-            RECT 4.185 2.07 5.895 2.35 ;
-            RECT 5.13 2.75 9.155 3.03 ;
-            RECT 6.945 2.07 8.21 2.35 ;
-            RECT 8.785 2.07 9.59 2.35 ;
-            RECT 14.305 1.73 14.675 2.01 ;
-            RECT 15.225 1.73 16.03 2.01 ;
-            RECT 16.145 2.41 16.95 2.69 ;
-            RECT 16.17 1.73 17.435 2.01 ;
-            RECT 17.55 2.41 18.355 2.69 ;
+            RECT 0.965 2.41 1.77 2.69 ;
+            RECT 3.06 2.75 3.635 3.03 ;
+            RECT 4.645 0.71 5.22 0.99 ;
+            RECT 4.645 2.07 9.59 2.35 ;
+            RECT 5.36 1.39 6.855 1.67 ;
+            RECT 7.89 1.39 8.695 1.67 ;
+            RECT 15.225 1.05 16.49 1.33 ;
+            RECT 15.71 1.73 17.435 2.01 ;
+            RECT 16.145 3.09 16.95 3.37 ;
+            RECT 17.065 2.41 17.87 2.69 ;
     END
 END ke12_slice_dn
 END LIBRARY

@@ -15,55 +15,39 @@ MACRO ke12_slice_up
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 4.205 0.15 4.535 3.93 ;
+                RECT 4.665 0 4.995 2.035 ;
         END
     END A
-    PIN DA
-        DIRECTION INPUT ;
+    PIN BIT
+        DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 16.165 0.15 16.495 3.93 ;
+                RECT 16.165 0 16.495 1.695 ;
         END
-    END DA
-    PIN DBN
-        DIRECTION INPUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 18.005 0.15 18.335 3.93 ;
-        END
-    END DBN
+    END BIT
     PIN HOT
-        DIRECTION OUTPUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 17.085 0.15 17.415 3.93 ;
-        END
-    END HOT
-    PIN Q
-        DIRECTION OUTPUT ;
-        USE SIGNAL ;
-        PORT
-            LAYER met3 ;
-                RECT 14.325 0.15 14.655 3.93 ;
-        END
-    END Q
-    PIN QN
         DIRECTION OUTPUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
                 RECT 15.245 0.15 15.575 3.93 ;
         END
-    END QN
+    END HOT
+    PIN NEXT
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+            LAYER met3 ;
+                RECT 17.085 2.725 17.415 4.08 ;
+        END
+    END NEXT
     PIN STOP
         DIRECTION INPUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 6.965 0.15 7.295 3.93 ;
+                RECT 8.345 0 8.675 4.08 ;
         END
     END STOP
     PIN T0
@@ -71,7 +55,7 @@ MACRO ke12_slice_up
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 0.525 0.15 0.855 3.93 ;
+                RECT 0.985 0 1.315 4.08 ;
         END
     END T0
     PIN T1
@@ -79,7 +63,7 @@ MACRO ke12_slice_up
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 2.365 0.15 2.695 3.93 ;
+                RECT 3.285 0 3.615 4.08 ;
         END
     END T1
     PIN TAP
@@ -87,7 +71,7 @@ MACRO ke12_slice_up
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 8.805 0.15 9.135 3.93 ;
+                RECT 6.505 1.705 6.835 4.08 ;
         END
     END TAP
     PIN VGND
@@ -280,7 +264,7 @@ MACRO ke12_slice_up
             RECT 0.345 0.385 0.575 3.695 ;
             RECT 1.45 1.4 1.77 1.66 ;
             RECT 2.645 0.385 2.875 3.695 ;
-            RECT 3.165 1.15 3.425 1.47 ;
+            RECT 3.09 1.03 3.35 1.455 ;
             RECT 3.565 0.385 3.795 3.695 ;
             RECT 3.935 0.97 4.115 3.55 ;
             RECT 4.025 0.385 4.255 1.115 ;
@@ -288,16 +272,16 @@ MACRO ke12_slice_up
             RECT 4.485 0.385 4.715 0.675 ;
             RECT 4.485 2.525 4.715 3.695 ;
             RECT 4.625 0.53 4.805 2.67 ;
-            RECT 5.13 1.06 5.45 1.32 ;
-            RECT 5.605 1.71 5.865 2.03 ;
+            RECT 4.945 2.73 5.42 3.52 ;
+            RECT 5.36 1.725 5.865 2.015 ;
             RECT 5.865 0.385 6.095 1.115 ;
             RECT 5.865 3.405 6.095 3.695 ;
             RECT 6.005 0.97 6.185 3.55 ;
-            RECT 7.89 1.74 8.21 2 ;
+            RECT 7.92 1.03 8.18 2.015 ;
             RECT 8.625 0.38 8.855 0.67 ;
             RECT 8.625 3.41 8.855 3.7 ;
             RECT 8.67 0.525 8.81 3.555 ;
-            RECT 9.27 1.74 9.59 2 ;
+            RECT 9.3 1.725 9.56 2.37 ;
             RECT 10.005 0.38 10.235 0.67 ;
             RECT 10.005 3.41 10.235 3.7 ;
             RECT 10.05 0.525 10.19 3.555 ;
@@ -322,24 +306,22 @@ MACRO ke12_slice_up
             RECT 13.685 3.41 13.915 3.7 ;
             RECT 13.73 0.525 13.87 3.555 ;
             RECT 13.8 1.46 14.95 1.6 ;
-            RECT 14.33 2.08 14.65 2.34 ;
             RECT 14.805 1.415 15.095 1.645 ;
-            RECT 15.71 2.08 16.03 2.34 ;
+            RECT 15.28 0.69 15.54 2.355 ;
             RECT 16.17 2.08 16.49 2.34 ;
-            RECT 16.63 1.4 16.95 1.66 ;
+            RECT 16.66 1.465 16.92 3.05 ;
             RECT 17.55 1.4 17.87 1.66 ;
         LAYER met2 ;
-            RECT 0.505 1.39 1.77 1.67 ;
-            RECT 2.345 1.17 3.455 1.45 ;
-            RECT 4.185 1.73 5.895 2.01 ;
-            RECT 5.13 1.05 9.155 1.33 ;
-            RECT 6.945 1.73 8.21 2.01 ;
-            RECT 8.785 1.73 9.59 2.01 ;
-            RECT 14.305 2.07 14.675 2.35 ;
-            RECT 15.225 2.07 16.03 2.35 ;
-            RECT 16.145 1.39 16.95 1.67 ;
-            RECT 16.17 2.07 17.435 2.35 ;
-            RECT 17.55 1.39 18.355 1.67 ;
+            RECT 0.965 1.39 1.77 1.67 ;
+            RECT 3.06 1.05 3.635 1.33 ;
+            RECT 4.645 1.73 5.68 2.01 ;
+            RECT 5.13 2.75 6.855 3.03 ;
+            RECT 6.485 2.07 9.59 2.35 ;
+            RECT 7.89 1.05 8.695 1.33 ;
+            RECT 15.225 2.07 16.49 2.35 ;
+            RECT 15.25 0.71 16.515 0.99 ;
+            RECT 16.145 1.39 17.87 1.67 ;
+            RECT 16.63 2.75 17.435 3.03 ;
     END
 END ke12_slice_up
 END LIBRARY

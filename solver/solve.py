@@ -54,6 +54,7 @@ def build(model, cp_model):
     built = cp_model.CpModel()
     variables = {}
     bounds = {}
+    domains = {}
     for entry in model.get("variables", []):
         name = entry.get("name")
         if not isinstance(name, str) or name in variables:
@@ -63,6 +64,7 @@ def build(model, cp_model):
             raise Failure(f"variable {name}: lb {lower} is above ub {upper}")
         variables[name] = built.NewIntVar(lower, upper, name)
         bounds[name] = max(abs(lower), abs(upper))
+        domains[name] = (lower, upper)
     if not variables:
         raise Failure("the model declares no variable")
 
@@ -106,7 +108,25 @@ def build(model, cp_model):
             size = integer(item.get("size"), what)
             if size <= 0:
                 raise Failure(f"{what}: item {index} has size {size}")
-            intervals.append(built.NewFixedSizeIntervalVar(variables[start], size, f"{entry.get('name')}_{index}"))
+            label = f"{entry.get('name')}_{index}"
+            length = item.get("length")
+            present = item.get("present")
+            for key, value in (("length", length), ("present", present)):
+                if value is not None and value not in variables:
+                    raise Failure(f"{what}: item {index} names {key} {value!r}, not a declared variable")
+            if present is not None and not (0 <= domains[present][0] and domains[present][1] <= 1):
+                raise Failure(f"{what}: item {index}: presence {present} is not a 0-1 variable")
+            if length is None:
+                size_expression = size
+                end = variables[start] + size
+            else:
+                size_expression = variables[length] + size
+                end = built.NewIntVar(domains[start][0] + domains[length][0] + size, domains[start][1] + domains[length][1] + size, f"{label}_end")
+                built.Add(end == variables[start] + variables[length] + size)
+            if present is None:
+                intervals.append(built.NewIntervalVar(variables[start], size_expression, end, label))
+            else:
+                intervals.append(built.NewOptionalIntervalVar(variables[start], size_expression, end, variables[present], label))
         built.AddNoOverlap(intervals)
 
     objectives = []

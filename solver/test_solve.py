@@ -64,3 +64,19 @@ def test_missing_ortools_fails_and_writes_nothing(tmp_path):
     assert result.returncode == 2
     assert "OR-Tools is not installed" in result.stderr
     assert not (tmp_path / "answer.json").exists()
+
+
+def test_stretched_and_optional_runs(tmp_path):
+    # Run a (from 0, size 2 + la) must end by 3 while b (from 3) is present; b's presence is
+    # worth more than la's last two steps, so b stays and la stops at 1.
+    result = run(CASES / "solver_runs.json", tmp_path / "answer.json")
+    assert result.returncode == 0, result.stderr
+    values = json.loads((tmp_path / "answer.json").read_text())["values"]
+    assert (values["pb"], values["la"]) == (1, 1)
+
+
+def test_presence_that_is_not_zero_or_one_is_refused(tmp_path):
+    result = run(CASES / "solver_bad_presence.json", tmp_path / "answer.json")
+    assert result.returncode == 2
+    assert "not a 0-1 variable" in result.stderr
+    assert not (tmp_path / "answer.json").exists()

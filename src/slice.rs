@@ -7,7 +7,8 @@ use serde::{Deserialize, Serialize};
 use crate::cells;
 use crate::layout::{Cell, Rect};
 use crate::liberty;
-use crate::tech::{Layer, MET1_WIDTH};
+use crate::slice_draw::{access_options, Access, STRIPE_WIDTH};
+use crate::tech::{Layer, MET1_SPACE, MET3_AREA, MET3_OVER_VIA2, MET3_SPACE, VIA2};
 use crate::template::{Template, DEFAULT_PATH};
 
 pub const MODEL_FORMAT: &str = "keslice-model-1";
@@ -25,6 +26,9 @@ const STAGE_DELAY_PS: f64 = 49.0; // ke12_dlytrim_1 at code 0, tt
 const SPREAD_BUDGET_PCT: f64 = 2.0;
 
 const FIRST_FREE_TRACK: i64 = 1;
+/// Half sites that a met2 run keeps from the next on its own or a neighbouring track: its
+/// via2 enclosure reaches 0.185 um past its end, and m2.2 asks 0.14 um more.
+const RUN_CLEARANCE: i64 = 3;
 const LAST_FREE_TRACK: i64 = 10;
 
 // MODEL AND ANSWER FILES
@@ -76,6 +80,16 @@ pub struct NoOverlap {
 pub struct Item {
     pub start: String,
     pub size: i64,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub length: Option<String>, // adds its value to the size
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub present: Option<String>, // a 0-1 variable; the item counts only when it is 1
+}
+
+impl Item {
+    pub fn fixed(start: &str, size: i64) -> Item {
+        Item { start: start.to_string(), size, length: None, present: None }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -160,21 +174,33 @@ pub struct Part {
     pub sites: i64,
 }
 
-/// A pin of a part, on its site and track in the upright variant.
-#[derive(Clone, Copy, Debug)]
+/// A pin of a part: its site and track in the cell, and the met1 tracks on which a via1 can
+/// reach it with a landing that keeps m1.2 from the cell's own met1.
+#[derive(Clone, Debug)]
 pub struct PinPlace {
     pub site: i64,
     pub track: i64,
+    pub access: Vec<Access>,
 }
 
-/// A point that a net's horizontal segment joins in one row.
+/// Where a net leaves its row: a met3 column of this row, one through every row, or the
+/// column of the row below or above.
 #[derive(Clone, Copy, Debug)]
-pub enum Point {
-    Pin(&'static str, &'static str),
-    Own(&'static str),    // channel of this row
-    Shared(&'static str), // one met2 line through every row
-    Below(&'static str),  // channel coming up from the row below
-    Above(&'static str),  // channel coming down from the row above
+pub enum Channel {
+    Own(&'static str),
+    Shared(&'static str),
+    Below(&'static str),
+    Above(&'static str),
+}
+
+/// A net of one row: the pins that it joins and the met3 column that carries it, with the
+/// block port that the column is.
+#[derive(Clone, Debug)]
+pub struct Net {
+    pub name: &'static str,
+    pub port: &'static str,
+    pub pins: Vec<(&'static str, &'static str)>,
+    pub channel: Channel,
 }
 
 pub const PARTS: &[(&str, &str)] = &[
@@ -184,22 +210,26 @@ pub const PARTS: &[(&str, &str)] = &[
     ("tap", "ke12_tap_1"),
 ];
 
-pub const OWN_CHANNELS: &[&str] = &["tap", "q", "out"];
+pub const OWN_CHANNELS: &[&str] = &["tap", "bit", "hot"];
 pub const SHARED_CHANNELS: &[&str] = &["stop", "t0", "t1"];
 
-/// Nets of one row. The stage's output (tap) goes up to the next stage's A, and the sampler's
-/// Q goes down to the detector of the slice below, so each row also takes the tap of the row
-/// below and the Q of the row above.
-pub const NETS: &[(&str, &[Point])] = &[
-    ("tap", &[Point::Pin("dlytrim", "Y"), Point::Pin("dff", "D"), Point::Own("tap")]),
-    ("tap_in", &[Point::Below("tap"), Point::Pin("dlytrim", "A")]),
-    ("stop", &[Point::Shared("stop"), Point::Pin("dff", "CLK")]),
-    ("t0", &[Point::Shared("t0"), Point::Pin("dlytrim", "T0")]),
-    ("t1", &[Point::Shared("t1"), Point::Pin("dlytrim", "T1")]),
-    ("q", &[Point::Pin("dff", "Q"), Point::Pin("nor2b", "B_N"), Point::Own("q")]),
-    ("q_in", &[Point::Above("q"), Point::Pin("nor2b", "A")]),
-    ("out", &[Point::Pin("nor2b", "Y"), Point::Own("out")]),
-];
+/// Nets of a row. The stage's output goes to its sampler and up to the next stage, and the
+/// sampler's thermometer bit goes to its own detector and down to the detector below. A
+/// rising START gives a rising tap in an even slice and a falling one in an odd slice, so the
+/// bit is Q in the upright (even) row and Q_N in the flipped (odd) one.
+pub fn nets(row: usize) -> Vec<Net> {
+    let bit = if Slice::upright(row) { "Q" } else { "Q_N" };
+    vec![
+        Net { name: "tap", port: "TAP", pins: vec![("dlytrim", "Y"), ("dff", "D")], channel: Channel::Own("tap") },
+        Net { name: "tap_in", port: "A", pins: vec![("dlytrim", "A")], channel: Channel::Below("tap") },
+        Net { name: "stop", port: "STOP", pins: vec![("dff", "CLK")], channel: Channel::Shared("stop") },
+        Net { name: "t0", port: "T0", pins: vec![("dlytrim", "T0")], channel: Channel::Shared("t0") },
+        Net { name: "t1", port: "T1", pins: vec![("dlytrim", "T1")], channel: Channel::Shared("t1") },
+        Net { name: "bit", port: "BIT", pins: vec![("dff", bit), ("nor2b", "B_N")], channel: Channel::Own("bit") },
+        Net { name: "next", port: "NEXT", pins: vec![("nor2b", "A")], channel: Channel::Above("bit") },
+        Net { name: "hot", port: "HOT", pins: vec![("nor2b", "Y")], channel: Channel::Own("hot") },
+    ]
+}
 
 pub struct Slice {
     pub template: Template,
@@ -216,6 +246,7 @@ impl Slice {
         if slices == 0 {
             return Err("--slices must be at least 1".to_string());
         }
+        let used: BTreeSet<(&str, &str)> = (0..2).flat_map(nets).flat_map(|net| net.pins).collect();
         let mut parts = Vec::new();
         let mut pins = BTreeMap::new();
         for (key, name) in PARTS {
@@ -223,16 +254,28 @@ impl Slice {
             if cell.width % template.site_width != 0 {
                 return Err(format!("{} is {} nm wide, not a whole number of sites", name, cell.width));
             }
-            for pin in &cell.pins {
+            for shape in cell.on(Layer::Met1) {
+                let rail = shape.rect.width() == cell.width;
+                if !rail && (shape.rect.x0 < MET1_SPACE / 2 || shape.rect.x1 > cell.width - MET1_SPACE / 2) {
+                    return Err(format!("{} has met1 within half of m1.2 of its side, which a neighbour's landing may reach", name));
+                }
+            }
+            for pin in cell.pins.iter().filter(|pin| used.contains(&(*key, pin.name.as_str()))) {
                 let x = (pin.rect.x0 + pin.rect.x1) / 2 - template.pin_x_offset;
                 let y = (pin.rect.y0 + pin.rect.y1) / 2 - template.pin_y_offset;
-                if pin.layer == Layer::Li1 && x % template.pin_x_pitch == 0 && y % template.pin_y_pitch == 0 {
-                    let place = PinPlace {
-                        site: (x / template.pin_x_pitch) as i64,
-                        track: (y / template.pin_y_pitch) as i64,
-                    };
-                    pins.insert((key.to_string(), pin.name.clone()), place);
+                if pin.layer != Layer::Li1 || x % template.pin_x_pitch != 0 || y % template.pin_y_pitch != 0 {
+                    return Err(format!("{} pin {} is not on a site centre and track", name, pin.name));
                 }
+                let access = access_options(&cell, &pin.name, template, FIRST_FREE_TRACK, LAST_FREE_TRACK)?;
+                if access.is_empty() {
+                    return Err(format!("{} pin {}: no via1 on tracks {} to {} has a landing clear of the cell's met1", name, pin.name, FIRST_FREE_TRACK, LAST_FREE_TRACK));
+                }
+                let place = PinPlace {
+                    site: (x / template.pin_x_pitch) as i64,
+                    track: (y / template.pin_y_pitch) as i64,
+                    access,
+                };
+                pins.insert((key.to_string(), pin.name.clone()), place);
             }
             parts.push(Part {
                 key,
@@ -240,27 +283,23 @@ impl Slice {
                 cell,
             });
         }
-        let slice = Slice {
+        for (key, pin) in &used {
+            if !pins.contains_key(&(key.to_string(), pin.to_string())) {
+                return Err(format!("{} has no pin {}", key, pin));
+            }
+        }
+        Ok(Slice {
             template: template.clone(),
             parts,
             rows: 2 * slices,
             pins,
-        };
-        for (net, points) in NETS {
-            for point in points.iter() {
-                if let Point::Pin(key, pin) = point {
-                    slice.pin(key, pin).map_err(|error| format!("net {}: {}", net, error))?;
-                }
-            }
-        }
-        Ok(slice)
+        })
     }
 
-    pub fn pin(&self, key: &str, pin: &str) -> Result<PinPlace, String> {
+    pub fn pin(&self, key: &str, pin: &str) -> Result<&PinPlace, String> {
         self.pins
             .get(&(key.to_string(), pin.to_string()))
-            .copied()
-            .ok_or_else(|| format!("{} has no pin {} on a site centre and track", self.part(key).map(|part| part.cell.name.as_str()).unwrap_or(key), pin))
+            .ok_or_else(|| format!("{} has no pin {} in the slice", self.part(key).map(|part| part.cell.name.as_str()).unwrap_or(key), pin))
     }
 
     pub fn part(&self, key: &str) -> Option<&Part> {
@@ -283,14 +322,19 @@ impl Slice {
         (row + 1) % self.rows
     }
 
-    /// Track of a pin counted from the row's lower edge. The flipped row is mirrored about
-    /// the x axis, so a pin on track k sits on track 11 - k there.
-    pub fn row_track(&self, row: usize, place: PinPlace) -> i64 {
+    /// Track counted from the row's lower edge. The flipped row is mirrored about the x axis,
+    /// so a cell's track k is the row's track 11 - k there.
+    pub fn row_track(&self, row: usize, track: i64) -> i64 {
         if Slice::upright(row) {
-            place.track
+            track
         } else {
-            self.template.tracks as i64 - 1 - place.track
+            self.template.tracks as i64 - 1 - track
         }
+    }
+
+    /// Height of a row track's centre above the row's lower edge, in nm.
+    pub fn track_y(&self, track: i64) -> i64 {
+        self.template.pin_y_offset as i64 + track * self.track_nm()
     }
 
     fn site_nm(&self) -> i64 {
@@ -305,6 +349,15 @@ impl Slice {
         self.template.height as i64
     }
 
+    fn channel_point(&self, row: usize, channel: Channel) -> String {
+        match channel {
+            Channel::Own(name) => channel_var(row, name),
+            Channel::Shared(name) => shared_var(name),
+            Channel::Below(name) => channel_var(self.below(row), name),
+            Channel::Above(name) => channel_var(self.above(row), name),
+        }
+    }
+
     /// Latch-up reach of the tap cell: the largest left edge and the smallest right edge of
     /// its tap diffusions, from the cell's origin.
     fn tap_edges(&self) -> Result<(i64, i64), String> {
@@ -316,6 +369,19 @@ impl Slice {
         let left = rects.iter().map(|rect| rect.x0).max().unwrap() as i64;
         let right = rects.iter().map(|rect| rect.x1).min().unwrap() as i64;
         Ok((left, right))
+    }
+
+    /// Wire of one pin's route in nm: its met2 run to the channel and the met1 jog of its
+    /// landing from the pin's track to the via1's.
+    fn route_terms(&self, row: usize, key: &str, pin: &str) -> Result<Terms, String> {
+        let place = self.pin(key, pin)?;
+        let mut terms = vec![(span_var(row, key, pin), self.site_nm() / 2)];
+        for option in &place.access {
+            if option.jog() > 0 {
+                terms.push((access_var(row, key, pin, option.track), option.jog()));
+            }
+        }
+        Ok(terms)
     }
 }
 
@@ -340,8 +406,27 @@ pub fn shared_var(channel: &str) -> String {
     format!("channel.{}", channel)
 }
 
-pub fn track_var(row: usize, net: &str) -> String {
-    format!("r{}.track.{}", row, net)
+/// The via1 of a pin on the cell's track `track`.
+pub fn access_var(row: usize, key: &str, pin: &str, track: i64) -> String {
+    format!("r{}.access.{}.{}.t{}", row, key, pin, track)
+}
+
+/// Row track of a pin's run.
+pub fn track_var(row: usize, key: &str, pin: &str) -> String {
+    format!("r{}.track.{}.{}", row, key, pin)
+}
+
+pub fn span_var(row: usize, key: &str, pin: &str) -> String {
+    format!("r{}.span.{}.{}", row, key, pin)
+}
+
+pub fn from_var(row: usize, key: &str, pin: &str) -> String {
+    format!("r{}.from.{}.{}", row, key, pin)
+}
+
+/// Row track where a column piece ends inside its row.
+pub fn end_var(row: usize, net: &str) -> String {
+    format!("r{}.end.{}", row, net)
 }
 
 pub fn tap_length_var(row: usize) -> String {
@@ -352,86 +437,38 @@ pub fn stop_length_var(row: usize) -> String {
     format!("r{}.length.stop", row)
 }
 
-fn span_var(row: usize, net: &str, first: usize, second: usize) -> String {
-    format!("r{}.span.{}.{}{}", row, net, first, second)
-}
-
-fn stub_var(row: usize, key: &str, pin: &str) -> String {
-    format!("r{}.stub.{}.{}", row, key, pin)
-}
-
-impl Slice {
-    fn point_var(&self, row: usize, point: Point) -> String {
-        match point {
-            Point::Pin(key, pin) => pin_var(row, key, pin),
-            Point::Own(channel) => channel_var(row, channel),
-            Point::Shared(channel) => shared_var(channel),
-            Point::Below(channel) => channel_var(self.below(row), channel),
-            Point::Above(channel) => channel_var(self.above(row), channel),
-        }
-    }
-
-    /// Length of a net's met1 segment and its pins' met2 stubs in one row, in nm. A segment
-    /// through three points spans half the sum of their three distances.
-    fn net_terms(&self, row: usize, net: &str) -> Terms {
-        let points = NETS.iter().find(|(name, _)| *name == net).map(|(_, points)| *points).unwrap_or(&[]);
-        let mut terms = Vec::new();
-        let pairs = pairs(points.len());
-        let per_span = if points.len() == 2 { self.site_nm() } else { self.site_nm() / 2 };
-        for (first, second) in pairs {
-            terms.push((span_var(row, net, first, second), per_span));
-        }
-        for point in points {
-            if let Point::Pin(key, pin) = point {
-                terms.push((stub_var(row, key, pin), self.track_nm()));
-            }
-        }
-        terms
-    }
-}
-
-fn pairs(count: usize) -> Vec<(usize, usize)> {
-    let mut found = Vec::new();
-    for first in 0..count {
-        for second in first + 1..count {
-            found.push((first, second));
-        }
-    }
-    found
-}
-
 // MODEL WRITER
 
-/// The model of the stacked rows. Lengths are in nm, positions in sites and tracks.
+/// The model of the stacked rows. Lengths are in nm, positions in sites and row tracks.
 ///
-/// Wire length model:
-/// - a net's met1 segment lies on one free track and joins its pins' site centres and its
-///   channels; a pin is reached by a met2 stub from the pin's track to the segment's track
-/// - the tap channel runs from the segment of Y and D in its row to the segment of the next
-///   stage's A in the row above. With both segments' tracks counted from their own row's
-///   lower edge, the run is 4.08 um + 0.34 um x (track above - track here). For segments on
-///   the pins' own tracks this is 8.16 um less the heights of the A and Y pins (from their
-///   cells' lower edges) going up into a flipped row, and the sum of those heights going up
-///   into an upright row
-/// - the Q channel runs down to the detector of the row below in the same way
-/// - STOP, T0 and T1 are straight met2 lines through every row, so only their branches count
+/// Routing:
+/// - every pin is reached by an mcon on its li1, a met1 landing and a via1 on one of the
+///   tracks that `access_options` accepts; a via1 off the pin's track adds a met1 jog
+/// - from the via1 a met2 run on that track goes to the net's met3 column, with a via2 there
+/// - runs on the same or neighbouring tracks keep two sites apart, which holds m2.2 between
+///   the via2 enclosures and the wires beside them
+/// - met3 columns keep two sites apart (m3.2) and one site from the slice's sides
+/// - the tap column runs from its lowest run up to the row's upper edge and on into the row
+///   above as far as that row's A run; the bit column runs down in the same way. A column
+///   may reach past its last run, which is how the model adds a jog to equalise the lengths
+/// - STOP, T0 and T1 are columns through every row, so only their runs count
 pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
     let template = &slice.template;
     let site = slice.site_nm();
     let track = slice.track_nm();
     let height = slice.height_nm();
+    let last_track = template.tracks as i64 - 1;
     let most = 2 * slice.cell_sites();
-    let free_tracks = LAST_FREE_TRACK - FIRST_FREE_TRACK + 1;
-    if (template.tracks as i64) < LAST_FREE_TRACK + 2 || free_tracks < NETS.len() as i64 {
-        return Err(format!("the row's {} tracks leave too few free tracks for {} nets", template.tracks, NETS.len()));
+    if LAST_FREE_TRACK >= last_track {
+        return Err(format!("the row's {} tracks leave no free tracks below the upper rail", template.tracks));
     }
-    let net_most = 3 * site * most + 3 * track * template.tracks as i64;
-    let tap_most = 2 * net_most + 2 * height;
-    let wire_most = slice.rows as i64 * (NETS.len() as i64 * net_most + 4 * height);
+    let route_most = site * most + track * template.tracks as i64;
+    let tap_most = 3 * route_most + 2 * height;
+    let wire_most = slice.rows as i64 * (12 * route_most + 4 * height);
 
     let mut model = Model {
         format: MODEL_FORMAT.to_string(),
-        name: format!("ke12 slice, {} rows", slice.rows),
+        name: format!("ke12 slice, {} rows, written by keslice slice", slice.rows),
         variables: Vec::new(),
         linear: Vec::new(),
         abs: Vec::new(),
@@ -440,100 +477,149 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
         limits: Limits { seed: SEED, workers: 1, deterministic_time: work },
     };
 
-    // WIDTH AND SHARED LINES
+    // WIDTH AND SHARED COLUMNS
     let width = model.variable(WIDTH, 1, most);
     for channel in SHARED_CHANNELS {
-        let name = model.variable(&shared_var(channel), 0, most - 1);
-        model.linear(&format!("inside.{}", name), vec![(name.clone(), 1), (width.clone(), -1)], "<=", -1);
+        let name = model.variable(&shared_var(channel), 1, most);
+        model.linear(&format!("inside.{}", name), vec![(name.clone(), 1), (width.clone(), -1)], "<=", -2);
     }
 
     for row in 0..slice.rows {
-        // CELLS AND PINS
+        // CELLS
         let mut cells = Vec::new();
         for part in &slice.parts {
             let cell = model.variable(&cell_var(row, part.key), 0, most);
             model.linear(&format!("r{}.inside.{}", row, part.key), vec![(cell.clone(), 1), (width.clone(), -1)], "<=", -part.sites);
-            cells.push(Item { start: cell, size: part.sites });
+            cells.push(Item::fixed(&cell, part.sites));
         }
         model.no_overlap.push(NoOverlap { name: format!("r{}.cells", row), items: cells });
 
-        let mut pins = BTreeSet::new();
-        for (_, points) in NETS {
-            for point in points.iter() {
-                if let Point::Pin(key, pin) = point {
-                    pins.insert((*key, *pin));
-                }
-            }
-        }
-        for (key, pin) in &pins {
-            let place = slice.pin(key, pin)?;
-            let name = model.variable(&pin_var(row, key, pin), 0, most);
-            model.linear(&format!("r{}.on_site.{}.{}", row, key, pin), vec![(name, 1), (cell_var(row, key), -1)], "==", place.site);
-        }
-
-        // CHANNELS
+        // OWN COLUMNS
         for channel in OWN_CHANNELS {
-            let name = model.variable(&channel_var(row, channel), 0, most - 1);
-            model.linear(&format!("inside.{}", name), vec![(name.clone(), 1), (width.clone(), -1)], "<=", -1);
+            let name = model.variable(&channel_var(row, channel), 1, most);
+            model.linear(&format!("inside.{}", name), vec![(name.clone(), 1), (width.clone(), -1)], "<=", -2);
+        }
+        // A column piece that ends inside the block must hold m3.6 on its own.
+        let piece = (MET3_AREA + STRIPE_WIDTH as i64 - 1) / STRIPE_WIDTH as i64;
+        let lowest = (0..=last_track).find(|&end| slice.track_y(end) + COLUMN_END >= piece).unwrap_or(last_track);
+        let highest = (0..=last_track).rev().find(|&end| height - slice.track_y(end) + COLUMN_END >= piece).unwrap_or(0);
+        for (net, lb, ub) in [("tap", 0, highest), ("tap_in", lowest, last_track), ("bit", lowest, last_track), ("next", 0, highest)] {
+            model.variable(&end_var(row, net), lb, ub);
         }
 
-        // TRACKS, SPANS AND STUBS
-        for (net, points) in NETS {
-            let net_track = model.variable(&track_var(row, net), FIRST_FREE_TRACK, LAST_FREE_TRACK);
-            for (first, second) in pairs(points.len()) {
-                let target = model.variable(&span_var(row, net, first, second), 0, most);
-                let terms = vec![(slice.point_var(row, points[first]), 1), (slice.point_var(row, points[second]), -1)];
-                model.abs.push(Abs { name: target.clone(), target, terms, constant: 0 });
-            }
-            for point in points.iter() {
-                if let Point::Pin(key, pin) = point {
-                    let target = model.variable(&stub_var(row, key, pin), 0, template.tracks as i64);
-                    let on = slice.row_track(row, slice.pin(key, pin)?);
-                    model.abs.push(Abs { name: target.clone(), target, terms: vec![(net_track.clone(), 1)], constant: -on });
+        // PIN ROUTES
+        let mut runs: Vec<(i64, Item)> = Vec::new();
+        for net in nets(row) {
+            let channel = slice.channel_point(row, net.channel);
+            for (key, pin) in &net.pins {
+                let place = slice.pin(key, pin)?.clone();
+                let at = model.variable(&pin_var(row, key, pin), 0, 2 * most);
+                let run_track = model.variable(&track_var(row, key, pin), 0, last_track);
+                let mut one = Vec::new();
+                let mut choice = vec![(run_track.clone(), -1)];
+                let mut start = vec![(at.clone(), 1), (cell_var(row, key), -2)];
+                for option in &place.access {
+                    let chosen = model.variable(&access_var(row, key, pin, option.track), 0, 1);
+                    one.push((chosen.clone(), 1));
+                    choice.push((chosen.clone(), slice.row_track(row, option.track)));
+                    start.push((chosen, -option.half_site(template)));
+                }
+                model.linear(&format!("r{}.one_access.{}.{}", row, key, pin), one, "==", 1);
+                model.linear(&format!("r{}.run_track.{}.{}", row, key, pin), choice, "==", 0);
+                model.linear(&format!("r{}.run_at.{}.{}", row, key, pin), start, "==", 0);
+
+                // In half sites, the run starts at the nearer of its via1 and its column:
+                // 2 from = at + 2 column - span.
+                let span = model.variable(&span_var(row, key, pin), 1, 2 * most);
+                model.abs.push(Abs { name: span.clone(), target: span.clone(), terms: vec![(at.clone(), 1), (channel.clone(), -2)], constant: 0 });
+                let from = model.variable(&from_var(row, key, pin), 0, 2 * most);
+                model.linear(
+                    &format!("r{}.run_from.{}.{}", row, key, pin),
+                    vec![(from.clone(), 2), (at, -1), (channel.clone(), -2), (span.clone(), 1)],
+                    "==",
+                    0,
+                );
+                for option in &place.access {
+                    let item = Item {
+                        start: from.clone(),
+                        size: RUN_CLEARANCE,
+                        length: Some(span.clone()),
+                        present: Some(access_var(row, key, pin, option.track)),
+                    };
+                    runs.push((slice.row_track(row, option.track), item));
                 }
             }
         }
-    }
 
-    // CROSSINGS
-    // Every met2 line in a row is kept on its own site: the row's channels, the lines passing
-    // through it and the pins' stubs, which are drawn from the pin to the segment's track.
-    for row in 0..slice.rows {
-        let mut lines: Vec<String> = OWN_CHANNELS.iter().map(|channel| channel_var(row, channel)).collect();
-        lines.extend(SHARED_CHANNELS.iter().map(|channel| shared_var(channel)));
-        for (_, points) in NETS {
-            for point in points.iter() {
-                let name = slice.point_var(row, *point);
-                if !lines.contains(&name) {
-                    lines.push(name);
+        // LANDINGS
+        // Two pins of one cell must not take landings that come within m1.2 of each other.
+        let pins: Vec<(&str, &str)> = nets(row).into_iter().flat_map(|net| net.pins).collect();
+        for (index, (key, pin)) in pins.iter().enumerate() {
+            for (other_key, other_pin) in &pins[index + 1..] {
+                if key != other_key {
+                    continue;
+                }
+                for option in &slice.pin(key, pin)?.access {
+                    for other in &slice.pin(other_key, other_pin)?.access {
+                        if !crate::slice_draw::spaced(&option.landing, &other.landing, MET1_SPACE) {
+                            model.linear(
+                                &format!("r{}.landings.{}.{}.t{}.{}.t{}", row, key, pin, option.track, other_pin, other.track),
+                                vec![(access_var(row, key, pin, option.track), 1), (access_var(row, other_key, other_pin, other.track), 1)],
+                                "<=",
+                                1,
+                            );
+                        }
+                    }
                 }
             }
         }
-        model.no_overlap.push(NoOverlap {
-            name: format!("r{}.met2", row),
-            items: lines.into_iter().map(|start| Item { start, size: 1 }).collect(),
-        });
-        model.no_overlap.push(NoOverlap {
-            name: format!("r{}.met1", row),
-            items: NETS.iter().map(|(net, _)| Item { start: track_var(row, net), size: 1 }).collect(),
-        });
+
+        // MET2 RUNS
+        for first in 0..last_track {
+            let items: Vec<Item> = runs.iter().filter(|(on, _)| *on == first || *on == first + 1).map(|(_, item)| item.clone()).collect();
+            if items.len() > 1 {
+                model.no_overlap.push(NoOverlap { name: format!("r{}.met2.t{}", row, first), items });
+            }
+        }
+
+        // MET3 COLUMNS
+        let mut columns: Vec<String> = OWN_CHANNELS.iter().map(|channel| channel_var(row, channel)).collect();
+        columns.extend(SHARED_CHANNELS.iter().map(|channel| shared_var(channel)));
+        columns.push(channel_var(slice.below(row), "tap"));
+        columns.push(channel_var(slice.above(row), "bit"));
+        model.no_overlap.push(NoOverlap { name: format!("r{}.met3", row), items: columns.iter().map(|column| Item::fixed(column, 2)).collect() });
+
+        // COLUMN ENDS
+        let bit = if Slice::upright(row) { "Q" } else { "Q_N" };
+        for (net, sense, key, pin) in [
+            ("tap", "<=", "dlytrim", "Y"),
+            ("tap", "<=", "dff", "D"),
+            ("tap_in", ">=", "dlytrim", "A"),
+            ("bit", ">=", "dff", bit),
+            ("bit", ">=", "nor2b", "B_N"),
+            ("next", "<=", "nor2b", "A"),
+        ] {
+            model.linear(&format!("r{}.reach.{}.{}.{}", row, net, key, pin), vec![(end_var(row, net), 1), (track_var(row, key, pin), -1)], sense, 0);
+        }
     }
 
     // EQUAL LENGTHS
+    // Tap net of row R: the Y and D routes, the column up to the upper edge, the column in the
+    // row above up to its A run, and the A route there.
     for row in 0..slice.rows {
         let above = slice.above(row);
         let length = model.variable(&tap_length_var(row), 0, tap_most);
         let mut terms = vec![(length.clone(), 1)];
-        for (name, coefficient) in slice.net_terms(row, "tap").into_iter().chain(slice.net_terms(above, "tap_in")) {
-            terms.push((name, -coefficient));
+        for (key, pin, on) in [("dlytrim", "Y", row), ("dff", "D", row), ("dlytrim", "A", above)] {
+            terms.extend(slice.route_terms(on, key, pin)?.into_iter().map(|(name, coefficient)| (name, -coefficient)));
         }
-        terms.push((track_var(above, "tap_in"), -track));
-        terms.push((track_var(row, "tap"), track));
+        terms.push((end_var(row, "tap"), track));
+        terms.push((end_var(above, "tap_in"), -track));
         model.linear(&format!("r{}.tap_length", row), terms, "==", height);
 
-        let stop = model.variable(&stop_length_var(row), 0, net_most);
+        let stop = model.variable(&stop_length_var(row), 0, route_most);
         let mut terms = vec![(stop.clone(), 1)];
-        terms.extend(slice.net_terms(row, "stop").into_iter().map(|(name, coefficient)| (name, -coefficient)));
+        terms.extend(slice.route_terms(row, "dff", "CLK")?.into_iter().map(|(name, coefficient)| (name, -coefficient)));
         model.linear(&format!("r{}.stop_length", row), terms, "==", 0);
     }
     for row in 1..slice.rows {
@@ -553,18 +639,21 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
     }
 
     // WIRE
+    // Every route, and the tap and bit columns inside each row: the tap column from its end to
+    // the upper edge and the piece from below up to its end, the bit column from its end down
+    // to the lower edge and the piece from above down to its end.
     let wire = model.variable(WIRE, 0, wire_most);
     let mut terms = vec![(wire.clone(), 1)];
     for row in 0..slice.rows {
-        for (net, _) in NETS {
-            terms.extend(slice.net_terms(row, net).into_iter().map(|(name, coefficient)| (name, -coefficient)));
+        for net in nets(row) {
+            for (key, pin) in &net.pins {
+                terms.extend(slice.route_terms(row, key, pin)?.into_iter().map(|(name, coefficient)| (name, -coefficient)));
+            }
         }
-        let above = slice.above(row);
-        let below = slice.below(row);
-        terms.push((track_var(above, "tap_in"), -track));
-        terms.push((track_var(row, "tap"), track));
-        terms.push((track_var(row, "q"), -track));
-        terms.push((track_var(below, "q_in"), track));
+        terms.push((end_var(row, "tap"), track));
+        terms.push((end_var(row, "tap_in"), -track));
+        terms.push((end_var(row, "bit"), -track));
+        terms.push((end_var(row, "next"), track));
     }
     model.linear("wire_length", merge(terms), "==", 2 * height * slice.rows as i64);
 
@@ -665,6 +754,23 @@ fn evaluate(terms: &Terms, values: &BTreeMap<String, i64>) -> Option<i64> {
 /// Refuses an answer unless it meets every constraint of its model, states the model's
 /// objective values and passes the slice's geometric rules on its own values.
 pub fn check(slice: &Slice, model: &Model, answer: &Answer) -> Result<(), String> {
+    let mut violations = check_constraints(model, answer);
+    violations.extend(check_geometry(slice, &answer.values));
+    if violations.is_empty() {
+        Ok(())
+    } else {
+        let shown = violations.len().min(12);
+        let mut message = format!("answer refused, {} violation(s): {}", violations.len(), violations[..shown].join("; "));
+        if shown < violations.len() {
+            message.push_str("; ...");
+        }
+        Err(message)
+    }
+}
+
+/// Every way in which an answer breaks its model: format, status, bounds, constraints and
+/// the stated objectives.
+pub fn check_constraints(model: &Model, answer: &Answer) -> Vec<String> {
     let mut violations = Vec::new();
     if answer.format != ANSWER_FORMAT {
         violations.push(format!("format {} is not {}", answer.format, ANSWER_FORMAT));
@@ -720,9 +826,16 @@ pub fn check(slice: &Slice, model: &Model, answer: &Answer) -> Result<(), String
     for group in &model.no_overlap {
         let mut intervals = Vec::new();
         for item in &group.items {
-            match values.get(&item.start) {
-                Some(start) => intervals.push((*start, *start + item.size, item.start.as_str())),
-                None => violations.push(format!("no_overlap {} names {} without a value", group.name, item.start)),
+            let value = |name: &Option<String>, absent: i64| match name {
+                None => Some(absent),
+                Some(name) => values.get(name).copied(),
+            };
+            match (values.get(&item.start), value(&item.length, 0), value(&item.present, 1)) {
+                (Some(_), Some(_), Some(0)) => {}
+                (Some(start), Some(length), Some(1)) if length >= 0 => intervals.push((*start, *start + item.size + length, item.start.as_str())),
+                (Some(_), Some(length), Some(1)) => violations.push(format!("no_overlap {}: {} has length {}", group.name, item.start, length)),
+                (Some(_), Some(_), Some(present)) => violations.push(format!("no_overlap {}: {} has presence {}, not 0 or 1", group.name, item.start, present)),
+                _ => violations.push(format!("no_overlap {} names a variable of {} without a value", group.name, item.start)),
             }
         }
         intervals.sort();
@@ -745,19 +858,7 @@ pub fn check(slice: &Slice, model: &Model, answer: &Answer) -> Result<(), String
         }
     }
 
-    // GEOMETRY
-    violations.extend(check_geometry(slice, values));
-
-    if violations.is_empty() {
-        Ok(())
-    } else {
-        let shown = violations.len().min(12);
-        let mut message = format!("answer refused, {} violation(s): {}", violations.len(), violations[..shown].join("; "));
-        if shown < violations.len() {
-            message.push_str("; ...");
-        }
-        Err(message)
-    }
+    violations
 }
 
 /// The slice's own rules, from the placed cells: every cell inside the width and apart from
@@ -850,13 +951,127 @@ pub fn check_geometry(slice: &Slice, values: &BTreeMap<String, i64>) -> Vec<Stri
     violations
 }
 
+// ROUTES
+
+/// A pin's route in one row, as the answer gives it. The access is in the cell's own
+/// coordinates; the track is the row's.
+#[derive(Clone, Debug)]
+pub struct Run {
+    pub net: &'static str,
+    pub key: &'static str,
+    pub pin: &'static str,
+    pub at: i64, // via1, in half sites
+    pub channel: i64,
+    pub track: i64,
+    pub access: Access,
+}
+
+/// A met3 column piece inside one row, in nm from the row's lower edge.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Column {
+    pub port: &'static str,
+    pub site: i64,
+    pub y0: i64,
+    pub y1: i64,
+}
+
+pub struct RowRoute {
+    pub row: usize,
+    pub width: i64,
+    pub cells: Vec<(&'static str, i64)>,
+    pub runs: Vec<Run>,
+    pub columns: Vec<Column>,
+}
+
+/// How far a column reaches past the centre of its last via2 (via2.1a and m3.4).
+pub const COLUMN_END: i64 = (VIA2 / 2 + MET3_OVER_VIA2) as i64;
+
+/// The cells, runs and columns of one row of an answer.
+pub fn route(slice: &Slice, answer: &Answer, row: usize) -> Result<RowRoute, String> {
+    if row >= slice.rows {
+        return Err(format!("row {} is not one of the {} rows", row, slice.rows));
+    }
+    let width = answer.value(WIDTH)?;
+    let mut cells = Vec::new();
+    for part in &slice.parts {
+        cells.push((part.key, answer.value(&cell_var(row, part.key))?));
+    }
+
+    let mut runs = Vec::new();
+    for net in nets(row) {
+        let channel = answer.value(&slice.channel_point(row, net.channel))?;
+        for (key, pin) in &net.pins {
+            let place = slice.pin(key, pin)?;
+            let mut chosen = Vec::new();
+            for option in &place.access {
+                match answer.value(&access_var(row, key, pin, option.track))? {
+                    0 => {}
+                    1 => chosen.push(option),
+                    other => return Err(format!("row {}: {} is {}, not 0 or 1", row, access_var(row, key, pin, option.track), other)),
+                }
+            }
+            let [access] = chosen.as_slice() else {
+                return Err(format!("row {}: {} {} has {} accesses chosen, not one", row, key, pin, chosen.len()));
+            };
+            runs.push(Run {
+                net: net.name,
+                key,
+                pin,
+                at: answer.value(&pin_var(row, key, pin))?,
+                channel,
+                track: slice.row_track(row, access.track),
+                access: (*access).clone(),
+            });
+        }
+    }
+
+    let height = slice.height_nm();
+    let end = |net: &str| answer.value(&end_var(row, net)).map(|track| slice.track_y(track));
+    let mut columns = vec![
+        Column { port: "TAP", site: answer.value(&channel_var(row, "tap"))?, y0: end("tap")? - COLUMN_END, y1: height },
+        Column { port: "A", site: answer.value(&channel_var(slice.below(row), "tap"))?, y0: 0, y1: end("tap_in")? + COLUMN_END },
+        Column { port: "BIT", site: answer.value(&channel_var(row, "bit"))?, y0: 0, y1: end("bit")? + COLUMN_END },
+        Column { port: "NEXT", site: answer.value(&channel_var(slice.above(row), "bit"))?, y0: end("next")? - COLUMN_END, y1: height },
+        Column { port: "HOT", site: answer.value(&channel_var(row, "hot"))?, y0: MET3_SPACE as i64 / 2, y1: height - MET3_SPACE as i64 / 2 },
+    ];
+    for (channel, port) in SHARED_CHANNELS.iter().zip(["STOP", "T0", "T1"]) {
+        columns.push(Column { port, site: answer.value(&shared_var(channel))?, y0: 0, y1: height });
+    }
+    Ok(RowRoute { row, width, cells, runs, columns })
+}
+
+/// Drawn length of a row's tap net in nm, along the centre lines: the Y and D runs with
+/// their jogs and the column from its lower end to the upper edge in this row, then the column
+/// from the lower edge to its upper end, the A run and its jog in the row above.
+pub fn drawn_tap_length(here: &RowRoute, above: &RowRoute, slice: &Slice) -> Result<i64, String> {
+    let run_length = |route: &RowRoute, key: &str, pin: &str| -> Result<i64, String> {
+        let run = route
+            .runs
+            .iter()
+            .find(|run| run.key == key && run.pin == pin)
+            .ok_or_else(|| format!("row {} has no route to {} {}", route.row, key, pin))?;
+        let half = slice.site_nm() / 2;
+        Ok((run.at * half - 2 * run.channel * half).abs() + run.access.jog())
+    };
+    let column = |route: &RowRoute, port: &str| -> Result<i64, String> {
+        let column = route
+            .columns
+            .iter()
+            .find(|column| column.port == port)
+            .ok_or_else(|| format!("row {} has no {} column", route.row, port))?;
+        let reach = if column.y0 > 0 { COLUMN_END } else { 0 } + if column.y1 < slice.height_nm() { COLUMN_END } else { 0 };
+        Ok(column.y1 - column.y0 - reach)
+    };
+    Ok(run_length(here, "dlytrim", "Y")? + run_length(here, "dff", "D")? + column(here, "TAP")? + column(above, "A")? + run_length(above, "dlytrim", "A")?)
+}
+
 // REPORT
 
 fn um(nm: i64) -> String {
     format!("{:.2}", nm as f64 / 1000.0)
 }
 
-/// The placement of every row, as the answer gives it.
+/// The placement and routing of every row, as the answer gives it.
 pub fn placement(slice: &Slice, answer: &Answer) -> Result<String, String> {
     let width = answer.value(WIDTH)?;
     let site = slice.site_nm();
@@ -867,38 +1082,34 @@ pub fn placement(slice: &Slice, answer: &Answer) -> Result<String, String> {
         slice.cell_sites(),
         um(slice.cell_sites() * site)
     );
-    let shared: Vec<String> = SHARED_CHANNELS
-        .iter()
-        .map(|channel| answer.value(&shared_var(channel)).map(|value| format!("{} {}", channel, value)))
-        .collect::<Result<_, _>>()?;
-    text.push_str(&format!("shared met2 lines (site): {}\n", shared.join(", ")));
     for row in 0..slice.rows {
+        let route = route(slice, answer, row)?;
         let variant = if Slice::upright(row) { "upright" } else { "flipped" };
         text.push_str(&format!("row {} ({})\n", row, variant));
-        let mut parts: Vec<(i64, &Part)> = Vec::new();
+        let mut cells: Vec<(i64, &Part)> = Vec::new();
         for part in &slice.parts {
-            parts.push((answer.value(&cell_var(row, part.key))?, part));
+            cells.push((answer.value(&cell_var(row, part.key))?, part));
         }
-        parts.sort_by_key(|(position, _)| *position);
-        for (position, part) in parts {
+        cells.sort_by_key(|(position, _)| *position);
+        for (position, part) in cells {
             text.push_str(&format!("  {:<16} sites {:>2} to {:>2}\n", part.cell.name, position, position + part.sites - 1));
         }
-        let mut channels = Vec::new();
-        for channel in OWN_CHANNELS {
-            channels.push(format!("{} {}", channel, answer.value(&channel_var(row, channel))?));
-        }
-        text.push_str(&format!("  channels (site): {}\n", channels.join(", ")));
-        let mut tracks = Vec::new();
-        for (net, _) in NETS {
-            tracks.push(format!("{} {}", net, answer.value(&track_var(row, net))?));
-        }
-        text.push_str(&format!("  tracks: {}\n", tracks.join(", ")));
-        let mut lengths = Vec::new();
-        for (net, _) in NETS {
-            let length = evaluate(&slice.net_terms(row, net), &answer.values).ok_or_else(|| format!("row {}: net {} has no length", row, net))?;
-            lengths.push(format!("{} {}", net, um(length)));
-        }
-        text.push_str(&format!("  in-row wire (um): {}\n", lengths.join(", ")));
+        let columns: Vec<String> = route
+            .columns
+            .iter()
+            .map(|column| format!("{} {} ({}..{} um)", column.port, column.site, um(column.y0), um(column.y1)))
+            .collect();
+        text.push_str(&format!("  met3 columns (site): {}\n", columns.join(", ")));
+        let runs: Vec<String> = route
+            .runs
+            .iter()
+            .map(|run| {
+                let pin_track = slice.pin(run.key, run.pin).map(|place| place.track).unwrap_or(run.access.track);
+                let jog = if run.access.track == pin_track { String::new() } else { format!(" from track {}", slice.row_track(row, pin_track)) };
+                format!("{}.{} track {}{} to {}", run.key, run.pin, run.track, jog, run.channel)
+            })
+            .collect();
+        text.push_str(&format!("  met2 runs: {}\n", runs.join(", ")));
         text.push_str(&format!(
             "  tap net {} um, STOP branch {} um\n",
             um(answer.value(&tap_length_var(row))?),
@@ -907,52 +1118,6 @@ pub fn placement(slice: &Slice, answer: &Answer) -> Result<String, String> {
     }
     text.push_str(&format!("total wire {} um\n", um(answer.value(WIRE)?)));
     Ok(text)
-}
-
-/// Segments that cross a cell's own met1 on their track. The model does not see the cells'
-/// met1, so these are listed for the drawing rather than refused.
-pub fn met1_crossings(slice: &Slice, answer: &Answer) -> Result<Vec<String>, String> {
-    let site = slice.site_nm();
-    let height = slice.height_nm();
-    let mut found = Vec::new();
-    for row in 0..slice.rows {
-        let mut blockages = Vec::new();
-        for part in &slice.parts {
-            let position = answer.value(&cell_var(row, part.key))?;
-            for shape in part.cell.on(Layer::Met1) {
-                if matches!(shape.net.as_deref(), Some("VGND") | Some("VPWR")) {
-                    continue;
-                }
-                let (y0, y1) = if Slice::upright(row) {
-                    (shape.rect.y0 as i64, shape.rect.y1 as i64)
-                } else {
-                    (height - shape.rect.y1 as i64, height - shape.rect.y0 as i64)
-                };
-                let x0 = position * site + shape.rect.x0 as i64;
-                let net = shape.net.clone().unwrap_or_default();
-                blockages.push((x0, y0, x0 + shape.rect.width() as i64, y1, part, net));
-            }
-        }
-        for (net, points) in NETS {
-            let track = answer.value(&track_var(row, net))?;
-            let y = slice.template.track_y(track as u32) as i64;
-            let sites: Vec<i64> = points.iter().map(|point| answer.value(&slice.point_var(row, *point))).collect::<Result<_, _>>()?;
-            let x0 = sites.iter().min().unwrap() * site + slice.template.pin_x_offset as i64;
-            let x1 = sites.iter().max().unwrap() * site + slice.template.pin_x_offset as i64;
-            let half = MET1_WIDTH as i64 / 2;
-            let mut cells: Vec<&str> = blockages
-                .iter()
-                .filter(|(bx0, by0, bx1, by1, _, _)| *bx0 < x1 + half && *bx1 > x0 - half && *by0 < y + half && *by1 > y - half)
-                .filter(|(_, _, _, _, part, net)| !points.iter().any(|point| matches!(point, Point::Pin(key, pin) if *key == part.key && pin == net)))
-                .map(|blockage| blockage.4.cell.name.as_str())
-                .collect();
-            cells.dedup();
-            if !cells.is_empty() {
-                found.push(format!("row {} net {} on track {} crosses the met1 of {}", row, net, track, cells.join(", ")));
-            }
-        }
-    }
-    Ok(found)
 }
 
 /// Input capacitance of a pin in a Liberty file, in fF.
@@ -1093,23 +1258,38 @@ pub fn benchmark_line(slices: usize, model: &Model, answer: &Answer) -> String {
 
 pub const USAGE: &str = "keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]";
 
-/// Fails unless every cell of both rows of a one-slice answer stands on the site that the drawn
-/// blocks (`slice_draw::PLACEMENT`) give it, so that the blocks signed off are the placement solved.
-pub fn drawn_placement_agrees(answer: &Answer) -> Result<(), String> {
-    for row in 0..2 {
-        for (key, cell) in PARTS {
-            let drawn = crate::slice_draw::PLACEMENT
-                .iter()
-                .find(|(_, name, _)| name == cell)
-                .map(|(_, _, site)| *site as i64)
-                .ok_or_else(|| format!("the drawn blocks hold no {}", cell))?;
-            let solved = answer.value(&cell_var(row, key))?;
-            if solved != drawn {
-                return Err(format!("row {} places {} on site {}, but the drawn blocks have it on site {}", row, cell, solved, drawn));
-            }
+/// The one-slice answer that the drawn blocks are built from, generated by `keslice slice`.
+pub const COMMITTED_ANSWER: &str = "cells/ke12_slice.answer.json";
+
+/// Fails unless a fresh one-slice answer gives every variable the value of the committed one,
+/// so that the blocks signed off are the slice solved.
+pub fn committed_answer_agrees(answer: &Answer, committed: &Path) -> Result<(), String> {
+    let drawn = Answer::read(committed)?;
+    let mut differences = Vec::new();
+    for (name, value) in &answer.values {
+        match drawn.values.get(name) {
+            Some(other) if other == value => {}
+            Some(other) => differences.push(format!("{} is {} here and {} there", name, value, other)),
+            None => differences.push(format!("{} has no value there", name)),
         }
     }
-    Ok(())
+    for name in drawn.values.keys().filter(|name| !answer.values.contains_key(*name)) {
+        differences.push(format!("{} is not a variable here", name));
+    }
+    if answer.name != drawn.name || answer.objective != drawn.objective {
+        differences.push(format!("the answer is {:?} {:?} here and {:?} {:?} there", answer.name, answer.objective, drawn.name, drawn.objective));
+    }
+    if differences.is_empty() {
+        return Ok(());
+    }
+    let shown = differences.len().min(6);
+    Err(format!(
+        "the drawn blocks come from {}, which differs from this answer in {} place(s): {}{}",
+        committed.display(),
+        differences.len(),
+        differences[..shown].join("; "),
+        if shown < differences.len() { "; ..." } else { "" }
+    ))
 }
 
 pub fn run(arguments: &[String]) -> Result<(), String> {
@@ -1156,13 +1336,8 @@ pub fn run(arguments: &[String]) -> Result<(), String> {
     println!("checked {}", answer_path.display());
     print!("{}", placement(&slice, &answer)?);
     if slices == 1 {
-        drawn_placement_agrees(&answer)?;
-        println!("the drawn slice blocks stand on the answer's sites");
-    }
-    let crossings = met1_crossings(&slice, &answer)?;
-    println!("met1 crossings of the cells' own met1, not in the model: {}", crossings.len());
-    for crossing in &crossings {
-        println!("  {}", crossing);
+        committed_answer_agrees(&answer, Path::new(COMMITTED_ANSWER))?;
+        println!("the drawn slice blocks come from this answer ({})", COMMITTED_ANSWER);
     }
     println!("{}", benchmark_line(slices, &model, &answer));
 

@@ -3,7 +3,10 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-use keslice::slice::{self, cell_var, check, check_geometry, drawn_placement_agrees, model, solve, Answer, Model, Python, Slice, DEFAULT_WORK, WIDTH};
+use keslice::layout::{Cell, CellClass, Pin, Rect, Shape};
+use keslice::slice::{self, cell_var, check, check_constraints, check_geometry, committed_answer_agrees, model, route, solve, Answer, Item, Limits, Model, NoOverlap, Python, Slice, Variable, DEFAULT_WORK, WIDTH};
+use keslice::slice_draw::access_options;
+use keslice::tech::Layer;
 use keslice::template::{Template, DEFAULT_PATH};
 
 mod common;
@@ -62,11 +65,68 @@ fn slice_solves_to_the_cells_width_and_passes_the_check() {
 #[test]
 fn flipped_row_mirrors_the_pin_tracks() {
     let slice = one_slice();
-    let a = slice.pin("dlytrim", "A").unwrap();
-    let y = slice.pin("dlytrim", "Y").unwrap();
-    assert_eq!((a.track, y.track), (5, 3));
+    let a = slice.pin("dlytrim", "A").unwrap().track;
+    let y = slice.pin("dlytrim", "Y").unwrap().track;
+    assert_eq!((a, y), (5, 3));
     assert_eq!((slice.row_track(0, a), slice.row_track(1, a)), (5, 6));
     assert_eq!(slice.row_track(1, y), 8);
+}
+
+#[test]
+fn drawn_tap_length_is_the_model_length_in_both_rows() {
+    let (_, answer) = solved();
+    let slice = one_slice();
+    let rows: Vec<_> = (0..2).map(|row| route(&slice, answer, row).unwrap()).collect();
+    for row in 0..2 {
+        let drawn = slice::drawn_tap_length(&rows[row], &rows[1 - row], &slice).unwrap();
+        assert_eq!(drawn, answer.value(&slice::tap_length_var(row)).unwrap(), "row {}", row);
+    }
+}
+
+#[test]
+fn upright_row_samples_q_and_flipped_row_q_n() {
+    let (_, answer) = solved();
+    let slice = one_slice();
+    for (row, bit, unused) in [(0, "Q", "Q_N"), (1, "Q_N", "Q")] {
+        let runs = route(&slice, answer, row).unwrap().runs;
+        assert!(runs.iter().any(|run| run.key == "dff" && run.pin == bit && run.net == "bit"), "row {}", row);
+        assert!(!runs.iter().any(|run| run.key == "dff" && run.pin == unused), "row {}", row);
+    }
+}
+
+// PIN ACCESS
+
+/// A cell with one li1 pin square on site 1, track 4, between two full-height met1 straps.
+fn strapped(left: i32, right: i32) -> Cell {
+    let square = Rect::new(605, 1445, 775, 1615);
+    let mut cell = Cell { name: "strapped".to_string(), width: 1380, height: 4080, class: CellClass::Core, shapes: Vec::new(), pins: Vec::new() };
+    cell.shapes.push(Shape { layer: Layer::Li1, rect: square, net: Some("A".to_string()) });
+    cell.pins.push(Pin { name: "A".to_string(), direction: keslice::layout::Direction::Input, use_: keslice::layout::Use::Signal, layer: Layer::Li1, rect: square });
+    for rect in [Rect::new(left - 140, 380, left, 3700), Rect::new(right, 380, right + 140, 3700)] {
+        cell.shapes.push(Shape { layer: Layer::Met1, rect, net: Some("X".to_string()) });
+    }
+    cell
+}
+
+#[test]
+fn access_keeps_m1_2_from_the_cell_met1() {
+    // The via1 enclosure is 0.26 um wide at x 0.69, so straps 0.14 um from it leave a via on
+    // every free track, and a strap 5 nm nearer leaves none.
+    let template = template();
+    assert_eq!(access_options(&strapped(420, 960), "A", &template, 1, 10).unwrap().len(), 10);
+    assert!(access_options(&strapped(420, 955), "A", &template, 1, 10).unwrap().is_empty());
+    assert!(access_options(&strapped(425, 960), "A", &template, 1, 10).unwrap().is_empty());
+    assert!(access_options(&strapped(420, 960), "B", &template, 1, 10).is_err());
+}
+
+#[test]
+fn stage_t1_is_reached_beside_its_square() {
+    // T1's square lies between met1 straps too close for a via1 enclosure, so every access
+    // takes an mcon on its li1 further along and a met1 jog.
+    let slice = one_slice();
+    let place = slice.pin("dlytrim", "T1").unwrap();
+    assert!(!place.access.is_empty());
+    assert!(place.access.iter().all(|option| option.jog() > 0), "{:?}", place.access);
 }
 
 // SOLVER FAILURES
@@ -145,18 +205,18 @@ fn python_without_ortools_fails() {
 fn changed_value_is_refused() {
     let (model, answer) = solved();
     let mut wrong = answer.clone();
-    *wrong.values.get_mut("r1.track.stop").unwrap() += 1;
+    *wrong.values.get_mut("r1.track.dff.CLK").unwrap() += 1;
     let error = check(&one_slice(), model, &wrong).unwrap_err();
-    assert!(error.contains("answer refused") && error.contains("r1.stub.dff.CLK"), "{}", error);
+    assert!(error.contains("answer refused") && error.contains("r1.run_track.dff.CLK"), "{}", error);
 }
 
 #[test]
 fn missing_value_is_refused() {
     let (model, answer) = solved();
     let mut wrong = answer.clone();
-    wrong.values.remove("r0.channel.q");
+    wrong.values.remove("r0.channel.bit");
     let error = check(&one_slice(), model, &wrong).unwrap_err();
-    assert!(error.contains("variable r0.channel.q has no value"), "{}", error);
+    assert!(error.contains("variable r0.channel.bit has no value"), "{}", error);
 }
 
 #[test]
@@ -214,32 +274,98 @@ fn geometry_is_checked_from_the_values_alone() {
     assert!(found.iter().any(|violation| violation.contains("outside the width")), "{:?}", found);
 }
 
+// OPTIONAL AND STRETCHED ITEMS
+
+/// Two runs in one no_overlap group: a from 0 with length la, b from 3 with length 0, both
+/// of size 2 and each present by its own 0-1 variable.
+fn runs_model() -> Model {
+    let variable = |name: &str, lb: i64, ub: i64| Variable { name: name.to_string(), lb, ub };
+    Model {
+        format: slice::MODEL_FORMAT.to_string(),
+        name: "runs".to_string(),
+        variables: vec![variable("a", 0, 10), variable("b", 0, 10), variable("la", -1, 3), variable("pa", 0, 2), variable("pb", 0, 1)],
+        linear: Vec::new(),
+        abs: Vec::new(),
+        no_overlap: vec![NoOverlap {
+            name: "runs".to_string(),
+            items: vec![
+                Item { start: "a".to_string(), size: 2, length: Some("la".to_string()), present: Some("pa".to_string()) },
+                Item { start: "b".to_string(), size: 2, length: None, present: Some("pb".to_string()) },
+            ],
+        }],
+        objective: Vec::new(),
+        limits: Limits { seed: slice::SEED, workers: 1, deterministic_time: 1.0 },
+    }
+}
+
+fn runs_answer(values: &[(&str, i64)]) -> Answer {
+    Answer {
+        format: slice::ANSWER_FORMAT.to_string(),
+        name: Some("runs".to_string()),
+        status: "OPTIMAL".to_string(),
+        objective: Vec::new(),
+        values: values.iter().map(|(name, value)| (name.to_string(), *value)).collect(),
+        work: Vec::new(),
+        size: BTreeMap::new(),
+    }
+}
+
+#[test]
+fn stretched_item_is_checked_with_its_length() {
+    let model = runs_model();
+    let overlaps = |values: &[(&str, i64)]| check_constraints(&model, &runs_answer(values)).iter().any(|violation| violation.contains("no_overlap runs"));
+    // a ends at 2 + la; b starts at 3
+    assert!(!overlaps(&[("a", 0), ("b", 3), ("la", 1), ("pa", 1), ("pb", 1)]));
+    assert!(overlaps(&[("a", 0), ("b", 3), ("la", 2), ("pa", 1), ("pb", 1)]));
+    // the same with b first
+    assert!(!overlaps(&[("a", 5), ("b", 3), ("la", 0), ("pa", 1), ("pb", 1)]));
+    assert!(overlaps(&[("a", 4), ("b", 3), ("la", 0), ("pa", 1), ("pb", 1)]));
+}
+
+#[test]
+fn absent_item_is_left_out_and_a_bad_presence_or_length_is_refused() {
+    let model = runs_model();
+    let found = |values: &[(&str, i64)]| check_constraints(&model, &runs_answer(values));
+    assert!(found(&[("a", 0), ("b", 3), ("la", 2), ("pa", 0), ("pb", 1)]).is_empty());
+    assert!(found(&[("a", 0), ("b", 3), ("la", 2), ("pa", 1), ("pb", 0)]).is_empty());
+    let error = found(&[("a", 0), ("b", 8), ("la", 2), ("pa", 2), ("pb", 1)]);
+    assert!(error.iter().any(|violation| violation.contains("presence 2")), "{:?}", error);
+    let error = found(&[("a", 0), ("b", 8), ("la", -1), ("pa", 1), ("pb", 1)]);
+    assert!(error.iter().any(|violation| violation.contains("has length -1")), "{:?}", error);
+    let error = found(&[("a", 0), ("b", 8), ("la", 1), ("pb", 1)]);
+    assert!(error.iter().any(|violation| violation.contains("without a value")), "{:?}", error);
+}
+
 // REPEATABILITY
 
 #[test]
 fn same_seed_gives_identical_answers() {
+    solved();
     let folder = scratch("slice_repeat");
     write(&folder.join("model.json"), &model(&one_slice(), DEFAULT_WORK).unwrap());
-    solve(&python(), &folder.join("model.json"), &folder.join("first.json")).unwrap();
     solve(&python(), &folder.join("model.json"), &folder.join("second.json")).unwrap();
-    let first = std::fs::read(folder.join("first.json")).unwrap();
+    let first = std::fs::read(root().join("target/test-scratch/slice_solved/answer.json")).unwrap();
     let second = std::fs::read(folder.join("second.json")).unwrap();
     assert!(first == second, "two solves with seed {} differ", slice::SEED);
 }
 
+// DRAWN BLOCKS
+
 #[test]
-fn drawn_blocks_stand_on_the_solved_sites() {
+fn drawn_blocks_come_from_this_answer() {
     let (_, answer) = solved();
-    drawn_placement_agrees(answer).unwrap();
+    committed_answer_agrees(answer, &root().join(slice::COMMITTED_ANSWER)).unwrap();
 }
 
 #[test]
-fn a_solved_site_off_the_drawn_one_is_refused() {
+fn an_answer_off_the_committed_one_is_refused() {
     let (_, answer) = solved();
-    for (row, key, shift) in [(0, "dff", 1), (1, "dlytrim", -1)] {
+    for (name, shift) in [(cell_var(0, "dff"), 1), ("r1.channel.tap".to_string(), -1)] {
         let mut moved = answer.clone();
-        *moved.values.get_mut(&cell_var(row, key)).unwrap() += shift;
-        let error = drawn_placement_agrees(&moved).unwrap_err();
-        assert!(error.contains(&format!("row {}", row)) && error.contains("drawn blocks"), "{}", error);
+        *moved.values.get_mut(&name).unwrap() += shift;
+        let error = committed_answer_agrees(&moved, &root().join(slice::COMMITTED_ANSWER)).unwrap_err();
+        assert!(error.contains(&name) && error.contains("drawn blocks"), "{}", error);
     }
+    let error = committed_answer_agrees(answer, &case("slice_garbled.model.json")).unwrap_err();
+    assert!(error.contains("not an answer"), "{}", error);
 }

@@ -459,46 +459,72 @@ fn slice_blocks_read_back_as_blocks_with_met3_ports() {
         let read = lef21::LefLibrary::open(&path).unwrap();
         let mut names: Vec<&str> = read.macros[0].pins.iter().map(|pin| pin.name.as_str()).collect();
         names.sort();
-        assert_eq!(names, ["A", "DA", "DBN", "HOT", "Q", "QN", "STOP", "T0", "T1", "TAP", "VGND", "VPWR"]);
+        assert_eq!(names, ["A", "BIT", "HOT", "NEXT", "STOP", "T0", "T1", "TAP", "VGND", "VPWR"]);
     }
 }
 
 #[test]
-fn flipped_slice_mirrors_the_upright_one_and_keeps_its_stripes() {
+fn flipped_slice_has_vpwr_below_and_its_columns_meet_the_upright_ones() {
     let template = template();
     let up = keslice::build("ke12_slice_up", &template).unwrap();
     let down = keslice::build("ke12_slice_dn", &template).unwrap();
-    assert_eq!(up.shapes.len(), down.shapes.len());
-    for (a, b) in up.shapes.iter().zip(down.shapes.iter()) {
-        assert_eq!(a.layer, b.layer);
-        assert_eq!(b.rect, Rect::new(a.rect.x0, up.height - a.rect.y1, a.rect.x1, up.height - a.rect.y0));
-    }
     assert_eq!(up.pin("VGND").unwrap().rect.y0, -template.rail_width / 2);
     assert_eq!(down.pin("VPWR").unwrap().rect.y0, -template.rail_width / 2);
 
-    for pin in up.pins.iter().filter(|pin| pin.layer == Layer::Met3) {
-        let other = down.pin(&pin.name).unwrap();
-        assert_eq!(centre_x(&pin.rect), centre_x(&other.rect), "{}", pin.name);
-        assert_eq!((centre_x(&pin.rect) - template.pin_x_offset) % template.pin_x_pitch, 0, "{}", pin.name);
+    // Each pair is a column leaving one block's edge and the one entering the other's.
+    for (lower, upper, leaving, entering) in [(&up, &down, "TAP", "A"), (&up, &down, "NEXT", "BIT"), (&down, &up, "TAP", "A"), (&down, &up, "NEXT", "BIT")] {
+        let out = lower.pin(leaving).unwrap().rect;
+        let into = upper.pin(entering).unwrap().rect;
+        assert_eq!(centre_x(&out), centre_x(&into), "{} {} to {} {}", lower.name, leaving, upper.name, entering);
+        assert_eq!((out.y1, into.y0), (lower.height, 0), "{} {} to {} {}", lower.name, leaving, upper.name, entering);
+    }
+    for port in ["STOP", "T0", "T1"] {
+        assert_eq!(up.pin(port).unwrap().rect, down.pin(port).unwrap().rect, "{}", port);
     }
 }
 
 #[test]
-fn slice_stripes_keep_m3_2_from_each_other_and_from_abutted_blocks() {
-    use keslice::tech::MET3_SPACE;
+fn slice_columns_keep_m3_2_in_each_block_and_across_stacked_blocks() {
+    use keslice::tech::{MET3_AREA, MET3_SPACE};
     let template = template();
     let up = keslice::build("ke12_slice_up", &template).unwrap();
-    let mut stripes: Vec<Rect> = up.on(Layer::Met3).map(|shape| shape.rect).collect();
-    stripes.sort();
-    assert_eq!(stripes.len(), slice_draw::STRIPES.len());
-    for pair in stripes.windows(2) {
-        assert!(pair[1].x0 - pair[0].x1 >= MET3_SPACE, "{:?}", pair);
+    let down = keslice::build("ke12_slice_dn", &template).unwrap();
+    let apart = |a: &Rect, b: &Rect| (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1) >= MET3_SPACE;
+    for block in [&up, &down] {
+        let columns: Vec<&Shape> = block.on(Layer::Met3).collect();
+        assert_eq!(columns.len(), 8, "{}", block.name);
+        for (index, a) in columns.iter().enumerate() {
+            assert!(a.rect.width() as i64 * a.rect.height() as i64 >= MET3_AREA, "{} {:?}", block.name, a);
+            assert!(a.rect.x0 >= MET3_SPACE / 2 && block.width - a.rect.x1 >= MET3_SPACE / 2, "{} {:?}", block.name, a);
+            for b in &columns[index + 1..] {
+                assert!(apart(&a.rect, &b.rect), "{} {:?} {:?}", block.name, a, b);
+            }
+        }
     }
-    let first = stripes.first().unwrap();
-    let last = stripes.last().unwrap();
-    assert!(first.x0 + up.width - last.x1 >= MET3_SPACE);
-    for stripe in &stripes {
-        assert!(stripe.y0 >= MET3_SPACE / 2 && up.height - stripe.y1 >= MET3_SPACE / 2, "{:?}", stripe);
+
+    // The flipped block stacked on the upright one and the upright one on the flipped one,
+    // with the nets that the stacking joins named alike.
+    for (lower, upper) in [(&up, &down), (&down, &up)] {
+        let joined = |name: &str| -> String {
+            match name {
+                "A" => "TAP".to_string(),
+                "BIT" => "NEXT".to_string(),
+                other => other.to_string(),
+            }
+        };
+        let below: Vec<(Rect, String)> = lower.on(Layer::Met3).map(|shape| (shape.rect, shape.net.clone().unwrap())).collect();
+        let above: Vec<(Rect, String)> = upper
+            .on(Layer::Met3)
+            .map(|shape| {
+                let rect = Rect::new(shape.rect.x0, shape.rect.y0 + lower.height, shape.rect.x1, shape.rect.y1 + lower.height);
+                (rect, joined(shape.net.as_deref().unwrap()))
+            })
+            .collect();
+        for (a, net) in &below {
+            for (b, other) in &above {
+                assert!(net == other || apart(a, b), "{} under {}: {} {:?} and {} {:?}", lower.name, upper.name, net, a, other, b);
+            }
+        }
     }
 }
 
