@@ -28,7 +28,7 @@ endef
 # MAIN JOB
 # Every view is built afresh under build/, and sign-off's rebuilt check compares the committed
 # LEF and Liberty with them. `make check` runs these same stages after the unit tests.
-all: cells openroad-views studies slice char signoff
+all: cells openroad-views studies char slice signoff
 
 $(KESLICE): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -47,7 +47,7 @@ studies:
 	$(call stage,device studies,$(BUDGET_STUDIES),$(call STUDY,on_current) && $(call STUDY,pseudo_nmos_sweep))
 
 # The slice is solved afresh, and keslice refuses it unless the committed answer that the blocks
-# are drawn from is the same.
+# are drawn from is the same. Its equal-length study reads the blocks that the char stage extracts.
 slice: $(KESLICE)
 	$(call stage,slice placement,$(BUDGET_SLICE),mkdir -p build/slice && { $(KESLICE) slice > build/slice/slice.out 2>&1 || { cat build/slice/slice.out; false; }; } && cat build/slice/slice.out)
 

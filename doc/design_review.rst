@@ -42,8 +42,8 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
    * - R5
      - The flipped slice mirrors the upright one, so the only tap wire that differs is the run between rows. For pins on tracks kA and kY the difference is 0.68 x \|11 - (kA + kY)\| um. At kA + kY = 11 removing the equal-length constraint changes nothing, and a two-track offset (1.36 um, about 0.14 fF on a 9 fF tap) moves the 29.65 ps stage by about 1.4%, which stays inside a 2% limit.
      - serious
-     - Once the pins are placed, the difference and its spread are computed with the extracted tap load, the spread with equal lengths is measured, and the specification's limit is set between the two. If no limit fits, the fault is listed as a miss with its numbers. The pins are never moved to make the fault catchable. Not built yet (``plan:review:R5``).
-     - The fault entry against tap_load_spread_pct, and the note under `Equal-length spread`_. Not built yet (``plan:fault:no_equal_length``, ``plan:study:equal_length_spread``).
+     - Once the pins are placed, the difference and its spread are computed with the extracted tap load, the spread with equal lengths is measured, and the specification's limit is set between the two. If no limit fits, the fault is listed as a miss with its numbers. The pins are never moved to make the fault catchable. Built: the variants are now placed and routed apart rather than mirrored, ``keslice slice`` prints both cases, and the ``slice_tap_spread`` bench measures both. No limit fits, so the fault is a miss (``plan:fault:no_equal_length``).
+     - The note under `Equal-length spread`_, the own row ``slice_tap_load_spread`` of signoff/ke12.toml, and ``doc/slice.md``.
    * - R6
      - At the first width ratio (2.58) a stage fell in 30.7 ps and rose in 28.6 ps, so the bins of a rising START alternate by 7.1%. A spread averaged over both START edges read about 0% and would pass a 10% alternation as well.
      - serious
@@ -171,7 +171,9 @@ A third pass read the plan and the next four work items against the cells as bui
 Equal-length spread
 -------------------
 
-R5 needs the numbers that decide whether the no-equal-length fault can be caught. ke12_dlytrim_1 now has its A pin on track 5 and its Y pin on track 3, so the run difference is 0.68 x \|11 - 8\| = 2.04 um. The spread that it gives and the spread with equal lengths need the slice and the extracted tap load, which are not built yet (``plan:study:equal_length_spread``). Until then tap_load_spread_pct is held to the 2% budget.
+R5 needs the numbers that decide whether the no-equal-length fault can be caught. ke12_dlytrim_1 has its A pin on track 5 and its Y pin on track 3, so a tap column on the pins' own tracks would differ by 0.68 x \|11 - 8\| = 2.04 um between the variants. The slice model now routes each variant on its own, with jogs and column stubs where the lengths need them, so the variants are no longer mirror images. The delays were measured by the ``slice_tap_spread`` bench on extracted blocks, those of the answer without the constraint in a scratch copy (``doc/slice.md``).
+
+The first equal-length answer met the lengths with a met1 jog of the stage's input beside its own output, and its spread (1.70%) was three times that of the answer without the constraint (0.60%). Three rules of the model now keep the stage's input-to-output coupling alike in both variants. With them the two cases differ by 0.10 points at tt and 0.06 at ss, under the 0.1 point scatter between two slices of one variant in the same bench, so no limit separates them and the fault is listed as a miss. tap_load_spread_pct stays at the 2% budget, which the own row ``slice_tap_load_spread`` holds for the slice blocks.
 
 .. list-table::
    :header-rows: 1
@@ -181,11 +183,15 @@ R5 needs the numbers that decide whether the no-equal-length fault can be caught
      - Value
    * - Pin tracks kA and kY of ke12_dlytrim_1
      - 5 and 3
-   * - Run difference between upright and flipped slices (um)
+   * - Run difference between upright and flipped slices on the pins' own tracks (um)
      - 2.04
-   * - Spread from that difference with the tap load from the Liberty pins and 2 fF of wire (%)
-     - 1.75
-   * - Tap wire difference and spread from ``keslice slice`` without the equal-length constraint (um, %)
-     - 2.16, 1.85
-   * - Spread measured with equal lengths (%)
-     - not measured
+   * - Tap wire difference without the equal-length constraint, from ``keslice slice`` (um)
+     - 2.28
+   * - Spread that it gives at 0.1 fF/um with the extracted tap load of 15.70 fF (%)
+     - 1.45
+   * - Extracted tap node wire of the committed blocks, upright and flipped (fF)
+     - 5.879 and 6.154
+   * - Spread measured with equal lengths, tt and ss (%)
+     - 0.46 and 0.46
+   * - Spread measured without the constraint, tt and ss (%)
+     - 0.56 and 0.52

@@ -15,7 +15,7 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 6.505 0 6.835 1.695 ;
+                RECT 6.965 0 7.295 2.375 ;
         END
     END A
     PIN BIT
@@ -23,7 +23,7 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 17.085 0 17.415 2.715 ;
+                RECT 16.165 0 16.495 2.715 ;
         END
     END BIT
     PIN HOT
@@ -39,7 +39,7 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 16.165 3.065 16.495 4.08 ;
+                RECT 17.085 3.065 17.415 4.08 ;
         END
     END NEXT
     PIN STOP
@@ -71,7 +71,7 @@ MACRO ke12_slice_dn
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 4.665 0.685 4.995 4.08 ;
+                RECT 4.665 2.045 4.995 4.08 ;
         END
     END TAP
     PIN VGND
@@ -272,8 +272,8 @@ MACRO ke12_slice_dn
             RECT 4.485 0.385 4.715 1.555 ;
             RECT 4.485 3.405 4.715 3.695 ;
             RECT 4.625 1.41 4.805 3.55 ;
-            RECT 4.93 0.56 5.19 1.01 ;
-            RECT 5.39 1.37 5.865 2.355 ;
+            RECT 5.13 2.76 5.45 3.02 ;
+            RECT 5.36 2.065 5.865 2.355 ;
             RECT 5.865 0.385 6.095 0.675 ;
             RECT 5.865 2.965 6.095 3.695 ;
             RECT 6.005 0.53 6.185 3.11 ;
@@ -281,7 +281,7 @@ MACRO ke12_slice_dn
             RECT 8.625 0.38 8.855 0.67 ;
             RECT 8.625 3.41 8.855 3.7 ;
             RECT 8.67 0.525 8.81 3.555 ;
-            RECT 9.27 2.08 9.59 2.34 ;
+            RECT 9.27 2.095 9.59 3.7 ;
             RECT 10.005 0.38 10.235 0.67 ;
             RECT 10.005 3.41 10.235 3.7 ;
             RECT 10.05 0.525 10.19 3.555 ;
@@ -314,14 +314,14 @@ MACRO ke12_slice_dn
         LAYER met2 ;
             RECT 0.965 2.41 1.77 2.69 ;
             RECT 3.06 2.75 3.635 3.03 ;
-            RECT 4.645 0.71 5.22 0.99 ;
-            RECT 4.645 2.07 9.59 2.35 ;
-            RECT 5.36 1.39 6.855 1.67 ;
+            RECT 4.645 2.75 5.45 3.03 ;
+            RECT 4.645 3.43 9.59 3.71 ;
+            RECT 5.36 2.07 7.315 2.35 ;
             RECT 7.89 1.39 8.695 1.67 ;
             RECT 15.225 1.05 16.49 1.33 ;
-            RECT 15.71 1.73 17.435 2.01 ;
-            RECT 16.145 3.09 16.95 3.37 ;
-            RECT 17.065 2.41 17.87 2.69 ;
+            RECT 15.71 1.73 16.515 2.01 ;
+            RECT 16.145 2.41 17.87 2.69 ;
+            RECT 16.63 3.09 17.435 3.37 ;
     END
 END ke12_slice_dn
 END LIBRARY

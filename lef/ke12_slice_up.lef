@@ -23,7 +23,7 @@ MACRO ke12_slice_up
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 16.165 0 16.495 1.695 ;
+                RECT 17.085 0 17.415 1.695 ;
         END
     END BIT
     PIN HOT
@@ -39,7 +39,7 @@ MACRO ke12_slice_up
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 17.085 2.725 17.415 4.08 ;
+                RECT 16.165 3.065 16.495 4.08 ;
         END
     END NEXT
     PIN STOP
@@ -71,7 +71,7 @@ MACRO ke12_slice_up
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 6.505 1.705 6.835 4.08 ;
+                RECT 6.965 1.025 7.295 4.08 ;
         END
     END TAP
     PIN VGND
@@ -272,16 +272,16 @@ MACRO ke12_slice_up
             RECT 4.485 0.385 4.715 0.675 ;
             RECT 4.485 2.525 4.715 3.695 ;
             RECT 4.625 0.53 4.805 2.67 ;
-            RECT 4.945 2.73 5.42 3.52 ;
+            RECT 5.13 1.06 5.45 1.32 ;
             RECT 5.36 1.725 5.865 2.015 ;
             RECT 5.865 0.385 6.095 1.115 ;
             RECT 5.865 3.405 6.095 3.695 ;
             RECT 6.005 0.97 6.185 3.55 ;
-            RECT 7.92 1.03 8.18 2.015 ;
+            RECT 7.92 1.725 8.18 2.71 ;
             RECT 8.625 0.38 8.855 0.67 ;
             RECT 8.625 3.41 8.855 3.7 ;
             RECT 8.67 0.525 8.81 3.555 ;
-            RECT 9.3 1.725 9.56 2.37 ;
+            RECT 9.27 1.74 9.59 2 ;
             RECT 10.005 0.38 10.235 0.67 ;
             RECT 10.005 3.41 10.235 3.7 ;
             RECT 10.05 0.525 10.19 3.555 ;
@@ -307,21 +307,21 @@ MACRO ke12_slice_up
             RECT 13.73 0.525 13.87 3.555 ;
             RECT 13.8 1.46 14.95 1.6 ;
             RECT 14.805 1.415 15.095 1.645 ;
-            RECT 15.28 0.69 15.54 2.355 ;
+            RECT 15.28 1.37 15.54 2.355 ;
             RECT 16.17 2.08 16.49 2.34 ;
-            RECT 16.66 1.465 16.92 3.05 ;
-            RECT 17.55 1.4 17.87 1.66 ;
+            RECT 16.66 1.465 16.92 3.39 ;
+            RECT 17.58 0.69 17.84 1.675 ;
         LAYER met2 ;
             RECT 0.965 1.39 1.77 1.67 ;
             RECT 3.06 1.05 3.635 1.33 ;
             RECT 4.645 1.73 5.68 2.01 ;
-            RECT 5.13 2.75 6.855 3.03 ;
-            RECT 6.485 2.07 9.59 2.35 ;
-            RECT 7.89 1.05 8.695 1.33 ;
+            RECT 5.13 1.05 7.315 1.33 ;
+            RECT 6.945 1.73 9.59 2.01 ;
+            RECT 7.89 2.41 8.695 2.69 ;
             RECT 15.225 2.07 16.49 2.35 ;
-            RECT 15.25 0.71 16.515 0.99 ;
-            RECT 16.145 1.39 17.87 1.67 ;
-            RECT 16.63 2.75 17.435 3.03 ;
+            RECT 15.25 1.39 17.435 1.67 ;
+            RECT 16.145 3.09 16.95 3.37 ;
+            RECT 17.065 0.71 17.87 0.99 ;
     END
 END ke12_slice_up
 END LIBRARY

@@ -18,14 +18,20 @@ pub const DEFAULT_WORK: f64 = 60.0; // deterministic time per objective
 pub const SCRIPT: &str = "solver/solve.py";
 pub const VENV_PYTHON: &str = "build/venv/bin/python";
 pub const TYPICAL_LIBERTY: &str = "lib/ke12__tt_025C_1v80.lib";
+pub const EXTRACTED: &str = "build/extracted"; // written by signoff extract
 
 // Equal-length study
 const MET2_FF_PER_UM: f64 = 0.1;
-const TAP_WIRE_FF: f64 = 2.0;
 const STAGE_DELAY_PS: f64 = 49.0; // ke12_dlytrim_1 at code 0, tt
-const SPREAD_BUDGET_PCT: f64 = 2.0;
 
 const FIRST_FREE_TRACK: i64 = 1;
+/// Pins that take only their shortest access. A met1 jog at the stage's input runs beside the
+/// met1 of its output, and the Miller charge of that coupling outweighs the length it balances.
+const NEAREST_ACCESS: &[(&str, &str)] = &[("dlytrim", "A"), ("dlytrim", "Y")];
+
+
+const STAGE_TRACKS: i64 = 3;
+
 /// Half sites that a met2 run keeps from the next on its own or a neighbouring track: its
 /// via2 enclosure reaches 0.185 um past its end, and m2.2 asks 0.14 um more.
 const RUN_CLEARANCE: i64 = 3;
@@ -266,7 +272,11 @@ impl Slice {
                 if pin.layer != Layer::Li1 || x % template.pin_x_pitch != 0 || y % template.pin_y_pitch != 0 {
                     return Err(format!("{} pin {} is not on a site centre and track", name, pin.name));
                 }
-                let access = access_options(&cell, &pin.name, template, FIRST_FREE_TRACK, LAST_FREE_TRACK)?;
+                let mut access = access_options(&cell, &pin.name, template, FIRST_FREE_TRACK, LAST_FREE_TRACK)?;
+                if NEAREST_ACCESS.contains(&(*key, pin.name.as_str())) {
+                    let least = access.iter().map(|option| option.jog()).min().unwrap_or(0);
+                    access.retain(|option| option.jog() == least);
+                }
                 if access.is_empty() {
                     return Err(format!("{} pin {}: no via1 on tracks {} to {} has a landing clear of the cell's met1", name, pin.name, FIRST_FREE_TRACK, LAST_FREE_TRACK));
                 }
@@ -439,18 +449,20 @@ pub fn stop_length_var(row: usize) -> String {
 
 // MODEL WRITER
 
-/// The model of the stacked rows. Lengths are in nm, positions in sites and row tracks.
+/// The model of the stacked rows. Lengths are in nm, positions in sites, half sites and row
+/// tracks.
 ///
 /// Routing:
 /// - every pin is reached by an mcon on its li1, a met1 landing and a via1 on one of the
-///   tracks that `access_options` accepts; a via1 off the pin's track adds a met1 jog
+///   tracks that `access_options` accepts; a via1 off the pin's square adds a met1 jog
 /// - from the via1 a met2 run on that track goes to the net's met3 column, with a via2 there
-/// - runs on the same or neighbouring tracks keep two sites apart, which holds m2.2 between
-///   the via2 enclosures and the wires beside them
+/// - runs on the same or neighbouring tracks keep three half sites apart, which holds m2.2
+///   between the via2 enclosures and the runs beside them
 /// - met3 columns keep two sites apart (m3.2) and one site from the slice's sides
 /// - the tap column runs from its lowest run up to the row's upper edge and on into the row
-///   above as far as that row's A run; the bit column runs down in the same way. A column
-///   may reach past its last run, which is how the model adds a jog to equalise the lengths
+///   above as far as that row's A run; the bit column runs down in the same way. The tap
+///   column may reach below its lowest run, which is how the model adds a jog to equalise
+///   the lengths
 /// - STOP, T0 and T1 are columns through every row, so only their runs count
 pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
     let template = &slice.template;
@@ -508,7 +520,7 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
         }
 
         // PIN ROUTES
-        let mut runs: Vec<(i64, Item)> = Vec::new();
+        let mut runs: Vec<(&str, &str, i64, Item)> = Vec::new();
         for net in nets(row) {
             let channel = slice.channel_point(row, net.channel);
             for (key, pin) in &net.pins {
@@ -546,7 +558,7 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
                         length: Some(span.clone()),
                         present: Some(access_var(row, key, pin, option.track)),
                     };
-                    runs.push((slice.row_track(row, option.track), item));
+                    runs.push((key, pin, slice.row_track(row, option.track), item));
                 }
             }
         }
@@ -576,9 +588,26 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
 
         // MET2 RUNS
         for first in 0..last_track {
-            let items: Vec<Item> = runs.iter().filter(|(on, _)| *on == first || *on == first + 1).map(|(_, item)| item.clone()).collect();
+            let items: Vec<Item> = runs.iter().filter(|(_, _, on, _)| *on == first || *on == first + 1).map(|(_, _, _, item)| item.clone()).collect();
             if items.len() > 1 {
                 model.no_overlap.push(NoOverlap { name: format!("r{}.met2.t{}", row, first), items });
+            }
+        }
+
+        // STAGE INPUT AND SAMPLER
+        // The stage's input run keeps STAGE_TRACKS tracks clear of the sampler's D run where
+        // the two overlap, because a coupling from the stage's input to its output counts twice
+        // by its Miller charge.
+        for (_, _, input_track, input) in runs.iter().filter(|(key, pin, _, _)| (*key, *pin) == ("dlytrim", "A")) {
+            let mut items = vec![input.clone()];
+            for (key, pin, track, item) in &runs {
+                if (*key, *pin) == ("dff", "D") && (track - input_track).abs() <= STAGE_TRACKS {
+                    items.push(item.clone());
+                }
+            }
+            if items.len() > 1 {
+                let name = format!("r{}.stage_apart.{}", row, input.present.as_deref().unwrap_or("A"));
+                model.no_overlap.push(NoOverlap { name, items });
             }
         }
 
@@ -594,7 +623,7 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
         for (net, sense, key, pin) in [
             ("tap", "<=", "dlytrim", "Y"),
             ("tap", "<=", "dff", "D"),
-            ("tap_in", ">=", "dlytrim", "A"),
+            ("tap_in", "==", "dlytrim", "A"),
             ("bit", ">=", "dff", bit),
             ("bit", ">=", "nor2b", "B_N"),
             ("next", "<=", "nor2b", "A"),
@@ -1146,6 +1175,75 @@ pub fn pin_capacitance(liberty_path: &Path, cell: &str, pin: &str) -> Result<f64
     found.ok_or_else(|| format!("{}: no capacitance for {} pin {}", liberty_path.display(), cell, pin))
 }
 
+/// Capacitance on each of `nets` in an extracted netlist, in fF: every capacitor with an end on
+/// the net, a coupling capacitor counted once on each of its nets.
+pub fn net_capacitance(path: &Path, nets: &[&str]) -> Result<BTreeMap<String, f64>, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {}", path.display(), error))?;
+    let mut found: BTreeMap<String, f64> = nets.iter().map(|net| (net.to_string(), 0.0)).collect();
+    let mut seen = BTreeSet::new();
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else {
+            continue;
+        };
+        if first.starts_with('*') || first.starts_with('+') || first.eq_ignore_ascii_case(".ends") || first.eq_ignore_ascii_case(".end") {
+            continue;
+        }
+        if first.eq_ignore_ascii_case(".subckt") {
+            seen.extend(words.iter().skip(2).map(|word| word.to_string()));
+            continue;
+        }
+        if first.starts_with(['C', 'c']) {
+            let [_, a, b, value, ..] = words.as_slice() else {
+                return Err(format!("{}:{}: a capacitor needs two nodes and a value: {}", path.display(), index + 1, line));
+            };
+            let farads = spice_number(value).ok_or_else(|| format!("{}:{}: {} is not a capacitance", path.display(), index + 1, value))?;
+            if a != b {
+                for node in [a, b] {
+                    if let Some(total) = found.get_mut(*node) {
+                        *total += farads * 1e15;
+                    }
+                }
+            }
+        }
+        seen.extend(words.iter().skip(1).map(|word| word.to_string()));
+    }
+    for net in nets {
+        if !seen.contains(*net) {
+            return Err(format!("{}: no net {}", path.display(), net));
+        }
+    }
+    Ok(found)
+}
+
+/// A SPICE number with an optional scale suffix (1.5e-16, 0.15f).
+fn spice_number(text: &str) -> Option<f64> {
+    if let Ok(value) = text.parse::<f64>() {
+        return value.is_finite().then_some(value);
+    }
+    let lower = text.to_ascii_lowercase();
+    for (suffix, scale) in [("meg", 1e6), ("a", 1e-18), ("f", 1e-15), ("p", 1e-12), ("n", 1e-9), ("u", 1e-6), ("m", 1e-3), ("k", 1e3)] {
+        if let Some(number) = lower.strip_suffix(suffix) {
+            return number.parse::<f64>().ok().filter(|value| value.is_finite()).map(|value| value * scale);
+        }
+    }
+    None
+}
+
+/// Extracted wire of the tap node of the upright and the flipped slice, in fF. A slice's tap
+/// node is its TAP net and the A net of the block above it, which is the other variant.
+pub fn tap_node_wire(extracted: &Path) -> Result<[f64; 2], String> {
+    let hint = |error: String| format!("{} (signoff extract signoff/ke12.toml writes the extracted blocks)", error);
+    let up = net_capacitance(&extracted.join("ke12_slice_up.spice"), &["TAP", "A"]).map_err(hint)?;
+    let down = net_capacitance(&extracted.join("ke12_slice_dn.spice"), &["TAP", "A"]).map_err(hint)?;
+    Ok([up["TAP"] + down["A"], down["TAP"] + up["A"]])
+}
+
+/// Difference of two tap loads over the whole load, in %, taken to scale the stage delay.
+pub fn spread_pct(first: f64, second: f64, load: f64) -> f64 {
+    100.0 * (first - second).abs() / load
+}
+
 /// Tap wire difference between the rows and the spread of the stage delay that it gives.
 pub struct Study {
     pub pin_run_difference_um: f64,
@@ -1153,8 +1251,10 @@ pub struct Study {
     pub free_difference_um: f64,
     pub equal_wire_um: f64,
     pub free_wire_um: f64,
+    pub pins_ff: f64,
+    pub node_wire_ff: [f64; 2],
     pub load_ff: f64,
-    pub equal_spread_pct: f64,
+    pub extracted_spread_pct: f64,
     pub free_spread_pct: f64,
 }
 
@@ -1163,24 +1263,26 @@ fn tap_difference(slice: &Slice, answer: &Answer) -> Result<i64, String> {
     Ok(lengths.iter().max().unwrap() - lengths.iter().min().unwrap())
 }
 
-pub fn study(slice: &Slice, equal: &Answer, free: &Answer, liberty_path: &Path) -> Result<Study, String> {
+pub fn study(slice: &Slice, equal: &Answer, free: &Answer, liberty_path: &Path, extracted: &Path) -> Result<Study, String> {
     let a = slice.pin("dlytrim", "A")?;
     let y = slice.pin("dlytrim", "Y")?;
     let last = slice.template.tracks as i64 - 1;
     let pin_run = 2 * slice.track_nm() * (last - (a.track + y.track)).abs();
-    let load = pin_capacitance(liberty_path, "ke12_dlytrim_1", "A")? + pin_capacitance(liberty_path, "ke12_dff_1", "D")? + TAP_WIRE_FF;
-    let spread = |difference_nm: i64| 100.0 * difference_nm as f64 / 1000.0 * MET2_FF_PER_UM / load;
-    let equal_difference = tap_difference(slice, equal)?;
+    let pins = pin_capacitance(liberty_path, "ke12_dlytrim_1", "A")? + pin_capacitance(liberty_path, "ke12_dff_1", "D")?;
+    let node_wire = tap_node_wire(extracted)?;
+    let load = pins + (node_wire[0] + node_wire[1]) / 2.0;
     let free_difference = tap_difference(slice, free)?;
     Ok(Study {
         pin_run_difference_um: pin_run as f64 / 1000.0,
-        equal_difference_um: equal_difference as f64 / 1000.0,
+        equal_difference_um: tap_difference(slice, equal)? as f64 / 1000.0,
         free_difference_um: free_difference as f64 / 1000.0,
         equal_wire_um: equal.value(WIRE)? as f64 / 1000.0,
         free_wire_um: free.value(WIRE)? as f64 / 1000.0,
+        pins_ff: pins,
+        node_wire_ff: node_wire,
         load_ff: load,
-        equal_spread_pct: spread(equal_difference),
-        free_spread_pct: spread(free_difference),
+        extracted_spread_pct: spread_pct(node_wire[0], node_wire[1], load),
+        free_spread_pct: 100.0 * free_difference as f64 / 1000.0 * MET2_FF_PER_UM / load,
     })
 }
 
@@ -1188,36 +1290,39 @@ impl Study {
     pub fn report(&self) -> String {
         let mut text = String::new();
         text.push_str(&format!(
-            "equal-length study: tap load {:.2} fF (stage A and sampler D from {}, and {:.1} fF of wire), {:.1} fF/um of met2, stage delay {:.0} ps\n",
-            self.load_ff, TYPICAL_LIBERTY, TAP_WIRE_FF, MET2_FF_PER_UM, STAGE_DELAY_PS
+            "equal-length study: tap load {:.2} fF, the stage's A and the sampler's D ({:.2} fF from {}) and the mean extracted wire of the tap node
+",
+            self.load_ff, self.pins_ff, TYPICAL_LIBERTY
         ));
-        text.push_str(&format!("  run difference from the A and Y pin tracks: {:.2} um, spread {:.2}%\n", self.pin_run_difference_um, self.spread(self.pin_run_difference_um)));
-        for (case, difference, spread, wire) in [
-            ("with equal lengths", self.equal_difference_um, self.equal_spread_pct, self.equal_wire_um),
-            ("without", self.free_difference_um, self.free_spread_pct, self.free_wire_um),
-        ] {
-            text.push_str(&format!(
-                "  {}: tap wire difference {:.2} um, {:.3} fF, spread {:.2}% ({:.2} ps), total wire {:.2} um\n",
-                case,
-                difference,
-                difference * MET2_FF_PER_UM,
-                spread,
-                spread / 100.0 * STAGE_DELAY_PS,
-                wire
-            ));
-        }
-        let low = self.equal_spread_pct;
-        let high = self.free_spread_pct.max(self.spread(self.pin_run_difference_um));
-        if high > low && low < SPREAD_BUDGET_PCT {
-            text.push_str(&format!(
-                "  a tap_load_spread_pct limit above {:.2}% and below {:.2}% separates the two cases, inside the {:.0}% budget\n",
-                low,
-                high.min(SPREAD_BUDGET_PCT),
-                SPREAD_BUDGET_PCT
-            ));
-        } else {
-            text.push_str(&format!("  no tap_load_spread_pct limit separates the two cases ({:.2}% and {:.2}%)\n", low, high));
-        }
+        text.push_str(&format!(
+            "  extracted tap node wire of the drawn slices (equal lengths): upright {:.3} fF, flipped {:.3} fF, difference {:.3} fF, spread {:.2}% ({:.2} ps of {:.0} ps)
+",
+            self.node_wire_ff[0],
+            self.node_wire_ff[1],
+            (self.node_wire_ff[0] - self.node_wire_ff[1]).abs(),
+            self.extracted_spread_pct,
+            self.extracted_spread_pct / 100.0 * STAGE_DELAY_PS,
+            STAGE_DELAY_PS
+        ));
+        text.push_str(&format!("  run difference from the A and Y pin tracks alone: {:.2} um, spread {:.2}% at {:.1} fF/um
+", self.pin_run_difference_um, self.spread(self.pin_run_difference_um), MET2_FF_PER_UM));
+        text.push_str(&format!("  with equal lengths: tap wire difference {:.2} um, total wire {:.2} um
+", self.equal_difference_um, self.equal_wire_um));
+        text.push_str(&format!(
+            "  without: tap wire difference {:.2} um, {:.3} fF at {:.1} fF/um, spread {:.2}% ({:.2} ps), total wire {:.2} um
+",
+            self.free_difference_um,
+            self.free_difference_um * MET2_FF_PER_UM,
+            MET2_FF_PER_UM,
+            self.free_spread_pct,
+            self.free_spread_pct / 100.0 * STAGE_DELAY_PS,
+            self.free_wire_um
+        ));
+        let verdict = if self.free_spread_pct > self.extracted_spread_pct { "would" } else { "would not" };
+        text.push_str(&format!(
+            "  on these capacitances alone a tap_load_spread_pct limit {} separate the two cases ({:.2}% with equal lengths, {:.2}% without); the slice_tap_spread bench measures the delays\n",
+            verdict, self.extracted_spread_pct, self.free_spread_pct
+        ));
         text
     }
 
@@ -1355,7 +1460,7 @@ pub fn run(arguments: &[String]) -> Result<(), String> {
         .map(|row| free_answer.value(&tap_length_var(row)).map(um))
         .collect::<Result<_, _>>()?;
     println!("without equal lengths ({}): tap nets {} um", free_answer_path.display(), lengths.join(", "));
-    let found = study(&slice, &answer, &free_answer, Path::new(TYPICAL_LIBERTY))?;
+    let found = study(&slice, &answer, &free_answer, Path::new(TYPICAL_LIBERTY), Path::new(EXTRACTED))?;
     print!("{}", found.report());
     Ok(())
 }

@@ -4,8 +4,8 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use keslice::layout::{Cell, CellClass, Pin, Rect, Shape};
-use keslice::slice::{self, cell_var, check, check_constraints, check_geometry, committed_answer_agrees, model, route, solve, Answer, Item, Limits, Model, NoOverlap, Python, Slice, Variable, DEFAULT_WORK, WIDTH};
-use keslice::slice_draw::access_options;
+use keslice::slice::{self, net_capacitance, spread_pct, tap_node_wire, cell_var, check, check_constraints, check_geometry, committed_answer_agrees, model, route, solve, Answer, Item, Limits, Model, NoOverlap, Python, Slice, Variable, DEFAULT_WORK, WIDTH};
+use keslice::slice_draw::{access_options, model_of};
 use keslice::tech::Layer;
 use keslice::template::{Template, DEFAULT_PATH};
 
@@ -368,4 +368,53 @@ fn an_answer_off_the_committed_one_is_refused() {
     }
     let error = committed_answer_agrees(answer, &case("slice_garbled.model.json")).unwrap_err();
     assert!(error.contains("not an answer"), "{}", error);
+}
+
+// EXTRACTED TAP LOAD
+
+#[test]
+fn tap_node_wire_adds_each_net_by_hand() {
+    // Upright: TAP 1.5 + 0.25 fF, A 0.25 + 0.2 fF (the capacitor from TAP to itself adds nothing).
+    // Flipped: TAP 1.0 fF, A 0.5 fF. The upright tap node is its TAP and the flipped A.
+    let up = net_capacitance(&case("slice_extracted/ke12_slice_up.spice"), &["TAP", "A"]).unwrap();
+    assert!((up["TAP"] - 1.75).abs() < 1e-9 && (up["A"] - 0.45).abs() < 1e-9, "{:?}", up);
+    let wire = tap_node_wire(&case("slice_extracted")).unwrap();
+    assert!((wire[0] - 2.25).abs() < 1e-9 && (wire[1] - 1.45).abs() < 1e-9, "{:?}", wire);
+    let swapped = tap_node_wire(&case("slice_extracted_swapped")).unwrap();
+    assert!((swapped[0] - 1.45).abs() < 1e-9 && (swapped[1] - 2.25).abs() < 1e-9, "{:?}", swapped);
+}
+
+#[test]
+fn spread_is_the_same_in_either_order() {
+    // 0.8 fF of a 16 fF load is 5%.
+    assert!((spread_pct(2.25, 1.45, 16.0) - 5.0).abs() < 1e-9);
+    assert!((spread_pct(1.45, 2.25, 16.0) - 5.0).abs() < 1e-9);
+}
+
+#[test]
+fn unreadable_extraction_fails() {
+    let error = net_capacitance(&case("slice_extracted_garbled.spice"), &["TAP"]).unwrap_err();
+    assert!(error.contains(":3: a capacitor needs two nodes and a value"), "{}", error);
+    let error = net_capacitance(&case("slice_extracted_bad_value.spice"), &["TAP"]).unwrap_err();
+    assert!(error.contains("1.5q is not a capacitance"), "{}", error);
+    let error = net_capacitance(&case("slice_extracted/ke12_slice_dn.spice"), &["TAP", "BIT"]).unwrap_err();
+    assert!(error.contains("no net BIT"), "{}", error);
+    let error = tap_node_wire(&case("no_such_folder")).unwrap_err();
+    assert!(error.contains("ke12_slice_up.spice"), "{}", error);
+}
+
+#[test]
+fn study_answer_is_checked_against_the_free_model_only_under_its_own_name() {
+    let folder = scratch("slice_free");
+    let slice = one_slice();
+    let free = slice::without_equal_taps(&model(&slice, DEFAULT_WORK).unwrap());
+    write(&folder.join("model.json"), &free);
+    let (_, answer) = solve(&python(), &folder.join("model.json"), &folder.join("answer.json")).unwrap();
+    assert_ne!(answer.value("r0.length.tap").unwrap(), answer.value("r1.length.tap").unwrap());
+    check(&slice, &model_of(&slice, &answer).unwrap(), &answer).unwrap();
+
+    let mut renamed = answer.clone();
+    renamed.name = Some(model(&slice, DEFAULT_WORK).unwrap().name);
+    let error = check(&slice, &model_of(&slice, &renamed).unwrap(), &renamed).unwrap_err();
+    assert!(error.contains("linear equal_tap.r1"), "{}", error);
 }

@@ -1,0 +1,5 @@
+* ke12_slice_up, a small netlist for the capacitance reader
+.subckt ke12_slice_up A TAP VGND
+C0 TAP VGND 1.0f
+C1 A VGND 0.5f
+.ends

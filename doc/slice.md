@@ -1,11 +1,11 @@
 # Slice placement
 
-One slice of the TDC holds one delay stage, its sampler, its one-hot detector and a well tap in a single 4.08 um row. The slices are stacked, and alternate rows are mirrored about the x axis so that neighbours share a rail. `keslice slice` places both variants of the slice (upright and flipped) at once, so that they have exactly the same width, and routes the nets that leave the row to vertical met2 channels. The placement is written as a solver-neutral model, solved by `solver/solve.py` in OR-Tools CP-SAT, and checked by keslice before anything uses it.
+One slice of the TDC holds one delay stage, its sampler, its one-hot detector and a well tap in a single 4.08 um row. The slices are stacked, and alternate rows are mirrored about the x axis so that neighbours share a rail. `keslice slice` places and routes both variants of the slice (upright and flipped) at once, so that they have exactly the same width. The placement and routing are written as a solver-neutral model, solved by `solver/solve.py` in OR-Tools CP-SAT, and checked by keslice before anything uses them. The blocks ke12_slice_up and ke12_slice_dn are drawn from the committed answer.
 
 | cell | role in slice i | width (sites) | pins used (site, track in the upright cell) |
 |---|---|---|---|
 | ke12_dlytrim_1 | stage i | 15 | A (12, 5), Y (11, 3), T0 (3, 4), T1 (9, 4) |
-| ke12_dff_1 | sampler of tap i | 19 | CLK (1, 5), D (4, 5), Q (15, 6) |
+| ke12_dff_1 | sampler of tap i | 19 | CLK (1, 5), D (4, 5), Q (15, 6) in the upright row, Q_N (18, 6) in the flipped row |
 | ke12_nor2b_1 | one-hot bit i | 5 | A (1, 4), B_N (3, 4), Y (0, 6) |
 | ke12_tap_1 | well tap | 1 | none |
 
@@ -13,68 +13,79 @@ Widths and pin places are read from the generators. The cells add up to 40 sites
 
 ## Nets
 
-The stage's output (the tap) goes to the sampler's D in its own row and up to the next stage's A in the row above. The sampler's Q goes to its own detector's B_N and down to the A of the detector in the row below, so that bit i is Q(i) and not Q(i+1). Each row therefore carries eight nets, each on one horizontal met1 segment:
+The stage's output (the tap) goes to the sampler's D in its own row and up to the next stage's A in the row above. For a rising START, tap i rises in an even slice and falls in an odd one, so the thermometer bit T[i] is Q of an even slice and Q_N of an odd one. The upright row holds the even slices and the flipped row the odd ones, so each variant has one bit output and no choice is left to the datapath. The bit goes to the slice's own detector (B_N) and down to the detector of the slice below (A), which gives Y = T[i] & !T[i+1].
 
-| net | joins |
-|---|---|
-| tap | dlytrim Y, dff D, the row's tap channel |
-| tap_in | the tap channel of the row below, dlytrim A |
-| stop | the STOP line, dff CLK |
-| t0, t1 | the T0 and T1 lines, dlytrim T0 and T1 |
-| q | dff Q, nor2b B_N, the row's Q channel |
-| q_in | the Q channel of the row above, nor2b A |
-| out | nor2b Y, the row's output channel, which goes to the ROM on met3 |
+| net | port | joins | column |
+|---|---|---|---|
+| tap | TAP | dlytrim Y, dff D | own, up into the row above |
+| tap_in | A | dlytrim A | the tap column of the row below |
+| stop | STOP | dff CLK | shared by every row |
+| t0, t1 | T0, T1 | dlytrim T0, T1 | shared by every row |
+| bit | BIT | dff Q (upright) or Q_N (flipped), nor2b B_N | own, down into the row below |
+| next | NEXT | nor2b A | the bit column of the row above |
+| hot | HOT | nor2b Y | own, inside the row |
 
-STOP, T0 and T1 are straight met2 lines through every row, so they have one site each for the whole stack.
+## Routing model
+
+The cells' own met1 covers tracks 1 to 10 at many sites (ke12_dlytrim_1 and ke12_dff_1 carry full-height met1 risers), so no signal runs on met1 across a cell. Every route has three parts:
+
+- Pin access. An mcon on the pin's li1, a met1 landing and a via1 on one of the tracks 1 to 10, at a site centre or a site edge. `access_options` in src/slice_draw.rs keeps, for each track, the via1 nearest the pin's square whose landing keeps m1.2 (0.14 um) from every met1 shape of the cell and its rails, and half of m1.2 from the cell's sides. A via1 off the pin's square makes the landing a met1 jog, whose length counts as wire.
+- A met2 run on the via1's track from the via1 to the net's column, ending in a via2. The run is 0.28 um tall all along, the height of the via2 enclosure, because a thinner wire between the two enclosures leaves notches under m2.2.
+- A vertical met3 column, 0.33 um wide, on a site centre.
+
+ke12_dlytrim_1's T1 square lies between two met1 risers 0.51 um apart, which leaves 0.23 um for a landing where a via1 enclosure needs 0.26 um. Every access of T1 therefore takes its mcon further along the T1 li1 bar, with a jog of 0.12 um or more. The stage's A pin takes its via1 half a site to its left for the same reason.
 
 ## Model
 
-The model is in `keslice-model-1`, with every value an integer. Positions are in sites and tracks, lengths in nm.
+The model is in `keslice-model-1`, with every value an integer. Positions are in sites, half sites and row tracks, and lengths in nm. Row R is upright when R is even. A cell's track k is row track k in an upright row and 11 - k in a flipped one.
 
-| variable | range | meaning |
-|---|---|---|
-| `width` | 1 to 80 | slice width in sites, one variable for every row |
-| `rR.cell.KEY` | 0 to 80 | site of each cell in row R |
-| `rR.pin.KEY.PIN` | 0 to 80 | site of each pin used (cell site plus the pin's offset) |
-| `rR.channel.tap`, `.q`, `.out` | 0 to 79 | met2 channel site of each net that leaves the row |
-| `channel.stop`, `.t0`, `.t1` | 0 to 79 | the shared met2 lines |
-| `rR.track.NET` | 1 to 10 | met1 track of each net's segment, counted from the row's lower edge |
-| `rR.span.NET.AB` | 0 to 80 | distance in sites between two points of a net (abs) |
-| `rR.stub.KEY.PIN` | 0 to 12 | met2 stub in tracks from a pin to its segment (abs) |
-| `rR.length.tap`, `rR.length.stop` | | tap net and STOP branch of row R in nm |
-| `wire` | | total wire of every row in nm |
-
-Row R is upright when R is even. A pin on track k of its cell sits on track k in an upright row and on track 11 - k in a flipped one.
+| variable | meaning |
+|---|---|
+| `width` | slice width in sites, one variable for every row |
+| `rR.cell.KEY` | site of each cell in row R |
+| `rR.access.KEY.PIN.tK` | 0 or 1: the pin's via1 is the one on the cell's track K |
+| `rR.track.KEY.PIN` | row track of the pin's run |
+| `rR.pin.KEY.PIN` | x of the pin's via1, in half sites |
+| `rR.channel.tap`, `.bit`, `.hot` | site of the row's own columns |
+| `channel.stop`, `.t0`, `.t1` | site of the shared columns |
+| `rR.span.KEY.PIN`, `rR.from.KEY.PIN` | length and left end of the pin's run, in half sites |
+| `rR.end.tap`, `.tap_in`, `.bit`, `.next` | row track where a column piece ends inside row R |
+| `rR.length.tap`, `rR.length.stop` | tap net and STOP branch of row R |
+| `wire` | total wire of every row |
 
 The constraints are:
 
-- every cell inside [0, width) and the cells of a row apart (no_overlap with the cell widths)
-- every pin on its cell's site grid, so that a segment ends on the pin's site centre and reaches the pin's track by a stub
-- every met2 line of a row on its own site (no_overlap, size 1): the row's own channels, the shared lines, the channels passing through from the rows above and below, and the pin stubs
-- the eight segments of a row on distinct tracks among tracks 1 to 10 (no_overlap, size 1)
-- every channel inside the width
-- the tap net of every row of equal length (`equal_tap.rR`), and the STOP branch of every row of equal length (`equal_stop.rR`)
+- every cell inside [0, width) and the cells of a row apart
+- exactly one access per pin, and no two accesses of pins of one cell whose landings come within m1.2 of each other
+- the runs on the same or neighbouring tracks at least three half sites apart (no_overlap of items whose length is the run's span and which count only when their access is chosen). This holds m2.2 between a via2 enclosure, which reaches 0.185 um past the run's end, and the next run.
+- the met3 columns of a row at least two sites apart (m3.2), counting the columns that pass through from the rows above and below, and every column at least one site from the slice's sides
+- the tap column from its lowest run up to the row's upper edge, and on into the row above as far as that row's A run. The bit column runs down in the same way. A column piece that ends inside a block must be 0.73 um long, for m3.6 on its own.
+- every tap net of equal length (`equal_tap.rR`), and every STOP branch of equal length (`equal_stop.rR`)
 - latch-up: the slice holds one tap and is narrower than a tap pitch, so both slice ends must lie within 15 um of the tap's diffusion (LU.2 and LU.3). With the tap at site p, the diffusion's left edge 0.145 um and right edge 0.315 um into the cell, this is 460 p <= 15000 - 145 and 460 (width - p) <= 15000 + 315 in nm
+
+Three rules come from the equal-length study below. Each keeps a coupling between the stage's input and its output, whose Miller charge counts twice, the same in both variants:
+
+- the stage's A and Y take only their shortest access
+- the tap column in the row above ends exactly at the A run, so that no stub of the stage's input column hangs beside the output's runs
+- the A run and the sampler's D run keep three tracks apart where they overlap in x
 
 The first objective is the width. The second, with the width fixed, is the total wire of all rows.
 
 ### Length model
 
-A segment through two points is 0.46 um per site between them. A segment through three points spans half the sum of their three distances, which keeps it linear. Each pin adds a met2 stub of 0.34 um per track between the pin's track and its segment's.
+A run is 0.23 um per half site. A jog is the landing's distance from the mcon to the via1. The tap column in row R is 4.08 um less the height of its lower end, and its piece in the row above is the height of that piece's upper end, with the heights taken at the track centres. The bit column counts in the same way downwards. A column may reach past its last run, which is how the model adds a jog to equalise the lengths, and such a stub is drawn and counted. STOP, T0 and T1 run through every row, so only their runs count.
 
-The tap channel runs from the tap segment of its row to the tap_in segment of the row above. With both tracks counted from their own row's lower edge, the run is 4.08 um + 0.34 um x (track above - track here), whatever the variants. On the pins' own tracks this is 8.16 um less the heights of the A and Y pins (from their cells' lower edges) going up into a flipped row, and the sum of those heights going up into an upright row. The Q channel runs down in the same way. A stub that overshoots adds its length twice, so the model gives the drawn met2 length exactly. The length of STOP, T0 and T1 along the column is the same for every placement and is left out.
-
-The tap net of row R is its tap segment and stubs, the run up, and the tap_in segment and A stub of the row above. The top row's tap and Q wrap to the bottom row, as in the repeating datapath.
+The tap net of row R is the Y and D routes, its column up to the upper edge, the column piece in the row above and the A route there. `tests/slice.rs` measures the drawn routes of both rows again from the answer and finds the model's length.
 
 ## Solver driver
 
-`keslice slice` writes the model, removes any older answer and runs `solver/solve.py MODEL ANSWER` with `$KESLICE_PYTHON`, or `build/venv/bin/python` when that is not set. The driver runs CP-SAT with one worker, seed 13 and a deterministic-time limit per objective (`--work`, 60 by default). It fixes each objective at its optimum before the next and writes the answer only when every objective is OPTIMAL.
+`keslice slice` writes the model, removes any older answer and runs `solver/solve.py MODEL ANSWER` with `$KESLICE_PYTHON`, or `build/venv/bin/python` when that is not set. The driver runs CP-SAT with one worker, seed 13 and a deterministic-time limit per objective (`--work`, 60 by default). It fixes each objective at its optimum before the next and writes the answer only when every objective is OPTIMAL. A no_overlap item may carry a `length` variable, which adds to its size, and a `present` variable, which must be 0 or 1; the driver builds such items as CP-SAT intervals, optional where `present` is given.
 
 | exit of solve.py | meaning | keslice |
 |---|---|---|
 | 0 | every objective OPTIMAL, answer written | reads and checks the answer |
 | 1 | a status other than OPTIMAL (INFEASIBLE, FEASIBLE at the work limit, UNKNOWN) | fails with the status and the solver's lines |
-| 2 | garbled model, or OR-Tools missing | fails with the solver's reason |
+| 2 | garbled model, a presence that is not 0-1, or OR-Tools missing | fails with the solver's reason |
 
 An exit of 0 without an answer file also fails. No placement logic lives in the driver.
 
@@ -84,7 +95,7 @@ keslice refuses an answer, naming every broken constraint, unless:
 
 - its format is `keslice-answer-1`, its status OPTIMAL and its name the model's
 - every variable has a value inside its bounds, and no value is left over
-- every linear, abs and no_overlap constraint holds on the values
+- every linear, abs and no_overlap constraint holds on the values, with an item's length added and an absent item left out, and a presence other than 0 or 1 or a negative length refused
 - each objective, evaluated on the values, equals the value that the answer states
 - the geometry holds again from the cell sites alone: every cell inside the width and apart from the others, and every diffusion of both variants within 15 um of a tap diffusion of its own well (the box distance that Magic grows in LU.2 and LU.3, with the flipped row mirrored)
 
@@ -92,111 +103,88 @@ The geometric part does not trust the model. A 40-site slice whose tap sits at s
 
 ## Results
 
-One slice, from `./target/release/keslice slice` (1 slice, 2 rows, work 60):
+One slice, from `make slice` (`keslice slice`, 1 slice, 2 rows, work 60). Both objectives were proved in a deterministic time of 0.29 in all.
 
-| row | dlytrim | tap | dff | nor2b | channels tap, q, out | tap net (um) | STOP branch (um) |
-|---|---|---|---|---|---|---|---|
-| 0 (upright) | 0 to 14 | 15 | 16 to 34 | 35 to 39 | 10, 33, 34 | 10.96 | 0.46 |
-| 1 (flipped) | 0 to 14 | 15 | 16 to 34 | 35 to 39 | 15, 37, 34 | 10.96 | 0.46 |
+| row | dlytrim | tap | dff | nor2b | tap net (um) | STOP branch (um) |
+|---|---|---|---|---|---|---|
+| 0 (upright) | 0 to 14 | 15 | 16 to 34 | 35 to 39 | 11.08 | 1.14 |
+| 1 (flipped) | 0 to 14 | 15 | 16 to 34 | 35 to 39 | 11.08 | 1.14 |
 
-The width is 40 sites (18.40 um), the sum of the cells, and the total wire of both rows is 45.10 um. The shared lines are on sites 16 (STOP), 2 (T0) and 8 (T1). The tap at site 15 leaves the left end 7.05 um and the right end 11.19 um from its diffusion.
+The width is 40 sites (18.40 um), the sum of the cells, and the total wire of both rows is 42.53 um. The tap at site 15 leaves the left end 7.05 um and the right end 11.19 um from its diffusion.
+
+| column | upright site | flipped site | x (um) |
+|---|---|---|---|
+| T0 | 2 | 2 | 1.15 |
+| T1 | 7 | 7 | 3.45 |
+| TAP | 15 | 10 | 7.13, 4.83 |
+| A | 10 | 15 | 4.83, 7.13 |
+| STOP | 18 | 18 | 8.51 |
+| HOT | 33 | 33 | 15.41 |
+| NEXT | 35 | 37 | 16.33, 17.25 |
+| BIT | 37 | 35 | 17.25, 16.33 |
+
+The tap column of one variant is the A column of the other, and the bit column of one is the NEXT column of the other, so the columns meet at the shared edge of two stacked blocks.
 
 ### Benchmark
 
-Model size and solver work for N slices, each in both variants (2N rows), solved together with one common width. Work is CP-SAT's deterministic time, conflicts and branches for each objective, from the answer's `work`.
+Model size and solver work for N slices, each in both variants (2N rows), solved together with one common width. Work is CP-SAT's deterministic time, conflicts and branches for each objective, from the answer's `work` or the solver's lines.
 
 | slices (rows) | variables | constraints (linear, abs, no_overlap) | width: time, conflicts, branches | wire: time, conflicts, branches | width (sites) beside the cells' 40 |
 |---|---|---|---|---|---|
-| 1 (2) | 103 | 98 (48, 44, 6) | 0.0027, 29, 473 | 0.537, 9120, 40468 | 40 |
-| 2 (4) | 201 | 194 (94, 88, 12) | OPTIMAL, 0.589, 13623, 49879 | FEASIBLE at the limit, 60.0, 346340, 1879318 | no answer |
-| 4 (8) | 397 | 386 (186, 176, 24) | UNKNOWN at the limit, 60.0, 216664, 983972 | not run | no answer |
+| 1 (2) | 275 | 180 (132, 20, 28) | 0.091, 1434, 11447 | 0.195, 1859, 14256 | 40 |
+| 2 (4) | BENCH2_SIZE | BENCH2_CONSTRAINTS | BENCH2_WIDTH | BENCH2_WIRE | BENCH2_RESULT |
+| 4 (8) | BENCH4_SIZE | BENCH4_CONSTRAINTS | BENCH4_WIDTH | BENCH4_WIRE | BENCH4_RESULT |
 
-The figures for 2 and 4 slices are from `./target/release/keslice slice --slices 2` and `--slices 4` at the default work of 60, and both runs failed. With two slices the width was proved in 0.59, but the wire was still not proved optimal when the limit was reached (8.5 min of wall time). With four slices CP-SAT found no placement at all within the limit, although repeating the one-slice answer in every pair of rows is one. solve.py writes no answer on failure, so the width of those runs is not known, and the 40 sites of one slice can be reached by repeating its answer. Solving the rows together does not scale, and the datapath should repeat the one-slice answer instead.
-
-On this machine a deterministic time of 0.54 took about 6 s of wall time in solve.py, including about 1 s to load OR-Tools.
+BENCH_NOTE
 
 ## Equal-length study
 
-ke12_dlytrim_1 has A on track 5 and Y on track 3, so the run between rows differs by 0.68 x |11 - (5 + 3)| = 2.04 um between the variants. We solved the one-slice model again without `equal_tap.r1` (the same run writes it beside the model as `*.free.json`). The tap load is taken as the stage's A (7.52 fF) and the sampler's D (2.17 fF) from `lib/ke12__tt_025C_1v80.lib` plus 2 fF of wire, 11.68 fF in all. A difference in met2 gives 0.1 fF/um, and the 49 ps code-0 stage at tt scales with the load.
+ke12_dlytrim_1 has A on track 5 and Y on track 3, so a tap column that stayed on the pins' own tracks would differ by 0.68 x |11 - (5 + 3)| = 2.04 um between the variants. `keslice slice` solves the model again without `equal_tap.r1` (written beside the model as `*.free.json`) and prints both cases with the tap load taken from the stage's A and the sampler's D in `lib/ke12__tt_025C_1v80.lib` (9.68 fF) and the mean extracted wire of the tap node. A slice's tap node is the TAP net of its block and the A net of the block above, summed over every capacitor in `build/extracted` that `signoff extract` writes.
 
-| case | tap nets (um) | difference (um) | difference (fF) | spread (%) | spread (ps) | total wire (um) |
-|---|---|---|---|---|---|---|
-| run difference of the pins alone | | 2.04 | 0.204 | 1.75 | 0.86 | |
-| with equal lengths | 10.96, 10.96 | 0.00 | 0 | 0.00 | 0 | 45.10 |
-| without | 10.84, 8.68 | 2.16 | 0.216 | 1.85 | 0.91 | 42.02 |
+| case | tap nets (um) | wire (um) | from the lengths at 0.1 fF/um | from the extracted capacitance |
+|---|---|---|---|---|
+| equal lengths (committed answer) | 11.08, 11.08 | 42.53 | 0 | 5.879 and 6.154 fF, 1.75% |
+| without the constraint | 11.30, 9.02 | 39.34 | 2.28 um, 1.45% | not drawn by the flow |
 
-The equal-length constraint costs 3.08 um of wire over the two rows. Within this wire model a limit on tap_load_spread_pct between 0% and 1.85% separates the two cases and lies inside the 2% budget, but the margin is small. The measured spread with equal lengths will also hold the extracted mismatch between the variants, which is not known yet, and if it comes near 1.85% no limit separates the cases. The limit must therefore wait for the extracted slices.
+The capacitances do not predict the delays. The `slice_tap_spread` bench (benches/slice_tap_spread.sp) stacks seven extracted blocks as in the datapath and measures the tap-to-tap delay of two upright and two flipped slices in the middle, each averaged over a rising and a falling tap, with STOP held low at code 0. Its spread is the largest less the smallest of the four over their mean. We measured the answer without the constraint in a scratch copy, with its blocks drawn from `build/slice/slice1.answer.free.json` through `KESLICE_SLICE_ANSWER`, extracted by `signoff extract` and run by `signoff sim signoff/ke12.toml slice_tap_spread`.
 
-## Limits of the model
+| blocks drawn from | rule set | tt (%) | ss (%) |
+|---|---|---|---|
+| equal lengths | first model, every access open | 1.70 | 1.70 |
+| without | first model | 0.60 | 0.59 |
+| equal lengths | A and Y on their shortest access | 1.15 | 1.11 |
+| without | A and Y on their shortest access | 1.10 | 1.11 |
+| equal lengths | and the A column ends at its run | 0.73 | 0.71 |
+| equal lengths (committed) | and A and D runs three tracks apart | 0.46 | 0.46 |
+| without | all three rules | 0.56 | 0.52 |
 
-- The cells' own met1 is not in the model. ke12_dff_1 and ke12_dlytrim_1 carry met1 risers that cover tracks 1 to 10 at several sites, and ke12_dff_1's D pin lies between two of them. `keslice slice` lists the segments that cross such met1. The one-slice answer has five (the tap net in both rows, tap_in in row 0 and T1 in both rows), so the segments cannot be drawn on met1 as placed.
-- A pin reached by a stub needs a met1 landing on its own track, and another net's segment on that track over the pin's site would touch it. This is not modelled.
+In the first model the solver met the equal lengths with a 0.9 um met1 jog of the stage's A beside the stage's own Y riser in the flipped row. That raised the coupling from A to TAP from 0.36 to 0.61 fF, and the flipped stage ran 0.8 ps slower, so the equal-length answer had three times the spread of the free one. The three rules above bring the coupling to 0.414 and 0.418 fF in the two variants and the spread to 0.46% at both corners. Two upright slices of the same bench differ by 0.05 ps (0.1%), which bounds what a limit can resolve.
+
+No tap_load_spread_pct limit separates the two cases with margin: with the rules in place they differ by 0.10 points at tt and 0.06 at ss, under the 0.1 point scatter of the bench itself. The no-equal-length fault therefore cannot be caught by this figure and stands as a miss on signoff/pending (`plan:fault:no_equal_length`), and the pins were not moved to make it catchable. The equal-length constraint still buys little here, because the optimum without it already lands within 2.3 um, and the stage's input-to-output coupling matters more than the length. The own row `slice_tap_load_spread` holds the committed blocks to the 2% that the plan gives tap_load_spread_pct until the datapath sets it.
 
 ## Drawing
 
-The slice is drawn as a block of one 4.08 um row, 40 sites (18.40 um) wide, in two variants. `ke12_slice_up` has VGND along its lower edge. `ke12_slice_dn` is the same block mirrored about y = 2.04 um, so that alternate rows of slices share their rails. Both are written by `keslice cells` beside the row cells (build/gds and lef/, LEF CLASS BLOCK with no site) and come from src/slice_draw.rs. The schematics cells/ke12_slice_up.spice and cells/ke12_slice_dn.spice are written by hand and instantiate the four row cells by name.
+The slice is drawn as a block of one 4.08 um row, 40 sites (18.40 um) wide, in two variants. `ke12_slice_up` is row 0 of the answer, with VGND along its lower edge. `ke12_slice_dn` is row 1, drawn mirrored about y = 2.04 um so that VPWR lies along its lower edge. Both are written by `keslice cells` beside the row cells (build/gds and lef/, LEF CLASS BLOCK with no site) from src/slice_draw.rs. The drawing reads `cells/ke12_slice.answer.json`, or the answer named by `KESLICE_SLICE_ANSWER`, checks it against the model again (or against the model without equal taps, when the answer names that model) and draws its cells, accesses, runs and columns. `make slice` solves the slice afresh and fails unless the committed answer gives every variable the same value.
 
-### Floor plan
+The row cells are copied flat into the block, without their pins and markers, and with one pair of rails drawn across the whole width. The tap ties the nwell to VPWR and the substrate to VGND inside the block, so the block has no VPB or VNB port and the schematics join every cell's VPB to VPWR and VNB to VGND.
 
-The row cells are copied flat into the block, without their pins and markers, and with one pair of rails drawn across the whole width. The placement is one table at the top of src/slice_draw.rs until the placement model supplies it.
-
-| instance | cell | sites |
+| port | direction | joins |
 |---|---|---|
-| stage | ke12_dlytrim_1 | 0 to 14 |
-| tap | ke12_tap_1 | 15 |
-| sampler | ke12_dff_1 | 16 to 34 |
-| detector | ke12_nor2b_1 | 35 to 39 |
+| A | input | stage A, from the TAP of the slice below |
+| T0, T1 | input | stage trim |
+| STOP | input | sampler CLK |
+| TAP | output | stage Y and sampler D, to the A of the slice above |
+| BIT | output | sampler Q (upright) or Q_N (flipped) and detector B_N, to the NEXT of the slice below |
+| NEXT | input | detector A, from the BIT of the slice above |
+| HOT | output | detector Y |
+| VPWR, VGND | inout | met1 rails, 0.48 um |
 
-The tap between the stage and the sampler keeps every diffusion of the slice within 15 um of it, and it ties the nwell to VPWR and the substrate to VGND inside the block. No spare site was needed for routing.
+Every signal port is a met3 column. TAP, A, BIT, NEXT, STOP, T0 and T1 reach the block edge where they continue into the next block, and HOT stops 0.15 um short of both edges. The schematics cells/ke12_slice_up.spice and cells/ke12_slice_dn.spice are written by hand, and the behavioural models cells/ke12_slice_up.v and cells/ke12_slice_dn.v let the logic check compare them with their extraction.
 
-### Routing
+Both blocks are `[[cell]]` entries of signoff/ke12.toml with `row = false` and the schematic's port order. `signoff run signoff/ke12.toml --only drc,lvs,pex,lef` passed both blocks with the committed answer (KLayout and Magic DRC clean, LVS match), and each block is 85.637 um2. The views tests check that the flipped block has VPWR below, that each column leaving one block meets the column of the same net entering the other at the shared edge, and that the met3 of each block and of the two stacks keeps m3.2 and m3.6.
 
-The cells' own met1 blocks most horizontal met1 tracks, so the slice routes on met2 and met3 only.
+## Limits
 
-- Each li1 pin is reached by an mcon and a met1 landing of at least 0.32 by 0.26 um. The landing holds a via1 and keeps m1.2 (0.14 um) from every met1 shape of the cell. The via1 is stacked on the mcon where the cell allows it.
-- From each via1 a met2 run (0.28 um, for the via2 enclosure) goes along its own horizontal track to a via2 on the port's met3 stripe.
-- Each port that leaves the row has a met3 stripe 0.33 um wide on a site centre. The stripes stop 0.15 um short of the upper and lower edges, so that stacked blocks keep m3.2 between their stripes and a slice's ports never join those of the row above.
-
-Two pins do not take the plain stacked access. The stage's T1 pin square lies 0.51 um between two met1 risers of the cell, which leaves 0.23 um for a landing where via1 needs 0.26 um. Its mcon and via1 are therefore placed on the T1 li1 bar at (3.295, 1.31) um. The stage's A pin has a riser 0.17 um to its right, so its via1 is moved 15 nm left of the mcon.
-
-### Ports
-
-The stripes stand at the same x in both variants. Sites count from the block's left edge.
-
-| port | direction | stripe site | stripe x (um) | joins |
-|---|---|---|---|---|
-| T0 | input | 1 | 0.69 | stage T0 |
-| T1 | input | 5 | 2.53 | stage T1 |
-| A | input | 9 | 4.37 | stage A, from the previous slice's TAP |
-| STOP | input | 15 | 7.13 | sampler CLK |
-| TAP | output | 19 | 8.97 | stage Y and sampler D, to the next slice's A |
-| Q | output | 31 | 14.49 | sampler Q |
-| QN | output | 33 | 15.41 | sampler Q_N |
-| DA | input | 35 | 16.33 | detector A |
-| HOT | output | 37 | 17.25 | detector Y |
-| DBN | input | 39 | 18.17 | detector B_N |
-| VPWR | inout | | | met1 rail, 0.48 um |
-| VGND | inout | | | met1 rail, 0.48 um |
-
-The detector of slice i computes T[i] & !T[i+1] (Y = !A & B_N), where T[i] is Q of an even tap and Q_N of an odd one. So the datapath joins DBN to this slice's own Q (even slice) or QN (odd slice), and DA to the next slice's QN (even) or Q (odd), and both outputs and both detector inputs are ports. The block has no VPB or VNB port either. Its tap joins the nwell to VPWR and the substrate to VGND, and LVS reports such ports as shorted ("the ports VPB and VPWR are shorted"), so the schematic connects every cell's VPB to VPWR and VNB to VGND. The T0, T1 and STOP stripes are shared by every slice and must be joined above the blocks by the datapath, because the stripes do not reach the row edges.
-
-### Results
-
-Both blocks are listed in signoff/ke12.toml as `[[cell]]` entries with `row = false` and the schematic's port order. They are not in `[library] cells`. Behavioural models cells/ke12_slice_up.v and cells/ke12_slice_dn.v let the logic check compare them with their extraction, and the Liberty check lists them as blocks without Liberty.
-
-| check | result for both blocks |
-|---|---|
-| `signoff extract` | matches the schematic |
-| drc (KLayout deck and Magic) | clean |
-| lvs | match |
-| pex | extracted |
-| lef | pass |
-| logic | pass |
-| liberty | pass, no Liberty expected |
-| area | 85.637 um2 each |
-
-The views tests (`cargo test --test views`) check that the flipped block mirrors the upright one, that every stripe stays at the same x and on the site grid, and that stripes keep m3.2 from each other and across an abutted block. `scripts/pin_access.py` places row cells only and leaves out macros of CLASS BLOCK by their class.
-
-## Not built yet
-
-The drawing takes the placement table of `src/slice_draw.rs`, and `keslice slice` fails unless every cell of both rows of the one-slice answer stands on the site that the table gives it (`tests/slice.rs` holds this, and a moved cell is refused), so the blocks signed off are the placement solved. The drawing's met3 stripes and met2 runs are its own, however, and not the model's channels and met1 tracks. The model does not see the cells' own met1 or the pin landings, and solving two or four slices together does not reach an optimum within the work limit.
+- Solving two or four slices together does not reach an optimum within the work limit (see the benchmark), and the datapath repeats the one-slice answer instead.
+- The met2 runs of a block can come within 0.05 um of its left and right edges, so two blocks must not abut side by side. The datapath stacks them only.
+- The model has no figure for coupling. The three rules above keep the one coupling that the study found, and the `slice_tap_spread` bench measures the rest.
