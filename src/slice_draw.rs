@@ -66,9 +66,6 @@ fn landing(mcon: &Rect, x: i32, y: i32, met1: &[Rect]) -> Option<(Rect, Rect)> {
     best.map(|pad| (via, pad))
 }
 
-/// Finds the access to a pin. The mcon goes on the pin square with the via1 as near above it
-/// as the cell's met1 allows, staying on the pin's track where it can. A pin whose square
-/// leaves no room falls back to the nearest point of its own li1 with the via1 stacked.
 impl Access {
     /// Via1 centre in half sites from the cell's first site centre.
     pub fn half_site(&self, template: &Template) -> i64 {

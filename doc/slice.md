@@ -132,10 +132,10 @@ Model size and solver work for N slices, each in both variants (2N rows), solved
 | slices (rows) | variables | constraints (linear, abs, no_overlap) | width: time, conflicts, branches | wire: time, conflicts, branches | width (sites) beside the cells' 40 |
 |---|---|---|---|---|---|
 | 1 (2) | 275 | 180 (132, 20, 28) | 0.091, 1434, 11447 | 0.195, 1859, 14256 | 40 |
-| 2 (4) | BENCH2_SIZE | BENCH2_CONSTRAINTS | BENCH2_WIDTH | BENCH2_WIRE | BENCH2_RESULT |
-| 4 (8) | BENCH4_SIZE | BENCH4_CONSTRAINTS | BENCH4_WIDTH | BENCH4_WIRE | BENCH4_RESULT |
+| 2 (4) | 545 | 358 (262, 40, 56) | 45.6, 58852, 861602 | 5.44, 16636, 198051 | 40 |
+| 4 (8) | 1085 | 714 (522, 80, 112) | UNKNOWN at the limit, 60.0, 23472, 1278834 | not run | no answer |
 
-BENCH_NOTE
+The figures for 2 and 4 slices are from `keslice slice --slices 2` and `--slices 4` at the default work of 60. Two slices reached the optimum, 40 sites and 85.07 um of wire, twice the wire of one slice, but proving the width took 500 times the work of one slice. With four slices CP-SAT found no placement within the limit, although repeating the one-slice answer is one, and solve.py wrote no answer. The cost grows far faster than the model, so the datapath repeats the one-slice answer. On this machine, with another solve beside it, a deterministic time of 1 took about 6 s of wall time in solve.py.
 
 ## Equal-length study
 
