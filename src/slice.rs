@@ -489,6 +489,11 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
         limits: Limits { seed: SEED, workers: 1, deterministic_time: work },
     };
 
+    // A column piece that ends inside the block must hold m3.6 on its own.
+    let piece = (MET3_AREA + STRIPE_WIDTH as i64 - 1) / STRIPE_WIDTH as i64;
+    let lowest = (0..=last_track).find(|&end| slice.track_y(end) + COLUMN_END >= piece).unwrap_or(last_track);
+    let highest = (0..=last_track).rev().find(|&end| height - slice.track_y(end) + COLUMN_END >= piece).unwrap_or(0);
+
     // WIDTH AND SHARED COLUMNS
     let width = model.variable(WIDTH, 1, most);
     for channel in SHARED_CHANNELS {
@@ -511,10 +516,6 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
             let name = model.variable(&channel_var(row, channel), 1, most);
             model.linear(&format!("inside.{}", name), vec![(name.clone(), 1), (width.clone(), -1)], "<=", -2);
         }
-        // A column piece that ends inside the block must hold m3.6 on its own.
-        let piece = (MET3_AREA + STRIPE_WIDTH as i64 - 1) / STRIPE_WIDTH as i64;
-        let lowest = (0..=last_track).find(|&end| slice.track_y(end) + COLUMN_END >= piece).unwrap_or(last_track);
-        let highest = (0..=last_track).rev().find(|&end| height - slice.track_y(end) + COLUMN_END >= piece).unwrap_or(0);
         for (net, lb, ub) in [("tap", 0, highest), ("tap_in", lowest, last_track), ("bit", lowest, last_track), ("next", 0, highest)] {
             model.variable(&end_var(row, net), lb, ub);
         }
