@@ -596,7 +596,7 @@ pub fn model(slice: &Slice, work: f64) -> Result<Model, String> {
         }
 
         // STAGE INPUT AND SAMPLER
-        // The stage's input run keeps STAGE_TRACKS tracks clear of the sampler's D run where
+        // The stage's input run keeps more than STAGE_TRACKS tracks from the sampler's D run where
         // the two overlap, because a coupling from the stage's input to its output counts twice
         // by its Miller charge.
         for (_, _, input_track, input) in runs.iter().filter(|(key, pin, _, _)| (*key, *pin) == ("dlytrim", "A")) {

@@ -418,3 +418,24 @@ fn study_answer_is_checked_against_the_free_model_only_under_its_own_name() {
     let error = check(&slice, &model_of(&slice, &renamed).unwrap(), &renamed).unwrap_err();
     assert!(error.contains("linear equal_tap.r1"), "{}", error);
 }
+
+#[test]
+fn stage_input_keeps_apart_from_its_output_in_both_rows() {
+    let (_, answer) = solved();
+    let slice = one_slice();
+    for (key, pin) in [("dlytrim", "A"), ("dlytrim", "Y")] {
+        let place = slice.pin(key, pin).unwrap();
+        assert_eq!(place.access.len(), 1, "{} {}", key, pin);
+    }
+    for row in 0..2 {
+        let route = route(&slice, answer, row).unwrap();
+        let run = |pin: &str| route.runs.iter().find(|run| run.pin == pin && run.key != "nor2b").unwrap().clone();
+        let span = |run: &slice::Run| (run.at.min(2 * run.channel), run.at.max(2 * run.channel));
+        let (input, output) = (run("A"), run("D"));
+        let ((a0, a1), (d0, d1)) = (span(&input), span(&output));
+        let overlap = a0 < d1 + 3 && d0 < a1 + 3;
+        assert!(!overlap || (input.track - output.track).abs() > 3, "row {}: A on track {}, D on track {}", row, input.track, output.track);
+        let tap_in = route.columns.iter().find(|column| column.port == "A").unwrap();
+        assert_eq!(tap_in.y1, slice.track_y(input.track) + slice::COLUMN_END, "row {}", row);
+    }
+}

@@ -67,7 +67,7 @@ Three rules come from the equal-length study below. Each keeps a coupling betwee
 
 - the stage's A and Y take only their shortest access
 - the tap column in the row above ends exactly at the A run, so that no stub of the stage's input column hangs beside the output's runs
-- the A run and the sampler's D run keep three tracks apart where they overlap in x
+- the A run and the sampler's D run keep at least four tracks (1.36 um) apart where they overlap in x
 
 The first objective is the width. The second, with the width fixed, is the total wire of all rows.
 
@@ -155,7 +155,7 @@ The capacitances do not predict the delays. The `slice_tap_spread` bench (benche
 | equal lengths | A and Y on their shortest access | 1.15 | 1.11 |
 | without | A and Y on their shortest access | 1.10 | 1.11 |
 | equal lengths | and the A column ends at its run | 0.73 | 0.71 |
-| equal lengths (committed) | and A and D runs three tracks apart | 0.46 | 0.46 |
+| equal lengths (committed) | and A and D runs four tracks apart | 0.46 | 0.46 |
 | without | all three rules | 0.56 | 0.52 |
 
 In the first model the solver met the equal lengths with a 0.9 um met1 jog of the stage's A beside the stage's own Y riser in the flipped row. That raised the coupling from A to TAP from 0.36 to 0.61 fF, and the flipped stage ran 0.8 ps slower, so the equal-length answer had three times the spread of the free one. The three rules above bring the coupling to 0.414 and 0.418 fF in the two variants and the spread to 0.46% at both corners. Two upright slices of the same bench differ by 0.05 ps (0.1%), which bounds what a limit can resolve.
