@@ -1089,8 +1089,9 @@ pub fn drawn_tap_length(here: &RowRoute, above: &RowRoute, slice: &Slice) -> Res
             .iter()
             .find(|column| column.port == port)
             .ok_or_else(|| format!("row {} has no {} column", route.row, port))?;
-        let reach = if column.y0 > 0 { COLUMN_END } else { 0 } + if column.y1 < slice.height_nm() { COLUMN_END } else { 0 };
-        Ok(column.y1 - column.y0 - reach)
+        let lower = if column.y0 > 0 { COLUMN_END } else { 0 };
+        let upper = if column.y1 < slice.height_nm() { COLUMN_END } else { 0 };
+        Ok(column.y1 - column.y0 - lower - upper)
     };
     Ok(run_length(here, "dlytrim", "Y")? + run_length(here, "dff", "D")? + column(here, "TAP")? + column(above, "A")? + run_length(above, "dlytrim", "A")?)
 }
