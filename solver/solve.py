@@ -53,7 +53,6 @@ def build(model, cp_model):
     """A CP-SAT model with the same variables and constraints, and the objectives' expressions."""
     built = cp_model.CpModel()
     variables = {}
-    bounds = {}
     domains = {}
     for entry in model.get("variables", []):
         name = entry.get("name")
@@ -63,7 +62,6 @@ def build(model, cp_model):
         if lower > upper:
             raise Failure(f"variable {name}: lb {lower} is above ub {upper}")
         variables[name] = built.NewIntVar(lower, upper, name)
-        bounds[name] = max(abs(lower), abs(upper))
         domains[name] = (lower, upper)
     if not variables:
         raise Failure("the model declares no variable")
@@ -90,7 +88,7 @@ def build(model, cp_model):
         pairs = terms(entry, variables, what)
         constant = integer(entry.get("constant", 0), what)
         expression = sum(coefficient * variable for variable, coefficient in pairs) + constant
-        bound = sum(abs(coefficient) * bounds[term[0]] for (_, coefficient), term in zip(pairs, entry["terms"])) + abs(constant)
+        bound = sum(abs(coefficient) * max(abs(value) for value in domains[term[0]]) for (_, coefficient), term in zip(pairs, entry["terms"])) + abs(constant)
         inner = built.NewIntVar(-bound, bound, f"{target}_inner")
         built.Add(inner == expression)
         built.AddAbsEquality(variables[target], inner)

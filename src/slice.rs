@@ -705,6 +705,18 @@ fn merge(terms: Terms) -> Terms {
     merged
 }
 
+/// The model that an answer names: the slice's own, or, for the equal-length study, the same
+/// without its equal taps.
+pub fn model_of(slice: &Slice, answer: &Answer) -> Result<Model, String> {
+    let model = model(slice, DEFAULT_WORK)?;
+    let free = without_equal_taps(&model);
+    if answer.name.as_deref() == Some(free.name.as_str()) {
+        Ok(free)
+    } else {
+        Ok(model)
+    }
+}
+
 /// The same model without the tap's equal-length constraints, for the study.
 pub fn without_equal_taps(model: &Model) -> Model {
     let mut study = model.clone();

@@ -146,21 +146,9 @@ pub fn build(name: &str, template: &Template) -> Result<Cell, String> {
     let path = std::env::var_os("KESLICE_SLICE_ANSWER").map(PathBuf::from).unwrap_or_else(|| PathBuf::from(slice::COMMITTED_ANSWER));
     let answer = Answer::read(&path)?;
 
-    let model = model_of(&slice, &answer)?;
+    let model = slice::model_of(&slice, &answer)?;
     slice::check(&slice, &model, &answer).map_err(|error| format!("{}: {}", path.display(), error))?;
     draw(name, &slice, &slice::route(&slice, &answer, row)?)
-}
-
-/// The model that an answer names: the slice's own, or, for the equal-length study, the same
-/// without its equal taps.
-pub fn model_of(slice: &Slice, answer: &Answer) -> Result<slice::Model, String> {
-    let model = slice::model(slice, slice::DEFAULT_WORK)?;
-    let free = slice::without_equal_taps(&model);
-    if answer.name.as_deref() == Some(free.name.as_str()) {
-        Ok(free)
-    } else {
-        Ok(model)
-    }
 }
 
 /// The row as the answer routes it. A flipped row is drawn mirrored about its centre line, so

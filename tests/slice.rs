@@ -4,8 +4,8 @@ use std::process::Command;
 use std::sync::OnceLock;
 
 use keslice::layout::{Cell, CellClass, Pin, Rect, Shape};
-use keslice::slice::{self, net_capacitance, spread_pct, tap_node_wire, cell_var, check, check_constraints, check_geometry, committed_answer_agrees, model, route, solve, Answer, Item, Limits, Model, NoOverlap, Python, Slice, Variable, DEFAULT_WORK, WIDTH};
-use keslice::slice_draw::{access_options, model_of};
+use keslice::slice::{self, model_of, net_capacitance, spread_pct, tap_node_wire, cell_var, check, check_constraints, check_geometry, committed_answer_agrees, model, route, solve, Answer, Item, Limits, Model, NoOverlap, Python, Slice, Variable, DEFAULT_WORK, WIDTH};
+use keslice::slice_draw::access_options;
 use keslice::tech::Layer;
 use keslice::template::{Template, DEFAULT_PATH};
 
