@@ -3,8 +3,20 @@
 CARGO    ?= cargo
 KESLICE  := target/release/keslice
 SIGNOFF  ?= signoff
-PYTHON   ?= build/venv/bin/python
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 SOURCES  := $(wildcard src/*.rs src/cells/*.rs src/char/*.rs) Cargo.toml Cargo.lock template/ke12_row.toml
+
+# rustup's proxies look for their toolchains under HOME, which CI leaves empty. Without
+# RUSTUP_HOME the toolchains beside the cargo on PATH are named, where rustup keeps them.
+ifeq ($(origin RUSTUP_HOME),undefined)
+  RUSTUP_BESIDE := $(abspath $(dir $(shell command -v $(CARGO) 2>/dev/null))/../../.rustup)
+  ifneq ($(wildcard $(RUSTUP_BESIDE)/toolchains),)
+    ifeq ($(wildcard $(HOME)/.rustup/toolchains),)
+      export RUSTUP_HOME := $(RUSTUP_BESIDE)
+    endif
+  endif
+endif
 
 # Budgets of the stages, in seconds
 BUDGET_UNIT      := 300
@@ -12,8 +24,10 @@ BUDGET_CELLS     := 60
 BUDGET_OPENROAD  := 120
 BUDGET_STUDIES   := 60
 BUDGET_SLICE     := 300
-BUDGET_CHAR      := 600
+BUDGET_CHAR      := 900
 BUDGET_CHARTESTS := 120
+BUDGET_STEPS     := 600
+BUDGET_CHAIN     := 120
 BUDGET_SIGNOFF   := 900
 
 # Runs a stage and prints its elapsed time beside its budget: $(call stage,name,budget,commands)
@@ -23,15 +37,29 @@ define stage
 	  echo "== stage $(1): $$(( $$(date +%s) - start )) s of $(2) s, exit $$status"; exit $$status
 endef
 
-.PHONY: all check unit cells openroad-views studies slice char signoff char-tests pending fixtures views clean
+.PHONY: all check tools unit cells openroad-views studies slice char signoff char-tests steps chain pending fixtures views clean
 
 # MAIN JOB
 # Every view is built afresh under build/, and sign-off's rebuilt check compares the committed
 # LEF and Liberty with them. `make check` runs these same stages after the unit tests.
-all: cells openroad-views studies char slice signoff
+all: tools cells openroad-views studies char slice signoff
 
-$(KESLICE): $(SOURCES)
+tools:
+	@scripts/preflight
+
+$(KESLICE): $(SOURCES) | tools
 	$(CARGO) build --release --locked
+
+# The interpreter in the environment is a link whose time make cannot use, so each install
+# stands behind a stamp of its own.
+$(VENV)/.solver: solver/requirements.txt | tools
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r solver/requirements.txt
+	touch $@
+
+$(VENV)/.pytest: $(VENV)/.solver
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest
+	touch $@
 
 cells: $(KESLICE)
 	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
@@ -48,7 +76,7 @@ studies:
 
 # The slice is solved afresh, and keslice refuses it unless the committed answer that the blocks
 # are drawn from is the same. Its equal-length study reads the blocks that the char stage extracts.
-slice: $(KESLICE)
+slice: $(KESLICE) $(VENV)/.solver
 	$(call stage,slice placement,$(BUDGET_SLICE),mkdir -p build/slice && { $(KESLICE) slice > build/slice/slice.out 2>&1 || { cat build/slice/slice.out; false; }; } && cat build/slice/slice.out)
 
 char: cells
@@ -58,15 +86,23 @@ signoff: char
 	$(call stage,signoff ke12,$(BUDGET_SIGNOFF),$(SIGNOFF) run signoff/ke12.toml)
 
 # CHECK
-check: unit all char-tests pending
+check: tools unit all char-tests steps chain pending
 
-# The Python tests need a virtual environment with pytest in build/venv, which .ci/run makes.
-unit: $(KESLICE)
+unit: $(KESLICE) $(VENV)/.pytest
 	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps --test slice && $(PYTHON) -m pytest -q tests/python solver)
 
 # The characteriser's own tests simulate the extracted netlists that the char stage leaves.
 char-tests: char
 	$(call stage,characteriser tests,$(BUDGET_CHARTESTS),$(CARGO) test --release --locked --test char --test seq)
+
+# Each bench and search that finds an instant runs again at half its time step.
+steps: char
+	$(call stage,time step tests,$(BUDGET_STEPS),$(CARGO) test --release --locked --test steps)
+
+# The Liberty's delays summed along chains of its own cells, against ngspice. It prints its
+# error and gates nothing yet.
+chain: char
+	$(call stage,Liberty chain check,$(BUDGET_CHAIN),$(KESLICE) chain --lib build/lib)
 
 pending:
 	@echo "== signoff/pending"

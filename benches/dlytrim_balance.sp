@@ -30,7 +30,8 @@ cy y 0 {cwire}
 cz z 0 {cwire}
 cz1 z1 0 {cwire}
 
-.tran 1p 2.2n
+* The largest step is stated, because halving it moves no delay by 0.25 ps (the step test).
+.tran 1p 2.2n 0 1p
 
 .control
 set num_threads=1

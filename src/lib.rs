@@ -6,6 +6,7 @@ pub mod lef;
 pub mod liberty;
 pub mod slice;
 pub mod slice_draw;
+pub mod steps;
 pub mod taps;
 pub mod tech;
 pub mod template;

@@ -22,6 +22,7 @@ pub struct FlopSpec {
     pub pulse_slew: f64,           // ns, clock transition of the pulse-width search
     pub drive_kohm: f64,
     pub state_nodes: fn(bool, bool, bool) -> Vec<(&'static str, bool)>, // levels of the inner nets for (CLK, D, Q)
+    pub step_scale: f64, // times the searches' largest time step; 1 in the library
 }
 
 /// Inner nets of ke12_dff_1 for a state of CLK, D and the stored Q, from its schematic: the
@@ -49,6 +50,7 @@ pub fn flops() -> Vec<FlopSpec> {
         pulse_slew: 0.1,
         drive_kohm: 12.0,
         state_nodes: dff_state,
+        step_scale: 1.0,
     }]
 }
 
@@ -347,10 +349,16 @@ pub fn bisection(deck: &mut String, pass: f64, fail: f64, steps: usize, fail_end
     let _ = writeln!(deck, "if $good = 1\n  echo \"ks {row} {column} {key} $pass\"\nelse\n  echo \"ks {row} {column} bracket_failed_{key} 1\"\nend");
 }
 
-fn search(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, row: usize, column: usize, key: &str) {
+/// Largest time step of a search trial: a fifth of the faster ramp, within 2 to 10 ps. Halving
+/// it moves no setup or hold value of the library by 0.25 ps (tests/steps.rs).
+pub fn search_step(clock_ramp: f64, data_ramp: f64) -> f64 {
+    (clock_ramp.min(data_ramp) / 5.0).clamp(2e-12, 10e-12)
+}
+
+fn search(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, scale: f64, row: usize, column: usize, key: &str) {
     let (pass, fail) = bracket(search, clock_ramp);
     let stimulus = trial(search, clock_ramp, data_ramp);
-    let step = (clock_ramp.min(data_ramp) / 5.0).clamp(2e-12, 10e-12);
+    let step = search_step(clock_ramp, data_ramp) * scale;
     let fail_end = match search {
         Search::PulseHigh { .. } | Search::PulseLow { .. } => FailEnd::Floor,
         _ => FailEnd::MustFail,
@@ -377,7 +385,7 @@ pub fn constraint_deck(flop: &FlopSpec, kind: ConstraintKind, data_rises: bool, 
                 ConstraintKind::HoldRising => Search::Hold { data_rises },
             };
             let key = format!("{}_{}", name, edge_name);
-            search(&mut deck, kind_search, clock_slew * 1e-9 / 0.6, data_slew * 1e-9 / 0.6, corner.vdd, i, j, &key);
+            search(&mut deck, kind_search, clock_slew * 1e-9 / 0.6, data_slew * 1e-9 / 0.6, corner.vdd, flop.step_scale, i, j, &key);
         }
     }
     deck.push_str("quit\n.endc\n.end\n");
@@ -393,8 +401,8 @@ pub fn pulse_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &
     deck.push_str(".control\n");
     let ramp = flop.pulse_slew * 1e-9 / 0.6;
     for (row, data_rises) in [true, false].into_iter().enumerate() {
-        search(&mut deck, Search::PulseHigh { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_high");
-        search(&mut deck, Search::PulseLow { data_rises }, ramp, ramp, corner.vdd, row, 0, "pulse_low");
+        search(&mut deck, Search::PulseHigh { data_rises }, ramp, ramp, corner.vdd, flop.step_scale, row, 0, "pulse_high");
+        search(&mut deck, Search::PulseLow { data_rises }, ramp, ramp, corner.vdd, flop.step_scale, row, 0, "pulse_low");
     }
     deck.push_str("quit\n.endc\n.end\n");
     Ok(deck)

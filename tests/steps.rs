@@ -1,0 +1,157 @@
+mod common;
+
+use std::collections::BTreeMap;
+use std::path::Path;
+use std::process::Command;
+
+use common::{kit, root, scratch};
+
+use keslice::char::model::Corner;
+use keslice::char::model::ConstraintKind;
+use keslice::char::seq::{self, flops};
+use keslice::char::{corners, deck, models, run};
+use keslice::steps::{figures, largest_move, scale_steps, LIMIT_PS};
+
+fn corner(name: &str) -> Corner {
+    corners(&root().join("signoff/ke12.limits.toml"))
+        .unwrap()
+        .into_iter()
+        .find(|corner| corner.name == name)
+        .unwrap()
+}
+
+fn extracted(cell: &str) -> std::path::PathBuf {
+    let netlist = root().join("build/extracted").join(format!("{}.spice", cell));
+    assert!(netlist.is_file(), "no {}; run `signoff extract signoff/ke12.toml` first", netlist.display());
+    netlist
+}
+
+// SIGN-OFF DECKS
+
+/// A sign-off deck as sign-off runs it: the corner's models, temperature and supply, and the
+/// extracted cells that it instantiates, ahead of the deck's own lines.
+fn bench_deck(name: &str, corner: &Corner, divisor: f64) -> String {
+    let text = std::fs::read_to_string(root().join("benches").join(format!("{}.sp", name))).unwrap();
+    let (title, body) = text.split_once('\n').unwrap();
+    let mut deck = format!("{}\n", title);
+    for card in models::section_cards(&kit(), corner).unwrap() {
+        deck.push_str(&card);
+        deck.push('\n');
+    }
+    deck.push_str(&format!(".temp {}\n.param vdd={}\n", corner.temp, corner.vdd));
+    let mut cells: Vec<&str> = body
+        .lines()
+        .filter(|line| line.trim_start().to_ascii_lowercase().starts_with('x'))
+        .filter_map(|line| line.split_whitespace().last())
+        .collect();
+    cells.sort();
+    cells.dedup();
+    for cell in cells {
+        deck.push_str(&format!(".include \"{}\"\n", extracted(cell).display()));
+    }
+    deck.push_str(&scale_steps(body, divisor).unwrap());
+    deck
+}
+
+fn simulate(folder: &Path, deck: &str) -> BTreeMap<String, f64> {
+    std::fs::write(folder.join(".spiceinit"), models::SPICEINIT).unwrap();
+    std::fs::write(folder.join("deck.sp"), deck).unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("SPICE_USERINIT_DIR", folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice runs");
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    std::fs::write(folder.join("ngspice.out"), &text).unwrap();
+    assert!(output.status.success(), "ngspice failed in {}", folder.display());
+    figures(&text).unwrap_or_else(|error| panic!("{}: {}", folder.display(), error))
+}
+
+/// Runs a deck at its own step and at half of it, and holds every figure in ps to the limit.
+fn halved(name: &str, corner_name: &str) {
+    let corner = corner(corner_name);
+    let coarse = simulate(&scratch(&format!("steps_{}_{}_own", name, corner_name)), &bench_deck(name, &corner, 1.0));
+    let fine = simulate(&scratch(&format!("steps_{}_{}_half", name, corner_name)), &bench_deck(name, &corner, 2.0));
+    for (figure, value) in &coarse {
+        println!("{} {} {}: {} at its step, {} at half", name, corner_name, figure, value, fine.get(figure).copied().unwrap_or(f64::NAN));
+    }
+    let (figure, moved) = largest_move(&coarse, &fine).unwrap();
+    println!("{} {}: {} moved most, by {:.3} ps", name, corner_name, figure, moved);
+    assert!(moved < LIMIT_PS, "{} at {}: {} moved by {:.3} ps when the step was halved", name, corner_name, figure, moved);
+}
+
+#[test]
+fn dlytrim_balance_step_at_tt() {
+    halved("dlytrim_balance", "tt_025C_1v80");
+}
+
+#[test]
+fn dlytrim_balance_step_at_ss() {
+    halved("dlytrim_balance", "ss_100C_1v60");
+}
+
+#[test]
+fn slice_tap_spread_step_at_tt() {
+    halved("slice_tap_spread", "tt_025C_1v80");
+}
+
+#[test]
+fn slice_tap_spread_step_at_ss() {
+    halved("slice_tap_spread", "ss_100C_1v60");
+}
+
+// SETUP AND HOLD SEARCHES OF THE CHARACTERISER
+
+/// Every setup and hold value of ke12_dff_1 at one corner, from the characteriser's own decks.
+fn constraints(corner: &Corner, scale: f64, label: &str) -> BTreeMap<String, f64> {
+    let mut flop = flops().remove(0);
+    flop.step_scale = scale;
+    let cards = models::section_cards(&kit(), corner).unwrap();
+    let netlist = std::path::absolute(extracted(&flop.name)).unwrap();
+    let ports = deck::subckt_ports(&netlist, &flop.name).unwrap();
+    let mut sessions = Vec::new();
+    for kind in [ConstraintKind::SetupRising, ConstraintKind::HoldRising] {
+        for rises in [true, false] {
+            let text = seq::constraint_deck(&flop, kind, rises, corner, &cards, &netlist, &ports).unwrap();
+            let name = format!("{:?}_{}", kind, rises);
+            sessions.push(run::Session {
+                name: format!("{}/{}/{}", flop.name, name, corner.name),
+                folder: scratch(&format!("steps_constraints_{}_{}_{}", corner.name, label, name)),
+                deck: text,
+            });
+        }
+    }
+    let mut found = BTreeMap::new();
+    for values in run::run_all(&sessions, sessions.len()).unwrap() {
+        for ((row, column, key), value) in values {
+            assert!(!key.starts_with("bracket_failed"), "{} at {} {} had a bad bracket", key, row, column);
+            found.insert(format!("{}_{}_{}_ps", key, row, column), value * 1e12);
+        }
+    }
+    assert_eq!(found.len(), 4 * flop.constraint_slews.len() * flop.constraint_slews.len());
+    found
+}
+
+fn constraints_halved(corner_name: &str) {
+    let corner = corner(corner_name);
+    let coarse = constraints(&corner, 1.0, "own");
+    let fine = constraints(&corner, 0.5, "half");
+    for (figure, value) in &coarse {
+        println!("ke12_dff_1 {} {}: {:.3} ps at its step, {:.3} ps at half", corner_name, figure, value, fine[figure]);
+    }
+    let (figure, moved) = largest_move(&coarse, &fine).unwrap();
+    println!("ke12_dff_1 {}: {} moved most, by {:.3} ps", corner_name, figure, moved);
+    assert!(moved < LIMIT_PS, "{} at {} moved by {:.3} ps when the step was halved", figure, corner_name, moved);
+}
+
+#[test]
+fn setup_and_hold_step_at_tt() {
+    constraints_halved("tt_025C_1v80");
+}
+
+#[test]
+fn setup_and_hold_step_at_ss() {
+    constraints_halved("ss_100C_1v60");
+}

@@ -25,19 +25,19 @@ At present the package builds the row template, the tech table, seven logic cell
 | `scripts/reference_compare.py NAME OUT` | prints a device study's output beside the reference document's table in `tests/fixtures`, and fails on an unparsed or missing figure |
 | `make fixtures REFERENCE=DIR` | copies the tables of the reference documents in DIR into `tests/fixtures` with `scripts/reference_fixtures.py`, which finds each document by its title; CI reads only the committed copies |
 | `build/venv/bin/python solver/solve.py MODEL ANSWER` | solves a solver-neutral model in CP-SAT with one worker, a fixed seed and a deterministic work limit, and writes the answer only when every objective is optimal |
-| `bash .ci/run` | installs what the build uses and calls `make check` |
+| `bash .ci/run` | installs what the machine lacks (make, python3 and its venv module from Debian's packages) and calls `make check` |
 
-Every stage prints its elapsed time beside its budget, and the run stops at the first failure.
+Both `make` and `make check` first run `scripts/preflight`, which fails within seconds, naming what is missing, unless cargo runs and ngspice, Magic, Netgen, OpenROAD, `signoff` and python3 with its venv module are on PATH, and PDK_ROOT and FLOW_HOME name the kit and the flow. Where RUSTUP_HOME is not set and HOME holds no toolchain, the Makefile names the rustup folder beside the cargo on PATH. Every stage prints its elapsed time beside its budget, and the run stops at the first failure.
 
 ## Tools
 
 - GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, serde_json, toml, rust_decimal and chrono.
-- Python 3 with venv. `.ci/run` makes `build/venv` and installs pytest there from the Python registry for the tests under `tests/python`. `benches/pnor8en_static.py` and the scripts use the standard library only.
+- Python 3 with venv. `make` makes `build/venv` once, behind a stamp file, with the solver's requirements from the Python registry, and `make check` adds pytest there for the tests under `tests/python`. `benches/pnor8en_static.py` and the scripts use the standard library only.
 - ngspice, Magic, Netgen, KLayout and OpenROAD as installed, with the set-up under `$PDK_ROOT` and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (for its technology LEF).
 - The sky130A PDK under `$PDK_ROOT`.
 - The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
-- OR-Tools (ortools 9.15 from the Python registry, pinned in `solver/requirements.txt`), which `.ci/run` installs into `build/venv` for `solver/solve.py`, the slice solver.
+- OR-Tools (ortools 9.15 from the Python registry, pinned in `solver/requirements.txt`), which `make` installs into `build/venv` for `solver/solve.py`, the slice solver.
 
 The placed-and-routed builds will add Yosys and OpenROAD-flow-scripts.
 
