@@ -1,4 +1,5 @@
 pub mod cells;
+pub mod chain;
 pub mod char;
 pub mod gds;
 pub mod layout;

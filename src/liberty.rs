@@ -545,7 +545,7 @@ fn numbers(values: &[String], what: &str) -> Result<Vec<f64>, String> {
         .collect()
 }
 
-fn read_table(group: &Group, what: &str) -> Result<Table, String> {
+pub fn read_table(group: &Group, what: &str) -> Result<Table, String> {
     let find = |name: &str| {
         group
             .attributes

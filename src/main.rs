@@ -4,11 +4,12 @@ use std::process::ExitCode;
 use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, char, liberty, row_tap_pitch, slice, slice_draw, taps, tech, views, write_views, Outputs, View};
+use keslice::{cell_views, cells, chain, char, liberty, row_tap_pitch, slice, slice_draw, taps, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
        keslice pitch [--template FILE]
        keslice char [--lib DIR] [--extracted DIR] [--work DIR] [--limits FILE] [--corner NAME ...] [CELL ...]
+       keslice chain [--lib DIR] [--extracted DIR] [--work DIR] [--limits FILE]
        keslice views [--liberty FILE] [--verilog DIR]
        keslice taps GDS
        keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]";
@@ -27,7 +28,7 @@ struct Options {
     cells: Vec<String>,
 }
 
-fn options(arguments: &[String]) -> Result<Options, String> {
+fn options(command: &str, arguments: &[String]) -> Result<Options, String> {
     let mut options = Options {
         template: PathBuf::from(DEFAULT_PATH),
         gds: PathBuf::from("build/gds"),
@@ -41,6 +42,10 @@ fn options(arguments: &[String]) -> Result<Options, String> {
         corners: Vec::new(),
         cells: Vec::new(),
     };
+    if command == "chain" {
+        options.lib = PathBuf::from("build/lib");
+        options.work = chain::default_work();
+    }
     let mut words = arguments.iter();
     while let Some(word) = words.next() {
         let mut value = |flag: &str| {
@@ -85,7 +90,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
     if command == "slice" {
         return slice::run(rest);
     }
-    let mut options = options(rest)?;
+    let mut options = options(command, rest)?;
     match command.as_str() {
         "cells" => {
             tech::check_against_kit(&kit()?)?;
@@ -111,6 +116,7 @@ fn run(arguments: &[String]) -> Result<(), String> {
             Ok(())
         }
         "char" => characterise(&options),
+        "chain" => chain_check(&options),
         "views" => specify(&options),
         "taps" => tie_figures(&options),
         other => Err(format!("unknown command {}\n{}", other, USAGE)),
@@ -180,6 +186,29 @@ fn characterise(options: &Options) -> Result<(), String> {
     for view in &views {
         println!("wrote {}", view.path.display());
     }
+    Ok(())
+}
+
+/// Runs the chain check of the Liberty at every corner and prints its figures. No size of error
+/// fails it, only a chain that cannot run.
+fn chain_check(options: &Options) -> Result<(), String> {
+    if !options.cells.is_empty() || !options.corners.is_empty() {
+        return Err(format!("chain takes no cell or corner\n{}", USAGE));
+    }
+    let kit = kit()?;
+    let corners = char::corners(&options.limits)?;
+    let chains = chain::chains();
+    let started = std::time::Instant::now();
+    let figures = chain::check(&kit, &corners, &chains, &options.lib, &options.extracted, &options.work, chain::WORKERS)?;
+    print!("{}", chain::report(&figures));
+    println!(
+        "ran {} chains of {} stages at {} corners on {} workers, {:.1} s",
+        chains.len(),
+        chain::STAGES,
+        corners.len(),
+        chain::WORKERS,
+        started.elapsed().as_secs_f64()
+    );
     Ok(())
 }
 
