@@ -1,5 +1,5 @@
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use crate::char::cells::{combinational, ArcSpec, CellSpec};
 use crate::char::model::{Corner, Sense, Table};
@@ -21,7 +21,7 @@ pub const MAX_STEP: f64 = 1e-12; // s
 
 // Time constants of the cell's weakest drive into 10 fF a stage, about three times a stage's
 // input pin. Each edge is given one a stage to pass down the chain and ten more to settle.
-// Windows four times as long gave the same printed figures.
+// Windows about four times as long gave the same printed figures.
 const STAGE_LOAD: f64 = 0.01; // pF
 
 /// Sessions run at a time, to share the machine with a characterisation run.
@@ -516,8 +516,8 @@ pub fn report(figures: &[Figure]) -> String {
     text
 }
 
-pub fn default_work() -> std::path::PathBuf {
-    std::path::PathBuf::from("build/chain")
+pub fn default_work() -> PathBuf {
+    PathBuf::from("build/chain")
 }
 
 #[cfg(test)]
