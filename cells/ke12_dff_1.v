@@ -20,10 +20,10 @@ module ke12_dff_1 (
     // delays in ns at the table entry nearest 0.1 ns input slew and 0.01 pF load
     // setup and hold in ns at the entry nearest 0.1 ns clock and data transition, the larger of data rising and falling
     specify
-        (posedge CLK => (Q : D)) = (0.3182, 0.3416);
-        (posedge CLK => (Q_N : D)) = (0.3773, 0.3268);
-        $setup(D, posedge CLK, 0.0693);
-        $hold(posedge CLK, D, -0.0431);
+        (posedge CLK => (Q : D)) = (0.3528, 0.3827);
+        (posedge CLK => (Q_N : D)) = (0.4278, 0.3589);
+        $setup(D, posedge CLK, 0.0733);
+        $hold(posedge CLK, D, -0.0454);
     endspecify
     // end of keslice views
 endmodule

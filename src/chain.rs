@@ -24,8 +24,8 @@ pub const MAX_STEP: f64 = 1e-12; // s
 // Windows about four times as long gave the same printed figures.
 const STAGE_LOAD: f64 = 0.01; // pF
 
-/// Sessions run at a time, to share the machine with a characterisation run.
-pub const WORKERS: usize = 2;
+/// Sessions run at a time, one for each chain and corner of the library.
+pub const WORKERS: usize = 4;
 
 // CHAINS
 
