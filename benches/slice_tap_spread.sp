@@ -25,7 +25,7 @@ xd1 s3 t0 t1 stop s4 b3 b4 h3 0 vpwr ke12_slice_dn
 xend s4 t0 t1 stop s5 b4 b5 h4 0 vpwr ke12_slice_up
 
 * The largest step is stated, because halving it moves no delay by 0.25 ps (the step test).
-.tran 0.5p 2.6n 0 0.5p
+.tran 2p 2.6n 0 2p
 
 .control
 set num_threads=1

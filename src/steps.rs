@@ -59,15 +59,17 @@ pub fn figures(output: &str) -> Result<BTreeMap<String, f64>, String> {
         if lower.starts_with("error") || lower.contains("timestep too small") || lower.contains("no such vector") || (lower.contains("meas") && lower.contains("failed")) {
             return Err(format!("ngspice reported '{}'", line.trim()));
         }
-        let Some((name, value)) = line.split_once(" = ") else {
-            continue;
-        };
-        let name = name.trim();
-        if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        // A figure is a line of exactly three words, `name = number`; measure results also
+        // carry their trigger and target times and are not figures.
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() != 3 || words[1] != "=" {
             continue;
         }
-        let value: f64 = value
-            .trim()
+        let name = words[0];
+        if !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            continue;
+        }
+        let value: f64 = words[2]
             .parse()
             .ok()
             .filter(|value: &f64| value.is_finite())
@@ -133,8 +135,9 @@ mod tests {
 
     #[test]
     fn figures_are_read_and_errors_fail() {
-        let found = figures("noise\nrise_code0_ps = 61.25\nfall_code0_ps = 58.5\n").unwrap();
+        let found = figures("noise\nfall_s              =  5.8e-11 targ=  3.7e-10 trig=  3.1e-10\nrise_code0_ps = 61.25\nfall_code0_ps = 58.5\n").unwrap();
         assert_eq!(found["rise_code0_ps"], 61.25);
+        assert_eq!(found.len(), 2);
         assert!(figures("rise_code0_ps = nan\n").unwrap_err().contains("unparsed"));
         assert!(figures("rise_code0_ps = 61.2x\n").unwrap_err().contains("unparsed"));
         assert!(figures("Error: no such vector y\n").is_err());

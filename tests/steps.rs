@@ -104,10 +104,35 @@ fn slice_tap_spread_step_at_ss() {
 
 // SETUP AND HOLD SEARCHES OF THE CHARACTERISER
 
-/// Every setup and hold value of ke12_dff_1 at one corner, from the characteriser's own decks.
-fn constraints(corner: &Corner, scale: f64, label: &str) -> BTreeMap<String, f64> {
+/// Setup and hold of ke12_dff_1 from the Liberty that the char stage wrote at the library's own
+/// step, in ps, keyed as the searches print them.
+fn constraints_at_own_step(corner: &Corner) -> BTreeMap<String, f64> {
+    let path = root().join("build/lib").join(format!("ke12__{}.lib", corner.name));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {}; run `keslice char --lib build/lib` first", path.display(), error));
+    let cells = keslice::liberty::read_delays(&text).unwrap();
+    let flop = cells.iter().find(|cell| cell.name == "ke12_dff_1").expect("ke12_dff_1 in the Liberty");
+    let mut found = BTreeMap::new();
+    for constraint in &flop.constraints {
+        let name = match constraint.kind {
+            ConstraintKind::SetupRising => "setup",
+            ConstraintKind::HoldRising => "hold",
+        };
+        for (edge, table) in [("rise", &constraint.rise_constraint), ("fall", &constraint.fall_constraint)] {
+            for (i, row) in table.values.iter().enumerate() {
+                for (j, value) in row.iter().enumerate() {
+                    found.insert(format!("{}_{}_{}_{}_ps", name, edge, i, j), value * 1e3);
+                }
+            }
+        }
+    }
+    found
+}
+
+/// Every setup and hold value of ke12_dff_1 at half the searches' step, from the
+/// characteriser's own decks.
+fn constraints_at_half_step(corner: &Corner) -> BTreeMap<String, f64> {
     let mut flop = flops().remove(0);
-    flop.step_scale = scale;
+    flop.step_scale = 0.5;
     let cards = models::section_cards(&kit(), corner).unwrap();
     let netlist = std::path::absolute(extracted(&flop.name)).unwrap();
     let ports = deck::subckt_ports(&netlist, &flop.name).unwrap();
@@ -118,7 +143,7 @@ fn constraints(corner: &Corner, scale: f64, label: &str) -> BTreeMap<String, f64
             let name = format!("{:?}_{}", kind, rises);
             sessions.push(run::Session {
                 name: format!("{}/{}/{}", flop.name, name, corner.name),
-                folder: scratch(&format!("steps_constraints_{}_{}_{}", corner.name, label, name)),
+                folder: scratch(&format!("steps_constraints_{}_{}", corner.name, name)),
                 deck: text,
             });
         }
@@ -134,12 +159,14 @@ fn constraints(corner: &Corner, scale: f64, label: &str) -> BTreeMap<String, f64
     found
 }
 
+/// The library's own step is that of the char stage, whose Liberty holds its setup and hold
+/// values, so only the halved step is simulated here.
 fn constraints_halved(corner_name: &str) {
     let corner = corner(corner_name);
-    let coarse = constraints(&corner, 1.0, "own");
-    let fine = constraints(&corner, 0.5, "half");
+    let coarse = constraints_at_own_step(&corner);
+    let fine = constraints_at_half_step(&corner);
     for (figure, value) in &coarse {
-        println!("ke12_dff_1 {} {}: {:.3} ps at its step, {:.3} ps at half", corner_name, figure, value, fine[figure]);
+        println!("ke12_dff_1 {} {}: {:.3} ps at its step, {:.3} ps at half", corner_name, figure, value, fine.get(figure).copied().unwrap_or(f64::NAN));
     }
     let (figure, moved) = largest_move(&coarse, &fine).unwrap();
     println!("ke12_dff_1 {}: {} moved most, by {:.3} ps", corner_name, figure, moved);
