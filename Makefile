@@ -93,11 +93,11 @@ unit: $(KESLICE) $(VENV)/.pytest
 
 # The characteriser's own tests simulate the extracted netlists that the char stage leaves.
 char-tests: char
-	$(call stage,characteriser tests,$(BUDGET_CHARTESTS),$(CARGO) test --release --locked --test char --test seq)
+	$(call stage,characteriser tests,$(BUDGET_CHARTESTS),$(CARGO) test --release --locked --test char --test seq --test chain)
 
 # Each bench and search that finds an instant runs again at half its time step.
 steps: char
-	$(call stage,time step tests,$(BUDGET_STEPS),$(CARGO) test --release --locked --test steps)
+	$(call stage,time step tests,$(BUDGET_STEPS),$(CARGO) test --release --locked --test steps --test sampling)
 
 # The Liberty's delays summed along chains of its own cells, against ngspice. It prints its
 # error and gates nothing yet.

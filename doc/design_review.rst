@@ -3,7 +3,7 @@ Design review
 
 keslice draws a 16-slice time-to-digital converter on SKY130 from its own 12-track library (ke12), and the same RTL is placed and routed on ke12 and on sky130_fd_sc_hd for comparison. This table keeps every case in which the plan, as first written, would have given a wrong code, a false pass or a broken budget. For each case we give the fix that the plan now carries and the test or run that must show it.
 
-So far the row template, the tech table and six cells (ke12_inv_1, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1, ke12_pnor8en_1 and ke12_tap_1) are built. A test that comes with a later part is marked "not built yet" with the key of its ``plan:`` row in ``signoff/pending``. A case is closed only when its test exists and passes, and its row is then removed from that list.
+So far the row template, the tech table, eight cells (ke12_inv_1, ke12_inv_4, ke12_buf_2, ke12_nor2b_1, ke12_dff_1, ke12_dlytrim_1, ke12_pnor8en_1 and ke12_tap_1) and the two slice blocks are built, extracted with resistance. A test that comes with a later part is marked "not built yet" with the key of its ``plan:`` row in ``signoff/pending``. A case is closed only when its test exists and passes, and its row is then removed from that list.
 
 Plan review
 -----------
@@ -67,7 +67,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
    * - R10
      - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
      - not graded
-     - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. The flop is sized on the schematic (0.12 ps apart at tt), and ``benches/dff_sampling.sp`` measures the extracted cell. The code bench is not built yet (``plan:review:R10``).
+     - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. The flop is sized on the schematic (0.12 ps apart at tt), and the sampling bench (``keslice sampling``) measures the extracted cell. The code bench is not built yet (``plan:review:R10``).
      - Row dff_sampling_balance at tt and ss (an own row, from S1): 5.6% at tt and 19.2% at ss on the extracted cell, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (0.4 ps apart at tt and 22.6 ps at ss, at 0.1 ns transitions). The bin_dnl_lsb row is not built yet (``plan:figure:bin_dnl_lsb``).
 
 Second review
@@ -149,7 +149,7 @@ A third pass read the plan and the next four work items against the cells as bui
      - Test
    * - R11
      - The sampling bench ramped D and CLK in 50 ps. In place a code-0 tap moves in about 68 ps, and ke12_inv_4 driving 18 CLK pins and the STOP wire gives about 90 ps at ss, and with those edges the difference of the instants moved from -2.8 to +1.9 ps at tt and from +14.5 to +22.0 ps at ss.
-     - ``benches/dff_sampling.sp`` takes D from a ke12_dlytrim_1 stage at each trim code, driven and loaded as in dlytrim_balance. CLK first came from a ramp of the STOP driver's slew (90 ps at ss, 55 ps at tt), and now from STOP through ke12_inv_1 and ke12_inv_4 loaded as the STOP line. It prints the signed difference at each code, and the row takes the worst code over the code-0 stage delay.
+     - The sampling bench (``keslice sampling``, a deck until 474d65a) takes D from a ke12_dlytrim_1 stage at each trim code, driven and loaded as in dlytrim_balance. CLK first came from a ramp of the STOP driver's slew (90 ps at ss, 55 ps at tt), and now from STOP through ke12_inv_1 and ke12_inv_4 loaded as the STOP line. It prints the signed difference at each code, and the row takes the worst code over the code-0 stage delay.
      - Row dff_sampling_balance at tt and ss in every ``signoff run signoff/ke12.toml``. With the STOP line's CLK pins at the drawn flop's 2.67 fF, ``signoff sim signoff/ke12.toml dff_sampling`` gives 9.85% at tt and 11.21% at ss, a listed miss at ss, a listed miss (``ke12:spec:dff_sampling_balance``), and ``doc/cells.md`` gives both sizing sweeps.
    * - R12
      - No sizing holds the stage's balance over tt, ss and ff: the worst code is 3.8% at tt, 17.2% at ss (fall slower) and 23.5% at ff_n40C_1v95 (rise slower).
@@ -167,6 +167,32 @@ A third pass read the plan and the next four work items against the cells as bui
      - A slice narrower than one tap pitch can put its only tap at one end, leaving diffusion past the latch-up distance.
      - The slice model keeps both slice ends within the distance of the tap's diffusion, and keslice's answer check measures every diffusion of both variants from the tap again (``doc/slice.md``).
      - ``tests/slice.rs`` solves a slice with its tap held at site 0 and no latch-up constraints, and the check refuses it.
+
+Fourth review
+-------------
+
+A fourth pass read the plan for the datapath against the cells, with ngspice runs on the schematic cells and a probe of the extraction that followed from it. R17 and R19 are graded serious and R21 moderate. The cases of that pass that concern the datapath (R16, R18, R20 and R22) come with it and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test
+   * - R17
+     - Sign-off extracts with capacitance only unless a cell asks for resistance, which left every figure of the library fast: an 11-stage ring of extracted ke12_inv_1 ran at 681.4 ps against 772.6 ps with resistance at tt, and ke12_dlytrim_1 in its balance bench at 49.0 ps against 59.9 ps at code 0. A capacitance-only datapath would also make the STOP net one node, so its skew would read zero however it was drawn.
+     - ``signoff/ke12.toml`` asks for ``parasitics = "rc"`` for the library, so every cell with transistors and both slice blocks are extracted with resistance, and ke12_tap_1 keeps ``"c"`` because Magic's resistance extraction can fail on a cell with no transistor. The Liberty files are characterised on these netlists and committed. The STOP net's resistors and stop_skew at each sampler's own CLK pin node come with the datapath (``plan:flow:tdc16_signoff``).
+     - ``signoff run signoff/ke12.toml`` on the rc netlists, whose figures stand beside the capacitance-only ones in ``doc/characterisation.md``. ``keslice chain`` in ``make check`` sums the Liberty's delays along chains of extracted ke12_inv_1 and ke12_nor2b_1 against ngspice: the capacitance-only Liberty was 12.2 to 13.1% fast on the rc inverter chains, and the rc Liberty is within 4.2%.
+   * - R19
+     - The sampling deck ran at a 20 ps largest step, and at 2 ps the worst difference at ss moved by 1.18 ps on the schematic cells, more than the flop was short of its row. Its 13 further CLK pins were a number typed into the deck.
+     - The largest step of every bench and search that finds an instant by halving, and of the delay benches, is stated in the deck or the code with the test that holds it. The sampling bench reads the CLK pin capacitance from the Liberty being built.
+     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at tt and ss at half their step, and the characteriser's setup and hold searches at half theirs against the Liberty of the same run. SAMPLING_STEP_TEST
+   * - R21
+     - ``build/venv/bin/python`` is a link, and make reads the interpreter's own time, so the environment was older than its requirements on every run and every stage behind it ran again.
+     - The Makefile makes the environment behind two stamp files, ``build/venv/.solver`` for the solver's requirements and ``build/venv/.pytest`` for the tests. ``scripts/preflight`` checks the tools, kit and flow before the first stage.
+     - MAKE_RUNS
 
 Equal-length spread
 -------------------

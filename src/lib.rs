@@ -5,6 +5,7 @@ pub mod gds;
 pub mod layout;
 pub mod lef;
 pub mod liberty;
+pub mod sampling;
 pub mod slice;
 pub mod slice_draw;
 pub mod steps;

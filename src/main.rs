@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, chain, char, liberty, row_tap_pitch, slice, slice_draw, taps, tech, views, write_views, Outputs, View};
+use keslice::{cell_views, cells, chain, char, liberty, row_tap_pitch, sampling, slice, slice_draw, taps, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
        keslice pitch [--template FILE]
@@ -12,6 +12,7 @@ const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef D
        keslice chain [--lib DIR] [--extracted DIR] [--work DIR] [--limits FILE]
        keslice views [--liberty FILE] [--verilog DIR]
        keslice taps GDS
+       keslice sampling [--workers N] [--lib DIR] [--extracted DIR]
        keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]";
 
 struct Options {
@@ -89,6 +90,9 @@ fn run(arguments: &[String]) -> Result<(), String> {
     }
     if command == "slice" {
         return slice::run(rest);
+    }
+    if command == "sampling" {
+        return sampling::command(rest);
     }
     let mut options = options(command, rest)?;
     match command.as_str() {

@@ -9,12 +9,14 @@ At present the package builds the row template, the tech table, seven logic cell
 | command | what it does |
 |---|---|
 | `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD and its pin access run on every signal pin, the device studies beside the reference tables, extraction by `signoff extract`, Liberty in `build/lib`, the slice solved afresh against the committed answer with its equal-length study, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
-| `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's tests on the extracted netlists, and last a print of `signoff/pending` |
+| `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's and chain tests on the extracted netlists, the time step tests (every bench and search that finds an instant, and the delay benches, at half their step), `keslice chain`, and last a print of `signoff/pending` |
 | `make views` | copies the fresh LEF and Liberty over the committed ones in `lef/` and `lib/` and rewrites the Verilog `specify` blocks, after a change to a cell or to the characteriser |
 | `keslice cells` | draws every built cell and the two slice blocks from `template/ke12_row.toml` (by default GDS in `build/gds` and LEF in `lef/`); the blocks come from `cells/ke12_slice.answer.json`, or from the answer that `KESLICE_SLICE_ANSWER` names |
 | `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the tap cell's diffusion |
 | `keslice char` | characterises the extracted logic cells at every corner of `signoff/ke12.limits.toml` and writes one Liberty file per corner, with a line as each ngspice session ends |
 | `keslice views` | writes the `specify` blocks of the Verilog models from the typical Liberty |
+| `keslice chain [--lib DIR]` | sums the Liberty's delays along chains of extracted ke12_inv_1 and ke12_nor2b_1 at every corner, each stage at the transition and load that the Liberty gives it, and prints the error against ngspice; it fails only when something cannot run |
+| `keslice sampling` | the sign-off bench dff_sampling: the sampling instants of ke12_dff_1 for a rising and a falling D at every trim code, one ngspice session each, bracketed from the Liberty's setup figures; sign-off runs it with its SIGNOFF_ variables set |
 | `keslice taps GDS` | prints the resistance from each rail to its tap in a tap cell's GDS, with sheet and contact values from the kit's Magic technology file |
 | `keslice slice [--slices N]` | places and routes the upright and flipped slice (N copies of both for the benchmark) through `solver/solve.py`, checks the answer and, for one slice, that the committed answer is the same, and prints the routes and the equal-length study, which reads the extracted blocks in `build/extracted` (`doc/slice.md`) |
 | `keslice --help` | prints the usage |
@@ -55,13 +57,13 @@ CI prints the file last. No release is cut while it holds a row.
 
 | folder | contents | built so far |
 |---|---|---|
-| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, tap resistance, slice model and check, and later the datapath and report) | all but the datapath and report |
+| `src/` | keslice in Rust (tech table, template, generators, GDS and LEF writers, characteriser, Liberty and Verilog writers, chain check, sampling bench, step comparison, tap resistance, slice model and check, and later the datapath and report) | all but the datapath and report |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
 | `cells/` | schematics and Verilog models, and `ke12_slice.answer.json`, the one-slice answer that `keslice slice` generated and the slice blocks are drawn from | eight cells and two blocks |
 | `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and eight cells |
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | seven logic cells |
 | `solver/` | `solve.py`, its requirements and its tests | yes |
-| `benches/` | ngspice testbenches and the static-power bench | `dlytrim_balance.sp`, `dff_sampling.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
+| `benches/` | ngspice testbenches and the static-power bench (the sampling bench is `keslice sampling`) | `dlytrim_balance.sp`, `slice_tap_spread.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
 | `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks and the comparison with the kit | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configuration, locked limits, pending list | `ke12.toml`, `ke12.limits.toml`, `pending` |

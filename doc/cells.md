@@ -78,7 +78,7 @@ At 0.70 um the ke12_inv_4 fall lagged the rise by 14% at ss. The nfet was widene
 
 ### Against the kit
 
-The figures below are read from the Liberty files of `./target/release/keslice char --lib build/lib` at 0.05 ns input transition and a load of four times each cell's own A capacitance, and the kit's from its own Liberty files in the same way. They agree with the sizing runs within 0.3 ps. Delays are rise and fall in ps.
+The figures below are read from the Liberty files of `./target/release/keslice char --lib build/lib`, characterised on the capacitance-only netlists before 474d65a, at 0.05 ns input transition and a load of four times each cell's own A capacitance, and the kit's from its own Liberty files in the same way. They agree with the sizing runs within 0.3 ps. Delays are rise and fall in ps.
 
 | cell | A capacitance, tt (fF) | tt | ss | tt, 48 fF | ss, 48 fF |
 |---|---|---|---|---|---|
@@ -181,7 +181,7 @@ The extracted wiring is 15.91 fF (`signoff run signoff/ke12.toml`, figure ke12_d
 
 ### Sampling balance
 
-`benches/dff_sampling.sp` measures the instants with the datapath's edges. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.67 fF (the typical Liberty's figure for the drawn flop) and 9 fF of wire, about 18 CLK pins and 52 fF in all. Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
+The sampling bench measures the instants with the datapath's edges. It was the deck `benches/dff_sampling.sp` for the sweeps below and is now `keslice sampling`, described at the end of this section. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.67 fF (the typical Liberty's figure for the drawn flop) and 9 fF of wire, about 18 CLK pins and 52 fF in all. Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
 
 The flop was sized on its extracted netlist at tt and ss together, twice. Each point below is a scratch copy of the project with the four widths changed in the generator and the schematic, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dff_sampling` at both corners. Differences are the rising-D instant less the falling-D instant, and the percentages are the worst code over the code-0 stage delay. N_OUTPUT and P_OUTPUT stayed at 0.65 and 1.00 um.
 
@@ -227,9 +227,18 @@ Point Z4 (N_CLOCK 0.73, P_CLOCK 0.76, N_LATCH 0.52, P_LATCH 0.64 um) is drawn, b
 
 The second sweep loaded the STOP line with CLK pins of 2.51 fF, the figure of the flop before it. The drawn flop's pin is 2.67 fF, and with the bench corrected to it, `signoff sim signoff/ke12.toml dff_sampling` on the extracted cell gives differences of -0.2, -1.7, -3.1 and -4.9 ps for codes 0 to 3 at tt and +8.2, +6.8, +6.0 and +4.9 ps at ss, so the worst codes are 9.85% of the 49.5 ps stage at tt and 11.21% of the 72.7 ps stage at ss. The row passes at tt, misses at ss and stands on the pending list. The flop was not swept again with the corrected load.
 
+The deck ran every code and edge in one ngspice session at a 20 ps largest step. On the netlists extracted with resistance it took 15 to 20 minutes a corner, and halving its step moved the worst difference by more than the flop was short of its row. `keslice sampling`, which sign-off now runs as the command bench dff_sampling, keeps the circuit and the instant's definition and changes how it is searched:
+
+- Each trim code and D edge is an ngspice session of its own, in a pool of one session a core.
+- The flop comes from `$SIGNOFF_NETLIST`. The stage, ke12_inv_1 and ke12_inv_4 only make the edges and come from `build/extracted`, which `signoff extract signoff/ke12.toml` writes in the build's characterisation stage.
+- The 13 further CLK pins of the STOP line take their capacitance from the Liberty being built (`build/lib`), not a number in the deck.
+- Each search is bracketed 60 ps either side of the Liberty's setup of that D edge at 0.1 ns transitions, moved to the input source's time with the line delay from the session's stage run. Both ends must pass and fail as they must, and 11 halvings give 0.06 ps.
+- The largest step is 10 ps. `tests/sampling.rs` runs codes 0 and 3, both edges, at ss again at 5 ps, and no instant may move by 0.25 ps.
+- The runs are shorter: the stage pulse starts at 0.1 ns, the storing STOP pulse at 0.05 ns, and the deciding edge 0.85 ns after it falls.
+
 ### Against the kit
 
-The table is printed by `python3 scripts/compare_kit.py` from the committed Liberty files and the kit's sky130_fd_sc_hd Liberty files of the same corners (`libs.ref/sky130_fd_sc_hd/lib` under `$PDK_ROOT/sky130A`). Every figure is read at a 0.05 ns clock and data transition (20 to 80%) and 5 fF on Q and Q_N, interpolated between table points, so the clock-to-Q figures of both cells are taken alike. The kit's least pulse widths come from its min_pulse_width tables and ours from the attributes. Energy per cycle is CLK's rise and fall when Q holds, and adds D's edge, Q's and Q_N's entries and the 5 fF load's CV2 when Q toggles. The kit's internal power holds negative entries at small loads, so its cycle energies are only as good as its tables.
+The table is printed by `python3 scripts/compare_kit.py` from the Liberty files committed at 2fd3c66, characterised on the capacitance-only netlists, and the kit's sky130_fd_sc_hd Liberty files of the same corners (`libs.ref/sky130_fd_sc_hd/lib` under `$PDK_ROOT/sky130A`). Every figure is read at a 0.05 ns clock and data transition (20 to 80%) and 5 fF on Q and Q_N, interpolated between table points, so the clock-to-Q figures of both cells are taken alike. The kit's least pulse widths come from its min_pulse_width tables and ours from the attributes. Energy per cycle is CLK's rise and fall when Q holds, and adds D's edge, Q's and Q_N's entries and the 5 fF load's CV2 when Q toggles. The kit's internal power holds negative entries at small loads, so its cycle energies are only as good as its tables.
 
 | figure | ke12_dff_1, tt_025C_1v80 | dfxbp_1, tt_025C_1v80 | ke12_dff_1, ss_100C_1v60 | dfxbp_1, ss_100C_1v60 |
 |---|---|---|---|---|
@@ -266,7 +275,7 @@ We hold each path under a tenth of its own well's resistance over the 15 um latc
 
 ## Every cell against the kit
 
-The tables are printed by `python3 scripts/compare_kit.py --cells` from the committed Liberty files and the kit's sky130_fd_sc_hd Liberty files of the same corners, each at a 0.05 ns input transition (20 to 80%) and a load of 5 fF, interpolated between table points. Each cell is set beside the kit's nearest (sky130_fd_sc_hd__inv_2 for ke12_dlytrim_1, since the kit has no trimmed stage, and sky130_fd_sc_hd__nor4b_1 for ke12_pnor8en_1, since it has no eight-input gate). Figures are ours, then the kit's. The delay of ke12_dlytrim_1 is its unconditional arc, the slowest trim code, and energy is the mean of the rise and fall internal energy of the arc.
+The tables are printed by `python3 scripts/compare_kit.py --cells` from the Liberty files committed at 2fd3c66, characterised on the capacitance-only netlists, and the kit's sky130_fd_sc_hd Liberty files of the same corners, each at a 0.05 ns input transition (20 to 80%) and a load of 5 fF, interpolated between table points. Each cell is set beside the kit's nearest (sky130_fd_sc_hd__inv_2 for ke12_dlytrim_1, since the kit has no trimmed stage, and sky130_fd_sc_hd__nor4b_1 for ke12_pnor8en_1, since it has no eight-input gate). Figures are ours, then the kit's. The delay of ke12_dlytrim_1 is its unconditional arc, the slowest trim code, and energy is the mean of the rise and fall internal energy of the arc.
 
 At tt_025C_1v80:
 
@@ -292,7 +301,7 @@ At ss_100C_1v60:
 | ke12_pnor8en_1 | nor4b_1 | A0 to Y | 24.398 / 8.758 | 219.8 / 617.9 | 65.4 / 86.6 | 335.0 / 570.3 | 61.0 / 79.1 | 7.4 / 8.5 |
 | ke12_dff_1 | dfxbp_1 | CLK to Q | 35.659 / 23.773 | 405.4 / 668.7 | 451.9 / 614.8 | 110.4 / 105.8 | 82.3 / 75.1 | 13.1 / 3.7 |
 
-Every ke12 cell is 1.5 times the kit's area or less, apart from ke12_buf_2 (1.87) and the two cells that the kit has no match for. The logic cells are faster than the kit's at this point, most of all at ss, because the 12-track row holds wider pfets, and several spend more energy for the same reason. ke12_dlytrim_1 is slower and far larger than a plain inverter, since it carries its trim loads.
+`doc/characterisation.md` sets the same tables from the Liberty characterised on the netlists with resistance beside these. Every ke12 cell is 1.5 times the kit's area or less, apart from ke12_buf_2 (1.87) and the two cells that the kit has no match for. The logic cells are faster than the kit's at this point, most of all at ss, because the 12-track row holds wider pfets, and several spend more energy for the same reason. ke12_dlytrim_1 is slower and far larger than a plain inverter, since it carries its trim loads.
 
 ## Pseudo-NMOS reference sweep
 

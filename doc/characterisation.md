@@ -1,6 +1,6 @@
 # Characterisation
 
-`keslice char` writes `lib/ke12__tt_025C_1v80.lib` and `lib/ke12__ss_100C_1v60.lib` from the netlists that `signoff extract signoff/ke12.toml` leaves in `build/extracted`. The schematic is never characterised. The corners are read from the specification's `signoff/ke12.limits.toml`, and `keslice views` then writes the `specify` blocks of the Verilog models from the typical file.
+`keslice char` writes `lib/ke12__tt_025C_1v80.lib` and `lib/ke12__ss_100C_1v60.lib` from the netlists that `signoff extract signoff/ke12.toml` leaves in `build/extracted`. Every cell with transistors and both slice blocks are extracted with resistance and capacitance (`parasitics = "rc"`), and ke12_tap_1, which has no transistor, with capacitance only. The schematic is never characterised. The corners are read from the specification's `signoff/ke12.limits.toml`, and `keslice views` then writes the `specify` blocks of the Verilog models from the typical file.
 
 ## Decks and sessions
 
@@ -33,7 +33,7 @@ ke12_tap_1 has no logic, so it has no Liberty.
 ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and CLK to Q_N arcs of type rising_edge on 7 by 7 tables, setup and hold of D against the rising CLK edge on 3 by 3 tables (clock transition by data transition, 0.01, 0.1 and 0.5 ns each), and the least high and low pulse widths of CLK.
 
 - Clock to output: three clock edges capture 0, 1 and 0, so the second and third give the output's two edges. The load sits on the measured output only, and a session serves each output.
-- Setup and hold: each value is found by 14 halvings of a fixed bracket (0.8 ns, which must pass, to -0.4 ns, which must fail), so it is resolved to 0.07 ps. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
+- Setup and hold: each value is found by 14 halvings of a fixed bracket (0.8 ns, which must pass, to -0.4 ns, which must fail), so it is resolved to 0.07 ps. The largest time step of a trial is a fifth of the faster ramp, within 2 to 10 ps, and `tests/steps.rs` holds it by running every setup and hold search of both corners again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
 - Pulse widths: the same search on the width of a CLK high or low pulse (50% to 50%) at a 0.1 ns clock transition, for both data values, keeping the wider. The narrowest pulse that the stimulus can draw is a triangle one ramp wide, and where even that passes, it is given as the width.
 - The sampling instants of R10 are the setup values for a rising and a falling D at the middle point of the table (0.1 ns on both transitions). `keslice char` prints them and writes them as a comment at the top of the cell in each Liberty file.
 - Leakage is read for every state of CLK, D and the stored value, each reached by a clock edge, as the mean supply current over the last 1.5 ns of a settled transient. One time point of a transient carries integration noise larger than the flop's leakage.
