@@ -16,8 +16,8 @@ pub const STOP_WIRE: f64 = 9e-15;
 pub const STOP_PINS: usize = 13; // CLK pins of the STOP line beyond the deck's five samplers
 
 // SEARCH
-/// Halving this step moved no instant by more than 0.17 ps at ss_100C_1v60 (codes 0 and 3),
-/// against the 0.25 ps that the sampling test allows, and 5 ps runs twice as long.
+/// Halving this step moved no instant of codes 0 and 3 by more than 0.11 ps at ss_100C_1v60,
+/// against the 0.25 ps that the step test allows, and 5 ps runs twice as long.
 pub const MAX_STEP: f64 = 10e-12;
 pub const MARGIN: f64 = 60e-12; // each side of the Liberty's setup
 pub const HALVINGS: usize = 11; // 120 ps down to 0.06 ps
