@@ -43,3 +43,76 @@ ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and
 ## Checks
 
 `signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. A trial of sign-off's arcs check on hand-edited copies of the Liberty showed that its energy item for Q or Q_N compares Q's and Q_N's entries together with CLK's rising edges against its own simulation of the toggling events (103.7 fJ at tt in the last `signoff run signoff/ke12.toml`), so a Liberty that left Q_N without its share failed it. Three figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. `tests/seq.rs` also holds the energy of one whole cycle from the fresh Liberty at tt (0.1225 ns transitions, the third load on Q and Q_N) to the integral of the VPWR current over the same cycle of the extracted cell, within 20%, for a cycle in which Q holds and one in which D rises and Q toggles. On the committed flop the held cycle was 51.2 fJ from the Liberty against 47.7 fJ simulated, and the toggling cycle 102.9 fJ against 103.5 fJ. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF with the first 0.65 um nfet, and 3.38 fF against 3.73 fF (0.91 times) with the trimmed 0.71 um nfet. The third is the internal energy of ke12_pnor8en_1's rising Y (A0 falling) at 0.05 ns and 5 fF, against the charge that the supply puts on Y's own capacitance over the swing (wiring, junctions and overlaps from the extracted netlist and the kit's model cards): 20.56 fJ against 21.45 fJ.
+
+## Capacitance-only and rc netlists
+
+Until 474d65a every cell was extracted with capacitance only. The tables below set the figures of those netlists beside the figures of the netlists with resistance, on the same layouts. The capacitance-only figures come from run C, `make` on a clone of 2fd3c66 with the locked files beside it, whose `signoff run signoff/ke12.toml` ended SIGNOFF OPEN. The rc figures come from run R, `signoff run signoff/ke12.toml` at 3d5e80b on the Liberty that `keslice char` wrote from the rc netlists (committed in bf5c1b3). Run R still ran the sampling deck at its 20 ps step, and the row's figure from `keslice sampling` is given after the table.
+
+Both runs passed drc, lvs, pex, lef, liberty (85 of 85) and arcs (298 of 298). The wiring capacitance that pex reports is the same in both, because resistance extraction splits nets without adding capacitance.
+
+| row | corner | limit | capacitance-only | rc |
+|---|---|---|---|---|
+| pnor8en_low_margin | tt | at least 0 V | 0.1561 V | 0.127 V |
+| pnor8en_low_margin | ss | at least 0 V | 0.1402 V | 0.1223 V |
+| pnor8en_static_leakage | tt | at most 2 % | 0.00031 % | 6.6e-05 % |
+| pnor8en_static_leakage | ss | at most 2 % | 7.9e-05 % | 5.7e-05 % |
+| dlytrim_balance_code0 | tt | at most 10 % | 3.13 % | 5.69 % |
+| dlytrim_balance_code0 | ss | at most 10 % | 6.49 % | 5.23 % |
+| dlytrim_balance_code1 | tt | at most 10 % | 6.22 % | 8.26 % |
+| dlytrim_balance_code1 | ss | at most 10 % | 5.8 % | 5.04 % |
+| dlytrim_balance_code2 | tt | at most 10 % | 6.87 % | 8.77 % |
+| dlytrim_balance_code2 | ss | at most 10 % | 6.08 % | 5.44 % |
+| dlytrim_balance_code3 | tt | at most 10 % | 7.2 % | 8.97 % |
+| dlytrim_balance_code3 | ss | at most 10 % | 6.94 % | 6.42 % |
+| dlytrim_trim_step | tt | at least 3 ps | 7.005 ps | 8.482 ps |
+| dlytrim_trim_step | ss | at least 3 ps | 10.44 ps | 12.17 ps |
+| dlytrim_trim_range | tt | at least 15 ps | 23.36 ps | 28.48 ps |
+| dlytrim_trim_range | ss | at least 15 ps | 35.32 ps | 41.41 ps |
+| dlytrim_delay_code0 | tt | at most 50 ps | 49.02 ps | 59.9 ps |
+| dff_sampling_balance | tt | at most 10 % | 9.85 % | 9.74 % |
+| dff_sampling_balance | ss | at most 10 % | 11.2 % | 13.7 % |
+| slice_tap_load_spread | tt | at most 2 % | 0.46 % | 0.52 % |
+| slice_tap_load_spread | ss | at most 2 % | 0.459 % | 0.506 % |
+The dff_sampling row above is the deck's, at its 20 ps step. `keslice sampling`, which replaced it, gave 13.43% at ss at a 5 ps step in a trial run of the bench on the same netlists (differences of +11.40, +9.53, +8.33 and +7.09 ps for codes 0 to 3 over an 84.8 ps code-0 stage). Its step test at 10 ps found code 0 at ss 79.73 ps for a rising D and 68.27 ps for a falling one, 11.46 ps apart.
+
+The stage's code-0 delay grew by 22%, which misses its own row of 50 ps. Its balance at tt grew to 8.3 to 9.0% at codes 1 to 3, past the 8% aim and within the row, and at ss it fell to 5.0 to 6.4%. The low level of ke12_pnor8en_1 with EN and one input high rose from 64.6 to 93.7 mV at tt and from 66.7 to 84.6 mV at ss, because the pull-down's resistance now adds to the ratio, while ke12_inv_1's threshold stayed at 0.883 and 0.828 V. The margin and the 10% of the logic check still hold.
+
+`python3 scripts/compare_kit.py --cells` gives the figures below at a 0.05 ns input transition and 5 fF, from the committed Liberty of run C and of run R and from the kit's sky130_fd_sc_hd Liberty.
+
+At tt_025C_1v80, each figure capacitance-only, then rc, then the kit's:
+
+| ke12 cell | kit cell | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy (fJ) |
+|---|---|---|---|---|---|---|
+| ke12_inv_1 | inv_1 | 46.2 / 50.3 / 63.4 | 43.3 / 46.3 / 44.8 | 36.9 / 40.4 / 51.8 | 29.4 / 31.7 / 30.6 | 4.0 / 4.1 / 2.8 |
+| ke12_inv_4 | inv_4 | 31.0 / 37.0 / 45.7 | 29.1 / 34.4 / 27.3 | 22.7 / 25.0 / 25.8 | 17.7 / 19.1 / 16.5 | 9.8 / 9.9 / 8.0 |
+| ke12_buf_2 | buf_2 | 79.5 / 86.3 / 101.3 | 84.3 / 92.1 / 123.0 | 23.9 / 27.7 / 37.4 | 22.5 / 25.9 / 29.4 | 21.0 / 20.6 / 13.2 |
+| ke12_nor2b_1 | nor2b_1 | 87.3 / 92.2 / 133.3 | 46.4 / 49.4 / 48.5 | 94.7 / 101.6 / 123.2 | 31.7 / 34.4 / 34.0 | 4.3 / 4.3 / 5.4 |
+| ke12_dlytrim_1 | inv_2 | 53.6 / 60.2 / 49.9 | 46.7 / 50.3 / 32.7 | 49.3 / 63.2 / 32.3 | 37.3 / 46.7 / 20.2 | 30.2 / 30.1 / 3.9 |
+| ke12_pnor8en_1 | nor4b_1 | 151.2 / 161.5 / 351.2 | 47.6 / 50.5 / 52.7 | 232.8 / 261.2 / 327.9 | 40.5 / 44.6 / 42.1 | 8.6 / 8.4 / 10.1 |
+| ke12_dff_1 | dfxbp_1 | 277.9 / 308.4 / 331.5 | 305.1 / 344.1 / 320.6 | 84.6 / 104.9 / 64.1 | 55.6 / 64.7 / 41.7 | 14.2 / 16.0 / 8.0 |
+
+At ss_100C_1v60, each figure capacitance-only, then rc, then the kit's:
+
+| ke12 cell | kit cell | delay rise (ps) | delay fall (ps) | slew rise (ps) | slew fall (ps) | energy (fJ) |
+|---|---|---|---|---|---|---|
+| ke12_inv_1 | inv_1 | 55.5 / 59.8 / 87.7 | 59.4 / 62.6 / 72.5 | 45.0 / 49.2 / 78.7 | 41.6 / 44.9 / 55.0 | 3.5 / 3.5 / 2.6 |
+| ke12_inv_4 | inv_4 | 37.8 / 43.7 / 62.1 | 40.6 / 45.5 / 44.5 | 24.7 / 27.7 / 38.2 | 20.9 / 23.0 / 21.6 | 8.4 / 8.4 / 7.3 |
+| ke12_buf_2 | buf_2 | 111.4 / 118.7 / 174.2 | 112.9 / 121.8 / 227.9 | 33.5 / 37.6 / 62.9 | 33.2 / 37.0 / 54.8 | 16.6 / 16.8 / 11.2 |
+| ke12_nor2b_1 | nor2b_1 | 112.2 / 117.4 / 216.9 | 63.9 / 67.2 / 79.5 | 126.1 / 133.6 / 207.1 | 46.3 / 49.7 / 62.0 | 3.6 / 3.6 / 4.6 |
+| ke12_dlytrim_1 | inv_2 | 63.7 / 70.3 / 69.0 | 65.2 / 69.2 / 52.6 | 60.9 / 76.7 / 49.5 | 55.6 / 67.1 / 29.7 | 24.8 / 24.7 / 3.6 |
+| ke12_pnor8en_1 | nor4b_1 | 219.8 / 230.3 / 617.9 | 65.4 / 68.2 / 86.6 | 335.0 / 367.2 / 570.3 | 61.0 / 65.9 / 79.1 | 7.4 / 7.3 / 8.5 |
+| ke12_dff_1 | dfxbp_1 | 405.4 / 438.7 / 668.7 | 451.9 / 496.2 / 614.8 | 110.4 / 133.0 / 105.8 | 82.3 / 92.9 / 75.1 | 13.1 / 12.9 / 3.7 |
+
+Every delay of ours grew, by 6 to 13% at tt and by 18 to 19% for ke12_inv_4. At tt the falls of ke12_inv_1 (46.3 against 44.8 ps) and ke12_nor2b_1 (49.4 against 48.5 ps) and the flop's clock to Q falling (344.1 against 320.6 ps) are now slower than the kit's, where they were faster, and at ss so is the fall of ke12_inv_4 (45.5 against 44.5 ps). Energies moved by 3% or less, apart from the flop's clock to Q at tt (14.2 to 16.0 fJ).
+
+## Chain check
+
+`keslice chain` sums the Liberty's delays along a chain of eight extracted stages of ke12_inv_1, and of ke12_nor2b_1 with B_N high, each stage loaded by the next and at the input transition that the Liberty gives it, and compares the sum with ngspice on the same chain. The first stage is driven by a 0.05313 ns ramp (20 to 80%) and the last by one more stage. Delays are read from the tables as OpenSTA reads them, bilinear inside the table and extrapolated from the end segments outside it. It prints the error of each chain, corner and input edge, each stage's figures, and the largest error, and it fails only when something cannot run. The error gates nothing yet.
+
+| Liberty and netlists | tt inv_1 (rise, fall input) | tt nor2b_1 | ss inv_1 | ss nor2b_1 |
+|---|---|---|---|---|
+| capacitance-only Liberty on capacitance-only netlists (run C) | -2.23, -2.58% | +1.55, +0.66% | -3.86, -4.30% | -0.64, -1.46% |
+| capacitance-only Liberty on rc netlists | -12.87, -13.05% | -5.72, -6.42% | -12.15, -12.62% | -6.24, -6.97% |
+| rc Liberty on rc netlists (run R) | -1.77, -2.16% | +1.67, +0.83% | -3.60, -4.14% | -0.51, -1.25% |
+
+The second line shows what the capacitance-only Liberty got wrong on the netlists that now stand. The sums hide errors of opposite sign per stage: on the rc Liberty the first stage, driven by a straight ramp, reads 3.7 to 7.1% slow in the table and most later stages 3 to 6% fast.

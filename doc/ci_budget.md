@@ -1,27 +1,41 @@
 # CI budget
 
-CI must end within 60 minutes, and we aim for 40 minutes on the 8-core runner. Every stage of `make check` prints its elapsed time beside its budget, and the figures below are copied from those lines.
+CI must end within 60 minutes, and we aim for 40 minutes on the 8-core runner. Every stage of `make check` prints its elapsed time beside its budget, and the figures below are copied from those lines. The stage budgets are printed, not enforced.
 
 ## Measured
 
-The table is from `bash .ci/run` on a fresh clone of a31a31d with an empty HOME and the locked files beside it, on a machine with 8 cores. Two slice benchmarks (`keslice slice --slices 2` and `--slices 4`) ran beside it for its first four minutes. The clone fetched and built every crate in its unit-test stage. `make check` took 494 s.
+Every run of this change shared the machine's 8 cores with one to three other runs of the same work (CI, `make` on a fresh clone, and the sampling bench's own trials), at load averages of 15 to 30, so each time below is longer than an unshared run's. The table gives the stage times of `bash .ci/run` on a fresh clone of 4dd7dde with an empty HOME and shared/ beside it, with `make` on a fresh clone of 4e2c04a beside it for the stages of the main job. The two commits differ only in a comment and the cell notes.
 
-| stage | budget (s) | measured (s) |
-|---|---|---|
-| unit tests (Rust library, views, Liberty, tap and slice tests; Python tests, with two device studies run by the hand-calculation test) | 300 | 45 |
-| cells and LEF (`keslice cells` into `build/`) | 60 | 0 |
-| LEF and pin access in OpenROAD (`scripts/lef_read.py`, `scripts/pin_access.py`) | 120 | 5 |
-| device studies (`scripts/study` and `scripts/reference_compare.py`, two ngspice sessions through `.lib`) | 60 | 14 |
-| extraction and `keslice char` into `build/lib` | 600 | 221 |
-| slice placement (`keslice slice`, two solves and the equal-length study) | 300 | 6 |
-| `signoff run signoff/ke12.toml` (eight cells and two blocks, six benches at two corners, arcs at two corners, two faults) | 900 | 138 |
-| characteriser tests (`tests/char.rs`, `tests/seq.rs` on the extracted netlists) | 120 | 34 |
-| whole of `make check` | 2400 | 494 |
+| stage | budget (s) | CI at 4dd7dde (s) | `make` at 4e2c04a (s) |
+|---|---|---|---|
+| unit tests (Rust library, views, Liberty, tap and slice tests; Python tests) | 300 | 68 | not run |
+| cells and LEF | 60 | 0 | 0 |
+| LEF and pin access in OpenROAD | 120 | 9 | 13 |
+| device studies | 60 | 22 | 32 |
+| extraction and `keslice char` on the rc netlists | 900 | 1320 | 2575 |
+| slice placement | 300 | 8 | 10 |
+| `signoff run signoff/ke12.toml` | 900 | still running when written | 2118 |
+| characteriser and chain tests | 120 | still running when written | not run |
+| time step tests | 600 | still running when written | not run |
+| `keslice chain` | 120 | still running when written | not run |
+| whole of `make check` or `make` | 2400 | still running when written | 4881 |
 
-Characterisation of the seven logic cells took 72 ngspice sessions, 337 s on 8 workers in an earlier run (2b72fe7) and 221 s in this one. The flip-flop's ten sessions per corner take most of it, because its setup and hold searches run about 300 transients each. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`. Sign-off's longest items are the two runs of `benches/dff_sampling.sp`, each about 120 transients of the extracted line and samplers. The ke12 block, the datapath, the sky130hd block and `signoff run signoff/tdc16.toml` are not built yet and have no measured time.
+Characterisation on the netlists with resistance takes the same 72 ngspice sessions as before. Its longest sessions are the clock-to-output tables of ke12_dff_1, whose rc netlist holds 171 resistors. The sampling bench now runs 16 sessions in sign-off (eight a corner), and the step tests run 30 more, most of them the flop's searches at half their step. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`.
 
-When the machine was shared with sizing sweeps, the same run took up to 1370 s, with characterisation at 747 s, over its stage budget. The stage budgets are printed, not enforced, so such a run still passes.
+The step tests were also timed on their own in this tree, each sharing the machine as above. The four deck tests took 442 s together. The setup and hold tests at both corners took 1444 s when they still simulated the library's own step too, and now take only the half step against the Liberty of the char stage. The sampling test took 1168 s, of which 587 s for the 10 ps runs and 1167 s for the 5 ps runs side by side, four sessions each. A review probe of the extraction issue characterised the rc netlists in 677 s on 8 unshared workers, which is the best guide to an unshared run.
+
+## The main job on a fresh clone
+
+`make` must run on a fresh machine with nothing but its tools, so these runs were made on a fresh clone of 4e2c04a with the locked files beside it, an empty HOME and only PATH, PDK_ROOT and FLOW_HOME set. RUSTUP_HOME was not set, so the Makefile named the toolchains beside the cargo on PATH.
+
+| run | result |
+|---|---|
+| `make` | exit 0 after 4881 s, ending `SIGNOFF OPEN ke12` (11 checks passed; routed, logic, spec and goals open, every item on the pending list). It fetched and built the crates and made `build/venv` with the solver's requirements |
+| `make tools build/venv/.solver build/venv/.pytest` in the same clone | exit 0 after 3 s. `build/venv/.solver` was up to date, so no environment was made again. pytest was added, because only `make check` asks for it |
+| `make` with ngspice taken off PATH (every other tool of /usr/local/bin linked into a folder that stood in its place) | exit 2 after less than 1 s, with `preflight: ngspice is not on PATH` |
+
+The second run was the environment's targets rather than a whole second `make`, because the whole job took 81 minutes on the shared machine. In the first run the sampling bench did not finish within sign-off's 30 minutes at either corner, because the run was shared with CI and had been lowered in priority, so its row stood open without a figure. The characterisation took 2575 s and sign-off 2118 s in that run.
 
 ## Estimate for 2 cores
 
-Characterisation and sign-off are bound by processor time, which we did not measure in this run. 337 s on 8 workers is at most 45 minutes of processor time, so on 2 cores characterisation should take at most about 23 minutes. Sign-off runs its benches and checks in parallel, and its longest item, the sampling bench, runs one corner on each core, so it should take about twice as long (about 10 minutes). The unit tests, with the crate build, should take about 2 minutes and the rest about 1 minute. The whole run is therefore about 36 minutes on 2 cores, under the 60-minute limit and the 40-minute aim. The estimate has to be redone once the placed-and-routed builds exist, and if it passes 60 minutes the two comparison builds are measured at tt only.
+Characterisation, sign-off and the step tests are bound by processor time. From the probe's 677 s on 8 workers, characterisation alone needs up to 90 minutes of processor time, so about 45 minutes on 2 cores. The sampling bench's 16 sessions in sign-off and the 8 of its step test come on top, and the session times seen here, scaled to an unshared core, put them at roughly another hour on 2 cores. This is an estimate, not a run: `make check` on 2 cores would take about two hours, over the 60-minute limit. The plan's fallback for 2 cores only concerns the placed-and-routed comparison builds, which do not exist yet, so this stands as an open row of `signoff/pending` (`plan:budget:ci_two_cores`).
