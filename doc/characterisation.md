@@ -73,7 +73,7 @@ Both runs passed drc, lvs, pex, lef, liberty (85 of 85) and arcs (298 of 298). T
 | dff_sampling_balance | ss | at most 10 % | 11.2 % | 13.7 % |
 | slice_tap_load_spread | tt | at most 2 % | 0.46 % | 0.52 % |
 | slice_tap_load_spread | ss | at most 2 % | 0.459 % | 0.506 % |
-The dff_sampling row above is the deck's, at its 20 ps step. `keslice sampling`, which replaced it, gave 13.43% at ss at a 5 ps step in a trial run of the bench on the same netlists (differences of +11.40, +9.53, +8.33 and +7.09 ps for codes 0 to 3 over an 84.8 ps code-0 stage). Its step test at 10 ps found code 0 at ss 79.73 ps for a rising D and 68.27 ps for a falling one, 11.46 ps apart.
+The dff_sampling row above is the deck's, at its 20 ps step. `keslice sampling`, which replaced it, gave 9.92% at tt (differences of +0.20, -2.22, -3.89 and -5.94 ps for codes 0 to 3 over a 59.9 ps code-0 stage) and 13.50% at ss (+11.46, +9.65, +8.36 and +7.08 ps over 84.9 ps) at its 10 ps step, in the sign-off of the CI run at 4dd7dde.
 
 The stage's code-0 delay grew by 22%, which misses its own row of 50 ps. Its balance at tt grew to 8.3 to 9.0% at codes 1 to 3, past the 8% aim and within the row, and at ss it fell to 5.0 to 6.4%. The low level of ke12_pnor8en_1 with EN and one input high rose from 64.6 to 93.7 mV at tt and from 66.7 to 84.6 mV at ss, because the pull-down's resistance now adds to the ratio, while ke12_inv_1's threshold stayed at 0.883 and 0.828 V. The margin and the 10% of the logic check still hold.
 

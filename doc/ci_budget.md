@@ -4,7 +4,7 @@ CI must end within 60 minutes, and we aim for 40 minutes on the 8-core runner. E
 
 ## Measured
 
-Every run of this change shared the machine's 8 cores with one to three other runs of the same work (CI, `make` on a fresh clone, and the sampling bench's own trials), at load averages of 15 to 30, so each time below is longer than an unshared run's. The table gives the stage times of `bash .ci/run` on a fresh clone of 4dd7dde with an empty HOME and shared/ beside it, with `make` on a fresh clone of 4e2c04a beside it for the stages of the main job. The two commits differ only in a comment and the cell notes.
+Every run of this change shared the machine's 8 cores with one to three other runs of the same work (CI, `make` on a fresh clone, and the sampling bench's own trials), at load averages of 15 to 30, so each time below is longer than an unshared run's. The table gives the stage times of `bash .ci/run` on a fresh clone of 4dd7dde with an empty HOME and shared/ beside it, with `make` on a fresh clone of 4e2c04a beside it for the stages of the main job. The two commits differ only in a comment and the cell notes. That CI run failed in its characteriser tests: two hand calculations of ke12_pnor8en_1 still read the capacitance-only netlist's form. 672fad8 mends the energy's and lists the low level's as a miss, and its stages past sign-off were run in this tree rather than in a fresh CI run (see below).
 
 | stage | budget (s) | CI at 4dd7dde (s) | `make` at 4e2c04a (s) |
 |---|---|---|---|
@@ -14,11 +14,11 @@ Every run of this change shared the machine's 8 cores with one to three other ru
 | device studies | 60 | 22 | 32 |
 | extraction and `keslice char` on the rc netlists | 900 | 1320 | 2575 |
 | slice placement | 300 | 8 | 10 |
-| `signoff run signoff/ke12.toml` | 900 | still running when written | 2118 |
-| characteriser and chain tests | 120 | still running when written | not run |
-| time step tests | 600 | still running when written | not run |
-| `keslice chain` | 120 | still running when written | not run |
-| whole of `make check` or `make` | 2400 | still running when written | 4881 |
+| `signoff run signoff/ke12.toml` | 900 | 675 | 2118 |
+| characteriser and chain tests | 120 | 65, failed | not run |
+| time step tests | 600 | not reached | not run |
+| `keslice chain` | 120 | not reached | not run |
+| whole of `make check` or `make` | 2400 | 2167, the stages up to the failure | 4881 |
 
 Characterisation on the netlists with resistance takes the same 72 ngspice sessions as before. Its longest sessions are the clock-to-output tables of ke12_dff_1, whose rc netlist holds 171 resistors. The sampling bench now runs 16 sessions in sign-off (eight a corner), and the step tests run 30 more, most of them the flop's searches at half their step. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`.
 
