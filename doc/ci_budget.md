@@ -20,7 +20,7 @@ Every run of this change shared the machine's 8 cores with one to three other ru
 | `keslice chain` | 120 | not reached | not run |
 | whole of `make check` or `make` | 2400 | 2167, the stages up to the failure | 4881 |
 
-Characterisation on the netlists with resistance takes the same 72 ngspice sessions as before. Its longest sessions are the clock-to-output tables of ke12_dff_1, whose rc netlist holds 171 resistors. The sampling bench now runs 16 sessions in sign-off (eight a corner), and the step tests run 30 more, most of them the flop's searches at half their step. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`.
+Characterisation on the netlists with resistance takes the same 72 ngspice sessions as before. Its longest sessions are the clock-to-output tables of ke12_dff_1, whose rc netlist holds 171 resistors. The sampling bench now runs 16 sessions in sign-off (eight a corner), and the step tests run 24 more, most of them the flop's searches at half their step. Each session loads the models by direct includes, which took 0.35 to 0.46 s in a one-resistor deck against 8.14 s through `.lib`.
 
 The step tests were also timed on their own in this tree, each sharing the machine as above. The four deck tests took 442 s together. The setup and hold tests at both corners took 1444 s when they still simulated the library's own step too, and now take only the half step against the Liberty of the char stage. The sampling test took 1168 s, of which 587 s for the 10 ps runs and 1167 s for the 5 ps runs side by side, four sessions each. A review probe of the extraction issue characterised the rc netlists in 677 s on 8 unshared workers, which is the best guide to an unshared run.
 
@@ -39,3 +39,7 @@ The second run was the environment's targets rather than a whole second `make`, 
 ## Estimate for 2 cores
 
 Characterisation, sign-off and the step tests are bound by processor time. From the probe's 677 s on 8 workers, characterisation alone needs up to 90 minutes of processor time, so about 45 minutes on 2 cores. The sampling bench's 16 sessions in sign-off and the 8 of its step test come on top, and the session times seen here, scaled to an unshared core, put them at roughly another hour on 2 cores. This is an estimate, not a run: `make check` on 2 cores would take about two hours, over the 60-minute limit. The plan's fallback for 2 cores only concerns the placed-and-routed comparison builds, which do not exist yet, so this stands as an open row of `signoff/pending` (`plan:budget:ci_two_cores`).
+
+## Stages past sign-off at 672fad8
+
+At 672fad8 the stages past sign-off were run in this tree on its own rc build, not in a fresh clone. `cargo test --test char --test seq --test chain` passed in 88 s. The step tests were started at the same time and had run for 14 minutes without finishing, with their twelve half-step sessions of the flop's searches and the decks sharing 8 cores, when these notes were written. Each step test had passed alone before, as given above. By these times CI on an unshared machine would take about 50 minutes, over the 40-minute aim and near the 60-minute limit, and the step tests of the flop's searches are the largest part that could be cut.
