@@ -84,18 +84,7 @@ pub struct LibertyArc {
 pub fn read_library(path: &Path) -> Result<Group, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("{}: {}", path.display(), error))?;
     let library = liberty::parse(&text).map_err(|error| format!("{}: {}", path.display(), error))?;
-    let time = library.attribute("time_unit");
-    if time != Some("1ns") {
-        return Err(format!("{}: time_unit is {:?}, not \"1ns\"", path.display(), time));
-    }
-    let load: Option<Vec<String>> = library
-        .attributes
-        .iter()
-        .find(|(key, _)| key == "capacitive_load_unit")
-        .map(|(_, values)| values.iter().map(|value| value.trim().to_ascii_lowercase()).collect());
-    if load.as_deref() != Some(&["1".to_string(), "pf".to_string()][..]) {
-        return Err(format!("{}: capacitive_load_unit is {:?}, not (1, pf)", path.display(), load));
-    }
+    liberty::ns_and_pf(&library).map_err(|error| format!("{}: {}", path.display(), error))?;
     Ok(library)
 }
 

@@ -523,6 +523,23 @@ fn group_body(tokens: &[String], at: &mut usize, group: &mut Group) -> Result<()
 }
 
 /// Parses a Liberty file into its library group.
+/// Holds a parsed library to the units that its readers take, ns and pF.
+pub fn ns_and_pf(library: &Group) -> Result<(), String> {
+    let time = library.attribute("time_unit");
+    if time != Some("1ns") {
+        return Err(format!("time_unit is {:?}, not \"1ns\"", time));
+    }
+    let load: Option<Vec<String>> = library
+        .attributes
+        .iter()
+        .find(|(key, _)| key == "capacitive_load_unit")
+        .map(|(_, values)| values.iter().map(|value| value.trim().to_ascii_lowercase()).collect());
+    if load.as_deref() != Some(&["1".to_string(), "pf".to_string()][..]) {
+        return Err(format!("capacitive_load_unit is {:?}, not (1, pf)", load));
+    }
+    Ok(())
+}
+
 pub fn parse(text: &str) -> Result<Group, String> {
     let tokens = tokens(text)?;
     let mut root = Group::default();

@@ -100,13 +100,7 @@ pub fn read_liberty(path: &Path) -> Result<FlopFigures, String> {
 
 pub fn flop_figures(text: &str) -> Result<FlopFigures, String> {
     let library = liberty::parse(text)?;
-    if library.attribute("time_unit") != Some("1ns") {
-        return Err(format!("time_unit is {:?}, not 1ns", library.attribute("time_unit")));
-    }
-    let load_unit = library.attributes.iter().find(|(key, _)| key == "capacitive_load_unit").map(|(_, values)| values.clone());
-    if load_unit.as_deref() != Some(&["1".to_string(), "pf".to_string()][..]) {
-        return Err(format!("capacitive_load_unit is {:?}, not (1, pf)", load_unit));
-    }
+    liberty::ns_and_pf(&library)?;
     let cell = library
         .children("cell")
         .find(|cell| cell.arguments.first().map(String::as_str) == Some(FLOP))
