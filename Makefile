@@ -5,7 +5,7 @@ KESLICE  := target/release/keslice
 SIGNOFF  ?= signoff
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
-SOURCES  := $(wildcard src/*.rs src/cells/*.rs src/char/*.rs) Cargo.toml Cargo.lock template/ke12_row.toml
+SOURCES  := $(wildcard src/*.rs src/bench/*.rs src/cells/*.rs src/char/*.rs) Cargo.toml Cargo.lock template/ke12_row.toml
 
 # rustup's proxies look for their toolchains under HOME, which CI leaves empty. Without
 # RUSTUP_HOME the toolchains beside the cargo on PATH are named, where rustup keeps them.

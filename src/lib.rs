@@ -1,15 +1,12 @@
+pub mod bench;
 pub mod cells;
-pub mod chain;
 pub mod char;
 pub mod gds;
 pub mod layout;
 pub mod lef;
 pub mod liberty;
-pub mod sampling;
 pub mod slice;
 pub mod slice_draw;
-pub mod steps;
-pub mod taps;
 pub mod tech;
 pub mod template;
 pub mod views;

@@ -4,7 +4,8 @@ use std::process::ExitCode;
 use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::{cell_views, cells, chain, char, liberty, row_tap_pitch, sampling, slice, slice_draw, taps, tech, views, write_views, Outputs, View};
+use keslice::bench::{chain, sampling, taps};
+use keslice::{cell_views, cells, char, liberty, row_tap_pitch, slice, slice_draw, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
        keslice pitch [--template FILE]

@@ -4,7 +4,7 @@ use std::path::PathBuf;
 
 use common::{kit, root, scratch};
 
-use keslice::chain::{self, Figure, LibertyArc, Simulated, Stage};
+use keslice::bench::chain::{self, Figure, LibertyArc, Simulated, Stage};
 use keslice::char::{corners, run};
 use keslice::liberty::Group;
 

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use common::{kit, root, scratch};
 
 use keslice::char::{corners, models};
-use keslice::sampling::{self, Bench, Edge, Found};
+use keslice::bench::sampling::{self, Bench, Edge, Found};
 
 fn case(name: &str) -> PathBuf {
     root().join("tests/cases").join(name)

@@ -10,7 +10,7 @@ use keslice::char::model::Corner;
 use keslice::char::model::ConstraintKind;
 use keslice::char::seq::{self, flops};
 use keslice::char::{corners, deck, models, run};
-use keslice::steps::{figures, largest_move, scale_steps, LIMIT_PS};
+use keslice::bench::steps::{figures, largest_move, scale_steps, LIMIT_PS};
 
 fn corner(name: &str) -> Corner {
     corners(&root().join("signoff/ke12.limits.toml"))

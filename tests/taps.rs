@@ -2,7 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use keslice::layout::{Cell, CellClass, Direction, Pin, Rect, Shape, Use};
-use keslice::taps::{meets, kit_values, read_kit_values, read_ties, tech_file, ties, KitValues, Ties};
+use keslice::bench::taps::{meets, kit_values, read_kit_values, read_ties, tech_file, ties, KitValues, Ties};
 use keslice::tech::Layer;
 use keslice::template::{Template, DEFAULT_PATH};
 use keslice::{cells, gds};

@@ -1,0 +1,4 @@
+pub mod chain;
+pub mod sampling;
+pub mod steps;
+pub mod taps;
