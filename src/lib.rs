@@ -4,6 +4,7 @@ pub mod char;
 pub mod gds;
 pub mod layout;
 pub mod lef;
+pub mod libdiff;
 pub mod liberty;
 pub mod slice;
 pub mod slice_draw;

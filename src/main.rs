@@ -5,7 +5,7 @@ use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
 use keslice::bench::{chain, sampling, taps};
-use keslice::{cell_views, cells, char, liberty, row_tap_pitch, slice, slice_draw, tech, views, write_views, Outputs, View};
+use keslice::{cell_views, cells, char, libdiff, liberty, row_tap_pitch, slice, slice_draw, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
        keslice pitch [--template FILE]
@@ -14,7 +14,8 @@ const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef D
        keslice views [--liberty FILE] [--verilog DIR]
        keslice taps GDS
        keslice sampling [--workers N] [--lib DIR] [--extracted DIR]
-       keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]";
+       keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]
+       keslice libdiff OLD NEW";
 
 struct Options {
     template: PathBuf,
@@ -94,6 +95,9 @@ fn run(arguments: &[String]) -> Result<(), String> {
     }
     if command == "sampling" {
         return sampling::command(rest);
+    }
+    if command == "libdiff" {
+        return libdiff::command(rest);
     }
     let mut options = options(command, rest)?;
     match command.as_str() {
