@@ -1,3 +1,4 @@
+use std::collections::BTreeMap;
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
@@ -9,7 +10,7 @@ pub const TIME_FRACTION: f64 = 0.01; // of the old value
 pub const TIME_FLOOR: f64 = 0.0005; // ns
 pub const ELECTRICAL_FRACTION: f64 = 0.02; // of the old value
 
-const USAGE: &str = "usage: keslice libdiff OLD NEW";
+const USAGE: &str = "usage: keslice libdiff OLD NEW [--reference REF]";
 
 // KINDS
 
@@ -111,9 +112,21 @@ impl Tally {
 }
 
 #[derive(Clone, Debug)]
+pub struct Outside {
+    pub kind: Kind,
+    pub place: String,
+    pub old: f64,
+    pub new: f64,
+    pub reference: Option<f64>, // REF's value at the same place
+    pub correction: bool,
+}
+
+#[derive(Clone, Debug)]
 pub struct Comparison {
     pub tallies: Vec<Tally>,
     pub leakage_unit: Option<String>,
+    pub outside: Vec<Outside>,
+    pub referenced: bool, // a REF was walked
 }
 
 impl Default for Comparison {
@@ -121,6 +134,8 @@ impl Default for Comparison {
         Comparison {
             tallies: Kind::ALL.iter().map(|&kind| Tally { kind, count: 0, worst: None }).collect(),
             leakage_unit: None,
+            outside: Vec::new(),
+            referenced: false,
         }
     }
 }
@@ -132,6 +147,16 @@ impl Comparison {
 
     pub fn within(&self) -> bool {
         self.tallies.iter().all(Tally::within)
+    }
+
+    /// Every value outside its bound is shown by REF to be a correction.
+    pub fn corrected(&self) -> bool {
+        self.outside.iter().all(|outside| outside.correction)
+    }
+
+    /// The kinds that hold a value outside its bound that is not a correction.
+    pub fn failing(&self) -> Vec<Kind> {
+        Kind::ALL.into_iter().filter(|&kind| self.outside.iter().any(|outside| outside.kind == kind && !outside.correction)).collect()
     }
 
     // Every kind is ranked by its difference over that value's own allowance. Under "1% or
@@ -149,8 +174,26 @@ impl Comparison {
         };
         let tally = self.tallies.iter_mut().find(|tally| tally.kind == kind).unwrap();
         tally.count += 1;
-        if tally.worst.as_ref().is_none_or(|worst| ratio > worst.ratio) {
-            tally.worst = Some(Worst { place: place(), old, new, ratio });
+        let worse = tally.worst.as_ref().is_none_or(|worst| ratio > worst.ratio);
+        if ratio <= 1.0 && !worse {
+            return;
+        }
+        let place = place();
+        if ratio > 1.0 {
+            self.outside.push(Outside { kind, place: place.clone(), old, new, reference: None, correction: false });
+        }
+        if worse {
+            tally.worst = Some(Worst { place, old, new, ratio });
+        }
+    }
+
+    /// Takes REF's values by place for the values outside their bounds.
+    fn settle(&mut self, reference: &BTreeMap<String, f64>) {
+        for outside in &mut self.outside {
+            if let Some(&value) = reference.get(&outside.place) {
+                outside.reference = Some(value);
+                outside.correction = (outside.new - value).abs() < (outside.old - value).abs();
+            }
         }
     }
 
@@ -158,21 +201,37 @@ impl Comparison {
     pub fn table(&self) -> String {
         let leakage = self.leakage_unit.as_deref().unwrap_or_default();
         let mut text = String::new();
-        writeln!(text, "| kind | bound | largest difference (new - old) | of old value | place | values | result |").unwrap();
-        writeln!(text, "|---|---|---|---|---|---|---|").unwrap();
+        let (header, rule) = if self.referenced { (" outside |", "---|") } else { ("", "") };
+        writeln!(text, "| kind | bound | largest difference (new - old) | of old value | place | values |{} result |", header).unwrap();
+        writeln!(text, "|---|---|---|---|---|---|{}---|", rule).unwrap();
         for tally in &self.tallies {
             let unit = tally.kind.unit(leakage);
             let bound = tally.kind.bound(&unit);
             let name = tally.kind.name();
             let Some(worst) = tally.worst.as_ref().filter(|_| tally.count > 0) else {
-                writeln!(text, "| {} | {} | | | | 0 | none compared |", name, bound).unwrap();
+                let empty = if self.referenced { " |" } else { "" };
+                writeln!(text, "| {} | {} | | | | 0 |{} none compared |", name, bound, empty).unwrap();
                 continue;
             };
             let difference = worst.difference();
             let place = if difference == 0.0 { "all equal".to_string() } else { format!("`{}`", worst.place.replace('|', "\\|")) };
+            let outside: Vec<&Outside> = self.outside.iter().filter(|outside| outside.kind == tally.kind).collect();
+            let corrections = outside.iter().filter(|outside| outside.correction).count();
+            let result = if outside.is_empty() {
+                "within"
+            } else if corrections == outside.len() {
+                "corrected"
+            } else {
+                "OUTSIDE"
+            };
+            let counted = match (self.referenced, outside.len()) {
+                (false, _) => String::new(),
+                (true, 0) => " none outside |".to_string(),
+                (true, count) => format!(" {} outside, {} nearer the reference |", count, corrections),
+            };
             writeln!(
                 text,
-                "| {} | {} | {} {} | {} | {} | {} | {} |",
+                "| {} | {} | {} {} | {} | {} | {} |{} {} |",
                 name,
                 bound,
                 signed(difference),
@@ -180,7 +239,32 @@ impl Comparison {
                 percentage(difference, worst.old),
                 place,
                 tally.count,
-                if tally.within() { "within" } else { "OUTSIDE" }
+                counted,
+                result
+            )
+            .unwrap();
+        }
+        text
+    }
+
+    /// One line per value outside its bound, with REF's value at its place.
+    pub fn outside_list(&self) -> String {
+        let leakage = self.leakage_unit.as_deref().unwrap_or_default();
+        let mut text = String::new();
+        for outside in &self.outside {
+            let unit = outside.kind.unit(leakage);
+            let reference = outside.reference.map_or("not in REF".to_string(), |value| format!("reference {} {}", value, unit));
+            writeln!(
+                text,
+                "- {} `{}`: old {} {}, new {} {}, {}, {}",
+                outside.kind.name(),
+                outside.place,
+                outside.old,
+                unit,
+                outside.new,
+                unit,
+                reference,
+                if outside.correction { "correction" } else { "not a correction" }
             )
             .unwrap();
         }
@@ -303,10 +387,13 @@ const PIN_SCALARS: [(&str, Kind); 6] = [
     ("min_pulse_width_low", Kind::PulseWidth),
 ];
 
+// A walk of OLD against REF takes REF's values by place instead of comparing, and passes over
+// places that one side holds alone.
 struct Walk<'a> {
     comparison: &'a mut Comparison,
     problems: Vec<String>,
     label: String,
+    reference: Option<BTreeMap<String, f64>>,
 }
 
 impl Walk<'_> {
@@ -314,24 +401,34 @@ impl Walk<'_> {
         self.problems.push(format!("{}{}", self.label, message));
     }
 
+    fn other(&self) -> &'static str {
+        if self.reference.is_some() {
+            "REF"
+        } else {
+            "NEW"
+        }
+    }
+
     /// Groups of both sides by their place, in OLD's order, with the places held by one side only
     /// and the places held twice given as problems.
     fn pair<'g>(&mut self, old: Vec<(String, &'g Group)>, new: Vec<(String, &'g Group)>) -> Vec<(String, &'g Group, &'g Group)> {
-        for (side, groups) in [("OLD", &old), ("NEW", &new)] {
+        for (side, groups) in [("OLD", &old), (self.other(), &new)] {
             for (position, (place, _)) in groups.iter().enumerate() {
                 if groups[..position].iter().any(|(earlier, _)| earlier == place) {
                     self.problem(format!("{} appears twice in {}", place, side));
                 }
             }
         }
-        for (place, _) in &old {
-            if !new.iter().any(|(other, _)| other == place) {
-                self.problem(format!("{} is in OLD only", place));
+        if self.reference.is_none() {
+            for (place, _) in &old {
+                if !new.iter().any(|(other, _)| other == place) {
+                    self.problem(format!("{} is in OLD only", place));
+                }
             }
-        }
-        for (place, _) in &new {
-            if !old.iter().any(|(other, _)| other == place) {
-                self.problem(format!("{} is in NEW only", place));
+            for (place, _) in &new {
+                if !old.iter().any(|(other, _)| other == place) {
+                    self.problem(format!("{} is in NEW only", place));
+                }
             }
         }
         old.iter()
@@ -344,31 +441,39 @@ impl Walk<'_> {
     fn scalar(&mut self, kind: Kind, place: &str, old: Option<&str>, new: Option<&str>) {
         match (old, new) {
             (None, None) => {}
+            (Some(_), None) | (None, Some(_)) if self.reference.is_some() => {}
             (Some(_), None) => self.problem(format!("{} is in OLD only", place)),
             (None, Some(_)) => self.problem(format!("{} is in NEW only", place)),
             (Some(old), Some(new)) => match (number(old), number(new)) {
                 (Ok(old), Ok(new)) => {
                     let label = &self.label;
-                    self.comparison.record(kind, || format!("{}{}", label, place), old, new);
+                    let labelled = || format!("{}{}", label, place);
+                    match &mut self.reference {
+                        Some(values) => {
+                            values.insert(labelled(), new);
+                        }
+                        None => self.comparison.record(kind, labelled, old, new),
+                    }
                 }
                 (Err(error), _) => self.problem(format!("{} in OLD: {}", place, error)),
-                (_, Err(error)) => self.problem(format!("{} in NEW: {}", place, error)),
+                (_, Err(error)) => self.problem(format!("{} in {}: {}", place, self.other(), error)),
             },
         }
     }
 
     fn table(&mut self, kind: Kind, place: &str, old: &Group, new: &Group) {
-        let (old, new) = match (read_values(old, "OLD"), read_values(new, "NEW")) {
+        let other = self.other();
+        let (old, new) = match (read_values(old, "OLD"), read_values(new, other)) {
             (Ok(old), Ok(new)) => (old, new),
             (Err(error), _) | (_, Err(error)) => return self.problem(format!("{}: {}", place, error)),
         };
         for (position, (old_index, new_index)) in old.indices.iter().zip(&new.indices).enumerate() {
             if old_index != new_index {
-                return self.problem(format!("{}: index_{} differs between OLD and NEW", place, position + 1));
+                return self.problem(format!("{}: index_{} differs between OLD and {}", place, position + 1, other));
             }
         }
         if old.indices.len() != new.indices.len() {
-            return self.problem(format!("{}: OLD has {} indices and NEW {}", place, old.indices.len(), new.indices.len()));
+            return self.problem(format!("{}: OLD has {} indices and {} {}", place, old.indices.len(), other, new.indices.len()));
         }
         for (row, (old_row, new_row)) in old.rows.iter().zip(&new.rows).enumerate() {
             for (column, (old_value, new_value)) in old_row.iter().zip(new_row).enumerate() {
@@ -377,7 +482,12 @@ impl Walk<'_> {
                     1 => format!("{}{}[{}]", label, place, column + 1),
                     _ => format!("{}{}[{},{}]", label, place, row + 1, column + 1),
                 };
-                self.comparison.record(kind, point, *old_value, *new_value);
+                match &mut self.reference {
+                    Some(values) => {
+                        values.insert(point(), *new_value);
+                    }
+                    None => self.comparison.record(kind, point, *old_value, *new_value),
+                }
             }
         }
     }
@@ -446,10 +556,11 @@ impl Walk<'_> {
             (None, None) => {}
             (Some(Ok(old_value)), Some(Ok(new_value))) if old_value == new_value => {}
             _ => self.problem(format!(
-                "{} area is {} in OLD and {} in NEW, and must be equal",
+                "{} area is {} in OLD and {} in {}, and must be equal",
                 name,
                 old_area.unwrap_or("missing"),
-                new_area.unwrap_or("missing")
+                new_area.unwrap_or("missing"),
+                self.other()
             )),
         }
 
@@ -539,7 +650,7 @@ pub fn compare_text(old: &str, new: &str, label: &str, comparison: &mut Comparis
     }
 
     let before = comparison.tally(Kind::Leakage).count;
-    let mut walk = Walk { comparison, problems: Vec::new(), label: label.to_string() };
+    let mut walk = Walk { comparison, problems: Vec::new(), label: label.to_string(), reference: None };
     walk.library(&old, &new);
     let problems = walk.problems;
     if !problems.is_empty() {
@@ -555,6 +666,31 @@ pub fn compare_text(old: &str, new: &str, label: &str, comparison: &mut Comparis
         }
         comparison.leakage_unit = Some(unit);
     }
+    Ok(())
+}
+
+/// Walks REF against OLD, after `compare_text` of the same file, and settles every value found
+/// outside its bound at a place that REF holds.
+pub fn reference_text(old: &str, reference: &str, label: &str, comparison: &mut Comparison) -> Result<(), String> {
+    let old = liberty::parse(old).map_err(|error| format!("OLD: {}", error))?;
+    let reference = liberty::parse(reference).map_err(|error| format!("REF: {}", error))?;
+    if reference.children("cell").next().is_none() {
+        return Err("REF holds no cell".into());
+    }
+    let old_leakage = units(&old, "OLD")?;
+    let reference_leakage = units(&reference, "REF")?;
+    if old_leakage != reference_leakage {
+        return Err(format!("leakage_power_unit is {:?} in OLD and {:?} in REF", old_leakage, reference_leakage));
+    }
+
+    let mut walk = Walk { comparison, problems: Vec::new(), label: label.to_string(), reference: Some(BTreeMap::new()) };
+    walk.library(&old, &reference);
+    let Walk { problems, reference, .. } = walk;
+    if !problems.is_empty() {
+        return Err(format!("{} places of REF do not match:\n  {}", problems.len(), problems.join("\n  ")));
+    }
+    comparison.settle(&reference.unwrap_or_default());
+    comparison.referenced = true;
     Ok(())
 }
 
@@ -577,8 +713,18 @@ fn liberty_files(folder: &Path) -> Result<Vec<String>, String> {
 
 /// Compares two Liberty files, or every Liberty file of two folders paired by name.
 pub fn compare(old: &Path, new: &Path) -> Result<Comparison, String> {
-    let old_folder = std::fs::metadata(old).map_err(|error| format!("{}: {}", old.display(), error))?.is_dir();
-    let new_folder = std::fs::metadata(new).map_err(|error| format!("{}: {}", new.display(), error))?.is_dir();
+    compare_with_reference(old, new, None)
+}
+
+fn is_folder(path: &Path) -> Result<bool, String> {
+    Ok(std::fs::metadata(path).map_err(|error| format!("{}: {}", path.display(), error))?.is_dir())
+}
+
+/// As `compare`, with the values outside their bounds looked up in REF, a file or a folder like
+/// OLD. A folder REF can hold fewer files than OLD.
+pub fn compare_with_reference(old: &Path, new: &Path, reference: Option<&Path>) -> Result<Comparison, String> {
+    let old_folder = is_folder(old)?;
+    let new_folder = is_folder(new)?;
     let mut comparison = Comparison::default();
     let pairs: Vec<(PathBuf, PathBuf, String)> = match (old_folder, new_folder) {
         (false, false) => vec![(old.to_path_buf(), new.to_path_buf(), String::new())],
@@ -597,25 +743,83 @@ pub fn compare(old: &Path, new: &Path) -> Result<Comparison, String> {
         }
         _ => return Err(format!("{} and {} must both be files or both be folders", old.display(), new.display())),
     };
-    for (old_path, new_path, label) in pairs {
+
+    // reference files by OLD's file
+    let mut references: Vec<Option<PathBuf>> = vec![None; pairs.len()];
+    if let Some(reference) = reference {
+        match (old_folder, is_folder(reference)?) {
+            (false, false) => references[0] = Some(reference.to_path_buf()),
+            (true, true) => {
+                let names = liberty_files(reference)?;
+                if names.is_empty() {
+                    return Err(format!("{} holds no .lib file", reference.display()));
+                }
+                for name in names {
+                    let Some(position) = pairs.iter().position(|(old_path, _, _)| old_path.file_name().is_some_and(|file| file == name.as_str())) else {
+                        return Err(format!("{} has no {}", old.display(), name));
+                    };
+                    references[position] = Some(reference.join(name));
+                }
+            }
+            _ => return Err(format!("{} and {} must both be files or both be folders", old.display(), reference.display())),
+        }
+    }
+
+    for ((old_path, new_path, label), reference_path) in pairs.into_iter().zip(references) {
         let old_text = read(&old_path)?;
         let new_text = read(&new_path)?;
         compare_text(&old_text, &new_text, &label, &mut comparison)
             .map_err(|error| format!("{} against {}: {}", old_path.display(), new_path.display(), error))?;
+        if let Some(reference_path) = reference_path {
+            let text = read(&reference_path)?;
+            reference_text(&old_text, &text, &label, &mut comparison)
+                .map_err(|error| format!("{} against {}: {}", old_path.display(), reference_path.display(), error))?;
+        }
     }
     Ok(comparison)
 }
 
-/// `keslice libdiff OLD NEW`
+/// `keslice libdiff OLD NEW [--reference REF]`
 pub fn command(arguments: &[String]) -> Result<(), String> {
-    let [old, new] = arguments else {
+    let mut paths = Vec::new();
+    let mut reference = None;
+    let mut rest = arguments.iter();
+    while let Some(argument) = rest.next() {
+        if argument == "--reference" {
+            match rest.next() {
+                Some(path) if reference.is_none() => reference = Some(Path::new(path)),
+                _ => return Err(USAGE.into()),
+            }
+        } else {
+            paths.push(Path::new(argument));
+        }
+    }
+    let [old, new] = paths[..] else {
         return Err(USAGE.into());
     };
-    let comparison = compare(Path::new(old), Path::new(new))?;
+
+    let comparison = compare_with_reference(old, new, reference)?;
     print!("{}", comparison.table());
-    let outside: Vec<&str> = comparison.tallies.iter().filter(|tally| !tally.within()).map(|tally| tally.kind.name()).collect();
-    if !outside.is_empty() {
-        return Err(format!("values lie outside their bounds for {}", outside.join(", ")));
+    if reference.is_none() {
+        let outside: Vec<&str> = comparison.tallies.iter().filter(|tally| !tally.within()).map(|tally| tally.kind.name()).collect();
+        if !outside.is_empty() {
+            return Err(format!("values lie outside their bounds for {}", outside.join(", ")));
+        }
+        return Ok(());
+    }
+
+    if !comparison.outside.is_empty() {
+        print!("\n{}", comparison.outside_list());
+    }
+    if !comparison.corrected() {
+        let count = comparison.outside.iter().filter(|outside| !outside.correction).count();
+        let failing: Vec<&str> = comparison.failing().into_iter().map(Kind::name).collect();
+        return Err(format!(
+            "not corrections: {} of {} values outside their bounds, for {}",
+            count,
+            comparison.outside.len(),
+            failing.join(", ")
+        ));
     }
     Ok(())
 }

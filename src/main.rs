@@ -15,7 +15,7 @@ const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef D
        keslice taps GDS
        keslice sampling [--workers N] [--lib DIR] [--extracted DIR]
        keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]
-       keslice libdiff OLD NEW";
+       keslice libdiff OLD NEW [--reference REF]";
 
 struct Options {
     template: PathBuf,

@@ -320,3 +320,159 @@ fn the_command_takes_exactly_two_paths() {
     assert!(libdiff::command(&[path.clone(), path.clone(), path.clone()]).is_err());
     assert!(libdiff::command(&[path.clone(), path]).is_ok());
 }
+
+// REFERENCE
+
+fn reference() -> String {
+    std::fs::read_to_string(case("libdiff_reference.lib")).unwrap()
+}
+
+fn compare_against(old: &str, new: &str, reference: &str) -> Result<Comparison, String> {
+    let mut comparison = compare(old, new)?;
+    libdiff::reference_text(old, reference, "", &mut comparison)?;
+    Ok(comparison)
+}
+
+fn command_against(old: &Path, new: &Path, reference: &Path) -> Result<(), String> {
+    let [old, new, reference] = [old, new, reference].map(|path| path.display().to_string());
+    libdiff::command(&[old, new, "--reference".into(), reference])
+}
+
+fn row(comparison: &Comparison, kind: Kind) -> String {
+    comparison.table().lines().find(|line| line.starts_with(&format!("| {} |", kind.name()))).unwrap().to_string()
+}
+
+const RISE_POWER: &str = "made_up_inv_1/Y internal_power from A, rise_power";
+
+#[test]
+fn an_energy_nearer_the_reference_is_a_correction() {
+    // 0.3 fJ on 9.9 fJ is 3%, and REF at half the step reads 10.1 fJ
+    let new = edit(&pair(), "0.0099", "0.0102");
+    let comparison = compare_against(&pair(), &new, &reference()).unwrap();
+    assert!(!comparison.within());
+    assert!(comparison.corrected());
+    let outside = &comparison.outside[..];
+    assert_eq!(outside.len(), 1);
+    assert_eq!(outside[0].place, format!("{}[1,1]", RISE_POWER));
+    assert_eq!(outside[0].reference, Some(0.0101));
+    assert!(row(&comparison, Kind::Energy).ends_with("| 1 outside, 1 nearer the reference | corrected |"));
+    assert!(row(&comparison, Kind::Delay).ends_with("| none outside | within |"));
+    assert!(comparison.table().lines().all(|line| line.matches('|').count() == 9));
+    assert!(comparison.outside_list().contains("reference 0.0101 pJ, correction"));
+
+    let folder = folder("libdiff_corrected", &[("new.lib", &new)]);
+    let result = command_against(&case("libdiff_pair.lib"), &folder.join("new.lib"), &case("libdiff_reference.lib"));
+    assert!(result.is_ok(), "{:?}", result);
+    assert!(command(&case("libdiff_pair.lib"), &folder.join("new.lib")).is_err());
+}
+
+#[test]
+fn a_reference_nearer_old_or_halfway_is_not_a_correction() {
+    let new = edit(&pair(), "0.0099", "0.0102");
+    let nearer_old = edit(&reference(), "0.0101", "0.0100");
+    let comparison = compare_against(&pair(), &new, &nearer_old).unwrap();
+    assert!(!comparison.corrected());
+    assert!(row(&comparison, Kind::Energy).ends_with("| 1 outside, 0 nearer the reference | OUTSIDE |"));
+
+    // binary fractions, so that both distances are exactly 1/256 pJ
+    let old = edit(&pair(), "0.0099", "0.0625");
+    let new = edit(&pair(), "0.0099", "0.0703125");
+    let halfway = edit(&reference(), "0.0101", "0.06640625");
+    let comparison = compare_against(&old, &new, &halfway).unwrap();
+    assert_eq!(comparison.outside.len(), 1);
+    assert_eq!((comparison.outside[0].new - 0.06640625).abs(), (comparison.outside[0].old - 0.06640625).abs());
+    assert!(!comparison.corrected());
+
+    let folder = folder("libdiff_not_corrected", &[("new.lib", &new), ("old.lib", &old), ("halfway.lib", &halfway)]);
+    let error = command_against(&folder.join("old.lib"), &folder.join("new.lib"), &folder.join("halfway.lib")).unwrap_err();
+    assert!(error.contains("not corrections: 1 of 1"), "{}", error);
+    assert!(error.ends_with("for energy"), "{}", error);
+}
+
+#[test]
+fn a_value_outside_at_a_place_missing_from_the_reference_fails() {
+    let new = edit(&pair(), "0.105", "0.108");
+    let comparison = compare_against(&pair(), &new, &reference()).unwrap();
+    let outside = &comparison.outside[..];
+    assert_eq!(outside.len(), 1);
+    assert_eq!(outside[0].kind, Kind::Delay);
+    assert_eq!(outside[0].reference, None);
+    assert!(!comparison.corrected());
+    assert!(comparison.outside_list().contains("cell_rise[2,1]`: old 0.105 ns, new 0.108 ns, not in REF, not a correction"));
+}
+
+#[test]
+fn a_reference_folder_can_hold_fewer_files() {
+    let text = pair();
+    let changed = edit(&text, "0.0099", "0.0102");
+    let old = folder("libdiff_reference_old", &[("a.lib", &text), ("b.lib", &text)]);
+    let new = folder("libdiff_reference_new", &[("a.lib", &text), ("b.lib", &changed)]);
+    let only_b = folder("libdiff_reference_b", &[("b.lib", &reference())]);
+    let only_a = folder("libdiff_reference_a", &[("a.lib", &reference())]);
+    assert!(command_against(&old, &new, &only_b).is_ok());
+    assert!(command_against(&old, &new, &only_a).unwrap_err().contains("not corrections"));
+
+    let comparison = libdiff::compare_with_reference(&old, &new, Some(&only_b)).unwrap();
+    assert_eq!(comparison.outside[0].place, format!("b.lib: {}[1,1]", RISE_POWER));
+    assert!(comparison.corrected());
+
+    let stray = folder("libdiff_reference_c", &[("c.lib", &reference())]);
+    let error = libdiff::compare_with_reference(&old, &new, Some(&stray)).unwrap_err();
+    assert!(error.contains("has no c.lib"), "{}", error);
+    let empty = folder("libdiff_reference_empty", &[]);
+    assert!(libdiff::compare_with_reference(&old, &new, Some(&empty)).unwrap_err().contains("holds no .lib file"));
+    let error = libdiff::compare_with_reference(&old, &new, Some(&case("libdiff_reference.lib"))).unwrap_err();
+    assert!(error.contains("both be files or both be folders"), "{}", error);
+}
+
+#[test]
+fn two_values_outside_fail_when_either_is_not_a_correction() {
+    // [1,1] then [2,2] of the inverter's rise_power
+    let new = edit(&edit(&pair(), "0.0099", "0.0102"), "0.0128", "0.0132");
+    let first_corrected = reference();
+    let second_corrected = edit(&edit(&reference(), "0.0101", "0.0099"), "0.0129", "0.0131");
+    for (reference, wrong) in [(first_corrected, "[2,2]"), (second_corrected, "[1,1]")] {
+        let comparison = compare_against(&pair(), &new, &reference).unwrap();
+        assert_eq!(comparison.outside.len(), 2);
+        assert!(!comparison.corrected());
+        assert_eq!(comparison.failing(), vec![Kind::Energy]);
+        assert!(row(&comparison, Kind::Energy).ends_with("| 2 outside, 1 nearer the reference | OUTSIDE |"));
+        let list = comparison.outside_list();
+        let line = list.lines().find(|line| line.ends_with(", not a correction")).unwrap();
+        assert!(line.contains(&format!("{}{}`", RISE_POWER, wrong)), "{}", list);
+        assert_eq!(list.lines().count(), 2);
+    }
+}
+
+#[test]
+fn a_garbled_missing_or_mismatched_reference_fails() {
+    let new = edit(&pair(), "0.0099", "0.0102");
+    let garbled = std::fs::read_to_string(case("libdiff_garbled.lib")).unwrap();
+    let error = compare_against(&pair(), &new, &garbled).unwrap_err();
+    assert!(error.starts_with("REF: "), "{}", error);
+
+    let error = libdiff::compare_with_reference(&case("libdiff_pair.lib"), &case("libdiff_pair.lib"), Some(&case("libdiff_absent.lib")))
+        .unwrap_err();
+    assert!(error.contains("libdiff_absent.lib"), "{}", error);
+
+    let moved = reference().replacen("index_1 (\"0.01, 1.5\")", "index_1 (\"0.01, 1.6\")", 1);
+    let error = compare_against(&pair(), &new, &moved).unwrap_err();
+    assert!(error.contains(&format!("{}: index_1 differs between OLD and REF", RISE_POWER)), "{}", error);
+
+    let picoseconds = reference().replace("time_unit : \"1ns\"", "time_unit : \"1ps\"");
+    assert!(compare_against(&pair(), &new, &picoseconds).unwrap_err().contains("time_unit"));
+    let microwatts = reference().replace("\"1nW\"", "\"1uW\"");
+    assert!(compare_against(&pair(), &new, &microwatts).unwrap_err().contains("leakage_power_unit"));
+    let empty = "library (\"empty\") {\n    time_unit : \"1ns\";\n    capacitive_load_unit (1, \"pf\");\n}\n";
+    assert!(compare_against(&pair(), &new, empty).unwrap_err().contains("REF holds no cell"));
+}
+
+#[test]
+fn the_reference_option_takes_one_path() {
+    let path = case("libdiff_pair.lib").display().to_string();
+    let reference = "--reference".to_string();
+    assert!(libdiff::command(&[path.clone(), path.clone(), reference.clone()]).is_err());
+    assert!(libdiff::command(&[path.clone(), path.clone(), reference.clone(), path.clone(), reference.clone(), path.clone()]).is_err());
+    assert!(libdiff::command(&[path.clone(), path.clone(), reference, path.clone()]).is_ok());
+    assert!(compare(&pair(), &pair()).unwrap().table().lines().all(|line| line.matches('|').count() == 8));
+}
