@@ -18,24 +18,25 @@ ifeq ($(origin RUSTUP_HOME),undefined)
   endif
 endif
 
-# Budgets of the stages, in seconds
-BUDGET_UNIT      := 300
-BUDGET_CELLS     := 60
-BUDGET_OPENROAD  := 120
-BUDGET_STUDIES   := 60
-BUDGET_SLICE     := 300
-BUDGET_CHAR      := 900
-BUDGET_CHARTESTS := 120
-BUDGET_STEPS     := 600
-BUDGET_CHAIN     := 120
-BUDGET_SIGNOFF   := 900
+# Allotments of processor seconds (user and system time of every process a stage waits for).
+# The plan gives one figure to each group of stages, and a group of several stages is shared
+# out here: build and unit tests 300, cells, LEF reads, studies and the slice 60, extraction and
+# characterisation 600, sign-off of the library 600, and the characteriser, step and chain
+# tests 400.
+ALLOT_BUILD     := 150
+ALLOT_UNIT      := 150
+ALLOT_CELLS     := 5
+ALLOT_OPENROAD  := 20
+ALLOT_STUDIES   := 25
+ALLOT_SLICE     := 10
+ALLOT_CHAR      := 600
+ALLOT_SIGNOFF   := 600
+ALLOT_CHARTESTS := 60
+ALLOT_STEPS     := 300
+ALLOT_CHAIN     := 40
 
-# Runs a stage and prints its elapsed time beside its budget: $(call stage,name,budget,commands)
-define stage
-	@echo "== stage $(1) (budget $(2) s)"
-	@start=$$(date +%s); $(3); status=$$?; \
-	  echo "== stage $(1): $$(( $$(date +%s) - start )) s of $(2) s, exit $$status"; exit $$status
-endef
+# Runs a stage and prints its processor and wall time beside its allotment: $(call stage,name,allotment,commands)
+stage = @scripts/stage '$(1)' $(2) '$(3)'
 
 .PHONY: all check tools unit cells openroad-views studies slice char signoff char-tests steps chain pending fixtures views clean
 
@@ -48,7 +49,7 @@ tools:
 	@scripts/preflight
 
 $(KESLICE): $(SOURCES) | tools
-	$(CARGO) build --release --locked
+	$(call stage,release build,$(ALLOT_BUILD),$(CARGO) build --release --locked)
 
 # The interpreter in the environment is a link whose time make cannot use, so each install
 # stands behind a stamp of its own.
@@ -62,47 +63,47 @@ $(VENV)/.pytest: $(VENV)/.solver
 	touch $@
 
 cells: $(KESLICE)
-	$(call stage,cells and LEF,$(BUDGET_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
+	$(call stage,cells and LEF,$(ALLOT_CELLS),$(KESLICE) cells --gds build/gds --lef build/lef)
 
 openroad-views:
-	$(call stage,LEF and pin access in OpenROAD,$(BUDGET_OPENROAD),python3 scripts/lef_read.py lef/*.lef && python3 scripts/pin_access.py lef/*.lef)
+	$(call stage,LEF and pin access in OpenROAD,$(ALLOT_OPENROAD),python3 scripts/lef_read.py lef/*.lef && python3 scripts/pin_access.py lef/*.lef)
 
 # Device-level studies beside the reference documents' tables. The figures gate nothing, but a
 # study or comparison that cannot run fails the stage.
 STUDY = mkdir -p build/studies && scripts/study $(1) > build/studies/$(1).out && python3 scripts/reference_compare.py $(1) build/studies/$(1).out
 
 studies:
-	$(call stage,device studies,$(BUDGET_STUDIES),$(call STUDY,on_current) && $(call STUDY,pseudo_nmos_sweep))
+	$(call stage,device studies,$(ALLOT_STUDIES),$(call STUDY,on_current) && $(call STUDY,pseudo_nmos_sweep))
 
 # The slice is solved afresh, and keslice refuses it unless the committed answer that the blocks
 # are drawn from is the same. Its equal-length study reads the blocks that the char stage extracts.
 slice: $(KESLICE) $(VENV)/.solver
-	$(call stage,slice placement,$(BUDGET_SLICE),mkdir -p build/slice && { $(KESLICE) slice > build/slice/slice.out 2>&1 || { cat build/slice/slice.out; false; }; } && cat build/slice/slice.out)
+	$(call stage,slice placement,$(ALLOT_SLICE),mkdir -p build/slice && { $(KESLICE) slice > build/slice/slice.out 2>&1 || { cat build/slice/slice.out; false; }; } && cat build/slice/slice.out)
 
 char: cells
-	$(call stage,extraction and characterisation,$(BUDGET_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(KESLICE) char --lib build/lib)
+	$(call stage,extraction and characterisation,$(ALLOT_CHAR),$(SIGNOFF) extract signoff/ke12.toml && $(KESLICE) char --lib build/lib)
 
 signoff: char
-	$(call stage,signoff ke12,$(BUDGET_SIGNOFF),$(SIGNOFF) run signoff/ke12.toml)
+	$(call stage,signoff ke12,$(ALLOT_SIGNOFF),$(SIGNOFF) run signoff/ke12.toml)
 
 # CHECK
 check: tools unit all char-tests steps chain pending
 
 unit: $(KESLICE) $(VENV)/.pytest
-	$(call stage,unit tests,$(BUDGET_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test taps --test slice && $(PYTHON) -m pytest -q tests/python solver)
+	$(call stage,unit tests,$(ALLOT_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test libdiff --test taps --test slice && $(PYTHON) -m pytest -q tests/python solver)
 
 # The characteriser's own tests simulate the extracted netlists that the char stage leaves.
 char-tests: char
-	$(call stage,characteriser tests,$(BUDGET_CHARTESTS),$(CARGO) test --release --locked --test char --test seq --test chain)
+	$(call stage,characteriser tests,$(ALLOT_CHARTESTS),$(CARGO) test --release --locked --test char --test seq --test chain)
 
 # Each bench and search that finds an instant runs again at half its time step.
 steps: char
-	$(call stage,time step tests,$(BUDGET_STEPS),$(CARGO) test --release --locked --test steps --test sampling)
+	$(call stage,time step tests,$(ALLOT_STEPS),$(CARGO) test --release --locked --test steps --test sampling)
 
 # The Liberty's delays summed along chains of its own cells, against ngspice. It prints its
 # error and gates nothing yet.
 chain: char
-	$(call stage,Liberty chain check,$(BUDGET_CHAIN),$(KESLICE) chain --lib build/lib)
+	$(call stage,Liberty chain check,$(ALLOT_CHAIN),$(KESLICE) chain --lib build/lib)
 
 pending:
 	@echo "== signoff/pending"

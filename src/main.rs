@@ -167,7 +167,7 @@ fn characterise(options: &Options) -> Result<(), String> {
 
     let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     let started = std::time::Instant::now();
-    let (libraries, sessions) = char::characterise(&kit, &corners, &specs, &flops, &options.extracted, &options.work, &areas, workers)?;
+    let (libraries, sessions, times) = char::characterise(&kit, &corners, &specs, &flops, &options.extracted, &options.work, &areas, workers)?;
     for library in &libraries {
         for cell in &library.cells {
             for note in &cell.notes {
@@ -182,6 +182,10 @@ fn characterise(options: &Options) -> Result<(), String> {
         sessions,
         workers,
         started.elapsed().as_secs_f64()
+    );
+    println!(
+        "session times {:.1} s in all, the longest {:.1} s ({})",
+        times.total, times.longest, times.longest_name
     );
 
     let views: Vec<View> = libraries

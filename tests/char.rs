@@ -55,7 +55,7 @@ fn session_count_of_the_library() {
 #[test]
 fn a_run_counts_its_sessions() {
     let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.2], [0.001, 0.005, 0.02])];
-    let (libraries, count) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("count"), &areas(&cells), 2).unwrap();
+    let (libraries, count, _) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("count"), &areas(&cells), 2).unwrap();
     assert_eq!(count, 2);
     assert_eq!(libraries.len(), 1);
     assert_eq!(libraries[0].cells[0].leakage.len(), 2);
@@ -148,7 +148,7 @@ fn default_arc_takes_the_slowest_code_in_either_order() {
 fn nor2b_delay_against_an_rc_estimate() {
     let load = 0.05;
     let cells = vec![small("ke12_nor2b_1", [0.005, 0.01, 0.02], [0.02, 0.035, load])];
-    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("nor2b_rc"), &areas(&cells), 2).unwrap();
+    let (libraries, _, _) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("nor2b_rc"), &areas(&cells), 2).unwrap();
     let arc = &libraries[0].cells[0].arcs[0];
     assert_eq!(arc.related, "A");
 
@@ -173,7 +173,7 @@ fn nor2b_delay_against_an_rc_estimate() {
 #[test]
 fn inverter_input_capacitance_against_gate_area() {
     let cells = vec![small("ke12_inv_1", [0.01, 0.05, 0.1], [0.001, 0.005, 0.01])];
-    let (libraries, _) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("inv_cap"), &areas(&cells), 2).unwrap();
+    let (libraries, _, _) = characterise(&kit(), &[typical()], &cells, &[], &extracted(), &scratch("inv_cap"), &areas(&cells), 2).unwrap();
     let pin = &libraries[0].cells[0].inputs[0];
 
     let permittivity = 3.9 * 8.854e-12;
@@ -309,7 +309,7 @@ fn y_capacitance_by_hand(netlist: &Path) -> f64 {
 fn pnor8en_rise_energy_against_a_hand_calculation() {
     let mut cell = small("ke12_pnor8en_1", [0.01, 0.05, 0.1], [0.001, 0.005, 0.01]);
     cell.arcs.retain(|arc| arc.related == "A0");
-    let (libraries, _) = characterise(&kit(), &[typical()], &[cell.clone()], &[], &extracted(), &scratch("pnor8en_energy"), &areas(&[cell]), 2).unwrap();
+    let (libraries, _, _) = characterise(&kit(), &[typical()], &[cell.clone()], &[], &extracted(), &scratch("pnor8en_energy"), &areas(&[cell]), 2).unwrap();
     let arc = &libraries[0].cells[0].arcs[0];
     let measured = arc.rise_power.values[1][1] * 1e3; // fJ at 0.05 ns and 5 fF
 

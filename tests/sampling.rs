@@ -47,12 +47,13 @@ fn built_liberty(corner: &str) -> PathBuf {
 
 // TIME STEP
 
-/// The instants at code 0 and code 3, both edges, at the bench's step and at half of it, at the
-/// corner whose figure misses by the least.
+/// The instants of both D edges at the bench's step and at half of it, at trim code 0 and
+/// tt_025C_1v80. The stage's edges are fastest at the lowest code and the typical corner, so
+/// the fixed step is the largest fraction of an edge there.
 #[test]
 fn halving_the_step_moves_no_instant_by_a_quarter_picosecond() {
-    let corner = "ss_100C_1v60";
-    let edges: Vec<Edge> = [0, 3].into_iter().flat_map(|code| [true, false].map(|rising| Edge { code, rising })).collect();
+    let corner = "tt_025C_1v80";
+    let edges: Vec<Edge> = [true, false].map(|rising| Edge { code: 0, rising }).to_vec();
     // The two steps run side by side, each on half of the machine.
     let share = (workers() / 2).max(1);
     let found: Vec<Vec<Found>> = std::thread::scope(|scope| {

@@ -28,8 +28,9 @@ fn extracted(cell: &str) -> std::path::PathBuf {
 
 // SIGN-OFF DECKS
 
-/// A sign-off deck as sign-off runs it: the corner's models, temperature and supply, and the
-/// extracted cells that it instantiates, ahead of the deck's own lines.
+/// A sign-off deck as sign-off runs it: the corner's models, KLU as signoff/ke12.toml asks,
+/// temperature and supply, and the extracted cells that it instantiates, ahead of the deck's
+/// own lines.
 fn bench_deck(name: &str, corner: &Corner, divisor: f64) -> String {
     let text = std::fs::read_to_string(root().join("benches").join(format!("{}.sp", name))).unwrap();
     let (title, body) = text.split_once('\n').unwrap();
@@ -38,7 +39,7 @@ fn bench_deck(name: &str, corner: &Corner, divisor: f64) -> String {
         deck.push_str(&card);
         deck.push('\n');
     }
-    deck.push_str(&format!(".temp {}\n.param vdd={}\n", corner.temp, corner.vdd));
+    deck.push_str(&format!(".options klu\n.temp {}\n.param vdd={}\n", corner.temp, corner.vdd));
     let mut cells: Vec<&str> = body
         .lines()
         .filter(|line| line.trim_start().to_ascii_lowercase().starts_with('x'))
@@ -82,14 +83,12 @@ fn halved(name: &str, corner_name: &str) {
     assert!(moved < LIMIT_PS, "{} at {}: {} moved by {:.3} ps when the step was halved", name, corner_name, figure, moved);
 }
 
+// A deck's fixed step is the largest fraction of an edge at the corner whose edges are the
+// fastest, so each deck is halved at tt_025C_1v80 only.
+
 #[test]
 fn dlytrim_balance_step_at_tt() {
     halved("dlytrim_balance", "tt_025C_1v80");
-}
-
-#[test]
-fn dlytrim_balance_step_at_ss() {
-    halved("dlytrim_balance", "ss_100C_1v60");
 }
 
 #[test]
@@ -97,15 +96,15 @@ fn slice_tap_spread_step_at_tt() {
     halved("slice_tap_spread", "tt_025C_1v80");
 }
 
-#[test]
-fn slice_tap_spread_step_at_ss() {
-    halved("slice_tap_spread", "ss_100C_1v60");
-}
-
 // SETUP AND HOLD SEARCHES OF THE CHARACTERISER
 
-/// Setup and hold of ke12_dff_1 from the Liberty that the char stage wrote at the library's own
-/// step, in ps, keyed as the searches print them.
+/// The search step is a fifth of the faster ramp within 5 to 10 ps, so it is the largest fraction
+/// of the ramps that it resolves at the fastest clock and data transitions. Only that point of
+/// each table, the first, runs at half the step.
+const HALVED_POINT: (usize, usize) = (0, 0);
+
+/// Setup and hold of ke12_dff_1 at the halved point from the Liberty that the char stage wrote
+/// at the library's own step, in ps, keyed as the searches print them.
 fn constraints_at_own_step(corner: &Corner) -> BTreeMap<String, f64> {
     let path = root().join("build/lib").join(format!("ke12__{}.lib", corner.name));
     let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {}; run `keslice char --lib build/lib` first", path.display(), error));
@@ -118,21 +117,20 @@ fn constraints_at_own_step(corner: &Corner) -> BTreeMap<String, f64> {
             ConstraintKind::HoldRising => "hold",
         };
         for (edge, table) in [("rise", &constraint.rise_constraint), ("fall", &constraint.fall_constraint)] {
-            for (i, row) in table.values.iter().enumerate() {
-                for (j, value) in row.iter().enumerate() {
-                    found.insert(format!("{}_{}_{}_{}_ps", name, edge, i, j), value * 1e3);
-                }
-            }
+            let (i, j) = HALVED_POINT;
+            found.insert(format!("{}_{}_{}_{}_ps", name, edge, i, j), table.values[i][j] * 1e3);
         }
     }
     found
 }
 
-/// Every setup and hold value of ke12_dff_1 at half the searches' step, from the
+/// Setup and hold of ke12_dff_1 at the halved point and half the searches' step, from the
 /// characteriser's own decks.
 fn constraints_at_half_step(corner: &Corner) -> BTreeMap<String, f64> {
     let mut flop = flops().remove(0);
     flop.step_scale = 0.5;
+    // both indices keep their first transition only, which is the halved point
+    flop.constraint_slews.truncate(1);
     let cards = models::section_cards(&kit(), corner).unwrap();
     let netlist = std::path::absolute(extracted(&flop.name)).unwrap();
     let ports = deck::subckt_ports(&netlist, &flop.name).unwrap();

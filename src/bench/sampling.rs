@@ -265,6 +265,7 @@ pub fn deck(bench: &Bench, netlists: &Netlists, figures: &FlopFigures, edge: Edg
         bench.corner
     );
     let _ = writeln!(deck, ".include \"{}\"", bench.header.display());
+    deck.push_str(".options klu\n");
     for netlist in [&netlists.flop, &netlists.stage, &netlists.small, &netlists.large] {
         let _ = writeln!(deck, ".include \"{}\"", netlist.path.display());
     }

@@ -21,7 +21,8 @@ pub struct CellSpec {
     pub arcs: Vec<ArcSpec>,
     pub slews: Vec<f64>,       // ns, 20% to 80%
     pub loads: Vec<f64>,       // pF
-    pub drive_kohm: f64,       // weakest output resistance at the slow corner, to size the settling time
+    pub drive_kohm: f64,       // weakest output resistance at the slow corner with a quarter added, to size the settling time
+    pub strong_kohm: f64,      // strongest output resistance at the typical corner, to size the time step
     pub slowest_default: bool, // add an unconditional arc equal to the slowest conditional one
 }
 
@@ -73,7 +74,8 @@ pub fn combinational() -> Vec<CellSpec> {
         arcs: vec![arc("A", Sense::Negative, &[], None, "A_Y")],
         slews: slews.clone(),
         loads: geometric(0.0005, 0.18),
-        drive_kohm: 8.0,
+        drive_kohm: 6.0,
+        strong_kohm: 3.0,
         slowest_default: false,
     });
 
@@ -85,7 +87,8 @@ pub fn combinational() -> Vec<CellSpec> {
         arcs: vec![arc("A", Sense::Negative, &[], None, "A_Y")],
         slews: slews.clone(),
         loads: geometric(0.0005, 0.56),
-        drive_kohm: 3.0,
+        drive_kohm: 2.0,
+        strong_kohm: 1.0,
         slowest_default: false,
     });
 
@@ -97,7 +100,8 @@ pub fn combinational() -> Vec<CellSpec> {
         arcs: vec![ArcSpec { output: "X".into(), ..arc("A", Sense::Positive, &[], None, "A_X") }],
         slews: slews.clone(),
         loads: geometric(0.0005, 0.32),
-        drive_kohm: 5.0,
+        drive_kohm: 3.0,
+        strong_kohm: 1.7,
         slowest_default: false,
     });
 
@@ -112,7 +116,8 @@ pub fn combinational() -> Vec<CellSpec> {
         ],
         slews: slews.clone(),
         loads: geometric(0.0005, 0.12),
-        drive_kohm: 20.0,
+        drive_kohm: 16.0,
+        strong_kohm: 3.3,
         slowest_default: false,
     });
 
@@ -131,7 +136,8 @@ pub fn combinational() -> Vec<CellSpec> {
         arcs: trim,
         slews: slews.clone(),
         loads: geometric(0.0005, 0.12),
-        drive_kohm: 10.0,
+        drive_kohm: 3.5,
+        strong_kohm: 1.5,
         slowest_default: true,
     });
 
@@ -154,7 +160,8 @@ pub fn combinational() -> Vec<CellSpec> {
         arcs: rom,
         slews,
         loads: geometric(0.0005, 0.04),
-        drive_kohm: 45.0,
+        drive_kohm: 26.0,
+        strong_kohm: 1.9,
         slowest_default: false,
     });
 

@@ -300,7 +300,8 @@ pub fn models_note(corner: &Corner) -> String {
     )
 }
 
-/// Characterises every cell at every corner. Returns the libraries and the session count.
+/// Characterises every cell at every corner. Returns the libraries, the session count and the
+/// sessions' times.
 pub fn characterise(
     pdk_root: &Path,
     corners: &[Corner],
@@ -310,13 +311,13 @@ pub fn characterise(
     work: &Path,
     areas: &BTreeMap<String, f64>,
     workers: usize,
-) -> Result<(Vec<LibraryData>, usize), String> {
+) -> Result<(Vec<LibraryData>, usize, run::Times), String> {
     let mut plans = Vec::new();
     for corner in corners {
         plans.push(plan(pdk_root, corner, cells, flops, extracted, work)?);
     }
     let sessions: Vec<Session> = plans.iter().flat_map(|plan| plan.sessions.iter().cloned()).collect();
-    let values = run::run_all(&sessions, workers)?;
+    let (values, times) = run::run_timed(&sessions, workers)?;
 
     let mut libraries = Vec::new();
     let mut offset = 0;
@@ -325,7 +326,7 @@ pub fn characterise(
         libraries.push(assemble(plan, cells, flops, &values[offset..offset + count], areas, models_note(&plan.corner))?);
         offset += count;
     }
-    Ok((libraries, sessions.len()))
+    Ok((libraries, sessions.len(), times))
 }
 
 pub fn default_work() -> PathBuf {

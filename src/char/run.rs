@@ -100,7 +100,32 @@ pub fn progress_line(done: usize, total: usize, name: &str, seconds: f64, failed
 /// Runs every session in a pool of `workers` threads, printing a line as each ends. The first
 /// failure is returned, named.
 pub fn run_all(sessions: &[Session], workers: usize) -> Result<Vec<Values>, String> {
+    Ok(run_timed(sessions, workers)?.0)
+}
+
+/// What the sessions of one pool took: the sum of their times, and the longest with its name.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Times {
+    pub total: f64,
+    pub longest: f64,
+    pub longest_name: String,
+}
+
+impl Times {
+    fn add(&mut self, name: &str, seconds: f64) {
+        self.total += seconds;
+        if seconds > self.longest {
+            self.longest = seconds;
+            self.longest_name = name.to_string();
+        }
+    }
+}
+
+/// As `run_all`, with the sessions' times. Each session runs one ngspice thread, so their sum is
+/// close to the processor time that the pool used.
+pub fn run_timed(sessions: &[Session], workers: usize) -> Result<(Vec<Values>, Times), String> {
     let queue = Mutex::new((0..sessions.len()).collect::<Vec<_>>());
+    let times = Mutex::new(Times::default());
     let results: Mutex<Vec<Option<Result<Values, String>>>> = Mutex::new(vec![None; sessions.len()]);
     let finished = Mutex::new(0usize);
     std::thread::scope(|scope| {
@@ -112,6 +137,7 @@ pub fn run_all(sessions: &[Session], workers: usize) -> Result<Vec<Values>, Stri
                 let started = std::time::Instant::now();
                 let result = run_one(&sessions[index]);
                 let failed = result.is_err();
+                times.lock().unwrap().add(&sessions[index].name, started.elapsed().as_secs_f64());
                 {
                     let mut done = finished.lock().unwrap();
                     *done += 1;
@@ -136,7 +162,7 @@ pub fn run_all(sessions: &[Session], workers: usize) -> Result<Vec<Values>, Stri
             _ => return Err(format!("{}: not run", sessions[index].name)),
         }
     }
-    Ok(values)
+    Ok((values, times.into_inner().unwrap()))
 }
 
 pub fn folder(root: &Path, corner: &str, cell: &str, session: &str) -> PathBuf {
@@ -145,7 +171,19 @@ pub fn folder(root: &Path, corner: &str, cell: &str, session: &str) -> PathBuf {
 
 #[cfg(test)]
 mod tests {
-    use super::progress_line;
+    use super::{progress_line, Times};
+
+    #[test]
+    fn times_keep_the_longest_in_either_order() {
+        for order in [[("short", 2.0), ("long", 5.0)], [("long", 5.0), ("short", 2.0)]] {
+            let mut times = Times::default();
+            for (name, seconds) in order {
+                times.add(name, seconds);
+            }
+            assert_eq!(times.total, 7.0);
+            assert_eq!((times.longest, times.longest_name.as_str()), (5.0, "long"));
+        }
+    }
 
     #[test]
     fn progress_names_cell_arc_and_corner() {

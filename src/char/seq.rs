@@ -9,8 +9,10 @@ use super::model::{
 };
 use super::run::{Session, Values};
 
-/// Halvings of every setup, hold and pulse-width search.
+/// Halvings of the pulse-width searches (0.08 ps), and of the setup and hold searches, whose
+/// 0.85 ns bracket comes down to 0.21 ps, under the 0.25 ps that their step test allows.
 pub const BISECTION_STEPS: usize = 14;
+pub const CONSTRAINT_STEPS: usize = 12;
 
 /// A rising-edge flip-flop with outputs Q and Q_N.
 #[derive(Clone, Debug)]
@@ -21,6 +23,7 @@ pub struct FlopSpec {
     pub constraint_slews: Vec<f64>, // ns, both indices of the setup and hold tables
     pub pulse_slew: f64,           // ns, clock transition of the pulse-width search
     pub drive_kohm: f64,
+    pub strong_kohm: f64,
     pub state_nodes: fn(bool, bool, bool) -> Vec<(&'static str, bool)>, // levels of the inner nets for (CLK, D, Q)
     pub step_scale: f64, // times the searches' largest time step; 1 in the library
 }
@@ -48,7 +51,8 @@ pub fn flops() -> Vec<FlopSpec> {
         loads: geometric(0.0005, 0.12),
         constraint_slews: vec![0.01, 0.1, 0.5],
         pulse_slew: 0.1,
-        drive_kohm: 12.0,
+        drive_kohm: 11.5,
+        strong_kohm: 3.5,
         state_nodes: dff_state,
         step_scale: 1.0,
     }]
@@ -90,6 +94,13 @@ fn edge(points: &mut Vec<(f64, f64)>, start: f64, ramp: f64, to: f64) {
 
 // CLOCK TO OUTPUT
 
+/// Only the high phases of the clock-to-output runs carry an output edge, so each low phase
+/// lasts the clock ramp and 1 ns. D changes 0.4 ns after the clock has fallen, which leaves the
+/// master 0.6 ns and half a ramp to settle before the next rising edge, beyond every setup of
+/// the tables.
+pub const LOW_PHASE: f64 = 1.0e-9;
+pub const DATA_AFTER_FALL: f64 = 0.4e-9;
+
 /// One session per output: three clock edges capture 0, 1 and 0. The second edge gives the
 /// output's rise (Q) or fall (Q_N) and the third the other, with the load on that output only.
 pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
@@ -103,20 +114,21 @@ pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[Strin
 
     for (i, slew) in flop.clock_slews.iter().enumerate() {
         for (j, load) in flop.loads.iter().enumerate() {
-            let t = timing(*slew, *load, flop.drive_kohm);
-            let phase = t.second - t.first; // clock high or low
-            let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * 2.0 * phase).collect();
+            let t = timing(*slew, *load, flop.drive_kohm, flop.strong_kohm);
+            let phase = t.second - t.first; // clock high
+            let low = t.ramp + LOW_PHASE;
+            let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * (phase + low)).collect();
 
-            // clock: three pulses; data: 0, 1, 0, changed in the middle of each low phase
+            // clock: three pulses; data: 0, 1, 0, changed early in each low phase
             let mut clock = vec![(0.0, 0.0)];
             for start in &edges {
                 edge(&mut clock, *start, t.ramp, 1.0);
                 edge(&mut clock, start + phase, t.ramp, 0.0);
             }
             let mut data = vec![(0.0, 0.0)];
-            edge(&mut data, edges[0] + 1.5 * phase, 50e-12, 1.0);
-            edge(&mut data, edges[1] + 1.5 * phase, 50e-12, 0.0);
-            let stop = edges[2] + 2.0 * phase;
+            edge(&mut data, edges[0] + phase + t.ramp + DATA_AFTER_FALL, 50e-12, 1.0);
+            edge(&mut data, edges[1] + phase + t.ramp + DATA_AFTER_FALL, 50e-12, 0.0);
+            let stop = edges[2] + phase;
 
             deck.push_str("destroy all\n");
             deck.push_str("reset\n");
@@ -148,7 +160,7 @@ pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[Strin
                 let rise = edges[1];
                 let fall = edges[1] + phase;
                 let _ = writeln!(deck, "meas tran clock_rise integ i(vclk) from={:e} to={:e}", rise - 20e-12, fall - 5e-12);
-                let _ = writeln!(deck, "meas tran clock_fall integ i(vclk) from={:e} to={:e}", fall - 20e-12, fall + phase - 5e-12);
+                let _ = writeln!(deck, "meas tran clock_fall integ i(vclk) from={:e} to={:e}", fall - 20e-12, fall + low - 5e-12);
                 let _ = writeln!(deck, "let capacitance_rise = abs(clock_rise)/{vdd}");
                 let _ = writeln!(deck, "let capacitance_fall = abs(clock_fall)/{vdd}");
                 let _ = writeln!(deck, "echo \"ks {i} {j} clock_capacitance_rise $&capacitance_rise\"");
@@ -274,8 +286,7 @@ pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
 /// put its edges out of order.
 pub fn bracket(search: Search, clock_ramp: f64) -> (f64, f64) {
     match search {
-        Search::Setup { .. } => (0.8e-9, -0.4e-9),
-        Search::Hold { .. } => (0.8e-9, -0.4e-9),
+        Search::Setup { .. } | Search::Hold { .. } => (0.5e-9, -0.35e-9),
         Search::PulseHigh { .. } | Search::PulseLow { .. } => (1.5e-9, clock_ramp + 1e-12),
     }
 }
@@ -349,10 +360,12 @@ pub fn bisection(deck: &mut String, pass: f64, fail: f64, steps: usize, fail_end
     let _ = writeln!(deck, "if $good = 1\n  echo \"ks {row} {column} {key} $pass\"\nelse\n  echo \"ks {row} {column} bracket_failed_{key} 1\"\nend");
 }
 
-/// Largest time step of a search trial: a fifth of the faster ramp, within 2 to 10 ps. Halving
-/// it moves no setup or hold value of the library by 0.25 ps (tests/steps.rs).
+/// Largest time step of a search trial: a fifth of the faster ramp, within 5 to 10 ps. The
+/// ramps' corners are breakpoints, so a 0.01 ns ramp needs no finer step than 5 ps, which moved
+/// no setup or hold value at tt by more than 0.15 ps against 3.3 ps. Halving it moves none by
+/// 0.25 ps (tests/steps.rs).
 pub fn search_step(clock_ramp: f64, data_ramp: f64) -> f64 {
-    (clock_ramp.min(data_ramp) / 5.0).clamp(2e-12, 10e-12)
+    (clock_ramp.min(data_ramp) / 5.0).clamp(5e-12, 10e-12)
 }
 
 fn search(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, scale: f64, row: usize, column: usize, key: &str) {
@@ -363,7 +376,11 @@ fn search(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vd
         Search::PulseHigh { .. } | Search::PulseLow { .. } => FailEnd::Floor,
         _ => FailEnd::MustFail,
     };
-    bisection(deck, pass, fail, BISECTION_STEPS, fail_end, &|deck: &mut String| trial_lines(deck, &stimulus, vdd, step), row, column, key);
+    let steps = match search {
+        Search::Setup { .. } | Search::Hold { .. } => CONSTRAINT_STEPS,
+        Search::PulseHigh { .. } | Search::PulseLow { .. } => BISECTION_STEPS,
+    };
+    bisection(deck, pass, fail, steps, fail_end, &|deck: &mut String| trial_lines(deck, &stimulus, vdd, step), row, column, key);
 }
 
 /// Setup or hold of D for one data edge, at every pair of clock and data transitions.
@@ -489,7 +506,7 @@ pub fn power_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &
     deck.push_str(".control\n");
 
     for (i, slew) in flop.clock_slews.iter().enumerate() {
-        let t = timing(*slew, flop.loads[0], flop.drive_kohm);
+        let t = timing(*slew, flop.loads[0], flop.drive_kohm, flop.strong_kohm);
         let phase = t.second - t.first;
         let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * 2.0 * phase).collect();
         let stop = edges[2] + 2.0 * phase;
