@@ -98,7 +98,7 @@ char-tests: char
 
 # Each bench and search that finds an instant runs again at half its time step.
 steps: char
-	$(call stage,time step tests,$(ALLOT_STEPS),$(CARGO) test --release --locked --test steps --test sampling)
+	$(call stage,time step tests,$(ALLOT_STEPS),$(CARGO) test --release --locked --test steps --test sampling -- --nocapture)
 
 # The Liberty's delays summed along chains of its own cells, against ngspice. It prints its
 # error and gates nothing yet.

@@ -252,7 +252,7 @@ fn node(chain: &Chain, port: &str, stage: usize) -> Result<String, String> {
 pub fn deck(chain: &Chain, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> Result<String, String> {
     let title = format!("{} chain of {} stages at {}", chain.label(), chain.stages, corner.name);
     let mut deck = deck::header(&title, cards, corner, netlist);
-    let ramp = deck::timing(SLEW, 0.0, 0.0, 0.0).ramp;
+    let ramp = deck::timing(SLEW, 0.0, 0.0).ramp;
     let constant = chain.cell.drive_kohm * 1e3 * STAGE_LOAD * 1e-12;
     let settle = 0.5e-9 + 2.0 * ramp + (chain.stages + 10) as f64 * constant;
     let first = 0.2e-9;

@@ -22,7 +22,6 @@ pub struct CellSpec {
     pub slews: Vec<f64>,       // ns, 20% to 80%
     pub loads: Vec<f64>,       // pF
     pub drive_kohm: f64,       // weakest output resistance at the slow corner with a quarter added, to size the settling time
-    pub strong_kohm: f64,      // strongest output resistance at the typical corner, to size the time step
     pub slowest_default: bool, // add an unconditional arc equal to the slowest conditional one
 }
 
@@ -75,7 +74,6 @@ pub fn combinational() -> Vec<CellSpec> {
         slews: slews.clone(),
         loads: geometric(0.0005, 0.18),
         drive_kohm: 6.0,
-        strong_kohm: 3.0,
         slowest_default: false,
     });
 
@@ -88,7 +86,6 @@ pub fn combinational() -> Vec<CellSpec> {
         slews: slews.clone(),
         loads: geometric(0.0005, 0.56),
         drive_kohm: 2.0,
-        strong_kohm: 1.0,
         slowest_default: false,
     });
 
@@ -101,7 +98,6 @@ pub fn combinational() -> Vec<CellSpec> {
         slews: slews.clone(),
         loads: geometric(0.0005, 0.32),
         drive_kohm: 3.0,
-        strong_kohm: 1.7,
         slowest_default: false,
     });
 
@@ -117,7 +113,6 @@ pub fn combinational() -> Vec<CellSpec> {
         slews: slews.clone(),
         loads: geometric(0.0005, 0.12),
         drive_kohm: 16.0,
-        strong_kohm: 3.3,
         slowest_default: false,
     });
 
@@ -137,7 +132,6 @@ pub fn combinational() -> Vec<CellSpec> {
         slews: slews.clone(),
         loads: geometric(0.0005, 0.12),
         drive_kohm: 3.5,
-        strong_kohm: 1.5,
         slowest_default: true,
     });
 
@@ -161,7 +155,6 @@ pub fn combinational() -> Vec<CellSpec> {
         slews,
         loads: geometric(0.0005, 0.04),
         drive_kohm: 26.0,
-        strong_kohm: 1.9,
         slowest_default: false,
     });
 

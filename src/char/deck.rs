@@ -78,19 +78,18 @@ pub struct Timing {
 }
 
 /// Slews are 20% to 80% of a straight ramp, so the whole ramp is the slew over 0.6. Each edge
-/// is given ten output time constants of the weakest drive to settle, so the state on each
-/// side of it is static when its leakage is read. The largest step is a twentieth of the faster
-/// of the input ramp and the output's own fastest time constant, within 1 to 10 ps, so a fast
-/// input into a large load takes the coarser step that its slow output allows. The sources'
-/// corners are breakpoints, where ngspice takes short steps in any case.
-pub fn timing(slew_ns: f64, load_pf: f64, weak_kohm: f64, strong_kohm: f64) -> Timing {
+/// is given 0.5 ns and ten output time constants of the weakest drive to settle after its
+/// ramp, so the state on each side of it is static when its leakage is read. The largest step
+/// is a twentieth of the ramp within 1 to 10 ps. A step that followed the slow output of a fast
+/// input into a large load moved that point's internal energy by up to half (ke12_inv_4 at
+/// 0.01 ns into 0.56 pF), because the input edge's own current spike sets it.
+pub fn timing(slew_ns: f64, load_pf: f64, drive_kohm: f64) -> Timing {
     let ramp = slew_ns * 1e-9 / 0.6;
-    let load = (load_pf + 0.005) * 1e-12;
-    let settle = 0.5e-9 + 10.0 * weak_kohm * 1e3 * load;
+    let settle = 0.5e-9 + 10.0 * drive_kohm * 1e3 * (load_pf + 0.005) * 1e-12;
     let first = 0.2e-9;
     let second = first + ramp + settle;
     let stop = second + ramp + settle;
-    let max_step = (ramp.max(strong_kohm * 1e3 * load) / 20.0).clamp(1e-12, 10e-12);
+    let max_step = (ramp / 20.0).clamp(1e-12, 10e-12);
     Timing { ramp, first, second, stop, max_step }
 }
 
@@ -114,7 +113,7 @@ fn input_sources(deck: &mut String, cell: &CellSpec, related: &str, side: &[(Str
 pub fn arc_deck(cell: &CellSpec, arc: &ArcSpec, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> String {
     let title = format!("{} {} at {}", cell.name, arc.label, corner.name);
     let mut deck = header(&title, cards, corner, netlist);
-    let start = timing(cell.slews[0], cell.loads[0], cell.drive_kohm, cell.strong_kohm);
+    let start = timing(cell.slews[0], cell.loads[0], cell.drive_kohm);
     let _ = writeln!(
         deck,
         ".param tramp={:e} cload={:e} t1={:e} t2={:e}",
@@ -137,7 +136,7 @@ pub fn arc_deck(cell: &CellSpec, arc: &ArcSpec, corner: &Corner, cards: &[String
     deck.push_str(".control\n");
     for (i, slew) in cell.slews.iter().enumerate() {
         for (j, load) in cell.loads.iter().enumerate() {
-            let t = timing(*slew, *load, cell.drive_kohm, cell.strong_kohm);
+            let t = timing(*slew, *load, cell.drive_kohm);
             let _ = writeln!(deck, "alterparam tramp={:e}", t.ramp);
             let _ = writeln!(deck, "alterparam cload={:e}", load * 1e-12);
             let _ = writeln!(deck, "alterparam t1={:e}", t.first);
@@ -186,7 +185,7 @@ pub(crate) fn energy_lines(deck: &mut String, label: &str, before: f64, middle: 
 pub fn pin_deck(cell: &CellSpec, pin: &str, corner: &Corner, cards: &[String], netlist: &Path, ports: &[String]) -> String {
     let title = format!("{} capacitance of {} at {}", cell.name, pin, corner.name);
     let mut deck = header(&title, cards, corner, netlist);
-    let t = timing(cell.slews[2], cell.loads[2], cell.drive_kohm, cell.strong_kohm);
+    let t = timing(cell.slews[2], cell.loads[2], cell.drive_kohm);
     let _ = writeln!(deck, ".param tramp={:e} t1={:e} t2={:e}", t.ramp, t.first, t.second);
     input_sources(&mut deck, cell, pin, &[]);
     deck.push_str(&instance(ports, cell));

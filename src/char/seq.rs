@@ -23,7 +23,6 @@ pub struct FlopSpec {
     pub constraint_slews: Vec<f64>, // ns, both indices of the setup and hold tables
     pub pulse_slew: f64,           // ns, clock transition of the pulse-width search
     pub drive_kohm: f64,
-    pub strong_kohm: f64,
     pub state_nodes: fn(bool, bool, bool) -> Vec<(&'static str, bool)>, // levels of the inner nets for (CLK, D, Q)
     pub step_scale: f64, // times the searches' largest time step; 1 in the library
 }
@@ -51,8 +50,7 @@ pub fn flops() -> Vec<FlopSpec> {
         loads: geometric(0.0005, 0.12),
         constraint_slews: vec![0.01, 0.1, 0.5],
         pulse_slew: 0.1,
-        drive_kohm: 11.5,
-        strong_kohm: 3.5,
+        drive_kohm: 12.0,
         state_nodes: dff_state,
         step_scale: 1.0,
     }]
@@ -94,12 +92,10 @@ fn edge(points: &mut Vec<(f64, f64)>, start: f64, ramp: f64, to: f64) {
 
 // CLOCK TO OUTPUT
 
-/// Only the high phases of the clock-to-output runs carry an output edge, so each low phase
-/// lasts the clock ramp and 1 ns. D changes 0.4 ns after the clock has fallen, which leaves the
-/// master 0.6 ns and half a ramp to settle before the next rising edge, beyond every setup of
-/// the tables.
-pub const LOW_PHASE: f64 = 1.0e-9;
-pub const DATA_AFTER_FALL: f64 = 0.4e-9;
+/// Each clock phase of the flop lasts two more ramps than a combinational cell's settling. Its
+/// output energies moved by up to 3.5% when these were left out, because an inner node of the
+/// latches settles over nanoseconds.
+pub const FLOP_RAMPS: f64 = 2.0;
 
 /// One session per output: three clock edges capture 0, 1 and 0. The second edge gives the
 /// output's rise (Q) or fall (Q_N) and the third the other, with the load on that output only.
@@ -114,20 +110,20 @@ pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[Strin
 
     for (i, slew) in flop.clock_slews.iter().enumerate() {
         for (j, load) in flop.loads.iter().enumerate() {
-            let t = timing(*slew, *load, flop.drive_kohm, flop.strong_kohm);
-            let phase = t.second - t.first; // clock high
-            let low = t.ramp + LOW_PHASE;
-            let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * (phase + low)).collect();
+            let t = timing(*slew, *load, flop.drive_kohm);
+            let phase = t.second - t.first + FLOP_RAMPS * t.ramp; // clock high or low
+            let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * 2.0 * phase).collect();
 
-            // clock: three pulses; data: 0, 1, 0, changed early in each low phase
+            // clock: three pulses; data: 0, 1, 0, changed in the middle of each low phase; the
+            // run ends as the third high phase does, since nothing after it is measured
             let mut clock = vec![(0.0, 0.0)];
             for start in &edges {
                 edge(&mut clock, *start, t.ramp, 1.0);
                 edge(&mut clock, start + phase, t.ramp, 0.0);
             }
             let mut data = vec![(0.0, 0.0)];
-            edge(&mut data, edges[0] + phase + t.ramp + DATA_AFTER_FALL, 50e-12, 1.0);
-            edge(&mut data, edges[1] + phase + t.ramp + DATA_AFTER_FALL, 50e-12, 0.0);
+            edge(&mut data, edges[0] + 1.5 * phase, 50e-12, 1.0);
+            edge(&mut data, edges[1] + 1.5 * phase, 50e-12, 0.0);
             let stop = edges[2] + phase;
 
             deck.push_str("destroy all\n");
@@ -160,7 +156,7 @@ pub fn clock_deck(flop: &FlopSpec, output: &str, corner: &Corner, cards: &[Strin
                 let rise = edges[1];
                 let fall = edges[1] + phase;
                 let _ = writeln!(deck, "meas tran clock_rise integ i(vclk) from={:e} to={:e}", rise - 20e-12, fall - 5e-12);
-                let _ = writeln!(deck, "meas tran clock_fall integ i(vclk) from={:e} to={:e}", fall - 20e-12, fall + low - 5e-12);
+                let _ = writeln!(deck, "meas tran clock_fall integ i(vclk) from={:e} to={:e}", fall - 20e-12, fall + phase - 5e-12);
                 let _ = writeln!(deck, "let capacitance_rise = abs(clock_rise)/{vdd}");
                 let _ = writeln!(deck, "let capacitance_fall = abs(clock_fall)/{vdd}");
                 let _ = writeln!(deck, "echo \"ks {i} {j} clock_capacitance_rise $&capacitance_rise\"");
@@ -506,8 +502,8 @@ pub fn power_deck(flop: &FlopSpec, corner: &Corner, cards: &[String], netlist: &
     deck.push_str(".control\n");
 
     for (i, slew) in flop.clock_slews.iter().enumerate() {
-        let t = timing(*slew, flop.loads[0], flop.drive_kohm, flop.strong_kohm);
-        let phase = t.second - t.first;
+        let t = timing(*slew, flop.loads[0], flop.drive_kohm);
+        let phase = t.second - t.first + FLOP_RAMPS * t.ramp;
         let edges: Vec<f64> = (0..3).map(|index| 0.2e-9 + index as f64 * 2.0 * phase).collect();
         let stop = edges[2] + 2.0 * phase;
         let windows = |start: f64| (start - 20e-12, start + t.ramp / 2.0, start + phase - 5e-12);

@@ -6,16 +6,19 @@
 
 Every deck includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` directly. For the ss corner the kit's typical passive files are swapped for the high ones that the corner names. Loading the models this way took 0.35 to 0.46 s a session against 8.14 s through `.lib`, in a one-resistor deck on this machine. A cargo test holds the two forms to the same delay at one point.
 
-One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the ten sessions of ke12_dff_1 (below) that is 36 sessions a corner and 72 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
+Every deck selects ngspice's KLU solver (`.options klu`). On the decks of this library it gave the same delays, transitions, setups and holds to the last printed digit as the default solver, and took a half to a quarter of its time.
+
+One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the ten sessions of ke12_dff_1 (below) that is 36 sessions a corner and 72 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread, and `keslice char` prints the sum of the sessions' times and the longest session at the end. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
 
 ## Measurements
 
 - Input edges are straight ramps. The slew index is the 20% to 80% time, so the whole ramp lasts the slew over 0.6, as the Liberty's `ramp` driver waveform states.
 - Delays are taken at 50% of the swing and transitions from 20% to 80%. The tables are 7 by 7, slews from 0.01 to 1.5 ns and loads in geometric steps up to a maximum that suits the cell's drive (0.18 pF for ke12_inv_1, 0.12 pF for ke12_nor2b_1 and ke12_dlytrim_1, 0.04 pF for ke12_pnor8en_1).
-- Each edge is given ten output time constants of the cell's weakest drive at the slow corner to settle, so that the states on both sides of it are static.
+- Each edge is given 0.5 ns and ten output time constants of the cell's weakest drive to settle after the input ramp, so that the states on both sides of it are static. The weakest drive is the largest slope of a transition table against load at the slow corner in the committed files, with a quarter added (from 2 kohm for ke12_inv_4 to 26 kohm for the rise of ke12_pnor8en_1). The flip-flop keeps the 12 kohm and the two further ramps a phase that it had before, because its output energies moved by up to 3.5% with shorter phases: an inner node of its latches settles over nanoseconds.
+- The largest time step is a twentieth of the input ramp, within 1 and 10 ps. A step that followed the output's own time constant instead, coarse for a fast input into a large load, took about 40% less processor time. It moved the falling-output energy of ke12_inv_4 at 0.01 ns into 0.56 pF from -4.92 to -7.50 fJ, though, and 46 other energies of such points past their 2%, because the current spike of the input edge sets them. Breakpoints every 2 ps over each input edge and the 0.1 ns after it brought that point back to -4.92 fJ, but the same scheme over the whole library left a transition and four energies past their bounds and saved only 11%, so the library keeps the ramp's step.
 - Internal energy is the supply energy over the edge, less the leakage of the state before the input's 50% point and of the state after it, and less the load's CV2 when the supply charges the load. The leakage of each side is read from the supply current just before the edge and just before the next one. For ke12_pnor8en_1, whose static current differs by about seven decades between states, this is what keeps the switching energy clean.
 - Input capacitance is the charge that the input source delivers over an edge, divided by the swing, at the third slew and load of the table with the other inputs in the arc's sensitising state.
-- Leakage is the supply power at an operating point for every input state. ke12_pnor8en_1 has nine inputs, so its files hold 512 states.
+- Leakage is the supply power at an operating point for every input state. The input sources are altered in place between states, because a `reset` cost more than the operating point. ke12_pnor8en_1 has nine inputs, so its files hold 512 states.
 
 ## Arcs
 
@@ -32,13 +35,32 @@ ke12_tap_1 has no logic, so it has no Liberty.
 
 ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and CLK to Q_N arcs of type rising_edge on 7 by 7 tables, setup and hold of D against the rising CLK edge on 3 by 3 tables (clock transition by data transition, 0.01, 0.1 and 0.5 ns each), and the least high and low pulse widths of CLK.
 
-- Clock to output: three clock edges capture 0, 1 and 0, so the second and third give the output's two edges. The load sits on the measured output only, and a session serves each output.
-- Setup and hold: each value is found by 14 halvings of a fixed bracket (0.8 ns, which must pass, to -0.4 ns, which must fail), so it is resolved to 0.07 ps. The largest time step of a trial is a fifth of the faster ramp, within 2 to 10 ps, and `tests/steps.rs` holds it by running every setup and hold search of both corners again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
+- Clock to output: three clock edges capture 0, 1 and 0, so the second and third give the output's two edges. The load sits on the measured output only, and a session serves each output. The run ends when the third high phase does, since nothing after it is measured.
+- Setup and hold: each value is found by 12 halvings of a fixed bracket (0.5 ns, which must pass, to -0.35 ns, which must fail), so it is resolved to 0.21 ps, under the 0.25 ps that the step test allows. The largest time step of a trial is a fifth of the faster ramp, within 5 to 10 ps, and `tests/steps.rs` holds it by running the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at both corners again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
 - Pulse widths: the same search on the width of a CLK high or low pulse (50% to 50%) at a 0.1 ns clock transition, for both data values, keeping the wider. The narrowest pulse that the stimulus can draw is a triangle one ramp wide, and where even that passes, it is given as the width.
 - The sampling instants of R10 are the setup values for a rising and a falling D at the middle point of the table (0.1 ns on both transitions). `keslice char` prints them and writes them as a comment at the top of the cell in each Liberty file.
-- Leakage is read for every state of CLK, D and the stored value, each reached by a clock edge, as the mean supply current over the last 1.5 ns of a settled transient. One time point of a transient carries integration noise larger than the flop's leakage.
+- Leakage is read for every state of CLK, D and the stored value, each at an operating point with the inner nets set near their levels in that state (`.nodeset`), so that the latches settle into it. A transient's settled end would carry the currents of nodes that still drift by a millivolt a nanosecond, which exceed the leakage.
 - CLK's capacitance is the charge over the second clock edge of the clock-to-Q session, and D's is read with CLK low so that the master's input switches.
 - Energy follows the kit's convention. CLK carries the energy of its rising and falling edges with Q held (D equal to Q, the mean of both levels), and D carries the energy of its own edges with CLK low, when the master follows it. Both are tables of the transition alone, from a tenth session. The clock-to-output sessions measure the whole event of a clock edge that toggles the outputs, with the load on one output and the other unloaded, so both outputs' sessions see the same event. The held clock energy of the same slew is taken off each, and half of the extra energy at the smallest load is taken off each again, so that Q and Q_N added at any pair of loads count the toggle once. A cycle therefore costs CLK's two edges when Q holds, and D's edge, CLK's two edges and Q's and Q_N's entries when it toggles.
+
+## Comparison with the files it replaces
+
+`keslice libdiff OLD NEW` compares two Liberty files, or two folders of them paired by name, place by place, and prints the largest difference of each table kind against its bound. Delays, transitions, setups, holds and pulse widths must lie within 1% of the old value or 0.5 ps, whichever is larger, and capacitances, energies and leakages within 2%. A value outside its bound passes only with `--reference REF`, a run of the old method at half its step, and only where the new value lies nearer the reference than the old one does. A place held by one file only, a table whose indices differ, or a file that does not parse fails the comparison.
+
+The table below compares the files that the present method writes (run N, `keslice char --lib build/lib` in this tree on the commit that holds them) with those committed at 76bbcd4, with the reference from the build of 76bbcd4 with its largest step halved (run H, `keslice char` for ke12_inv_1, ke12_inv_4, ke12_nor2b_1, ke12_dlytrim_1 and ke12_buf_2 at both corners). The old files came from the default solver and the new ones from KLU, so the table also holds the two solvers against each other. The one energy outside its bound is ke12_buf_2's rising X at tt, 0.1225 ns and 3.1 fF: 14.85 fJ in the old file, 15.17 fJ in the new and 15.17 fJ at half the old step, so the old value was the one in error.
+
+| kind | bound | largest difference (new - old) | of old value | place | values | outside | result |
+|---|---|---|---|---|---|---|---|
+| delay | 1% or 0.0005 ns | -0.00006670 ns | -0.109% | `ke12__ss_100C_1v60.lib: ke12_inv_1/Y combinational from A, cell_rise[4,2]` | 4116 | none outside | within |
+| transition | 1% or 0.0005 ns | -0.0003514 ns | -0.754% | `ke12__ss_100C_1v60.lib: ke12_inv_1/Y combinational from A, rise_transition[4,2]` | 4116 | none outside | within |
+| setup | 1% or 0.0005 ns | +0.0001709 ns | +1.737% | `ke12__ss_100C_1v60.lib: ke12_dff_1/D setup_rising from CLK, fall_constraint[3,2]` | 36 | none outside | within |
+| hold | 1% or 0.0005 ns | +0.0002686 ns | +1.154% | `ke12__ss_100C_1v60.lib: ke12_dff_1/D hold_rising from CLK, rise_constraint[3,1]` | 36 | none outside | within |
+| pulse width | 1% or 0.0005 ns | 0 ns | 0% | all equal | 4 | none outside | within |
+| capacitance | 2% | -0.0000003500 pF | -0.011% | `ke12__ss_100C_1v60.lib: ke12_inv_1/A fall_capacitance` | 130 | none outside | within |
+| energy | 2% | +0.0003273 pJ | +2.205% | `ke12__tt_025C_1v80.lib: ke12_buf_2/X internal_power from A, rise_power[4,3]` | 4172 | 1 outside, 1 nearer the reference | corrected |
+| leakage | 2% | +0.0004396 nW | +1.492% | `ke12__tt_025C_1v80.lib: ke12_pnor8en_1 leakage_power when !A0&!A1&!A2&!A3&!A4&!A5&!A6&!A7&!EN` | 1090 | none outside | within |
+
+The reference run H took 1,829 s of processor time for its five cells. No such run was made for ke12_dff_1 or ke12_pnor8en_1, whose values all lie within their bounds. The comparison exits 0 with this reference, and fails without it on the one energy.
 
 ## Checks
 
@@ -114,5 +136,6 @@ Every delay of ours grew, by 6 to 13% at tt and by 18 to 19% for ke12_inv_4. At 
 | capacitance-only Liberty on capacitance-only netlists (run C) | -2.23, -2.58% | +1.55, +0.66% | -3.86, -4.30% | -0.64, -1.46% |
 | capacitance-only Liberty on rc netlists | -12.87, -13.05% | -5.72, -6.42% | -12.15, -12.62% | -6.24, -6.97% |
 | rc Liberty on rc netlists (run R) | -1.77, -2.16% | +1.67, +0.83% | -3.60, -4.14% | -0.51, -1.25% |
+| rc Liberty of the present method (run N), KLU in the chain decks too | -1.77, -2.16% | +1.67, +0.83% | -3.60, -4.13% | -0.51, -1.25% |
 
 The second line shows what the capacitance-only Liberty got wrong on the netlists that now stand. The sums hide errors of opposite sign per stage: on the rc Liberty the first stage, driven by a straight ramp, reads 3.7 to 7.1% slow in the table and most later stages 3 to 6% fast.
