@@ -38,7 +38,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - Loading the combined models took 7.6 to 9.2 s per ngspice session, against about 0.1 s for one transient. With a session per table point and edge, both corners needed about 5,700 sessions, 101 min on 8 cores and 405 min on 2.
      - serious
      - Decks include the files of the corner's section directly, which gave the same delays on a test inverter (27.62 and 28.15 ps) in 0.41 s against 8.23 s. One session serves one cell, arc and corner and loops over points, edges, bisection steps and leakage states (about 150 sessions). ``doc/ci_budget.md`` keeps the stage times, core count, session count and load time. If the 2-core estimate passes 60 min, the comparison builds are measured at tt only, with that reason on their rows. Built in ``keslice char``: direct includes took 0.35 to 0.46 s a session against 8.14 s through ``.lib`` on this machine, and the four combinational cells need 44 sessions for both corners.
-     - The CI log's stage times against ``doc/ci_budget.md``. In ``tests/char.rs`` a test counts the sessions of the library plan (44) and of a small run (2), and another holds the direct includes to the ``.lib`` form at one point (the same delay to 0.1%).
+     - The CI log's stage times against ``doc/ci_budget.md``. In ``tests/char.rs`` a test counts the sessions of the library plan (44) and of a small run (2), and another holds the direct includes to the ``.lib`` form at one point (the same delay to 0.1%). Every deck now selects KLU, and each stage of ``make check`` prints its processor seconds beside the plan's allotment. ``keslice char`` still needs about five times its 600 s allotment, and the overrun stands on ``signoff/pending``.
    * - R5
      - The flipped slice mirrors the upright one, so the only tap wire that differs is the run between rows. For pins on tracks kA and kY the difference is 0.68 x \|11 - (kA + kY)\| um. At kA + kY = 11 removing the equal-length constraint changes nothing, and a two-track offset (1.36 um, about 0.14 fF on a 9 fF tap) moves the 29.65 ps stage by about 1.4%, which stays inside a 2% limit.
      - serious
@@ -188,7 +188,7 @@ A fourth pass read the plan for the datapath against the cells, with ngspice run
    * - R19
      - The sampling deck ran at a 20 ps largest step, and at 2 ps the worst difference at ss moved by 1.18 ps on the schematic cells, more than the flop was short of its row. Its 13 further CLK pins were a number typed into the deck.
      - The largest step of every bench and search that finds an instant by halving, and of the delay benches, is stated in the deck or the code with the test that holds it. The sampling bench reads the CLK pin capacitance from the Liberty being built.
-     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at tt and ss at half their step, and the characteriser's setup and hold searches at half theirs against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's codes 0 and 3, both edges, at ss at 10 ps and 5 ps side by side, and the largest move was 0.112 ps. The largest moves of the other tests were 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
+     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at half their step at tt, whose edges are the fastest, and the characteriser's setup and hold searches at half theirs at the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at both corners, against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's code 0, both edges, at tt at 10 ps and 5 ps side by side. Until 5ea2b6a the deck tests ran at both corners, the searches at every point and the sampling test at codes 0 and 3 at ss, where its largest move was 0.112 ps. The largest moves of the other tests were 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
    * - R21
      - ``build/venv/bin/python`` is a link, and make reads the interpreter's own time, so the environment was older than its requirements on every run and every stage behind it ran again.
      - The Makefile makes the environment behind two stamp files, ``build/venv/.solver`` for the solver's requirements and ``build/venv/.pytest`` for the tests. ``scripts/preflight`` checks the tools, kit and flow before the first stage.

@@ -20,7 +20,7 @@ pub const STOP_PINS: usize = 13; // CLK pins of the STOP line beyond the deck's 
 /// against the 0.25 ps that the step test allows, and 5 ps runs twice as long.
 pub const MAX_STEP: f64 = 10e-12;
 pub const MARGIN: f64 = 60e-12; // each side of the Liberty's setup
-pub const HALVINGS: usize = 11; // 120 ps down to 0.06 ps
+pub const HALVINGS: usize = 10; // 120 ps down to 0.12 ps, half the 0.25 ps that the step test allows
 
 // TIMES
 // The first deck's runs took 3 ns and 4.5 ns. Here the stage pulse starts at 0.1 ns in place

@@ -232,7 +232,7 @@ The deck ran every code and edge in one ngspice session at a 20 ps largest step.
 - Each trim code and D edge is an ngspice session of its own, in a pool of one session a core.
 - The flop comes from `$SIGNOFF_NETLIST`. The stage, ke12_inv_1 and ke12_inv_4 only make the edges and come from `build/extracted`, which `signoff extract signoff/ke12.toml` writes in the build's characterisation stage.
 - The 13 further CLK pins of the STOP line take their capacitance from the Liberty being built (`build/lib`), not a number in the deck.
-- Each search is bracketed 60 ps either side of the Liberty's setup of that D edge at 0.1 ns transitions, moved to the input source's time with the line delay from the session's stage run. Both ends must pass and fail as they must, and 11 halvings give 0.06 ps.
+- Each search is bracketed 60 ps either side of the Liberty's setup of that D edge at 0.1 ns transitions, moved to the input source's time with the line delay from the session's stage run. Both ends must pass and fail as they must, and 10 halvings give 0.12 ps.
 - The largest step is 10 ps. `tests/sampling.rs` runs codes 0 and 3, both edges, at ss at 10 and 5 ps side by side, and no instant may move by 0.25 ps. At 4e2c04a the largest move was 0.112 ps (code 0, rising D).
 - The runs are shorter: the stage pulse starts at 0.1 ns, the storing STOP pulse at 0.05 ns, and the deciding edge 0.85 ns after it falls.
 
