@@ -6,7 +6,7 @@
 
 Every deck includes the files of the corner's section of `libs.tech/combined/sky130.lib.spice` directly. For the ss corner the kit's typical passive files are swapped for the high ones that the corner names. Loading the models this way took 0.35 to 0.46 s a session against 8.14 s through `.lib`, in a one-resistor deck on this machine. A cargo test holds the two forms to the same delay at one point.
 
-Every deck selects ngspice's KLU solver (`.options klu`). On the decks of this library it gave the same delays, transitions, setups and holds to the last printed digit as the default solver, and took a half to a quarter of its time.
+Every deck selects ngspice's KLU solver (`.options klu`). On the decks of this library it gave the same setups, holds and pulse widths to the last printed digit as the default solver, and one clock-to-Q point of ke12_dff_1 at ss (0.01 ns into 0.12 pF at a 1 ps step) took 45.5 s of processor time against 96.7 s, with its delays, transitions and energies equal to every printed digit. The leakages of the operating points moved by up to 1.5%, the largest on the 0.03 nW state of ke12_pnor8en_1 with every input low.
 
 One ngspice session serves one cell, arc and corner, and runs every table point and both input edges with `alterparam` and `reset`. Each cell has one more session for the leakage of every input state, and each input that no arc switches (T0 and T1 of ke12_dlytrim_1) has one for its capacitance. With the ten sessions of ke12_dff_1 (below) that is 36 sessions a corner and 72 in all. Sessions run in a pool of as many workers as there are cores, each in its own folder under `build/char` with one ngspice thread, and `keslice char` prints the sum of the sessions' times and the longest session at the end. A failed measure, an ngspice error line or an output line that does not parse stops the whole run with the cell, arc and corner named. No session is limited by wall time. Each transient has a fixed end and a fixed largest step instead.
 
@@ -36,7 +36,7 @@ ke12_tap_1 has no logic, so it has no Liberty.
 ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and CLK to Q_N arcs of type rising_edge on 7 by 7 tables, setup and hold of D against the rising CLK edge on 3 by 3 tables (clock transition by data transition, 0.01, 0.1 and 0.5 ns each), and the least high and low pulse widths of CLK.
 
 - Clock to output: three clock edges capture 0, 1 and 0, so the second and third give the output's two edges. The load sits on the measured output only, and a session serves each output. The run ends when the third high phase does, since nothing after it is measured.
-- Setup and hold: each value is found by 12 halvings of a fixed bracket (0.5 ns, which must pass, to -0.35 ns, which must fail), so it is resolved to 0.21 ps, under the 0.25 ps that the step test allows. The largest time step of a trial is a fifth of the faster ramp, within 5 to 10 ps, and `tests/steps.rs` holds it by running the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at both corners again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
+- Setup and hold: each value is found by 12 halvings of a fixed bracket (0.5 ns, which must pass, to -0.35 ns, which must fail), so it is resolved to 0.21 ps, under the 0.25 ps that the step test allows. The largest time step of a trial is a fifth of the faster ramp, within 5 to 10 ps, and `tests/steps.rs` holds it by running the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, whose edges are the fastest, again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
 - Pulse widths: the same search on the width of a CLK high or low pulse (50% to 50%) at a 0.1 ns clock transition, for both data values, keeping the wider. The narrowest pulse that the stimulus can draw is a triangle one ramp wide, and where even that passes, it is given as the width.
 - The sampling instants of R10 are the setup values for a rising and a falling D at the middle point of the table (0.1 ns on both transitions). `keslice char` prints them and writes them as a comment at the top of the cell in each Liberty file.
 - Leakage is read for every state of CLK, D and the stored value, each at an operating point with the inner nets set near their levels in that state (`.nodeset`), so that the latches settle into it. A transient's settled end would carry the currents of nodes that still drift by a millivolt a nanosecond, which exceed the leakage.

@@ -23,8 +23,52 @@ The slice placement has no group of its own in the plan. It takes about 8 s and 
 
 ## Measured
 
-RESULTS
+Both runs are `bash .ci/run` on a fresh clone with an empty HOME and shared/ beside it, as CI runs it. The 2-core run was pinned with `taskset -c 0,1` on a machine that ran nothing else on those cores, and it cloned 4becfd8. The 8-core run cloned EIGHTCOMMIT, which differs from 4becfd8 only in notes, the pending list and the test of `scripts/stage`. Processor and wall seconds are the stage lines that each run printed, and the longest session is the longest ngspice session that the stage's own log names.
+
+| stage | allotment (s) | processor, 2 cores (s) | wall, 2 cores (s) | processor, 8 cores (s) | wall, 8 cores (s) | longest session (s) |
+|---|---|---|---|---|---|---|
+| release build | 150 | 172 | 93 | EB_P | EB_W | |
+| unit tests | 150 | 85 | 62 | EU_P | EU_W | |
+| cells and LEF | 5 | 0 | 0 | EC_P | EC_W | |
+| LEF and pin access in OpenROAD | 20 | 13 | 8 | EO_P | EO_W | |
+| device studies | 25 | 18 | 18 | ED_P | ED_W | |
+| extraction and characterisation | 600 | 2,651 | 1,331 | EX_P | EX_W | 238 (ke12_dff_1 CLK to Q_N at tt) |
+| slice placement | 10 | 11 | 11 | ES_P | ES_W | |
+| signoff ke12 | 600 | 1,864 | 952 | EG_P | EG_W | 148 (a sampling search at tt, two sharing each core) |
+| characteriser tests | 60 | 92 | 53 | ET_P | ET_W | |
+| time step tests | 300 | 684 | 419 | EP_P | EP_W | 197 (the sampling bench's two searches at 5 ps, one after the other in one worker) |
+| Liberty chain check | 40 | 18 | 9 | EH_P | EH_W | |
+| whole of `.ci/run`, from `time` | 1,960 of the 6,410 | 5,636 | 2,987 | EALL_P | EALL_W | |
+
+The 2-core run passed in 2,987 s of `make check`, 49.8 minutes, within the 60-minute limit and over the issue's 25 minutes. The 8-core run took EALL_M minutes against 10. Characterisation and sign-off are nearly four fifths of the processor time, each at three to four and a half times its allotment, and the step tests are at more than twice theirs, so the library alone needs about 94 minutes of processor time where the plan gives it 33. The stages still to come have 74 minutes of allotment, so the whole plan would take about 84 minutes on 2 cores at these rates, and CI cannot hold the datapath until these stages come down. Each overrun stands on `signoff/pending`.
+
+The step tests printed their largest moves at half the step: 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the setup and hold searches at their first point, hold with D rising) and 0.144 ps (the sampling bench at code 0), each under 0.25 ps.
 
 ## Where the time goes
 
-PLACES
+Every ngspice deck of the library, sign-off's included, now selects the KLU solver, which gave the same delays, setups and holds to the last printed digit. The characterisation's sessions took the times below in the 8-core run at 5ea2b6a, whose method and Liberty are those of the final commit. A session runs one ngspice thread, so its time is close to its processor time, though eight sessions side by side each run somewhat slower than one alone.
+
+| sessions | count | session time (s) |
+|---|---|---|
+| ke12_dff_1 clock to Q and to Q_N | 4 | 888 |
+| ke12_dff_1 setup and hold searches | 8 | 785 |
+| ke12_pnor8en_1 arcs | 18 | 596 |
+| ke12_dlytrim_1 arcs | 8 | 251 |
+| ke12_dff_1 pulse widths, energy, leakage and D | 8 | 137 |
+| ke12_pnor8en_1 leakage, 512 states a corner | 2 | 44 |
+| every other session | 24 | 133 |
+| all | 72 | 2,834 |
+
+The characterisation at 76bbcd4 took 3,924 s. What was cut:
+- KLU, at half to a quarter of the default solver's time on every deck.
+- Settling from the measured drives. Each edge settles for 0.5 ns and ten time constants of the weakest drive, now the largest slope of a slow-corner transition table with a quarter added, in place of rough values up to three times larger. The two further ramps of every settling window were dropped for the combinational cells.
+- Runs that end with their last measured phase, and leakage states set by altering the sources without a `reset`, which halved the 512 states of ke12_pnor8en_1.
+- Setup and hold searches over a 0.85 ns bracket in 12 halvings (0.21 ps) with a step of a fifth of the faster ramp within 5 and 10 ps, in place of a 1.2 ns bracket in 14 halvings with a floor of 2 ps. The values moved by at most 0.27 ps.
+
+What was tried and not kept, each on the extracted netlists:
+- A step that follows the output's time constant rather than the ramp took about 40% less processor time and moved 47 internal energies past their 2%, ke12_inv_4's falling output at 0.01 ns into 0.56 pF from -4.92 to -7.50 fJ, because the input edge's current spike sets them. Breakpoints every 2 ps over each input edge brought that point back, but over the whole library they saved only 11% and left a transition and four energies past their bounds.
+- A setup and hold trial that starts from an operating point with the old value stored, rather than from a first capturing edge, would be half as long or less. At tt it moved the falling-D setups by 5.7 to 7.9 ps and the falling-D holds by 3.5 to 5.8 ps, because an inner node of the latches settles over nanoseconds, so the history before the deciding edge is part of the figure.
+- At tt, a search step of 10 ps at the fastest ramps moved setups and holds by up to 0.73 ps, and 25 ps at the slower ones by up to 2.5 ps (and one slow point by 102 ps). 5 ps moved none by more than 0.15 ps and is kept.
+- Shorter low phases in the clock-to-output runs moved the flop's output energies by up to 3.5%, for the same reason as the preset trials.
+
+Sign-off's own checks are its own, and the project's benches in it are the larger part of its time: the sampling bench runs eight searches a corner on a netlist of five stages, two inverters and five flops. Its halvings went from 11 to 10 (0.12 ps). The step tests halve the step only where it matters most, by the rule that each test states: the delay decks and the setup and hold searches at tt, whose edges are the fastest, the searches at their fastest point only, and the sampling bench at trim code 0 at tt.
