@@ -96,7 +96,8 @@ unit: $(KESLICE) $(VENV)/.pytest
 char-tests: char
 	$(call stage,characteriser tests,$(ALLOT_CHARTESTS),$(CARGO) test --release --locked --test char --test seq --test chain)
 
-# Each bench and search that finds an instant runs again at half its time step.
+# Each bench and search that finds an instant runs again at half its time step, at the corner
+# and points where the step matters most by each test's own rule.
 steps: char
 	$(call stage,time step tests,$(ALLOT_STEPS),$(CARGO) test --release --locked --test steps --test sampling -- --nocapture)
 

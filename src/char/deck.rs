@@ -81,7 +81,7 @@ pub struct Timing {
 /// is given 0.5 ns and ten output time constants of the weakest drive to settle after its
 /// ramp, so the state on each side of it is static when its leakage is read. The largest step
 /// is a twentieth of the ramp within 1 to 10 ps. A step that followed the slow output of a fast
-/// input into a large load moved that point's internal energy by up to half (ke12_inv_4 at
+/// input into a large load moved that point's internal energy by about half (ke12_inv_4 at
 /// 0.01 ns into 0.56 pF), because the input edge's own current spike sets it.
 pub fn timing(slew_ns: f64, load_pf: f64, drive_kohm: f64) -> Timing {
     let ramp = slew_ns * 1e-9 / 0.6;

@@ -47,7 +47,7 @@ ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and
 
 `keslice libdiff OLD NEW` compares two Liberty files, or two folders of them paired by name, place by place, and prints the largest difference of each table kind against its bound. Delays, transitions, setups, holds and pulse widths must lie within 1% of the old value or 0.5 ps, whichever is larger, and capacitances, energies and leakages within 2%. A value outside its bound passes only with `--reference REF`, a run of the old method at half its step, and only where the new value lies nearer the reference than the old one does. A place held by one file only, a table whose indices differ, or a file that does not parse fails the comparison.
 
-The table below compares the files that the present method writes (run N, `keslice char --lib build/lib` in this tree on the commit that holds them) with those committed at 76bbcd4, with the reference from the build of 76bbcd4 with its largest step halved (run H, `keslice char` for ke12_inv_1, ke12_inv_4, ke12_nor2b_1, ke12_dlytrim_1 and ke12_buf_2 at both corners). The old files came from the default solver and the new ones from KLU, so the table also holds the two solvers against each other. The one energy outside its bound is ke12_buf_2's rising X at tt, 0.1225 ns and 3.1 fF: 14.85 fJ in the old file, 15.17 fJ in the new and 15.17 fJ at half the old step, so the old value was the one in error.
+The table below compares the files that the present method writes (run N, `keslice char --lib build/lib` in this tree on the commit that holds them) with those committed at 76bbcd4, with the reference from a build of 76bbcd4 whose largest step was halved to a fortieth of the ramp within 0.5 and 5 ps (run H, `keslice char` for ke12_inv_1, ke12_inv_4, ke12_nor2b_1, ke12_dlytrim_1 and ke12_buf_2 at both corners). The old files came from the default solver and the new ones from KLU, so the table also holds the two solvers against each other. The one energy outside its bound is ke12_buf_2's rising X at tt, 0.1225 ns and 3.1 fF: 14.85 fJ in the old file, 15.17 fJ in the new and 15.17 fJ at half the old step, so the old value was the one in error.
 
 | kind | bound | largest difference (new - old) | of old value | place | values | outside | result |
 |---|---|---|---|---|---|---|---|

@@ -19,28 +19,28 @@ The plan gives one allotment to each group of stages. Where a group holds severa
 | the sky130hd build, `signoff/compare.toml` at tt and the report | 1,000 | not built yet |
 | all | 6,410 | 53 min of packed work on 2 cores |
 
-The slice placement has no group of its own in the plan. It takes about 8 s and is counted with the cells.
+The slice placement has no group of its own in the plan. It took 11 to 13 s and is counted with the cells.
 
 ## Measured
 
-Both runs are `bash .ci/run` on a fresh clone with an empty HOME and shared/ beside it, as CI runs it. The 2-core run was pinned with `taskset -c 0,1` on a machine that ran nothing else on those cores, and it cloned 4becfd8. The 8-core run cloned EIGHTCOMMIT, which differs from 4becfd8 only in notes, the pending list and the test of `scripts/stage`. Processor and wall seconds are the stage lines that each run printed, and the longest session is the longest ngspice session that the stage's own log names.
+Both runs are `bash .ci/run` on a fresh clone with an empty HOME and shared/ beside it, as CI runs it. The 2-core run was pinned with `taskset -c 0,1` on a machine that ran nothing else on those cores, and it cloned 4becfd8. The 8-core run cloned 1fabbf4, which differs from 4becfd8 only in notes, the pending list and the test of `scripts/stage`. Processor and wall seconds are the stage lines that each run printed, and the longest session is the longest ngspice session that the stage's own log names. The stages without ngspice sessions run one process, or a few short ones, so their longest session is about their wall time.
 
 | stage | allotment (s) | processor, 2 cores (s) | wall, 2 cores (s) | processor, 8 cores (s) | wall, 8 cores (s) | longest session (s) |
 |---|---|---|---|---|---|---|
-| release build | 150 | 172 | 93 | EB_P | EB_W | |
-| unit tests | 150 | 85 | 62 | EU_P | EU_W | |
-| cells and LEF | 5 | 0 | 0 | EC_P | EC_W | |
-| LEF and pin access in OpenROAD | 20 | 13 | 8 | EO_P | EO_W | |
-| device studies | 25 | 18 | 18 | ED_P | ED_W | |
-| extraction and characterisation | 600 | 2,651 | 1,331 | EX_P | EX_W | 238 (ke12_dff_1 CLK to Q_N at tt) |
-| slice placement | 10 | 11 | 11 | ES_P | ES_W | |
-| signoff ke12 | 600 | 1,864 | 952 | EG_P | EG_W | 148 (a sampling search at tt, two sharing each core) |
-| characteriser tests | 60 | 92 | 53 | ET_P | ET_W | |
-| time step tests | 300 | 684 | 419 | EP_P | EP_W | 197 (the sampling bench's two searches at 5 ps, one after the other in one worker) |
-| Liberty chain check | 40 | 18 | 9 | EH_P | EH_W | |
-| whole of `.ci/run`, from `time` | 1,960 of the 6,410 | 5,636 | 2,987 | EALL_P | EALL_W | |
+| release build | 150 | 172 | 93 | 216 | 39 | |
+| unit tests | 150 | 85 | 62 | 114 | 64 | |
+| cells and LEF | 5 | 0 | 0 | 0 | 0 | |
+| LEF and pin access in OpenROAD | 20 | 13 | 8 | 14 | 8 | |
+| device studies | 25 | 18 | 18 | 21 | 21 | |
+| extraction and characterisation | 600 | 2,651 | 1,331 | 3,201 | 462 | 238 on 2 cores and 264 on 8 (ke12_dff_1 CLK to Q_N) |
+| slice placement | 10 | 11 | 11 | 13 | 11 | |
+| signoff ke12 | 600 | 1,864 | 952 | 2,072 | 315 | 148 on 2 cores and 209 on 8 (a sampling search, with two or more sharing each core) |
+| characteriser tests | 60 | 92 | 53 | 105 | 47 | |
+| time step tests | 300 | 684 | 419 | 725 | 305 | 197 (the sampling bench's two searches at 5 ps, one after the other in one worker) |
+| Liberty chain check | 40 | 18 | 9 | 18 | 9 | |
+| whole of `.ci/run`, from `time` | 1,960 of the 6,410 | 5,636 | 2,987 | 6,533 | 1,317 | |
 
-The 2-core run passed in 2,987 s of `make check`, 49.8 minutes, within the 60-minute limit and over the issue's 25 minutes. The 8-core run took EALL_M minutes against 10. Characterisation and sign-off are nearly four fifths of the processor time, each at three to four and a half times its allotment, and the step tests are at more than twice theirs, so the library alone needs about 94 minutes of processor time where the plan gives it 33. The stages still to come have 74 minutes of allotment, so the whole plan would take about 84 minutes on 2 cores at these rates, and CI cannot hold the datapath until these stages come down. Each overrun stands on `signoff/pending`.
+The 2-core run passed in 2,987 s of `make check`, 49.8 minutes, within the 60-minute limit and over the aim of 25 minutes. The 8-core run passed in 1,317 s, 22 minutes against the aim of 10, and its processor time is higher than the 2-core run's because eight sessions side by side slow each other. Characterisation and sign-off are nearly four fifths of the processor time, each at three to four and a half times its allotment, and the step tests are at more than twice theirs, so the library alone needs about 94 minutes of processor time where the plan gives it 33. The stages still to come have 74 minutes of allotment, so the whole plan would take about 84 minutes on 2 cores at these rates, and CI cannot hold the datapath until these stages come down. Each overrun stands on `signoff/pending`. No single session bounds a stage on 8 cores (the longest, 264 s, is under the characterisation's 400 s of processor time over 8), so none was split.
 
 The step tests printed their largest moves at half the step: 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the setup and hold searches at their first point, hold with D rising) and 0.144 ps (the sampling bench at code 0), each under 0.25 ps.
 
