@@ -40,7 +40,7 @@ Both runs are `bash .ci/run` on a fresh clone with an empty HOME and shared/ bes
 | Liberty chain check | 40 | 18 | 9 | 18 | 9 | |
 | whole of `.ci/run`, from `time` | 1,960 of the 6,410 | 5,636 | 2,987 | 6,533 | 1,317 | |
 
-The 2-core run passed in 2,987 s of `make check`, 49.8 minutes, within the 60-minute limit and over the aim of 25 minutes. The 8-core run passed in 1,317 s, 22 minutes against the aim of 10, and its processor time is higher than the 2-core run's because eight sessions side by side slow each other. Characterisation and sign-off are nearly four fifths of the processor time, each at three to four and a half times its allotment, and the step tests are at more than twice theirs, so the library alone needs about 94 minutes of processor time where the plan gives it 33. The stages still to come have 74 minutes of allotment, so the whole plan would take about 84 minutes on 2 cores at these rates, and CI cannot hold the datapath until these stages come down. Each overrun stands on `signoff/pending`. No single session bounds a stage on 8 cores (the longest, 264 s, is under the characterisation's 400 s of processor time over 8), so none was split.
+The 2-core run passed in 2,987 s of `make check`, 49.8 minutes, within the 60-minute limit and over the aim of 25 minutes. The 8-core run passed in 1,317 s, 22 minutes against the aim of 10 (a last 8-core run at ea52f71, with comments and notes changed only, passed in 1,267 s), and its processor time is higher than the 2-core run's because eight sessions side by side slow each other. Characterisation and sign-off are nearly four fifths of the processor time, each at three to four and a half times its allotment, and the step tests are at more than twice theirs, so the library alone needs about 94 minutes of processor time where the plan gives it 33. The stages still to come have 74 minutes of allotment, so the whole plan would take about 84 minutes on 2 cores at these rates, and CI cannot hold the datapath until these stages come down. Each overrun stands on `signoff/pending`. No single session bounds a stage on 8 cores (the longest, 264 s, is under the characterisation's 400 s of processor time over 8), so none was split.
 
 The step tests printed their largest moves at half the step: 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the setup and hold searches at their first point, hold with D rising) and 0.144 ps (the sampling bench at code 0), each under 0.25 ps.
 
