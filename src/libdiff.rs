@@ -298,22 +298,10 @@ struct Values {
     rows: Vec<Vec<f64>>,
 }
 
-fn numbers(text: &str) -> Result<Vec<f64>, String> {
-    text.split(',')
-        .map(|value| {
-            let value = value.trim();
-            match value.parse::<f64>() {
-                Ok(number) if number.is_finite() => Ok(number),
-                _ => Err(format!("'{}' is not a number", value)),
-            }
-        })
-        .collect()
-}
-
-fn number(text: &str) -> Result<f64, String> {
-    match numbers(text)?.as_slice() {
+fn number(text: &str, what: &str) -> Result<f64, String> {
+    match liberty::numbers(&[text.to_string()], what)?.as_slice() {
         [value] => Ok(*value),
-        _ => Err(format!("'{}' is not one number", text)),
+        _ => Err(format!("{}: '{}' is not one number", what, text)),
     }
 }
 
@@ -332,9 +320,9 @@ fn read_values(group: &Group, what: &str) -> Result<Values, String> {
         return Ok(Values { indices: vec![table.slews, table.loads], rows: table.values });
     }
     let index = list("index_1").ok_or_else(|| format!("{}: no index_1", what))?;
-    let index = numbers(&index.join(",")).map_err(|error| format!("{}: {}", what, error))?;
+    let index = liberty::numbers(&index, what)?;
     let rows = list("values").ok_or_else(|| format!("{}: no values", what))?;
-    let row = numbers(&rows.join(",")).map_err(|error| format!("{}: {}", what, error))?;
+    let row = liberty::numbers(&rows, what)?;
     if row.len() != index.len() {
         return Err(format!("{}: {} values for {} points of index_1", what, row.len(), index.len()));
     }
@@ -444,7 +432,7 @@ impl Walk<'_> {
             (Some(_), None) | (None, Some(_)) if self.reference.is_some() => {}
             (Some(_), None) => self.problem(format!("{} is in OLD only", place)),
             (None, Some(_)) => self.problem(format!("{} is in NEW only", place)),
-            (Some(old), Some(new)) => match (number(old), number(new)) {
+            (Some(old), Some(new)) => match (number(old, &format!("{} in OLD", place)), number(new, &format!("{} in {}", place, self.other()))) {
                 (Ok(old), Ok(new)) => {
                     let label = &self.label;
                     let labelled = || format!("{}{}", label, place);
@@ -455,8 +443,7 @@ impl Walk<'_> {
                         None => self.comparison.record(kind, labelled, old, new),
                     }
                 }
-                (Err(error), _) => self.problem(format!("{} in OLD: {}", place, error)),
-                (_, Err(error)) => self.problem(format!("{} in {}: {}", place, self.other(), error)),
+                (Err(error), _) | (_, Err(error)) => self.problem(error),
             },
         }
     }
@@ -552,7 +539,7 @@ impl Walk<'_> {
     fn cell(&mut self, name: &str, old: &Group, new: &Group) {
         // Area comes from the layout, not from simulation, so it is held to be equal.
         let (old_area, new_area) = (old.attribute("area"), new.attribute("area"));
-        match (old_area.map(number), new_area.map(number)) {
+        match (old_area.map(|area| number(area, "area")), new_area.map(|area| number(area, "area"))) {
             (None, None) => {}
             (Some(Ok(old_value)), Some(Ok(new_value))) if old_value == new_value => {}
             _ => self.problem(format!(

@@ -554,11 +554,15 @@ pub fn parse(text: &str) -> Result<Group, String> {
     Ok(library)
 }
 
-fn numbers(values: &[String], what: &str) -> Result<Vec<f64>, String> {
+/// The numbers of a Liberty value list, split at commas. A word that is not a finite number fails.
+pub fn numbers(values: &[String], what: &str) -> Result<Vec<f64>, String> {
     values
         .iter()
         .flat_map(|value| value.split(','))
-        .map(|value| value.trim().parse::<f64>().map_err(|_| format!("{}: '{}' is not a number", what, value)))
+        .map(|value| match value.trim().parse::<f64>() {
+            Ok(number) if number.is_finite() => Ok(number),
+            _ => Err(format!("{}: '{}' is not a number", what, value.trim())),
+        })
         .collect()
 }
 

@@ -484,3 +484,21 @@ fn yosys_reads_the_library() {
     assert!(run.status.success(), "{}", log);
     assert!(!log.contains("ERROR"), "{}", log);
 }
+
+#[test]
+fn a_table_value_that_is_not_a_finite_number_fails() {
+    let table = |values: &str| {
+        let text = format!(
+            "library (\"made_up\") {{ cell (\"made_up_inv_1\") {{ cell_rise (\"del_1\") {{ index_1 (\"0.01, 0.1\"); index_2 (\"0.001, 0.01\"); values ({}); }} }} }}",
+            values
+        );
+        let library = keslice::liberty::parse(&text).unwrap();
+        let group = library.children("cell").next().unwrap().children("cell_rise").next().unwrap().clone();
+        keslice::liberty::read_table(&group, "made_up_inv_1 cell_rise")
+    };
+    assert!(table("\"0.02, 0.03\", \"0.04, 0.05\"").is_ok());
+    for bad in ["\"0.02, nan\", \"0.04, 0.05\"", "\"0.02, inf\", \"0.04, 0.05\"", "\"0.02, 0.O3\", \"0.04, 0.05\""] {
+        let error = table(bad).unwrap_err();
+        assert!(error.contains("is not a number"), "{}", error);
+    }
+}
