@@ -69,6 +69,9 @@ What was tried and not kept, each on the extracted netlists:
 - A step that follows the output's time constant rather than the ramp took about 40% less processor time and moved 47 internal energies past their 2%, ke12_inv_4's falling output at 0.01 ns into 0.56 pF from -4.92 to -7.50 fJ, because the input edge's current spike sets them. Breakpoints every 2 ps over each input edge brought that point back, but over the whole library they saved only 11% and left a transition and four energies past their bounds.
 - A setup and hold trial that starts from an operating point with the old value stored, rather than from a first capturing edge, would be half as long or less. At tt it moved the falling-D setups by 5.7 to 7.9 ps and the falling-D holds by 3.5 to 5.8 ps, because an inner node of the latches settles over nanoseconds, so the history before the deciding edge is part of the figure.
 - At tt, a search step of 10 ps at the fastest ramps moved setups and holds by up to 0.73 ps, and 25 ps at the slower ones by up to 2.5 ps (and one slow point by 102 ps). 5 ps moved none by more than 0.15 ps and is kept.
+- Error-controlled steps (run M, at 6e16d6d with the change below, 8 workers). The arc, clock-to-output and energy decks read each charge from a 1 pF capacitor that a current-controlled source charges with the measured source's current, so that ngspice integrates it by its own method and steps; `meas integ` of the printed current is off by half a step of the current's jump wherever ngspice restarts by backward Euler at a breakpoint, which moved ke12_inv_4's input capacitance by 18% at a 50 ps step. With Gear integration (the trapezoidal rule's ringing spoils the leakage read at each window's end), `reltol=1e-4`, `chgtol=1e-18` and a largest step of 50 ps, the sessions took 1,755 s against 2,820 s, and every setup, hold, pulse width, capacitance and leakage stayed within its bound. 159 values at tt did not: transitions of 20 ps outputs under slow inputs (ke12_dff_1's Q_N falling at 1.5 ns and 1.3 fF, 21.4 ps in the file and 19.3 ps here), delays of ke12_pnor8en_1's rise by up to 2%, and internal energies near zero (ke12_inv_4's falling output at 0.65 ns and 3.6 fF, 0.061 fJ in the file and 0.111 fJ here). Against run H, the old method at half its step for five cells, all but two transitions agreed and 30 energies still did not.
+- The energies near zero are the hard part. A run of the old method at a quarter of its step, on ten of the points above one at a time, gave 0.057 fJ for that ke12_inv_4 point, where the committed file holds 0.061 fJ (7% off) and ke12_inv_1's falling output at 0.65 ns and 1.3 fF 0.0214 fJ against a quarter-step 0.0197 fJ (9% off). These energies are the small difference of the short-circuit and coupling charges under a slow input, so their 2% needs a step of about 2 ps over the whole input ramp. The tightest error control tried, trapezoidal with `reltol=1e-5` and `chgtol=1e-19`, still left six of the ten points 1.5 to 10 times their bound away from the quarter-step values and took more than twice as long as run M's setting on the same points. No faster method can keep these values within 2% of the committed file or of a converged reference, so the characterisation's allotment cannot be met while this bound holds the committed file.
+- The setup and hold searches under the same error control, trapezoidal with `reltol=1e-3`, `chgtol=1e-18` and a largest step of 50 ps, took a third of the time points on one trial and moved 65 of the 72 values by more than 0.25 ps, up to 9.1 ps. A first capture 2 ns long rather than 4 moved them by up to 8.9 ps, and a settling time of 0.7 ns after the deciding clock edge rather than 1.5 moved them by up to 31 ps at ss.
 - Shorter low phases in the clock-to-output runs moved the flop's output energies by up to 3.5%, for the same reason as the preset trials.
 
 Sign-off's own checks are its own, and the project's benches in it are the larger part of its time: the sampling bench runs eight searches a corner on a netlist of five stages, two inverters and five flops. Its halvings went from 11 to 10 (0.12 ps). The step tests halve the step only where it matters most, by the rule that each test states: the delay decks and the setup and hold searches at tt, whose edges are the fastest, the searches at their fastest point only, and the sampling bench at trim code 0 at tt.
