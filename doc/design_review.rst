@@ -194,6 +194,24 @@ A fourth pass read the plan for the datapath against the cells, with ngspice run
      - The Makefile makes the environment behind two stamp files, ``build/venv/.solver`` for the solver's requirements and ``build/venv/.pytest`` for the tests. ``scripts/preflight`` checks the tools, kit and flow before the first stage.
      - On a fresh clone of 4e2c04a with an empty HOME and only PATH, PDK_ROOT and FLOW_HOME set, ``make`` ended ``SIGNOFF OPEN`` with exit 0. Its environment targets run again in the same clone found ``build/venv/.solver`` up to date and made no environment, and ``make`` with ngspice taken off PATH stopped in under a second naming it. ``doc/ci_budget.md`` gives the runs. A whole second ``make`` was not run.
 
+Later review
+------------
+
+A later pass stacked the extracted slice blocks and ran the datapath's boundaries on them. R25 concerns the cells and is listed here; the cases of that pass that concern the datapath and its benches come with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test
+   * - R25
+     - In a stack of the rc slice blocks at tt and code 0, sampler 8 decided 8.3 ps sooner with its slave preset to the new value than with it holding the old one. The sampling bench stored the old value with a STOP pulse 0.85 ns before the deciding edge, so it measured only one history, and that pulse had not settled.
+     - ``keslice sampling`` finds each instant with every slave holding the old value and the new one, set by ``.ic`` on every node of the slave's storage nets in an operating point with CLK low, and dff_sampling_balance is the largest spread of a code's four instants. The drawn flop then misses the row by far: 38.34% at tt and 57.51% at ss, leaning 8.5 to 18.0 ps at tt. On the schematic a clocked-inverter slave input fed from MA cuts the lean to about 2 ps (doc/cells.md, "Topologies on the schematic"); the redrawn flop is still to come (``ke12:spec:dff_sampling_balance``).
+     - ``tests/sampling.rs`` runs code 0 at tt with both D edges and both held values at 10 and 5 ps (largest move 0.204 ps), and holds the bench's lean for a falling D (-17.56 ps) against the same flop in three stacked rc slice blocks (-17.48 ps), within half the bench's figure, which a swapped state would miss by twice the figure. Tests of the spread, the lean and the stage delays' agreement take unequal values in both orders and a value just past each limit.
+
 Equal-length spread
 -------------------
 

@@ -19,31 +19,36 @@ pub const STOP_PINS: usize = 13; // CLK pins of the STOP line beyond the deck's 
 /// Halving this step moved no instant of codes 0 and 3 by more than 0.11 ps at ss_100C_1v60,
 /// against the 0.25 ps that the step test allows, and 5 ps runs twice as long.
 pub const MAX_STEP: f64 = 10e-12;
-pub const MARGIN: f64 = 60e-12; // each side of the Liberty's setup
-pub const HALVINGS: usize = 10; // 120 ps down to 0.12 ps, half the 0.25 ps that the step test allows
+/// The passing end lies MARGIN before the Liberty's setup and the failing end FAIL_MARGIN after
+/// it. A slave that holds the new value pulls the instant 9 to 18 ps later at tt (D arriving
+/// later still passes), further than the 60 ps that each side once had left at ss.
+pub const MARGIN: f64 = 60e-12;
+pub const FAIL_MARGIN: f64 = 180e-12;
+pub const HALVINGS: usize = 11; // 240 ps down to 0.12 ps, half the 0.25 ps that the step test allows
 
 // TIMES
-// The first deck's runs took 3 ns and 4.5 ns. Here the stage pulse starts at 0.1 ns in place
-// of 2 ns. The STOP pulse that stores the old value starts at 0.05 ns in place of 0.5 ns, and
-// the deciding edge follows its fall by 0.85 ns in place of 1.475 ns. The pulse stays 1 ns
-// wide and the run still ends 1.5 ns after the deciding edge. At ss a 0.4 ns pulse moved the
-// falling-D instant by 1.4 ps, and an end 1 ns after the edge moved the rising-D one by 1.5 ps.
+// Every run starts from an operating point in which the line has rested with the input at its
+// first level, CLK is low, each master follows its D and each slave holds the value that the
+// search names (`.ic` on its two storage nets, so that the latch settles on that side). This is
+// the state that the converter's previous conversion leaves when it lies far back, and it holds
+// no history of a recent clock pulse, whose settling moved the instants by more than a
+// picosecond at ss (a storing pulse of 0.4, 1.0 and 1.5 ns gave 66.86, 68.21 and 68.68 ps at
+// code 0 for a falling D). The stage run that aims each search still runs its own pulse.
 pub const INPUT_RAMP: f64 = 40e-12;
 pub const STOP_RAMP: f64 = 50e-12 / 0.6; // 50 ps from 20 to 80%
 const PULSE_RISE: f64 = 0.1e-9;
 const PULSE_FALL: f64 = 0.4e-9;
 const STAGE_STOP: f64 = 0.9e-9; // after y has settled, for the STOP to CLK delay
 const STAGE_END: f64 = 1.3e-9;
-const STORE_RISE: f64 = 0.05e-9;
-const STORE_FALL: f64 = 1.05e-9;
-pub const DECIDE: f64 = 1.9e-9;
+pub const DECIDE: f64 = 0.6e-9;
 const SETTLE: f64 = 1.5e-9;
 
-// The master must be open and settled when D moves, so the passing end's D edge must come at
-// least 0.4 ns after the storing STOP pulse falls. The check leaves out the STOP to CLK delay,
-// which only adds to the gap. The failing end's D edge must cross well before the run ends.
-const EARLIEST_DATA: f64 = STORE_FALL + 0.4e-9;
-const LATEST_AFTER_CLOCK: f64 = 0.5e-9;
+// The passing end's D edge must leave the input's own edge, three stages before tap y (0.36 ns
+// at code 3 at ss), after the run's start, so it comes at least 0.4 ns into the run; every run
+// also checks that the input's edge lies after its start. The failing end's D edge must cross
+// well before the run ends.
+pub const EARLIEST_DATA: f64 = 0.4e-9;
+pub const LATEST_AFTER_CLOCK: f64 = 0.5e-9;
 
 /// One sign-off run of the bench at one corner.
 #[derive(Clone, Debug)]
@@ -57,6 +62,7 @@ pub struct Bench {
     pub work: PathBuf,
     pub max_step: f64,
     pub margin: f64,
+    pub fail_margin: f64,
     pub halvings: usize,
 }
 
@@ -72,6 +78,7 @@ impl Bench {
             work: work.to_path_buf(),
             max_step: MAX_STEP,
             margin: MARGIN,
+            fail_margin: FAIL_MARGIN,
             halvings: HALVINGS,
         }
     }
@@ -145,17 +152,38 @@ pub struct Netlist {
     pub cell: String,
     pub path: PathBuf,
     pub ports: Vec<String>,
+    pub nodes: Vec<String>, // every node named in the netlist's element lines, in lower case as ngspice reads them
 }
 
 impl Netlist {
     pub fn read(cell: &str, path: &Path) -> Result<Netlist, String> {
         let path = std::path::absolute(path).map_err(|error| format!("{}: {}", path.display(), error))?;
         let ports = subckt_ports(&path, cell)?;
+        let text = std::fs::read_to_string(&path).map_err(|error| format!("{}: {}", path.display(), error))?;
+        let mut nodes: Vec<String> = text
+            .lines()
+            .filter(|line| line.starts_with(['X', 'x', 'R', 'r', 'C', 'c']))
+            .flat_map(|line| line.split_whitespace().skip(1).filter(|word| !word.contains('=')).map(str::to_ascii_lowercase))
+            .collect();
+        nodes.sort();
+        nodes.dedup();
         Ok(Netlist {
             cell: cell.to_string(),
             path,
             ports,
+            nodes,
         })
+    }
+
+    /// The nodes of one net: an extraction with resistance splits a net into nodes named after
+    /// it (SA, SA__a_981_55t0, ...), joined by resistors.
+    pub fn net_nodes(&self, net: &str) -> Result<Vec<String>, String> {
+        let split = format!("{}__", net);
+        let found: Vec<String> = self.nodes.iter().filter(|node| *node == net || node.starts_with(&split)).cloned().collect();
+        if found.is_empty() {
+            return Err(format!("{}: {} has no net {}", self.path.display(), self.cell, net));
+        }
+        Ok(found)
     }
 
     /// An instance with its signal ports on the given nodes and its supplies on the rails.
@@ -203,36 +231,59 @@ pub fn netlists(bench: &Bench) -> Result<Netlists, String> {
 
 // DECK
 
-/// One session's search: a trim code and the edge that D (tap y) makes.
+/// One session's search: a trim code, the edge that D (tap y) makes, and whether the slaves
+/// hold the value that D brings (the new one) or the one that it leaves (the old one).
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Edge {
     pub code: usize,
     pub rising: bool,
+    pub holds_new: bool,
 }
 
 impl Edge {
     pub fn label(&self) -> String {
-        format!("code{}_{}", self.code, if self.rising { "rise" } else { "fall" })
+        format!("code{}_{}_{}", self.code, if self.rising { "rise" } else { "fall" }, self.held())
+    }
+
+    /// "old" or "new": the value that the slaves hold before D's edge.
+    pub fn held(&self) -> &'static str {
+        if self.holds_new {
+            "new"
+        } else {
+            "old"
+        }
+    }
+
+    fn name(&self) -> String {
+        format!("code {}, D {}, holding the {} value", self.code, if self.rising { "rising" } else { "falling" }, self.held())
     }
 
     fn column(&self) -> usize {
-        self.rising as usize
+        self.rising as usize + 2 * self.holds_new as usize
     }
 }
 
+/// Every search of a corner: each trim code, each D edge and each value held.
 pub fn every_edge() -> Vec<Edge> {
-    (0..CODES).flat_map(|code| [true, false].map(|rising| Edge { code, rising })).collect()
+    let mut edges = Vec::new();
+    for code in 0..CODES {
+        for rising in [true, false] {
+            for holds_new in [false, true] {
+                edges.push(Edge { code, rising, holds_new });
+            }
+        }
+    }
+    edges
 }
 
 /// The (pass, fail) instants that bracket one search, in seconds, from the Liberty's setup.
-pub fn bracket(figures: &FlopFigures, edge: Edge, margin: f64) -> Result<(f64, f64), String> {
+pub fn bracket(figures: &FlopFigures, edge: Edge, margin: f64, fail_margin: f64) -> Result<(f64, f64), String> {
     let setup = if edge.rising { figures.setup_rise_ns } else { figures.setup_fall_ns } * 1e-9;
-    let (pass, fail) = (setup + margin, setup - margin);
+    let (pass, fail) = (setup + margin, setup - fail_margin);
     if DECIDE - pass < EARLIEST_DATA || fail < -LATEST_AFTER_CLOCK {
         return Err(format!(
-            "code {}, D {}: the bracket from {:.1} to {:.1} ps before CLK leaves the run's timeline",
-            edge.code,
-            if edge.rising { "rising" } else { "falling" },
+            "{}: the bracket from {:.1} to {:.1} ps before CLK leaves the run's timeline",
+            edge.name(),
             pass * 1e12,
             fail * 1e12
         ));
@@ -249,48 +300,126 @@ fn levels(points: &[(f64, f64)]) -> String {
     points.iter().map(|(time, level)| format!("{} {}", ps(*time), level)).collect::<Vec<_>>().join(" ")
 }
 
+/// The circuit that a search runs on: the bench's own cells, or three extracted slice blocks
+/// stacked as in the datapath (upright, flipped, upright) with the flipped one's sampler under
+/// test, which `tests/sampling.rs` holds the bench's prior-state figures against.
+#[derive(Clone, Debug)]
+pub enum Circuit {
+    Cells,
+    Stack { up: Netlist, dn: Netlist },
+}
+
 pub fn deck(bench: &Bench, netlists: &Netlists, figures: &FlopFigures, edge: Edge) -> Result<String, String> {
-    let (pass, fail) = bracket(figures, edge, bench.margin)?;
+    deck_on(bench, netlists, figures, edge, &Circuit::Cells)
+}
+
+/// The nets of both circuits: the input `in`, taps a0, a, y, z and z1 in line order (y is D of
+/// the sampler under test, whose Q is q), T0 and T1 on t0 and t1, STOP on `stop`, CLK on `clk`.
+pub fn deck_on(bench: &Bench, netlists: &Netlists, figures: &FlopFigures, edge: Edge, circuit: &Circuit) -> Result<String, String> {
+    let (pass, fail) = bracket(figures, edge, bench.margin, bench.fail_margin)?;
     let vdd = bench.vdd;
     let half = vdd / 2.0;
     let (row, column) = (edge.code, edge.column());
-    let stop_load = STOP_PINS as f64 * figures.clock_pf * 1e-12 + STOP_WIRE;
     let trim = |bit: usize| if edge.code >> bit & 1 == 1 { vdd } else { 0.0 };
 
     let mut deck = format!(
-        "* keslice sampling: {} instant for a {} D at trim code {}, {}\n",
+        "* keslice sampling: {} instant for a {} D at trim code {}, holding the {} value, {}{}\n",
         FLOP,
         if edge.rising { "rising" } else { "falling" },
         edge.code,
-        bench.corner
+        edge.held(),
+        bench.corner,
+        if matches!(circuit, Circuit::Stack { .. }) { ", in three stacked slice blocks" } else { "" }
     );
     let _ = writeln!(deck, ".include \"{}\"", bench.header.display());
     deck.push_str(".options klu\n");
-    for netlist in [&netlists.flop, &netlists.stage, &netlists.small, &netlists.large] {
+    let mut included = vec![&netlists.flop, &netlists.stage, &netlists.small, &netlists.large];
+    if let Circuit::Stack { up, dn } = circuit {
+        included.extend([up, dn]);
+    }
+    for netlist in included {
         let _ = writeln!(deck, ".include \"{}\"", netlist.path.display());
     }
     deck.push_str("VPWR vpwr 0 {vdd}\n");
     let _ = writeln!(deck, "VT0 t0 0 {}\nVT1 t1 0 {}", trim(0), trim(1));
     deck.push_str("VSTOP stop 0 pwl(0 0 1n 0)\nVIN in 0 pwl(0 0 1n 0)\n");
 
-    deck.push_str("\n* DELAY LINE\n");
-    for (name, input, output) in [("xsrc", "in", "a0"), ("xdrv", "a0", "a"), ("xstage", "a", "y"), ("xnext", "y", "z"), ("xlast", "z", "z1")] {
-        deck.push_str(&netlists.stage.instance(name, &[("A", input), ("T0", "t0"), ("T1", "t1"), ("Y", output)])?);
+    // The input rests at its first level, so taps a0, y and z1 rest at its inverse and a and z
+    // at its level; each slave holds its D's resting value (old) or the other one (new).
+    let (from, to) = if edge.rising { (vdd, 0.0) } else { (0.0, vdd) };
+    let input_high = from > 0.0;
+    let held_level = |inverted: bool| {
+        let resting = input_high != inverted;
+        resting != edge.holds_new
+    };
+    // every node of each storage net is set, so that the latch's own drivers see the value
+    // through the net's resistors rather than hold the other one against it
+    let preset = |instance: &str, netlist: &Netlist, prefix: &str, held: bool| -> Result<String, String> {
+        let mut levels = Vec::new();
+        for (net, high) in [("sa", held), ("sb", !held)] {
+            for node in netlist.net_nodes(&format!("{}{}", prefix, net))? {
+                levels.push(format!("v({}.{})={}", instance, node, if high { vdd } else { 0.0 }));
+            }
+        }
+        Ok(levels.join(" "))
+    };
+    let mut presets = Vec::new();
+    // Q of the sampler under test: the flipped block's BIT is its sampler's Q_N, so the stack
+    // reads the block's own net Q
+    let q_node = match circuit {
+        Circuit::Cells => "q".to_string(),
+        Circuit::Stack { dn, .. } => {
+            dn.net_nodes("q")?;
+            "xdut.q".to_string()
+        }
+    };
+    let samplers = match circuit {
+        Circuit::Cells => {
+            deck.push_str("\n* DELAY LINE\n");
+            for (name, input, output) in [("xsrc", "in", "a0"), ("xdrv", "a0", "a"), ("xstage", "a", "y"), ("xnext", "y", "z"), ("xlast", "z", "z1")] {
+                deck.push_str(&netlists.stage.instance(name, &[("A", input), ("T0", "t0"), ("T1", "t1"), ("Y", output)])?);
+            }
+            deck.push_str("\n* SAMPLERS\n");
+            for (name, data, suffix, inverted) in [("xdut", "y", "", true), ("xsa0", "a0", "a0", true), ("xsa", "a", "a", false), ("xsz", "z", "z", false), ("xsz1", "z1", "z1", true)] {
+                let (q, q_n) = (format!("q{}", suffix), format!("qn{}", suffix));
+                deck.push_str(&netlists.flop.instance(name, &[("CLK", "clk"), ("D", data), ("Q", &q), ("Q_N", &q_n)])?);
+                presets.push(preset(name, &netlists.flop, "", held_level(inverted))?);
+            }
+            5
+        }
+        Circuit::Stack { up, dn } => {
+            deck.push_str("\n* DELAY LINE: a stage shapes the edge, three slices, a stage loads the last tap\n");
+            deck.push_str(&netlists.stage.instance("xsrc", &[("A", "in"), ("T0", "t0"), ("T1", "t1"), ("Y", "a0")])?);
+            deck.push_str("vnext next 0 0\n");
+            for (name, block, input, tap, bit, next, inverted) in
+                [("xsa", up, "a0", "a", "bita", "bitdut", false), ("xdut", dn, "a", "y", "bitdut", "bitz", true), ("xsz", up, "y", "z", "bitz", "next", false)]
+            {
+                let hot = format!("hot{}", name);
+                deck.push_str(&block.instance(name, &[("A", input), ("T0", "t0"), ("T1", "t1"), ("STOP", "clk"), ("TAP", tap), ("BIT", bit), ("NEXT", next), ("HOT", &hot)])?);
+                presets.push(preset(name, block, "xsampler_", held_level(inverted))?);
+            }
+            deck.push_str(&netlists.stage.instance("xlast", &[("A", "z"), ("T0", "t0"), ("T1", "t1"), ("Y", "z1")])?);
+            3
+        }
+    };
+    for preset in &presets {
+        let _ = writeln!(deck, ".ic {}", preset);
+    }
+    // the slice blocks hold their own tap wiring
+    let wired: &[&str] = if samplers == 5 { &["a0", "a", "y", "z", "z1"] } else { &["a0", "z1"] };
+    for tap in wired {
+        let _ = writeln!(deck, "c{} {} 0 {}f", tap, tap, TAP_WIRE * 1e15);
     }
 
+    // The STOP line carries STOP_PINS CLK pins beyond the deck's five samplers, so a circuit
+    // with fewer samplers carries the difference as capacitance.
     deck.push_str("\n* STOP DRIVER\n");
+    let stop_load = (STOP_PINS + 5 - samplers) as f64 * figures.clock_pf * 1e-12 + STOP_WIRE;
     deck.push_str(&netlists.small.instance("xstop1", &[("A", "stop"), ("Y", "stopn")])?);
     deck.push_str(&netlists.large.instance("xstop4", &[("A", "stopn"), ("Y", "clk")])?);
     let _ = writeln!(deck, "cstop clk 0 {}f", (stop_load * 1e21).round() / 1e6);
-
-    deck.push_str("\n* SAMPLERS\n");
-    for (name, data, suffix) in [("xdut", "y", ""), ("xsa0", "a0", "a0"), ("xsa", "a", "a"), ("xsz", "z", "z"), ("xsz1", "z1", "z1")] {
-        let (q, q_n) = (format!("q{}", suffix), format!("qn{}", suffix));
-        deck.push_str(&netlists.flop.instance(name, &[("CLK", "clk"), ("D", data), ("Q", &q), ("Q_N", &q_n)])?);
-    }
-    for tap in ["a0", "a", "y", "z", "z1"] {
-        let _ = writeln!(deck, "c{} {} 0 {}f", tap, tap, TAP_WIRE * 1e15);
-    }
+    // the value that the flop under test holds, which every run checks at its start
+    let held_by_dut = if (edge.rising) == edge.holds_new { vdd } else { 0.0 };
 
     deck.push_str("\n.control\n");
     let step = bench.max_step;
@@ -313,34 +442,27 @@ pub fn deck(bench: &Bench, netlists: &Netlists, figures: &FlopFigures, edge: Edg
         let _ = writeln!(deck, "echo \"ks {row} {column} {key} $&{key}\"");
     }
 
-    // a 1 ns STOP pulse stores the old value, and the next edge decides
-    let stop = [
-        (0.0, 0.0),
-        (STORE_RISE, 0.0),
-        (STORE_RISE + STOP_RAMP, vdd),
-        (STORE_FALL, vdd),
-        (STORE_FALL + STOP_RAMP, 0.0),
-        (DECIDE, 0.0),
-        (DECIDE + STOP_RAMP, vdd),
-    ];
+    // the first STOP edge decides
+    let stop = [(0.0, 0.0), (DECIDE, 0.0), (DECIDE + STOP_RAMP, vdd)];
     let _ = writeln!(deck, "alter @vstop[pwl] = [ {} ]", levels(&stop));
-    let (from, to) = if edge.rising { (vdd, 0.0) } else { (0.0, vdd) };
     let taken = if edge.rising { format!("gt {}", 0.9 * vdd) } else { format!("lt {}", 0.1 * vdd) };
     let end = DECIDE + SETTLE;
-    deck.push_str("set trial = 0\n");
+    deck.push_str("set trial = 0\nset preset = 1\nset early = 0\n");
 
     // x is the instant aimed at, from the stage run's STOP and line delays. Because `$&` gives
     // six digits, the input's time is rounded to 10 fs, but the instant is read from the run.
     let trial = |deck: &mut String| {
         deck.push_str("let input_at = $base - x\n");
         let _ = writeln!(deck, "let input_end = input_at + {}", ps(INPUT_RAMP));
+        deck.push_str("if input_at lt 0\n  set early = 1\nend\n");
         deck.push_str("set input_at = \"$&input_at\"\nset input_end = \"$&input_end\"\n");
         deck.push_str("destroy all\n");
         let _ = writeln!(deck, "alter @vin[pwl] = [ 0 {from} $input_at {from} $input_end {to} ]");
         let _ = writeln!(deck, "tran {} {} 0 {}", ps(step), ps(end), ps(step));
-        let _ = writeln!(deck, "meas tran clock_at when v(clk)={half} rise=2");
+        let _ = writeln!(deck, "if abs(v({q_node})[0] - {held_by_dut}) gt {}\n  set preset = 0\nend", 0.1 * vdd);
+        let _ = writeln!(deck, "meas tran clock_at when v(clk)={half} rise=1");
         let _ = writeln!(deck, "meas tran data_at when v(y)={half} {direction}=1");
-        let _ = writeln!(deck, "let ok = v(q)[length(v(q)) - 1] {taken}");
+        let _ = writeln!(deck, "let ok = v({q_node})[length(v({q_node})) - 1] {taken}");
         deck.push_str("if ok\n  let instant = clock_at - data_at\n  set instant = \"$&instant\"\nend\n");
         deck.push_str("if $trial = 0\n  set passing_end = \"$&ok\"\nend\n");
         deck.push_str("if $trial = 1\n  set failing_end = \"$&ok\"\nend\n");
@@ -351,6 +473,8 @@ pub fn deck(bench: &Bench, netlists: &Netlists, figures: &FlopFigures, edge: Edg
     let _ = writeln!(deck, "if $good = 1\n  echo \"ks {row} {column} instant $instant\"\nend");
     let _ = writeln!(deck, "echo \"ks {row} {column} passing_end $passing_end\"");
     let _ = writeln!(deck, "echo \"ks {row} {column} failing_end $failing_end\"");
+    let _ = writeln!(deck, "echo \"ks {row} {column} preset $preset\"");
+    let _ = writeln!(deck, "echo \"ks {row} {column} early $early\"");
     deck.push_str("quit\n.endc\n.end\n");
     Ok(deck)
 }
@@ -366,7 +490,7 @@ pub struct Found {
 }
 
 pub fn read(values: &Values, edge: Edge, vdd: f64) -> Result<Found, String> {
-    let name = format!("code {}, D {}", edge.code, if edge.rising { "rising" } else { "falling" });
+    let name = edge.name();
     let get = |key: &str| {
         values
             .get(&(edge.code, edge.column(), key.to_string()))
@@ -386,6 +510,12 @@ pub fn read(values: &Values, edge: Edge, vdd: f64) -> Result<Found, String> {
             ends.push("the bracket did not hold");
         }
         return Err(format!("{}: {}", name, ends.join(" and ")));
+    }
+    if get("preset")? != 1.0 {
+        return Err(format!("{}: a run did not start with the flop holding the {} value", name, edge.held()));
+    }
+    if get("early")? != 0.0 {
+        return Err(format!("{}: a run aimed the input's edge before the run's start", name));
     }
     let supply = get("supply")?;
     if (supply - vdd).abs() > 1e-6 {
@@ -420,31 +550,58 @@ pub fn stage_share(worst: f64, stage: f64) -> Result<f64, String> {
     Ok(100.0 * worst / stage)
 }
 
-/// The bench's figures in ps and %, by name, from all eight sessions.
+/// How far the stage delays of a code's four sessions may differ.
+pub const STAGE_AGREEMENT_PS: f64 = 0.01;
+
+/// The largest less the smallest of a code's instants.
+pub fn spread(values: &[f64]) -> Result<f64, String> {
+    if values.is_empty() {
+        return Err("no instant to take the spread of".to_string());
+    }
+    if let Some(bad) = values.iter().find(|value| !value.is_finite()) {
+        return Err(format!("an instant is {}", bad));
+    }
+    let largest = values.iter().copied().fold(f64::MIN, f64::max);
+    let smallest = values.iter().copied().fold(f64::MAX, f64::min);
+    Ok(largest - smallest)
+}
+
+/// The bench's figures in ps and %, by name, from the sixteen sessions of a corner: for each
+/// code the four instants (D rising and falling, the slaves holding the old and the new value),
+/// how far holding the new value moves each edge's instant, and the spread of the four.
 pub fn figures(found: &[Found]) -> Result<Vec<(String, f64)>, String> {
-    let pick = |code: usize, rising: bool| {
-        found
-            .iter()
-            .find(|item| item.edge == Edge { code, rising })
-            .ok_or_else(|| format!("no search at code {} for D {}", code, if rising { "rising" } else { "falling" }))
-    };
+    let pick = |edge: Edge| found.iter().find(|item| item.edge == edge).ok_or_else(|| format!("no search at {}", edge.name()));
     let mut lines = Vec::new();
-    let mut differences = Vec::new();
+    let mut spreads = Vec::new();
     let mut stages = Vec::new();
     for code in 0..CODES {
-        let (rise, fall) = (pick(code, true)?, pick(code, false)?);
-        if (rise.stage - fall.stage).abs() > 1e-15 {
-            return Err(format!("code {}: the two sessions' stage delays differ ({:e} s and {:e} s)", code, rise.stage, fall.stage));
+        let mut instants = Vec::new();
+        let mut stage_delays = Vec::new();
+        for rising in [true, false] {
+            let edge_name = if rising { "rise" } else { "fall" };
+            let old = pick(Edge { code, rising, holds_new: false })?;
+            let new = pick(Edge { code, rising, holds_new: true })?;
+            stage_delays.extend([old.stage * 1e12, new.stage * 1e12]);
+            lines.push((format!("instant_{}_old_code{}_ps", edge_name, code), old.instant * 1e12));
+            lines.push((format!("instant_{}_new_code{}_ps", edge_name, code), new.instant * 1e12));
+            lines.push((format!("instant_lean_{}_code{}_ps", edge_name, code), (new.instant - old.instant) * 1e12));
+            instants.extend([old.instant * 1e12, new.instant * 1e12]);
         }
-        let difference = (rise.instant - fall.instant) * 1e12;
-        lines.push((format!("instant_rise_code{}_ps", code), rise.instant * 1e12));
-        lines.push((format!("instant_fall_code{}_ps", code), fall.instant * 1e12));
-        lines.push((format!("instant_difference_code{}_ps", code), difference));
-        lines.push((format!("stage_delay_code{}_ps", code), rise.stage * 1e12));
-        differences.push(difference);
-        stages.push(rise.stage * 1e12);
+        let spread = spread(&instants)?;
+        // Each session's stage run starts with its own slaves' values, which load the taps by a
+        // few attofarads, so the four runs of a code differ by femtoseconds. They must agree to
+        // STAGE_AGREEMENT_PS, and the shortest is the one that the share is taken of.
+        let stage_spread = self::spread(&stage_delays)?;
+        if stage_spread > STAGE_AGREEMENT_PS {
+            return Err(format!("code {}: the sessions' stage delays differ by {:.4} ps ({:?} ps)", code, stage_spread, stage_delays));
+        }
+        let stage = stage_delays.iter().copied().fold(f64::MAX, f64::min);
+        lines.push((format!("instant_difference_code{}_ps", code), spread));
+        lines.push((format!("stage_delay_code{}_ps", code), stage));
+        spreads.push(spread);
+        stages.push(stage);
     }
-    let (_, worst) = worst(&differences)?;
+    let (_, worst) = worst(&spreads)?;
     lines.push(("instant_difference_worst_ps".to_string(), worst));
     lines.push(("instant_difference_stage_pct".to_string(), stage_share(worst, stages[0])?));
     Ok(lines)
@@ -453,6 +610,10 @@ pub fn figures(found: &[Found]) -> Result<Vec<(String, f64)>, String> {
 // RUN
 
 pub fn sessions(bench: &Bench, edges: &[Edge]) -> Result<Vec<Session>, String> {
+    sessions_on(bench, edges, &Circuit::Cells)
+}
+
+pub fn sessions_on(bench: &Bench, edges: &[Edge], circuit: &Circuit) -> Result<Vec<Session>, String> {
     let figures = read_liberty(&bench.liberty)?;
     let netlists = netlists(bench)?;
     edges
@@ -461,15 +622,25 @@ pub fn sessions(bench: &Bench, edges: &[Edge]) -> Result<Vec<Session>, String> {
             Ok(Session {
                 name: format!("{}/{}/{}", FLOP, edge.label(), bench.corner),
                 folder: bench.work.join(edge.label()),
-                deck: deck(bench, &netlists, &figures, *edge)?,
+                deck: deck_on(bench, &netlists, &figures, *edge, circuit)?,
             })
         })
         .collect()
 }
 
+/// The stack of slice blocks, from the netlists that `signoff extract signoff/ke12.toml` writes.
+pub fn stack(bench: &Bench) -> Result<Circuit, String> {
+    let block = |cell: &str| Netlist::read(cell, &bench.extracted.join(format!("{}.spice", cell)));
+    Ok(Circuit::Stack { up: block("ke12_slice_up")?, dn: block("ke12_slice_dn")? })
+}
+
 /// Runs the searches of the given edges in a pool of `workers`.
 pub fn search(bench: &Bench, edges: &[Edge], workers: usize) -> Result<Vec<Found>, String> {
-    let sessions = sessions(bench, edges)?;
+    search_on(bench, edges, workers, &Circuit::Cells)
+}
+
+pub fn search_on(bench: &Bench, edges: &[Edge], workers: usize, circuit: &Circuit) -> Result<Vec<Found>, String> {
+    let sessions = sessions_on(bench, edges, circuit)?;
     let values = run::run_all(&sessions, workers)?;
     edges.iter().zip(&values).map(|(edge, values)| read(values, *edge, bench.vdd)).collect()
 }

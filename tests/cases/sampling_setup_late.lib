@@ -30,14 +30,14 @@ library ("ke12__tt_025C_1v80") {
                     index_1 ("0.01, 0.1, 0.5");
                     index_2 ("0.01, 0.1, 0.5");
                     values ("0.047, 0.078, 0.152", \
-                            "0.031, 0.35, 0.127", \
+                            "0.031, 0.13, 0.127", \
                             "0.009, 0.043, 0.101");
                 }
                 fall_constraint ("constraint_1") {
                     index_1 ("0.01, 0.1, 0.5");
                     index_2 ("0.01, 0.1, 0.5");
                     values ("0.063, 0.099, 0.227", \
-                            "0.048, 0.35, 0.196", \
+                            "0.048, 0.13, 0.196", \
                             "0.021, 0.061, 0.167");
                 }
             }

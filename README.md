@@ -17,7 +17,7 @@ At present the package builds the row template, the tech table, seven logic cell
 | `keslice views` | writes the `specify` blocks of the Verilog models from the typical Liberty |
 | `keslice libdiff OLD NEW [--reference REF]` | compares two Liberty files, or two folders of them paired by name, and prints for each table kind the largest difference against its bound (delay, transition, setup, hold and pulse width within 1% or 0.5 ps, capacitance, energy and leakage within 2%); with a reference made by the old method at half its step, a value past its bound passes only where the new value lies nearer the reference than the old one |
 | `keslice chain [--lib DIR]` | sums the Liberty's delays along chains of extracted ke12_inv_1 and ke12_nor2b_1 at every corner, each stage at the transition and load that the Liberty gives it, and prints the error against ngspice; it fails only when something cannot run |
-| `keslice sampling` | the sign-off bench dff_sampling: the sampling instants of ke12_dff_1 for a rising and a falling D at every trim code, one ngspice session each, bracketed from the Liberty's setup figures; sign-off runs it with its SIGNOFF_ variables set |
+| `keslice sampling` | the sign-off bench dff_sampling: the sampling instants of ke12_dff_1 for a rising and a falling D at every trim code, each with the slaves holding the old and the new value, one ngspice session each, bracketed from the Liberty's setup figures; sign-off runs it with its SIGNOFF_ variables set |
 | `keslice taps GDS` | prints the resistance from each rail to its tap in a tap cell's GDS, with sheet and contact values from the kit's Magic technology file |
 | `keslice slice [--slices N]` | places and routes the upright and flipped slice (N copies of both for the benchmark) through `solver/solve.py`, checks the answer and, for one slice, that the committed answer is the same, and prints the routes and the equal-length study, which reads the extracted blocks in `build/extracted` (`doc/slice.md`) |
 | `keslice --help` | prints the usage |

@@ -74,4 +74,4 @@ What was tried and not kept, each on the extracted netlists:
 - The setup and hold searches under the same error control, trapezoidal with `reltol=1e-3`, `chgtol=1e-18` and a largest step of 50 ps, took a third of the time points on one trial and moved 65 of the 72 values by more than 0.25 ps, up to 9.1 ps. A first capture 2 ns long rather than 4 moved them by up to 8.9 ps, and a settling time of 0.7 ns after the deciding clock edge rather than 1.5 moved them by up to 31 ps at ss.
 - Shorter low phases in the clock-to-output runs moved the flop's output energies by up to 3.5%, for the same reason as the preset trials.
 
-Sign-off's own checks are its own, and the project's benches in it are the larger part of its time: the sampling bench runs eight searches a corner on a netlist of five stages, two inverters and five flops. Its halvings went from 11 to 10 (0.12 ps). The step tests halve the step only where it matters most, by the rule that each test states: the delay decks and the setup and hold searches at tt, whose edges are the fastest, the searches at their fastest point only, and the sampling bench at trim code 0 at tt.
+Sign-off's own checks are its own, and the project's benches in it are the larger part of its time: the sampling bench ran eight searches a corner on a netlist of five stages, two inverters and five flops, with 10 halvings (0.12 ps), in the runs above. It now runs sixteen, each instant with the slaves holding the old and the new value, in 11 halvings of a 240 ps bracket, and each run starts from an operating point rather than a storing STOP pulse, so it lasts 2.1 ns in place of 3.4 ns; by run length and count, sixteen searches cost about 1.3 times the eight. The step tests halve the step only where it matters most, by the rule that each test states: the delay decks and the setup and hold searches at tt, whose edges are the fastest, the searches at their fastest point only, and the sampling bench at trim code 0 at tt.
