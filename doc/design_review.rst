@@ -63,12 +63,12 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - An nfet gate capacitor alone loads a falling output more than a rising one. With code 3 equal to the fixed load, the fall to rise ratio moved by 1.27 between codes 0 and 3, about 12% at each end.
      - moderate
      - Each trim load is a complementary switch into an nfet capacitor paired with an equal pfet capacitor, and the four-code bench is run on the schematic before the layout is drawn. Built in ke12_dlytrim_1, and the bench was run on the schematic first.
-     - Rows dlytrim_balance_code0 to dlytrim_balance_code3 at tt and ss. After the ratio and balance sizing (R12) they pass at both corners on the extracted cell (at most 7.20% at tt and 6.94% at ss).
+     - Rows dlytrim_balance_code0 to dlytrim_balance_code3 at tt and ss. After the ratio and balance sizing (R12) they passed at both corners on the capacitance-only cell (at most 7.20% at tt and 6.94% at ss), and with the stage fingers' pfet contacts over the whole diffusion they pass on the cell extracted with resistance (at most 7.82% at tt and 7.14% at ss, doc/cells.md).
    * - R10
      - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
      - not graded
      - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. The flop is sized on the schematic (0.12 ps apart at tt), and the sampling bench (``keslice sampling``) measures the extracted cell. The code bench is not built yet (``plan:review:R10``).
-     - Row dff_sampling_balance at tt and ss (an own row, from S1): 5.6% at tt and 19.2% at ss on the extracted cell, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (0.4 ps apart at tt and 22.6 ps at ss, at 0.1 ns transitions). The bin_dnl_lsb row is not built yet (``plan:figure:bin_dnl_lsb``).
+     - Row dff_sampling_balance at tt and ss (an own row, from S1), which since R25 takes both prior states: 38.34% at tt and 57.51% at ss on the cell extracted with resistance, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (0.4 ps apart at tt and 22.6 ps at ss, at 0.1 ns transitions). The bin_dnl_lsb row is not built yet (``plan:figure:bin_dnl_lsb``).
 
 Second review
 -------------
@@ -86,7 +86,7 @@ A second pass over the plan found four more cases. Each entry gives the rule tha
    * - S1
      - No row bounds the difference between the sampler's rising and falling sampling instants, so alternate bins can differ widely and still pass. A balanced 50 ps line with a 35 ps difference gives bins of 85 and 15 ps (0.7 LSB), and the kit's difference grows by about 55 ps from tt to ss.
      - The two sampling instants of ke12_dff_1 agree within a tenth of the stage delay at tt and at ss, as a row of the project's own configuration. bin_dnl_lsb has a bound at every corner.
-     - Row dff_sampling_balance (at most 10% of the code-0 stage delay, tt and ss) is in ``signoff/ke12.toml``. It passes at tt (5.6%) and fails at ss (19.2%), a listed miss. The bin_dnl_lsb bound is not built yet (``plan:review:S1``).
+     - Row dff_sampling_balance (at most 10% of the code-0 stage delay, tt and ss) is in ``signoff/ke12.toml``. With both prior states (R25) it fails at tt (38.34%) and at ss (57.51%), a listed miss. The bin_dnl_lsb bound is not built yet (``plan:review:S1``).
    * - S2
      - A delay stage whose trim has no effect, or acts in reverse, passes every row. All four balance rows even pass more easily with small loads.
      - The stage delay at code 0 and the trim step are stated. Own rows from the balance bench bound the smallest delay increase from one code to the next (positive, so a reversed trim fails) and the total trim range, at each corner.

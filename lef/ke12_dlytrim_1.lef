@@ -85,12 +85,12 @@ MACRO ke12_dlytrim_1
                 RECT 4.055 3.04 4.225 3.71 ;
                 RECT 4.14 0.885 5.98 1.055 ;
                 RECT 4.975 0.32 5.145 0.65 ;
-                RECT 4.975 0.32 5.145 3.71 ;
+                RECT 4.975 0.32 5.145 3.76 ;
                 RECT 4.975 0.885 5.375 1.275 ;
-                RECT 4.975 3.04 5.145 3.71 ;
+                RECT 4.975 2.75 5.145 3.76 ;
                 RECT 5.895 0.32 6.065 0.65 ;
                 RECT 5.895 0.885 6.065 1.055 ;
-                RECT 5.895 3.04 6.065 3.71 ;
+                RECT 5.895 2.75 6.065 3.76 ;
         END
     END Y
     OBS
@@ -136,12 +136,12 @@ MACRO ke12_dlytrim_1
             RECT 4.515 3.04 4.685 3.71 ;
             RECT 5.435 0 5.605 0.65 ;
             RECT 5.435 0.32 5.605 0.65 ;
-            RECT 5.435 3.04 5.605 3.71 ;
-            RECT 5.435 3.04 5.605 4.08 ;
+            RECT 5.435 2.75 5.605 3.76 ;
+            RECT 5.435 2.75 5.605 4.08 ;
             RECT 6.355 0 6.525 0.65 ;
             RECT 6.355 0.32 6.525 0.65 ;
-            RECT 6.355 3.04 6.525 3.71 ;
-            RECT 6.355 3.04 6.525 4.08 ;
+            RECT 6.355 2.75 6.525 3.76 ;
+            RECT 6.355 2.75 6.525 4.08 ;
         LAYER met1 ;
             RECT 0.345 0.385 0.575 3.695 ;
             RECT 2.645 0.385 2.875 3.695 ;

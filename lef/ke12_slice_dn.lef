@@ -145,20 +145,20 @@ MACRO ke12_slice_dn
             RECT 4.515 0.37 4.685 1.04 ;
             RECT 4.515 1.325 4.685 1.495 ;
             RECT 4.515 3.43 4.685 3.76 ;
-            RECT 4.975 0.37 5.145 1.04 ;
-            RECT 4.975 0.37 5.145 3.76 ;
+            RECT 4.975 0.32 5.145 1.33 ;
+            RECT 4.975 0.32 5.145 3.76 ;
             RECT 4.975 2.805 5.375 3.195 ;
             RECT 4.975 3.43 5.145 3.76 ;
-            RECT 5.435 0 5.605 1.04 ;
-            RECT 5.435 0.37 5.605 1.04 ;
+            RECT 5.435 0 5.605 1.33 ;
+            RECT 5.435 0.32 5.605 1.33 ;
             RECT 5.435 3.43 5.605 3.76 ;
             RECT 5.435 3.43 5.605 4.08 ;
             RECT 5.665 2.045 5.835 2.375 ;
-            RECT 5.895 0.37 6.065 1.04 ;
+            RECT 5.895 0.32 6.065 1.33 ;
             RECT 5.895 3.025 6.065 3.195 ;
             RECT 5.895 3.43 6.065 3.76 ;
-            RECT 6.355 0 6.525 1.04 ;
-            RECT 6.355 0.37 6.525 1.04 ;
+            RECT 6.355 0 6.525 1.33 ;
+            RECT 6.355 0.32 6.525 1.33 ;
             RECT 6.355 3.43 6.525 3.76 ;
             RECT 6.355 3.43 6.525 4.08 ;
             RECT 6.9 -0.085 7.36 0.085 ;

@@ -146,21 +146,21 @@ MACRO ke12_slice_up
             RECT 4.515 2.585 4.685 2.755 ;
             RECT 4.515 3.04 4.685 3.71 ;
             RECT 4.975 0.32 5.145 0.65 ;
-            RECT 4.975 0.32 5.145 3.71 ;
+            RECT 4.975 0.32 5.145 3.76 ;
             RECT 4.975 0.885 5.375 1.275 ;
-            RECT 4.975 3.04 5.145 3.71 ;
+            RECT 4.975 2.75 5.145 3.76 ;
             RECT 5.435 0 5.605 0.65 ;
             RECT 5.435 0.32 5.605 0.65 ;
-            RECT 5.435 3.04 5.605 3.71 ;
-            RECT 5.435 3.04 5.605 4.08 ;
+            RECT 5.435 2.75 5.605 3.76 ;
+            RECT 5.435 2.75 5.605 4.08 ;
             RECT 5.665 1.705 5.835 2.035 ;
             RECT 5.895 0.32 6.065 0.65 ;
             RECT 5.895 0.885 6.065 1.055 ;
-            RECT 5.895 3.04 6.065 3.71 ;
+            RECT 5.895 2.75 6.065 3.76 ;
             RECT 6.355 0 6.525 0.65 ;
             RECT 6.355 0.32 6.525 0.65 ;
-            RECT 6.355 3.04 6.525 3.71 ;
-            RECT 6.355 3.04 6.525 4.08 ;
+            RECT 6.355 2.75 6.525 3.76 ;
+            RECT 6.355 2.75 6.525 4.08 ;
             RECT 6.9 -0.085 7.36 0.085 ;
             RECT 6.9 3.995 7.36 4.165 ;
             RECT 7.045 0 7.215 1.025 ;

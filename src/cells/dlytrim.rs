@@ -13,6 +13,7 @@ const LOAD_FIRST: i32 = 0;
 const LOAD_LAST: i32 = 5;
 const STAGE_FIRST: i32 = 7;
 const STAGE_LAST: i32 = 13;
+const FINGERS_FIRST: i32 = 10; // first column of the three stage fingers
 
 // Routing lines across the middle of the cell, bottom up (nm)
 const LINE_C0_Y: i32 = 970;
@@ -63,7 +64,11 @@ pub fn build(template: &Template) -> Cell {
     for (offset, (n_net, p_net)) in stage_columns.iter().enumerate() {
         let column = STAGE_FIRST + offset as i32;
         let n_strap = contacts(&mut cell, column, n0, n_band, n_net, false);
-        let p_strap = contacts(&mut cell, column, p_band, p1, p_net, true);
+        // No line crosses the stage fingers' columns at the pfets, so their contacts take the
+        // whole diffusion: three licons in place of two, and none of the fet's width is fed
+        // through diffusion alone.
+        let p_from = if column >= FINGERS_FIRST { p0 } else { p_band };
+        let p_strap = contacts(&mut cell, column, p_from, p1, p_net, true);
         // Y of the middle stage finger climbs on li1, since no line crosses its column.
         if column == 10 {
             cell.li(Rect::new(n_strap.x0, n_strap.y0, n_strap.x1, p_strap.y1), "Y");

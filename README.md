@@ -25,6 +25,7 @@ At present the package builds the row template, the tech table, seven logic cell
 | `scripts/lef_read.py LEF ...` | reads the kit's technology LEF and the given LEF in OpenROAD and fails on any warning or error of its reader |
 | `scripts/pin_access.py LEF ...` | places every row cell of the given LEF upright and flipped between neighbours and fails where OpenROAD's `pin_access` finds no access point on a signal pin |
 | `scripts/compare_kit.py [--cells]` | prints ke12_dff_1 beside the kit's dfxbp_1, or with `--cells` every ke12 cell beside the kit's nearest, from the committed Liberty and the kit's, at 0.05 ns transitions and 5 fF |
+| `scripts/net_resistance.py NETLIST [--top N] [--net NAME]` | prints, for a netlist extracted with resistance, the resistance from each net's port node to every transistor terminal on it, the largest first |
 | `scripts/reference_compare.py NAME OUT` | prints a device study's output beside the reference document's table in `tests/fixtures`, and fails on an unparsed or missing figure |
 | `make fixtures REFERENCE=DIR` | copies the tables of the reference documents in DIR into `tests/fixtures` with `scripts/reference_fixtures.py`, which finds each document by its title; CI reads only the committed copies |
 | `build/venv/bin/python solver/solve.py MODEL ANSWER` | solves a solver-neutral model in CP-SAT with one worker, a fixed seed and a deterministic work limit, and writes the answer only when every objective is optimal |
@@ -65,7 +66,7 @@ CI prints the file last. No release is cut while it holds a row.
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | seven logic cells |
 | `solver/` | `solve.py`, its requirements and its tests | yes |
 | `benches/` | ngspice testbenches and the static-power bench (the sampling bench is `keslice sampling`) | `dlytrim_balance.sp`, `slice_tap_spread.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
-| `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks and the comparison with the kit | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py` |
+| `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks, the comparison with the kit and the resistance of extracted nets | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py`, `net_resistance.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configuration, locked limits, pending list | `ke12.toml`, `ke12.limits.toml`, `pending` |
 | `tests/` | Rust tests, Python tests in `tests/python`, inputs written here in `tests/cases`, inputs taken from elsewhere in `tests/fixtures`, fault patches in `tests/faults` | yes |

@@ -167,6 +167,20 @@ The code-0 delay is 49.1 ps at tt and 72.6 ps at ss, the smallest step 7.01 and 
 
 The sampler's balance depends on the stage's edges. With the stated clock ramp of the first flop sweep, this stage gave differences of +0.89, -0.68, -1.94 and -3.66 ps for codes 0 to 3 at tt (7.37% of the code-0 stage delay) and +11.28, +10.32, +9.31 and +8.36 ps at ss (15.5%), against 10.5% and 10.3% with the 0.42 um stage. The flop was then sized again with this stage and CLK through ke12_inv_1 and ke12_inv_4 (see ke12_dff_1).
 
+### Resistance
+
+On the netlist extracted with resistance the stage took 59.90 ps at code 0 at tt, against 49.02 ps with capacitance only. `scripts/net_resistance.py` solves each net's resistor network from its port node (where the net's label lies, where a pin or rail is reached) to every transistor terminal on it. The pfet contacts of the three stage fingers stood on the upper 0.84 um of the 1.1 um diffusion, kept clear of a routing line that ends two columns before the fingers, so each column had two licons and the lower part of each fet was fed through diffusion alone. Those contacts now take the whole diffusion, three licons a column. The table gives the stage fingers' terminals, in ohm, from the extracted netlists before (the cell of badb169) and after (this tree), each from `python3 scripts/net_resistance.py build/extracted/ke12_dlytrim_1.spice`.
+
+| terminals of the stage fingers | before | after |
+|---|---|---|
+| gates, from A | 523 to 611 | 523 to 611 |
+| pfet drains, from Y | 396 to 479 | 304 to 368 |
+| pfet sources, from VPWR | 373 to 374 | 280 |
+| nfet drains, from Y | 256 to 289 | 256 to 289 |
+| nfet sources, from VGND | 262 | 262 |
+
+Sign-off's deck of the balance bench, run by ngspice on the redrawn cell extracted by `signoff extract signoff/ke12.toml` in a scratch copy, gave a code-0 delay of 58.77 ps at tt (59.90 before) and 84.06 ps at ss (85.30), and mismatches of 4.47, 7.10, 7.52 and 7.82% for codes 0 to 3 at tt (5.69, 8.26, 8.77 and 8.97 before) and 5.97, 5.75, 6.24 and 7.14% at ss (5.23, 5.04, 5.44 and 6.43), so every code now holds the 8% aim at both corners. The own row dlytrim_delay_code0 (50 ps at tt) still misses. Each nfet column holds one licon in its 0.555 um; moving the drains' licon to the middle of the fet changed the mismatches by under 0.01 points and was not kept. What is left lies in the gates, contacted once on the bar between the diffusions, and in the supply and output paths, which were not redrawn.
+
 ## ke12_dff_1
 
 ke12_dff_1 is a static master-slave flip-flop that samples on the rising CLK edge, with transmission gates into the master and slave and clocked-inverter feedback. Q is an inverter on SB, and Q_N an inverter on Q, so that the slave node SA carries no output load. CLK is inverted (CKN) and buffered again (CKP) inside the cell. It samples taps that alternate between rising and falling edges, so its two sampling instants must agree. The instant is the latest D edge before CLK at which Q still takes the new value.
@@ -181,7 +195,7 @@ The extracted wiring is 15.91 fF (`signoff run signoff/ke12.toml`, figure ke12_d
 
 ### Sampling balance
 
-The sampling bench measures the instants with the datapath's edges. It was the deck `benches/dff_sampling.sp` for the sweeps below and is now `keslice sampling`, described at the end of this section. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.67 fF (the typical Liberty's figure for the drawn flop) and 9 fF of wire, about 18 CLK pins and 52 fF in all. Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
+The sampling bench measures the instants with the datapath's edges. It was the deck `benches/dff_sampling.sp` for the sweeps below and is now `keslice sampling`, described at the end of this section. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.67 fF (the typical Liberty's figure for the drawn flop) and 9 fF of wire, about 18 CLK pins and 52 fF in all. Each instant is found by halving the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The sweeps below took the difference of the rising-D and falling-D instants; the row dff_sampling_balance now holds the largest spread of four instants a code, with both prior states, to a tenth of the code-0 stage delay (see Prior state).
 
 The flop was sized on its extracted netlist at tt and ss together, twice. Each point below is a scratch copy of the project with the four widths changed in the generator and the schematic, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dff_sampling` at both corners. Differences are the rising-D instant less the falling-D instant, and the percentages are the worst code over the code-0 stage delay. N_OUTPUT and P_OUTPUT stayed at 0.65 and 1.00 um.
 
@@ -276,166 +290,6 @@ Each point below is the sampling bench at trim code 0, with the flop under test 
 | C5 | as C | 0.73, 0.96, 0.52, 0.60 | 39.1, 41.4, 42.8, 43.7 | 7.8 | 60.1, 62.7, 58.7, 60.2 | 4.9 |
 
 On the schematic the drawn topology (A) leans by 4.7 ps (rising D) and 11.7 ps (falling D) at tt, and the extracted cell leans 1.5 to 1.8 times as far. A second inverter of MA feeding the slave switch (B) or a clocked-inverter slave input from MA (C) cuts the lean to 1 to 3 ps at both corners, and what is left is the old difference between the rising and the falling D, which the widths move about 1.6 times as far at ss as at tt (P_LATCH from 0.64 to 0.56 um moved it by -9.3 ps at tt and -15.3 ps at ss, P_CLOCK from 0.76 to 0.96 um by -2.3 and -3.7 ps). Point C5 spreads 7.8% at tt and 4.9% at ss. The clocked-inverter input has 14 gates in three strips, one more than the drawn flop, so it needs a 20th site, which would widen both slice blocks, or the Q_N climb moved onto its own drain column to stay in 19; it is not drawn yet, and with its wiring the extracted cell will need its own sweep.
-
-### Against the kit
-
-The figures below are read from the Liberty files of `./target/release/keslice char --lib build/lib`, characterised on the capacitance-only netlists before 474d65a, at 0.05 ns input transition and a load of four times each cell's own A capacitance, and the kit's from its own Liberty files in the same way. They agree with the sizing runs within 0.3 ps. Delays are rise and fall in ps.
-
-| cell | A capacitance, tt (fF) | tt | ss | tt, 48 fF | ss, 48 fF |
-|---|---|---|---|---|---|
-| ke12_inv_4 | 10.68 | 71.5, 66.4 | 86.7, 92.9 | 76.8, 71.3 | 94.4, 101.1 |
-| sky130_fd_sc_hd__inv_4 | 9.00 | 103.3, 57.8 | 154.3, 94.2 | 125.5, 68.2 | 189.7, 112.9 |
-| ke12_buf_2 | 3.51 | 96.4, 102.2 | 133.8, 138.9 | 152.3, 159.1 | 206.5, 225.1 |
-| sky130_fd_sc_hd__buf_2 | 1.73 | 108.1, 127.8 | 184.8, 236.4 | 245.6, 205.8 | 407.7, 379.8 |
-
-ke12_buf_2 is faster than the kit's buf_2 on both edges at both corners. ke12_inv_4 rises much faster than the kit's inv_4, but its fall at tt is 8.6 ps slower, because the kit's inv_4 has pfets only 1.54 times its nfets and so a lighter load of its own inputs. At ss its fall is 1.3 ps faster. ke12_buf_2 is 1.87 times the kit's area, over the aim of 1.5, since its three gates need five sites.
-
-`signoff run signoff/ke12.toml --only drc,abutment,lvs,pex,lef,original,logic` passed drc, abutment, lvs, pex, lef and original for both cells, and logic passed for them against their Verilog models. Logic stays open for the whole library on the tap_ties bench, as described under ke12_tap_1. With the Liberty of build/lib in a copy of the configuration, `--only liberty,arcs` passed (85 of 85 and 298 of 298 items).
-
-## ke12_pnor8en_1
-
-ke12_pnor8en_1 is a pseudo-NMOS ROM column, Y = EN & !(A0 | ... | A7). Its load is a pfet_01v8 whose gate is ENB, the inverse of EN made inside the cell, and an nfet clamp on ENB holds Y low while EN is low. The low level with EN and one input high is set by the ratio of the load to one pull-down, so the load is drawn at 0.42 um against 0.99 um pull-downs, about six times weaker in on-current (6.2 at tt, 5.8 at ss).
-
-The figures below come from the schematic sizing run in ngspice before layout, one copy of the cell per input held high, at the two locked corners. Its decks were working files and are not kept. `benches/pnor8en_levels.sp` now measures the threshold of ke12_inv_1 (the input at which Y equals A on a DC sweep), the highest low level and the margin in one deck on the extracted cells, and `signoff sim signoff/ke12.toml pnor8en_levels` gave the same threshold, low level and margin to the digit shown (0.889 V, 64.6 mV and 0.158 V at tt, 0.834 V, 66.7 mV and 0.142 V at ss), because the extraction holds capacitance only. After ke12_inv_1's nfet was trimmed to 0.71 um, `signoff run signoff/ke12.toml` gave a threshold of 0.883 V and a margin of 0.156 V at tt, and 0.828 V and 0.140 V at ss. `tests/char.rs` holds the extracted low level and current to a hand calculation from the 2 um point of "Ratioed Logic: Pseudo-NMOS", section "The Low Level Is Set by a Ratio", scaled to a 0.99 um pull-down in its linear region: 60.6 mV and 75.7 uA estimated against 64.6 mV and 75.1 uA simulated.
-
-| figure | tt, 1.8 V, 25 C | ss, 1.6 V, 100 C |
-|---|---|---|
-| highest low level over A0 to A7 | 64.6 mV | 66.7 mV |
-| 10% of VDD | 180 mV | 160 mV |
-| ke12_inv_1 switching threshold (0.65 um nfet) | 0.889 V | 0.834 V |
-| margin (a quarter of the threshold less the low level) | 0.158 V | 0.142 V |
-| threshold and margin with the 0.71 um nfet (`signoff run signoff/ke12.toml`) | 0.883 V, 0.156 V | 0.828 V, 0.140 V |
-| supply current and power, EN and one input high | 75.1 uA, 135 uW | 47.3 uA, 75.7 uW |
-| supply current, EN high and every input low | 33 pA | 157 pA |
-| Y rise, 20% to 80%, into 10 fF after the last high input falls | 263 ps | 367 ps |
-
-The slow rise is the price of the weak load, and the ROM read time of the datapath has not been measured yet.
-
-The EN inverter sits at the left end with its pfet on its own strip, and the clamp and load share the last gate at the right end, where the load has a pfet strip of its own. Its drain comes down to the Y bus on li1 at the right edge, so the cell has no met1 apart from the rails and every pin has a met1 landing. ENB runs on li1 above the pull-down pads, which alternate between tracks 5 and 7, and drops to the clamp's poly contact left of the load. The site next to the load carries no gate, because a pull-down pad there would be too close to a wide load. The cell is 13 sites (24.398 um2 from `signoff run build/dev/pn.toml --only drc,abutment,lvs,pex,lef,original,logic`). The load width is one constant in `src/cells/pnor8en.rs`. With it and the schematic set to 1.31, 1.35 and 1.40 um, `signoff run --only drc,lvs` on a scratch copy passed.
-
-The EN and A0 exchange in the generator is planted as a fault (`tests/faults/pnor8en_en_swapped_a0.patch`), and `signoff run signoff/ke12.toml` catches it in lvs. The wide-load fault (`tests/faults/pnor8en_wide_load.patch`) widens the load to 1.31 um in the generator and the schematic, the smallest 0.01 um step with a negative margin at tt (`signoff sim signoff/ke12.toml pnor8en_levels --corner tt_025C_1v80` on the extracted cell gave -0.0019 V at 1.31 um and 0.00013 V at 1.30 um), and `signoff run signoff/ke12.toml --only faults,spec` catches it in spec:pnor8en_low_margin.
-
-## ke12_dlytrim_1
-
-ke12_dlytrim_1 is an inverter (A to Y) of three fingers whose output can be loaded by two switched capacitors, weighted 1 and 2 and selected by T0 and T1. Each load is a complementary switch, with the inverted trim made inside the cell, into an nfet_01v8 capacitor to VGND paired with an equal pfet_01v8 capacitor to VPWR. An nfet switch alone passes a weak high, and an nfet gate capacitor alone loads a falling output more than a rising one, so both halves are paired to keep rise and fall together at every code. Weight 2 is two copies of weight 1, switch included, because doubling the capacitor alone gave a step of 1 ps for code 1 to 2 against 4 ps for code 0 to 1 in an early sizing run.
-
-The stage pfets started at 2.58 times the nfets, the ratio of ke12_inv_1 from the on-current study, and were cut to 0.90 um (2.14 times), because at 2.58 the schematic fell slower than it rose by 7 to 10% at tt. That sizing balanced the extracted stage at tt but fell 13 to 18% slower than it rose at ss.
-
-### Sizing
-
-The stage and switch devices share one strip on each side, so the stage and the switches of both weights are sized together (N_WIDTH and P_WIDTH in `src/cells/dlytrim.rs`). The trim inverters and capacitors keep their own 0.42 um strips. The widths stand at 0.555 um for the nfets and 1.10 um for the pfets (1.98 times), for these reasons:
-
-- A stronger stage narrows the gap between the tt and ss balance, because less of its delay comes from the fixed load of the sampler and the tap wire. Scaling the stage and switches by 1.3 to 1.4 cut the gap at code 0 from 13.6 to about 9.6 points.
-- The trim loads make rise slower with the code at tt and fall slower with the code at ss. Wider switches shield less of the capacitors behind them and flatten that slope, whereas larger capacitors steepen it, so the capacitors stay at the smallest device.
-- The ratio of 1.98 centres the remaining gap of about 14 points between the two corners. Both corners move by about 1.2 points for each 0.01 um of nfet width, so the sizing is held to 5 nm.
-
-The balance was first probed by scaling the widths in the extracted netlist of the 15-site cell, and then swept on the redrawn cell. Each point below is a scratch copy of the project with the two widths changed in the generator and the schematic, built with `keslice cells --gds build/gds --lef build/lef`, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dlytrim_balance` at both corners. Mismatch is given for codes 0 to 3, positive where the rise is slower. Point A was run in the worktree itself. In points E and I the schematic held 0.56 um while the layout held 0.555 and 0.565 um, and the figures come from the extracted layout. Point E was then drawn and rerun with a matching schematic, and gave the same figures.
-
-| point | nfet | pfet | tt mismatch (%) | ss mismatch (%) | tt code-0 delay (ps) | tt step, range (ps) | ss step, range (ps) |
-|---|---|---|---|---|---|---|---|
-| A | 0.550 | 1.10 | +2.74, +5.71, +6.30, +6.57 | -6.85, -6.30, -6.65, -7.57 | 49.2 | 7.04, 23.5 | 10.50, 35.5 |
-| B | 0.570 | 1.10 | +4.44, +7.84, +8.62, +9.10 | -5.32, -4.20, -4.32, -5.02 | 48.6 | 6.91, 23.1 | 10.29, 34.8 |
-| C | 0.600 | 1.15 | +5.15, +8.68, +9.51, +10.03 | -4.62, -3.24, -3.27, -3.91 | 47.3 | 6.68, 22.4 | 9.92, 33.7 |
-| D | 0.500 | 1.00 | +3.12, +6.30, +7.04, +7.48 | -9.02, -8.61, -9.03, -9.93 | 51.3 | 7.38, 24.4 | 11.16, 37.5 |
-| E | 0.555 | 1.10 | +3.17, +6.25, +6.89, +7.22 | -6.46, -5.76, -6.05, -6.91 | 49.1 | 7.01, 23.4 | 10.44, 35.3 |
-| F | 0.560 | 1.12 | +2.92, +5.93, +6.52, +6.80 | -6.65, -6.03, -6.35, -7.25 | 48.7 | 6.95, 23.2 | 10.35, 35.1 |
-| G | 0.550 | 1.08 | +3.43, +6.59, +7.27, +7.65 | -6.25, -5.49, -5.75, -6.56 | 49.4 | 7.07, 23.5 | 10.54, 35.6 |
-| H | 0.560 | 1.11 | +3.26, +6.36, +7.00, +7.32 | -6.36, -5.63, -5.91, -6.76 | 48.8 | 6.96, 23.2 | 10.37, 35.1 |
-| I | 0.565 | 1.12 | +3.34, +6.46, +7.10, +7.42 | -6.27, -5.51, -5.77, -6.62 | 48.6 | 6.92, 23.1 | 10.30, 34.9 |
-
-Point E is drawn, since its worst code is the lowest at the larger of the two corners (7.22% at tt and 6.91% at ss, both at code 3). The 8% aim holds at every code at both corners, and the own row dlytrim_delay_code0 holds the code-0 delay at tt to 50 ps.
-
-At ff (ff process, 1.95 V, -40 C, low res and cap, from `signoff sim` with that corner added to a copy of the configuration) the stage rises slower than it falls by 20.7, 25.5, 26.9 and 28.2% for codes 0 to 3, with a code-0 delay of 36.6 ps, a smallest step of 5.16 ps and a range of 17.0 ps. The wider nfets move ff further from balance than the 0.42 um stage, and no width of this topology holds all three corners, so ff is measured only.
-
-### Layout
-
-The cell is 15 sites wide. The load group (the trim inverters and the three capacitor gates) sits on the left, and the stage group (the weight 1 switch, the two weight 2 switch fingers and the three stage fingers) on the right, with one break site between them. Every row of the cell needs two strips, because each of the nfet and pfet graphs has four odd nodes (TB0, TB1, C0 and Y), so the eleven devices of a row take eleven gates, two strips and one break. Twelve sites would leave room for eight devices a row, and fourteen would need a stage of two fingers as wide as the switches, whose split gates then leave no room between the strips for a T and a TB contact on one gate. The cell therefore stays at 15 sites.
-
-The pins stand at T0 on site 3, track 4, T1 on site 9, track 4, Y on site 11, track 3 and A on site 12, track 5. Six li1 lines cross the middle at a pitch of 0.34 um from 0.97 um (C0 and Y, T1, T0, TB1, TB0, C1). The stage group's nfet contacts stay below the lowest line and its pfet contacts above the C1 line, so that the wider devices leave room for the lines. The middle stage finger joins its Y drains on li1, since no line crosses its column, and the other drains that face each other across the middle are joined on met1. The met1 drain joins on either side of T1 (columns 8 and 9) and to the right of A (column 12) narrow to 0.18 um and step away from the pin over its track, so that a met1 landing on the pin (an mcon with its m1.4 and m1.5 pad) keeps 0.14 um from them.
-
-### Balance
-
-`benches/dlytrim_balance.sp` drives the stage by another ke12_dlytrim_1 at the same code and loads it as in the datapath: the next stage, the D input of a ke12_dff_1 with CLK held low, and 2 fF of tap wire (about 20 um of met1 and met2 for the run between rows and the branch to the sampler). One ngspice session runs the four codes. Figures are rise and fall delay in ps, then their mismatch in %, for T1 T0 = 00, 01, 10 and 11, from `signoff sim signoff/ke12.toml dlytrim_balance` on the drawn cell with the drawn sampler.
-
-| run | 00 | 01 | 10 | 11 |
-|---|---|---|---|---|
-| schematic, tt | 35.7, 35.0, 2.05 | 41.9, 40.5, 3.42 | 48.2, 46.2, 4.13 | 54.4, 52.6, 3.37 |
-| extracted cell, tt | 49.8, 48.3, 3.17 | 59.1, 55.5, 6.25 | 66.6, 62.1, 6.89 | 75.0, 69.8, 7.22 |
-| extracted cell, ss | 70.2, 74.9, 6.46 | 82.8, 87.7, 5.76 | 92.8, 98.6, 6.05 | 104.2, 111.6, 6.91 |
-| extracted cell, ff | 40.4, 32.8, 20.7 | 48.0, 37.1, 25.5 | 54.1, 41.3, 26.9 | 61.2, 46.1, 28.2 |
-
-The code-0 delay is 49.1 ps at tt and 72.6 ps at ss, the smallest step 7.01 and 10.44 ps, and the range 23.4 and 35.3 ps. The 15-site cell before this sizing gave 54.4 ps at tt on its extracted netlist against 37.6 ps on its schematic in the same configuration, and the redrawn cell gives 49.1 against 35.4 ps, so the extracted penalty fell from 16.8 to 13.7 ps. The wiring capacitance of the cell fell only from 13.45 to 13.16 fF (2.44 to 2.35 fF on Y), so most of the penalty is the diffusion capacitance that the extraction adds and the schematic leaves out. The unused trim nodes float through their off switches, so they start near mid-rail in simulation.
-
-The sampler's balance depends on the stage's edges. With the stated clock ramp of the first flop sweep, this stage gave differences of +0.89, -0.68, -1.94 and -3.66 ps for codes 0 to 3 at tt (7.37% of the code-0 stage delay) and +11.28, +10.32, +9.31 and +8.36 ps at ss (15.5%), against 10.5% and 10.3% with the 0.42 um stage. The flop was then sized again with this stage and CLK through ke12_inv_1 and ke12_inv_4 (see ke12_dff_1).
-
-## ke12_dff_1
-
-ke12_dff_1 is a static master-slave flip-flop that samples on the rising CLK edge, with transmission gates into the master and slave and clocked-inverter feedback. Q is an inverter on SB, and Q_N an inverter on Q, so that the slave node SA carries no output load. CLK is inverted (CKN) and buffered again (CKP) inside the cell. It samples taps that alternate between rising and falling edges, so its two sampling instants must agree. The instant is the latest D edge before CLK at which Q still takes the new value.
-
-### Layout
-
-The cell is 19 sites wide (35.659 um2, the kit's dfxbp_1 times the 1.5 of the row heights) and holds three diffusion strips with one break site between each: the clock inverter and buffer, then one strip from the D inverter through the master, the MB inverter and the slave to the SB inverter, then the two output inverters. The nfet graph has six odd-degree nodes (VGND, CKN, CKP, SB, Q, Q_N), so three strips are the fewest. Every device of a strip has the strip's width, because a step in the diffusion cannot keep poly.7 from one gate and poly.4 from the next at one-site pitch. The widths are named constants at the top of `src/cells/dff.rs`, and the latch poly contacts stay in place while N_LATCH is at most 0.73 um and P_LATCH at most 0.96 um.
-
-The clocks run on li1, CKN on a track just above the nfet drain straps and CKP just below the pfet straps, so each clock pad reaches its track on its own gate. In each latch the CKP halves of the transmission gate and the clocked inverter are one Z of poly, joined by a bar between the two gates, and the CKN halves take their own contacts. Because the tracks cross every column, the nfet and pfet drains of CKP, DN, MA, MB, SA and SB are joined by met1 risers, and MA, MB, SA and SB reach their gates over short met1 runs. CKN, Q and Q_N climb on li1 in columns with no gate beside them. No met1 stands within 0.69 um of a pin.
-
-The extracted wiring is 15.91 fF (`signoff run signoff/ke12.toml`, figure ke12_dff_1.wiring_fF), against 21.1 fF for the 27-site layout and 13.38 fF for the kit's dfxbp_1 extracted by `signoff extract signoff/ke12.toml sky130_fd_sc_hd__dfxbp_1`. By net, summing the extracted capacitors on each, CKN carries 3.01 fF, CKP 2.56 fF, SA 1.46 fF and SB 1.81 fF, so the goals of 5 fF on the two clocks and 1.2 fF each on SA and SB are missed as well. About 4.9 fF lies between supply nets and is set by the cell's area, and about 5 fF is field poly, most of it in gates that cross the 2.4 um between the strips. Each drain net also needs a riser of about 3 um. The wiring goal stands on the pending list.
-
-### Sampling balance
-
-The sampling bench measures the instants with the datapath's edges. It was the deck `benches/dff_sampling.sp` for the sweeps below and is now `keslice sampling`, described at the end of this section. D is the tap of a ke12_dlytrim_1 stage at each trim code, driven by a stage and loaded by the next stage, the sampler and 2 fF of tap wire, as in dlytrim_balance. CLK comes from STOP, a 50 ps ramp, through ke12_inv_1 and ke12_inv_4 loaded as the STOP line: the deck's five samplers, 13 more CLK pins of 2.67 fF (the typical Liberty's figure for the drawn flop) and 9 fF of wire, about 18 CLK pins and 52 fF in all. Each instant is found by 12 halvings of the input's time between a run that must pass and one that must fail, and is read between the 50% points of D and CLK in the last passing run. The stage delay is taken on the same line with STOP held low, as in dlytrim_balance. The row dff_sampling_balance holds the worst code's difference over the code-0 stage delay to a tenth.
-
-The flop was sized on its extracted netlist at tt and ss together, twice. Each point below is a scratch copy of the project with the four widths changed in the generator and the schematic, extracted by `signoff extract signoff/ke12.toml` and run by `signoff sim signoff/ke12.toml dff_sampling` at both corners. Differences are the rising-D instant less the falling-D instant, and the percentages are the worst code over the code-0 stage delay. N_OUTPUT and P_OUTPUT stayed at 0.65 and 1.00 um.
-
-The first sweep was run before ke12_inv_4 existed and before the stage's resizing, with CLK a stated ramp of the STOP driver's slew (90 ps from 20 to 80% at ss, and 55 ps at tt, the ss figure scaled by the kit's inv_4 ratio of tt to ss slew into 48 fF) and the 0.42 um stage (code-0 delay 54.8 to 55.1 ps at tt, 84.2 to 84.6 ps at ss).
-
-| point | N_CLOCK | P_CLOCK | N_LATCH | P_LATCH | tt, codes 0 to 3 (ps) | tt worst (%) | ss, codes 0 to 3 (ps) | ss worst (%) |
-|---|---|---|---|---|---|---|---|---|
-| A | 0.420 | 0.640 | 0.520 | 0.640 | +5.4, +3.6, +1.9, -0.2 | 9.9 | +22.8, +21.2, +20.1, +19.0 | 27.0 |
-| B | 0.630 | 0.960 | 0.520 | 0.640 | -10.2, -12.8, -14.4, -16.9 | 30.8 | -9.5, -10.9, -11.9, -13.6 | 16.1 |
-| C | 0.420 | 0.640 | 0.520 | 0.960 | +35.1, +33.7, +33.0, +32.1 | 62.8 | +70.3, +71.1, +71.7, +72.6 | 84.6 |
-| D | 0.420 | 0.640 | 0.730 | 0.640 | -12.1, -15.1, -17.4, -20.3 | 36.4 | -6.7, -9.9, -12.6, -14.5 | 17.0 |
-| E | 0.630 | 0.960 | 0.730 | 0.960 | +2.6, +0.3, -1.6, -3.6 | 6.3 | +13.6, +11.4, +9.9, +8.4 | 15.6 |
-| I | 0.420 | 0.800 | 0.520 | 0.640 | +0.6, -1.4, -3.2, -5.1 | 9.3 | +15.0, +13.2, +12.3, +10.9 | 17.7 |
-| J | 0.420 | 0.900 | 0.520 | 0.640 | -1.3, -3.4, -4.9, -7.2 | 13.2 | +12.1, +10.3, +9.3, +7.9 | 14.3 |
-| K | 0.630 | 0.640 | 0.520 | 0.640 | -0.9, -3.3, -4.9, -7.0 | 12.8 | +6.7, +4.9, +4.0, +2.8 | 8.0 |
-| L | 0.730 | 0.640 | 0.520 | 0.640 | -2.7, -5.0, -6.9, -8.9 | 16.2 | +3.0, +1.2, +0.6, -0.8 | 3.6 |
-| M | 0.730 | 0.800 | 0.520 | 0.640 | -8.8, -11.6, -13.0, -15.3 | 27.9 | -7.1, -9.4, -10.0, -11.5 | 13.6 |
-| N | 0.730 | 0.640 | 0.520 | 0.680 | +2.3, -0.3, -1.9, -3.2 | 5.9 | +11.8, +10.3, +9.7, +8.8 | 14.0 |
-| O | 0.730 | 0.640 | 0.520 | 0.700 | +4.8, +2.2, +1.5, -0.7 | 8.7 | +15.7, +14.6, +14.0, +13.1 | 18.5 |
-| P | 0.680 | 0.640 | 0.520 | 0.660 | +0.8, -1.4, -3.1, -5.4 | 9.8 | +9.1, +7.6, +7.0, +5.7 | 10.7 |
-| Q | 0.730 | 0.600 | 0.520 | 0.640 | -0.4, -2.8, -4.6, -7.0 | 12.8 | +6.9, +5.1, +4.5, +2.9 | 8.2 |
-| S | 0.700 | 0.640 | 0.520 | 0.660 | +0.6, -1.8, -3.5, -5.8 | 10.5 | +8.7, +6.8, +6.4, +5.1 | 10.3 |
-| T | 0.680 | 0.640 | 0.520 | 0.655 | +0.2, -2.2, -3.8, -6.0 | 10.8 | +8.1, +6.4, +5.8, +4.5 | 9.6 |
-| U | 0.680 | 0.620 | 0.520 | 0.650 | +0.6, -1.8, -3.4, -5.8 | 10.5 | +8.7, +7.0, +6.2, +5.1 | 10.3 |
-| W | 0.680 | 0.640 | 0.500 | 0.640 | +0.0, -2.4, -3.8, -6.1 | 11.2 | +8.3, +7.0, +6.4, +5.3 | 9.8 |
-
-Widening the latch pfets moves the difference up and widening the clock nfets moves it down, and every width moves it about twice as far at ss as at tt. The tt difference also spreads by about 6 ps over the four codes, because the tap's edges slow with the code, and no width of this topology narrows that spread. The best points of that sweep (P, S, T, U) left about 10.3 to 10.8% at one corner or the other.
-
-The second sweep has CLK through ke12_inv_1 and ke12_inv_4 and the resized stage (code-0 delay 49.5 to 49.6 ps at tt, 72.7 to 72.9 ps at ss). The sharper clock edge moved every point up by about 7 ps at tt and 12 ps at ss, and the faster stage shrank the allowance of a tenth to about 5 and 7 ps.
-
-| point | N_CLOCK | P_CLOCK | N_LATCH | P_LATCH | tt, codes 0 to 3 (ps) | tt worst (%) | ss, codes 0 to 3 (ps) | ss worst (%) |
-|---|---|---|---|---|---|---|---|---|
-| Y1 | 0.700 | 0.640 | 0.520 | 0.660 | +7.5, +6.2, +4.4, +2.8 | 15.1 | +20.3, +19.6, +18.4, +17.8 | 27.9 |
-| Y2 | 0.730 | 0.640 | 0.560 | 0.640 | +0.5, -1.3, -2.8, -4.7 | 9.4 | +9.4, +7.9, +6.7, +5.4 | 12.8 |
-| Y3 | 0.730 | 0.800 | 0.520 | 0.640 | -1.2, -3.7, -4.8, -6.1 | 12.3 | +5.6, +4.7, +3.4, +2.1 | 7.6 |
-| Y4 | 0.730 | 0.640 | 0.520 | 0.620 | +1.9, -0.5, -1.9, -3.9 | 7.8 | +10.2, +9.3, +8.2, +6.9 | 14.0 |
-| Z1 | 0.730 | 0.800 | 0.520 | 0.650 | +0.2, -1.7, -3.2, -4.8 | 9.7 | +7.7, +6.9, +5.8, +4.6 | 10.6 |
-| Z3 | 0.730 | 0.720 | 0.520 | 0.640 | +1.4, -1.1, -2.3, -4.3 | 8.6 | +9.6, +8.7, +7.5, +6.1 | 13.2 |
-| Z4 | 0.730 | 0.760 | 0.520 | 0.640 | +0.1, -2.4, -3.6, -5.0 | 10.2 | +7.4, +6.5, +5.4, +4.0 | 10.2 |
-| Z5 | 0.730 | 0.740 | 0.520 | 0.640 | +0.8, -1.3, -3.0, -4.3 | 8.6 | +8.7, +7.5, +6.5, +5.2 | 12.0 |
-
-Point Z4 (N_CLOCK 0.73, P_CLOCK 0.76, N_LATCH 0.52, P_LATCH 0.64 um) is drawn, because it gives the smallest larger share, 10.2% at both corners. N_CLOCK stands at the largest width that keeps the latch poly contacts in place. The 8% aim is not met, and the row misses 10% by about 0.2 points at both corners. Separate widths for the D inverter and the master switch would need a fourth strip and a break site, which the 19-site budget does not hold.
-
-The second sweep loaded the STOP line with CLK pins of 2.51 fF, the figure of the flop before it. The drawn flop's pin is 2.67 fF, and with the bench corrected to it, `signoff sim signoff/ke12.toml dff_sampling` on the extracted cell gives differences of -0.2, -1.7, -3.1 and -4.9 ps for codes 0 to 3 at tt and +8.2, +6.8, +6.0 and +4.9 ps at ss, so the worst codes are 9.85% of the 49.5 ps stage at tt and 11.21% of the 72.7 ps stage at ss. The row passes at tt, misses at ss and stands on the pending list. The flop was not swept again with the corrected load.
-
-The deck ran every code and edge in one ngspice session at a 20 ps largest step. On the netlists extracted with resistance it took 15 to 20 minutes a corner, and halving its step moved the worst difference by more than the flop was short of its row. `keslice sampling`, which sign-off now runs as the command bench dff_sampling, keeps the circuit and the instant's definition and changes how it is searched:
-
-- Each trim code and D edge is an ngspice session of its own, in a pool of one session a core.
-- The flop comes from `$SIGNOFF_NETLIST`. The stage, ke12_inv_1 and ke12_inv_4 only make the edges and come from `build/extracted`, which `signoff extract signoff/ke12.toml` writes in the build's characterisation stage.
-- The 13 further CLK pins of the STOP line take their capacitance from the Liberty being built (`build/lib`), not a number in the deck.
-- Each search is bracketed 60 ps either side of the Liberty's setup of that D edge at 0.1 ns transitions, moved to the input source's time with the line delay from the session's stage run. Both ends must pass and fail as they must, and 10 halvings give 0.12 ps.
-- The largest step is 10 ps. `tests/sampling.rs` runs codes 0 and 3, both edges, at ss at 10 and 5 ps side by side, and no instant may move by 0.25 ps. At 4e2c04a the largest move was 0.112 ps (code 0, rising D).
-- The runs are shorter: the stage pulse starts at 0.1 ns, the storing STOP pulse at 0.05 ns, and the deciding edge 0.85 ns after it falls.
 
 ### Against the kit
 

@@ -62,6 +62,8 @@ The table below compares the files that the present method writes (run N, `kesli
 
 The reference run H took 1,829 s of processor time for its five cells. No such run was made for ke12_dff_1 or ke12_pnor8en_1, whose values all lie within their bounds. The comparison exits 0 with this reference, and fails without it on the one energy.
 
+The files committed since then hold a redrawn ke12_dlytrim_1, whose stage fingers' pfet contacts now take the whole diffusion (doc/cells.md, "Resistance"). `keslice libdiff` of the files of badb169 against those of `make char views` in this tree (the char stage on 6 cores with the method unchanged) found every place of every other cell equal, and moved ke12_dlytrim_1 only: its delays by up to -4.2% (the code-3 rise at 0.01 ns into its largest load, 0.272 against 0.284 ns at tt), its transitions by up to -6.1%, and its internal energies near zero beyond their 2% (the code-0 fall at 0.0231 ns and 3.56 fF went from -0.156 to +0.016 fJ at tt). These are the cell's own change, not the method's, so no reference run was made.
+
 ## Checks
 
 `signoff run signoff/ke12.toml` simulates the arcs again (within 5% or 2 ps at a grid point), and the pin capacitances, three leakage states and the rise plus fall energy of each pin (within a factor of 1.35). Its rebuilt check compares the committed files with a fresh run under `build/lib`. A trial of sign-off's arcs check on hand-edited copies of the Liberty showed that its energy item for Q or Q_N compares Q's and Q_N's entries together with CLK's rising edges against its own simulation of the toggling events (103.7 fJ at tt in the last `signoff run signoff/ke12.toml`), so a Liberty that left Q_N without its share failed it. Three figures are compared with a hand calculation in `tests/char.rs`, and `tests/seq.rs` holds one CLK to Q delay of the tables to a second simulation written differently (PULSE sources and one transient), which agreed to 0.02%. `tests/seq.rs` also holds the energy of one whole cycle from the fresh Liberty at tt (0.1225 ns transitions, the third load on Q and Q_N) to the integral of the VPWR current over the same cycle of the extracted cell, within 20%, for a cycle in which Q holds and one in which D rises and Q toggles. On the committed flop the held cycle was 51.2 fJ from the Liberty against 47.7 fJ simulated, and the toggling cycle 102.9 fJ against 103.5 fJ. It also runs the bisection on made-up pass functions: an answer on the last grid point is found exactly, one half a step past it rounds to the passing side, and a function that never passes fails. The first is the A to Y delay of ke12_nor2b_1 into 0.05 pF against 0.69 RC, where R is 3/4 of VDD over the on-current from "NAND, NOR and Why NAND Wins", section "Why the NOR Is Slower to Rise". The measured fall was 1.16 times the estimate and the rise 1.20 times it, and the rise is 2.8 times the fall, so a factor of 2 or a swapped edge would fail the 0.6 to 1.6 band. The second is the input capacitance of ke12_inv_1 against gate area times Cox plus overlap, from the kit's oxide thickness and cgdo. The measured value was 0.91 times the estimate of 3.61 fF with the first 0.65 um nfet, and 3.38 fF against 3.73 fF (0.91 times) with the trimmed 0.71 um nfet. The third is the internal energy of ke12_pnor8en_1's rising Y (A0 falling) at 0.05 ns and 5 fF, against the charge that the supply puts on Y's own capacitance over the swing (wiring, junctions and overlaps from the extracted netlist and the kit's model cards): 20.56 fJ against 21.45 fJ.
