@@ -64,9 +64,10 @@ pub fn build(template: &Template) -> Cell {
     for (offset, (n_net, p_net)) in stage_columns.iter().enumerate() {
         let column = STAGE_FIRST + offset as i32;
         let n_strap = contacts(&mut cell, column, n0, n_band, n_net, false);
-        // No line crosses the stage fingers' columns at the pfets, so their contacts take the
-        // whole diffusion: three licons in place of two, and none of the fet's width is fed
-        // through diffusion alone.
+        // No line crosses the stage fingers' columns at the pfets, and the nitride poly cut over
+        // the A contact is a box of its own (below), so their contacts take the whole diffusion:
+        // three licons in place of two, and none of the fet's width is fed through diffusion
+        // alone.
         let p_from = if column >= FINGERS_FIRST { p0 } else { p_band };
         let p_strap = contacts(&mut cell, column, p_from, p1, p_net, true);
         // Y of the middle stage finger climbs on li1, since no line crosses its column.
@@ -161,7 +162,7 @@ pub fn build(template: &Template) -> Cell {
     let y_track = template.track_y(3);
     cell.li(Rect::new(column_x(10) - LI_WIDTH / 2, LINE_C0_Y - LI_WIDTH / 2, y_x + LI_WIDTH / 2, y_track + LI_WIDTH / 2), "Y");
 
-    cell.npc();
+    cell.npc_split(column_x(FINGERS_FIRST));
     cell.signal_pin("T0", Direction::Input, 3, 4);
     cell.signal_pin("T1", Direction::Input, 9, 4);
     cell.signal_pin("Y", Direction::Output, 11, 3);

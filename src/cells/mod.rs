@@ -261,6 +261,13 @@ impl<'a> Builder<'a> {
 
     /// One npc shape over every poly contact of the cell, so that neighbouring cuts merge.
     pub fn npc(&mut self) {
+        self.npc_split(i32::MAX);
+    }
+
+    /// Nitride poly cut in two boxes, one over the poly contacts left of x and one over those
+    /// right of it, so that diffusion contacts between the two groups may come nearer the
+    /// middle of the cell than one box over all of them allows (licon.4).
+    pub fn npc_split(&mut self, x: i32) {
         let contacts: Vec<Rect> = self
             .cell
             .shapes
@@ -274,14 +281,16 @@ impl<'a> Builder<'a> {
                     .any(|other| other.layer == Layer::Poly && other.rect.contains(licon))
             })
             .collect();
-        if contacts.is_empty() {
-            return;
+        for group in [contacts.iter().filter(|rect| (rect.x0 + rect.x1) / 2 < x).collect::<Vec<_>>(), contacts.iter().filter(|rect| (rect.x0 + rect.x1) / 2 >= x).collect()] {
+            if group.is_empty() {
+                continue;
+            }
+            let x0 = group.iter().map(|rect| rect.x0).min().unwrap();
+            let y0 = group.iter().map(|rect| rect.y0).min().unwrap();
+            let x1 = group.iter().map(|rect| rect.x1).max().unwrap();
+            let y1 = group.iter().map(|rect| rect.y1).max().unwrap();
+            self.add(Layer::Npc, Rect::new(x0, y0, x1, y1).grow(NPC_OVER_LICON, NPC_OVER_LICON), None);
         }
-        let x0 = contacts.iter().map(|rect| rect.x0).min().unwrap();
-        let y0 = contacts.iter().map(|rect| rect.y0).min().unwrap();
-        let x1 = contacts.iter().map(|rect| rect.x1).max().unwrap();
-        let y1 = contacts.iter().map(|rect| rect.y1).max().unwrap();
-        self.add(Layer::Npc, Rect::new(x0, y0, x1, y1).grow(NPC_OVER_LICON, NPC_OVER_LICON), None);
     }
 
     // PINS

@@ -169,7 +169,7 @@ The sampler's balance depends on the stage's edges. With the stated clock ramp o
 
 ### Resistance
 
-On the netlist extracted with resistance the stage took 59.90 ps at code 0 at tt, against 49.02 ps with capacitance only. `scripts/net_resistance.py` solves each net's resistor network from its port node (where the net's label lies, where a pin or rail is reached) to every transistor terminal on it. The pfet contacts of the three stage fingers stood on the upper 0.84 um of the 1.1 um diffusion, kept clear of a routing line that ends two columns before the fingers, so each column had two licons and the lower part of each fet was fed through diffusion alone. Those contacts now take the whole diffusion, three licons a column. The table gives the stage fingers' terminals, in ohm, from the extracted netlists before (the cell of badb169) and after (this tree), each from `python3 scripts/net_resistance.py build/extracted/ke12_dlytrim_1.spice`.
+On the netlist extracted with resistance the stage took 59.90 ps at code 0 at tt, against 49.02 ps with capacitance only. `scripts/net_resistance.py` solves each net's resistor network from its port node (where the net's label lies, where a pin or rail is reached) to every transistor terminal on it. The pfet contacts of the three stage fingers stood on the upper 0.84 um of the 1.1 um diffusion, kept clear of the C1 line, which ends two columns before the fingers, and of the one nitride poly cut that covered every poly contact of the cell (licon.4 holds a diffusion licon 0.09 um from it), so each column had two licons and the lower part of each fet was fed through diffusion alone. The cut is now two boxes, one over the load and switch contacts and one over the A contact between the fingers' diffusions, and the fingers' pfet contacts take the whole diffusion, three licons a column. The table gives the stage fingers' terminals, in ohm, from the extracted netlists before (the cell of badb169) and after (this tree), each from `python3 scripts/net_resistance.py build/extracted/ke12_dlytrim_1.spice`.
 
 | terminals of the stage fingers | before | after |
 |---|---|---|
