@@ -68,7 +68,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
      - not graded
      - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. The flop is sized on the schematic (0.12 ps apart at tt), and the sampling bench (``keslice sampling``) measures the extracted cell. The code bench is not built yet (``plan:review:R10``).
-     - Row dff_sampling_balance at tt and ss (an own row, from S1), which since R25 takes both prior states: 38.34% at tt and 57.51% at ss on the cell extracted with resistance, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (0.4 ps apart at tt and 22.6 ps at ss, at 0.1 ns transitions). The bin_dnl_lsb row is not built yet (``plan:figure:bin_dnl_lsb``).
+     - Row dff_sampling_balance at tt and ss (an own row, from S1), which since R25 takes both prior states: 37.58% at tt and 56.76% at ss on the cell extracted with resistance, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (0.4 ps apart at tt and 22.6 ps at ss, at 0.1 ns transitions). The bin_dnl_lsb row is not built yet (``plan:figure:bin_dnl_lsb``).
 
 Second review
 -------------
@@ -86,7 +86,7 @@ A second pass over the plan found four more cases. Each entry gives the rule tha
    * - S1
      - No row bounds the difference between the sampler's rising and falling sampling instants, so alternate bins can differ widely and still pass. A balanced 50 ps line with a 35 ps difference gives bins of 85 and 15 ps (0.7 LSB), and the kit's difference grows by about 55 ps from tt to ss.
      - The two sampling instants of ke12_dff_1 agree within a tenth of the stage delay at tt and at ss, as a row of the project's own configuration. bin_dnl_lsb has a bound at every corner.
-     - Row dff_sampling_balance (at most 10% of the code-0 stage delay, tt and ss) is in ``signoff/ke12.toml``. With both prior states (R25) it fails at tt (38.34%) and at ss (57.51%), a listed miss. The bin_dnl_lsb bound is not built yet (``plan:review:S1``).
+     - Row dff_sampling_balance (at most 10% of the code-0 stage delay, tt and ss) is in ``signoff/ke12.toml``. With both prior states (R25) it fails at tt (37.58%) and at ss (56.76%), a listed miss. The bin_dnl_lsb bound is not built yet (``plan:review:S1``).
    * - S2
      - A delay stage whose trim has no effect, or acts in reverse, passes every row. All four balance rows even pass more easily with small loads.
      - The stage delay at code 0 and the trim step are stated. Own rows from the balance bench bound the smallest delay increase from one code to the next (positive, so a reversed trim fails) and the total trim range, at each corner.
@@ -188,7 +188,7 @@ A fourth pass read the plan for the datapath against the cells, with ngspice run
    * - R19
      - The sampling deck ran at a 20 ps largest step, and at 2 ps the worst difference at ss moved by 1.18 ps on the schematic cells, more than the flop was short of its row. Its 13 further CLK pins were a number typed into the deck.
      - The largest step of every bench and search that finds an instant by halving, and of the delay benches, is stated in the deck or the code with the test that holds it. The sampling bench reads the CLK pin capacitance from the Liberty being built.
-     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at half their step at tt, whose edges are the fastest, and the characteriser's setup and hold searches at half theirs at the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's code 0, both edges, at tt at 10 ps and 5 ps side by side. Until 76bbcd4 the deck tests ran at both corners, the searches at every point of both corners and the sampling test at codes 0 and 3 at ss, where its largest move was 0.112 ps. The largest moves of the other tests were then 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). In the 2-core CI run at 4becfd8 they were 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the searches' first points) and 0.144 ps (the sampling bench). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
+     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at half their step at tt, whose edges are the fastest, and the characteriser's setup and hold searches at half theirs at the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's code 0, both edges, each with the slaves holding the old and the new value since R25, at tt at 10 ps and 5 ps side by side. Until 76bbcd4 the deck tests ran at both corners, the searches at every point of both corners and the sampling test at codes 0 and 3 at ss, where its largest move was 0.112 ps. The largest moves of the other tests were then 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). In the 2-core CI run at 4becfd8 they were 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the searches' first points) and 0.144 ps (the sampling bench). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
    * - R21
      - ``build/venv/bin/python`` is a link, and make reads the interpreter's own time, so the environment was older than its requirements on every run and every stage behind it ran again.
      - The Makefile makes the environment behind two stamp files, ``build/venv/.solver`` for the solver's requirements and ``build/venv/.pytest`` for the tests. ``scripts/preflight`` checks the tools, kit and flow before the first stage.
@@ -209,8 +209,8 @@ A later pass stacked the extracted slice blocks and ran the datapath's boundarie
      - Test
    * - R25
      - In a stack of the rc slice blocks at tt and code 0, sampler 8 decided 8.3 ps sooner with its slave preset to the new value than with it holding the old one. The sampling bench stored the old value with a STOP pulse 0.85 ns before the deciding edge, so it measured only one history, and that pulse had not settled.
-     - ``keslice sampling`` finds each instant with every slave holding the old value and the new one, set by ``.ic`` on every node of the slave's storage nets in an operating point with CLK low, and dff_sampling_balance is the largest spread of a code's four instants. The drawn flop then misses the row by far: 38.34% at tt and 57.51% at ss, leaning 8.5 to 18.0 ps at tt. On the schematic a clocked-inverter slave input fed from MA cuts the lean to about 2 ps (doc/cells.md, "Topologies on the schematic"); the redrawn flop is still to come (``ke12:spec:dff_sampling_balance``).
-     - ``tests/sampling.rs`` runs code 0 at tt with both D edges and both held values at 10 and 5 ps (largest move 0.204 ps), and holds the bench's lean for a falling D (-17.56 ps) against the same flop in three stacked rc slice blocks (-17.48 ps), within half the bench's figure, which a swapped state would miss by twice the figure. Tests of the spread, the lean and the stage delays' agreement take unequal values in both orders and a value just past each limit.
+     - ``keslice sampling`` finds each instant with every slave holding the old value and the new one, set by ``.ic`` on every node of the slave's storage nets in an operating point with CLK low, and dff_sampling_balance is the largest spread of a code's four instants. The drawn flop then misses the row by far: 37.58% at tt and 56.76% at ss in the CI run of ff0f603, leaning 8.5 to 17.9 ps at tt. On the schematic a clocked-inverter slave input fed from MA cuts the lean to about 2 ps (doc/cells.md, "Topologies on the schematic"); the redrawn flop is still to come (``ke12:spec:dff_sampling_balance``).
+     - ``tests/sampling.rs`` runs code 0 at tt with both D edges and both held values at 10 and 5 ps (largest move 0.209 ps in the CI run of ff0f603), and holds the bench's lean for a falling D (-17.42 ps) against the same flop in three stacked rc slice blocks (-17.34 ps), within half the bench's figure, which a swapped state would miss by twice the figure. Tests of the spread, the lean and the stage delays' agreement take unequal values in both orders and a value just past each limit.
 
 Equal-length spread
 -------------------

@@ -20,8 +20,9 @@ pub const STOP_PINS: usize = 13; // CLK pins of the STOP line beyond the deck's 
 /// against the 0.25 ps that the step test allows, and 5 ps runs twice as long.
 pub const MAX_STEP: f64 = 10e-12;
 /// The passing end lies MARGIN before the Liberty's setup and the failing end FAIL_MARGIN after
-/// it. A slave that holds the new value pulls the instant 9 to 18 ps later at tt (D arriving
-/// later still passes), further than the 60 ps that each side once had left at ss.
+/// it. A slave that holds the new value moves the instant 8 to 18 ps nearer CLK at tt and 15 to
+/// 29 ps at ss (a later D still passes), so at ss the failing end that lay 60 ps after the setup
+/// passed.
 pub const MARGIN: f64 = 60e-12;
 pub const FAIL_MARGIN: f64 = 180e-12;
 pub const HALVINGS: usize = 11; // 240 ps down to 0.12 ps, half the 0.25 ps that the step test allows
@@ -314,7 +315,8 @@ pub fn deck(bench: &Bench, netlists: &Netlists, figures: &FlopFigures, edge: Edg
 }
 
 /// The nets of both circuits: the input `in`, taps a0, a, y, z and z1 in line order (y is D of
-/// the sampler under test, whose Q is q), T0 and T1 on t0 and t1, STOP on `stop`, CLK on `clk`.
+/// the sampler under test, whose Q is q on the bench's cells and the block's own net xdut.q in
+/// the stack), T0 and T1 on t0 and t1, STOP on `stop`, CLK on `clk`.
 pub fn deck_on(bench: &Bench, netlists: &Netlists, figures: &FlopFigures, edge: Edge, circuit: &Circuit) -> Result<String, String> {
     let (pass, fail) = bracket(figures, edge, bench.margin, bench.fail_margin)?;
     let vdd = bench.vdd;

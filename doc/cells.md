@@ -255,24 +255,24 @@ In the converter a sampler's slave holds the previous conversion's bit when STOP
 
 dff_sampling_balance is now the largest spread of a code's four instants (D rising and falling, each holding the old and the new value) over the code-0 stage delay. `keslice sampling` also prints each instant and each edge's lean, the instant holding the new value less the instant holding the old.
 
-The figures below are from `keslice sampling` run with sign-off's environment at each corner (its header, and the flop from `build/signoff/ke12/netlists`, extracted with resistance), in the tree of the commit that brought the prior state, with three workers a corner. Instants are ps before CLK's 50% point.
+The figures below are from sign-off's run of `keslice sampling` (the bench dff_sampling) in the 6-core CI run of ff0f603, with six workers a corner, on the flop extracted with resistance and the redrawn ke12_dlytrim_1 (see its Resistance section). Instants are ps before CLK's 50% point.
 
 | corner | code | rising D, old | rising D, new | falling D, old | falling D, new | spread | stage delay |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 0 | 48.02 | 39.54 | 42.61 | 25.04 | 22.97 | 59.92 |
-| tt_025C_1v80 | 1 | 52.35 | 43.58 | 49.22 | 31.54 | 20.82 | 70.00 |
-| tt_025C_1v80 | 2 | 55.11 | 46.44 | 53.69 | 35.86 | 19.25 | 78.34 |
-| tt_025C_1v80 | 3 | 58.34 | 49.40 | 58.88 | 40.89 | 17.99 | 87.81 |
-| ss_100C_1v60 | 0 | 78.66 | 63.53 | 57.92 | 29.83 | 48.83 | 84.90 |
-| ss_100C_1v60 | 1 | 86.84 | 71.36 | 67.88 | 39.21 | 47.63 | 98.88 |
-| ss_100C_1v60 | 2 | 91.88 | 76.23 | 74.03 | 45.23 | 46.65 | 109.80 |
-| ss_100C_1v60 | 3 | 98.18 | 82.23 | 81.38 | 52.28 | 45.89 | 119.73 |
+| tt_025C_1v80 | 0 | 47.07 | 38.56 | 42.41 | 24.99 | 22.08 | 58.75 |
+| tt_025C_1v80 | 1 | 51.27 | 42.60 | 49.09 | 31.38 | 19.88 | 68.66 |
+| tt_025C_1v80 | 2 | 54.00 | 45.22 | 53.47 | 35.65 | 18.35 | 76.82 |
+| tt_025C_1v80 | 3 | 57.09 | 48.14 | 58.67 | 40.76 | 17.92 | 86.08 |
+| ss_100C_1v60 | 0 | 77.32 | 62.24 | 57.91 | 29.80 | 47.52 | 83.72 |
+| ss_100C_1v60 | 1 | 85.32 | 69.94 | 67.64 | 39.11 | 46.21 | 97.44 |
+| ss_100C_1v60 | 2 | 90.28 | 74.63 | 73.80 | 45.10 | 45.18 | 108.20 |
+| ss_100C_1v60 | 3 | 96.34 | 80.49 | 81.28 | 52.18 | 44.15 | 118.12 |
 
-dff_sampling_balance is 38.34% at tt (22.97 ps over 59.92 ps) and 57.51% at ss (48.83 ps over 84.90 ps). Without the lean the old-value instants alone differ by 5.4 ps at tt and 20.7 ps at ss at code 0; with the storing pulse they differed by 0.2 and 11.5 ps, because the pulse's recent history moved the falling-D instant by 5.8 ps at tt and 10.3 ps at ss.
+dff_sampling_balance is 37.58% at tt (22.08 ps over 58.75 ps) and 56.76% at ss (47.52 ps over 83.72 ps). Without the lean the old-value instants alone differ by 4.7 ps at tt and 19.4 ps at ss at code 0. The same bench on the cell of badb169, before the stage was redrawn, gave 38.34% and 57.51%; with the storing pulse of the earlier bench the rising-D and falling-D instants differed by 0.2 and 11.5 ps at code 0, because the pulse's recent history moved the falling-D instant by 5.8 ps at tt and 10.3 ps at ss.
 
-The drawn flop leans by 8.5 to 9.0 ps for a rising D and 17.6 to 18.0 ps for a falling one at tt, and by about 15 and 29 ps at ss, always toward the value it holds, so it misses the row by a wide margin at both corners. Its slave switch joins the master's MB node, which the master's own hold loop reads, to the slave's storage node as CLK rises, and the charge on that node pulls MB and through the hold loop MA toward the slave's value while the master is still resolving.
+The drawn flop leans by 8.5 to 8.9 ps for a rising D and 17.4 to 17.9 ps for a falling one at tt, and by 15.1 to 15.8 and 28.1 to 29.1 ps at ss, always toward the value it holds, so it misses the row by a wide margin at both corners. Its slave switch joins the master's MB node, which the master's own hold loop reads, to the slave's storage node as CLK rises, and the charge on that node pulls MB and through the hold loop MA toward the slave's value while the master is still resolving.
 
-The bench's lean is held against a second simulation in `tests/sampling.rs`: the same flop inside the flipped one of three stacked slice blocks extracted with resistance (upright, flipped, upright, with a stage before and after), at code 0 and tt for a falling D. Holding the new value moved the instant by -17.48 ps there and by -17.56 ps on the bench's cells in the same test run (tests/sampling.rs in the tree of the commit that brought the prior state). The test allows half the bench's figure between the two, since the blocks carry their own wiring where the bench states its loads; a swapped state would change the sign and miss by twice the figure.
+The bench's lean is held against a second simulation in `tests/sampling.rs`: the same flop inside the flipped one of three stacked slice blocks extracted with resistance (upright, flipped, upright, with a stage before and after), at code 0 and tt for a falling D. Holding the new value moved the instant by -17.34 ps there and by -17.42 ps on the bench's cells in the same test run (tests/sampling.rs in the 6-core CI run of ff0f603; -17.48 and -17.56 ps on the cell of badb169). The test allows half the bench's figure between the two, since the blocks carry their own wiring where the bench states its loads; a swapped state would change the sign and miss by twice the figure.
 
 ### Topologies on the schematic
 

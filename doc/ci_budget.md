@@ -44,6 +44,25 @@ The 2-core run passed in 2,987 s of `make check`, 49.8 minutes, within the 60-mi
 
 The step tests printed their largest moves at half the step: 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the setup and hold searches at their first point, hold with D rising) and 0.144 ps (the sampling bench at code 0), each under 0.25 ps.
 
+### At ff0f603
+
+After the sampling bench took both prior states (sixteen searches a corner, and a step test of four searches at each step beside two in the stacked slices) and ke12_dlytrim_1 was redrawn, `bash .ci/run` on a fresh clone of ff0f603 with an empty HOME, pinned to six cores (`taskset -c 2-7`), passed in 1,882 s of `make check`. A 2-core run of the same commit beside it was spoilt: a sign-off process of an earlier run that had been stopped wrote its report into the new clone's `build/signoff/ke12` as it ended, and the new sign-off refused the folder, and the same earlier run's sampling bench shared its two cores during the characterisation. A 6-core run of badb169, the bench without the redrawn stage, passed in 1,917 s.
+
+| stage | allotment (s) | processor, 6 cores (s) | wall, 6 cores (s) |
+|---|---|---|---|
+| release build | 150 | 214 | 51 |
+| unit tests | 150 | 106 | 57 |
+| LEF and pin access in OpenROAD | 20 | 12 | 7 |
+| device studies | 25 | 18 | 18 |
+| extraction and characterisation | 600 | 3,265 | 608 |
+| slice placement | 10 | 13 | 12 |
+| signoff ke12 | 600 | 2,794 | 557 |
+| characteriser tests | 60 | 129 | 64 |
+| time step tests | 300 | 1,125 | 463 |
+| Liberty chain check | 40 | 22 | 10 |
+
+Sign-off's sampling bench took 436 s at tt and 428 s at ss on six workers a corner. The step tests' sampling test ran its three groups side by side on two workers each: 109 s at the bench's step, 185 s at half of it and 49 s in the stacked slices.
+
 ## Where the time goes
 
 Every ngspice deck of the library, sign-off's included, now selects the KLU solver, which gave the same delays, setups and holds to the last printed digit. The characterisation's sessions took the times below in the 8-core run at 5ea2b6a, whose method and Liberty are those of the final commit. A session runs one ngspice thread, so its time is close to its processor time, though eight sessions side by side each run somewhat slower than one alone.
