@@ -188,7 +188,7 @@ A fourth pass read the plan for the datapath against the cells, with ngspice run
    * - R19
      - The sampling deck ran at a 20 ps largest step, and at 2 ps the worst difference at ss moved by 1.18 ps on the schematic cells, more than the flop was short of its row. Its 13 further CLK pins were a number typed into the deck.
      - The largest step of every bench and search that finds an instant by halving, and of the delay benches, is stated in the deck or the code with the test that holds it. The sampling bench reads the CLK pin capacitance from the Liberty being built.
-     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at half their step at tt, whose edges are the fastest, and the characteriser's setup and hold searches at half theirs at the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's code 0, both edges, each with the slaves holding the old and the new value since R25, at tt at 10 ps and 5 ps side by side. Until 76bbcd4 the deck tests ran at both corners, the searches at every point of both corners and the sampling test at codes 0 and 3 at ss, where its largest move was 0.112 ps. The largest moves of the other tests were then 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). In the 2-core CI run at 4becfd8 they were 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the searches' first points) and 0.144 ps (the sampling bench). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
+     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at half their step at tt, whose edges are the fastest, and the characteriser's setup and hold searches at half theirs at the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's code 0 at tt at 10 ps and 5 ps side by side, both edges, and since R25 a rising D holding the old value and a falling D holding the new one. Until 76bbcd4 the deck tests ran at both corners, the searches at every point of both corners and the sampling test at codes 0 and 3 at ss, where its largest move was 0.112 ps. The largest moves of the other tests were then 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). In the 2-core CI run at 4becfd8 they were 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the searches' first points) and 0.144 ps (the sampling bench). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
    * - R21
      - ``build/venv/bin/python`` is a link, and make reads the interpreter's own time, so the environment was older than its requirements on every run and every stage behind it ran again.
      - The Makefile makes the environment behind two stamp files, ``build/venv/.solver`` for the solver's requirements and ``build/venv/.pytest`` for the tests. ``scripts/preflight`` checks the tools, kit and flow before the first stage.
@@ -210,7 +210,7 @@ A later pass stacked the extracted slice blocks and ran the datapath's boundarie
    * - R25
      - In a stack of the rc slice blocks at tt and code 0, sampler 8 decided 8.3 ps sooner with its slave preset to the new value than with it holding the old one. The sampling bench stored the old value with a STOP pulse 0.85 ns before the deciding edge, so it measured only one history, and that pulse had not settled.
      - ``keslice sampling`` finds each instant with every slave holding the old value and the new one, set by ``.ic`` on every node of the slave's storage nets in an operating point with CLK low, and dff_sampling_balance is the largest spread of a code's four instants. The drawn flop then misses the row by far: 37.58% at tt and 56.76% at ss in the CI run of ff0f603, leaning 8.5 to 17.9 ps at tt. On the schematic a clocked-inverter slave input fed from MA cuts the lean to about 2 ps (doc/cells.md, "Topologies on the schematic"); the redrawn flop is still to come (``ke12:spec:dff_sampling_balance``).
-     - ``tests/sampling.rs`` runs code 0 at tt with both D edges and both held values at 10 and 5 ps (largest move 0.209 ps in the CI run of ff0f603), and holds the bench's lean for a falling D (-17.42 ps) against the same flop in three stacked rc slice blocks (-17.34 ps), within half the bench's figure, which a swapped state would miss by twice the figure. Tests of the spread, the lean and the stage delays' agreement take unequal values in both orders and a value just past each limit.
+     - ``tests/sampling.rs`` halves the step at code 0 at tt for a rising D holding the old value and a falling D holding the new one, the two that moved most when all four were halved in the CI run of ff0f603 (0.203 and 0.209 ps), and holds the bench's lean for a falling D (-17.42 ps) against the same flop in three stacked rc slice blocks (-17.34 ps), within half the bench's figure, which a swapped state would miss by twice the figure. Tests of the spread, the lean and the stage delays' agreement take unequal values in both orders and a value just past each limit.
 
 Equal-length spread
 -------------------

@@ -47,10 +47,12 @@ fn built_liberty(corner: &str) -> PathBuf {
 
 // TIME STEP
 
-/// The instants of both D edges, with the slaves holding the old and the new value, at the
-/// bench's step and at half of it, at trim code 0 and tt_025C_1v80. The stage's edges are
-/// fastest at the lowest code and the typical corner, so the fixed step is the largest fraction
-/// of an edge there.
+/// Instants at the bench's step and at half of it, at trim code 0 and tt_025C_1v80: the stage's
+/// edges are fastest at the lowest code and the typical corner, so the fixed step is the largest
+/// fraction of an edge there. Two searches are halved, a rising D with the slaves holding the
+/// old value and a falling D with them holding the new one, so that each edge and each prior
+/// state is halved once. (When all four were halved, in the CI run of ff0f603, these two moved
+/// most: 0.203 and 0.209 ps, against 0.129 and 0.117 ps.)
 ///
 /// Beside them the same flop, inside the flipped one of three stacked slice blocks extracted
 /// with resistance, is searched for a falling D holding each value: how far holding the new
@@ -61,16 +63,19 @@ fn built_liberty(corner: &str) -> PathBuf {
 #[test]
 fn halving_the_step_moves_no_instant_and_the_stack_leans_alike() {
     let corner = "tt_025C_1v80";
-    let edges: Vec<Edge> = sampling::every_edge().into_iter().filter(|edge| edge.code == 0).collect();
-    assert_eq!(edges.len(), 4);
-    let falling: Vec<Edge> = edges.iter().copied().filter(|edge| !edge.rising).collect();
+    let edge = |rising: bool, holds_new: bool| Edge { code: 0, rising, holds_new };
+    let halved = vec![edge(true, false), edge(false, true)];
+    let falling = vec![edge(false, false), edge(false, true)];
+    // at the bench's own step: the two halved searches and the falling D's other prior state,
+    // which the lean needs
+    let edges = vec![edge(true, false), edge(false, false), edge(false, true)];
     // The three runs go side by side, each on a third of the machine.
     let share = (workers() / 3).max(1);
     let found: Vec<Vec<Found>> = std::thread::scope(|scope| {
         let runs: Vec<_> = [("step", sampling::MAX_STEP, false), ("half_step", sampling::MAX_STEP / 2.0, false), ("stack", sampling::MAX_STEP, true)]
             .into_iter()
             .map(|(label, step, stacked)| {
-                let (edges, falling) = (edges.clone(), falling.clone());
+                let (edges, falling, halved) = (edges.clone(), falling.clone(), halved.clone());
                 scope.spawn(move || {
                     let mut bench = bench(corner, &built_liberty(corner), &format!("sampling_{}", label));
                     bench.max_step = step;
@@ -78,8 +83,10 @@ fn halving_the_step_moves_no_instant_and_the_stack_leans_alike() {
                     let found = if stacked {
                         let circuit = sampling::stack(&bench).unwrap();
                         sampling::search_on(&bench, &falling, share, &circuit).unwrap()
-                    } else {
+                    } else if label == "step" {
                         sampling::search(&bench, &edges, share).unwrap()
+                    } else {
+                        sampling::search(&bench, &halved, share).unwrap()
                     };
                     println!("{} at {} ps step: {:.1} s on {} workers", label, step * 1e12, started.elapsed().as_secs_f64(), share);
                     found
@@ -89,7 +96,9 @@ fn halving_the_step_moves_no_instant_and_the_stack_leans_alike() {
         runs.into_iter().map(|run| run.join().unwrap()).collect()
     });
     let mut worst: f64 = 0.0;
-    for (full, half) in found[0].iter().zip(&found[1]) {
+    assert_eq!(found[1].len(), 2);
+    for half in &found[1] {
+        let full = found[0].iter().find(|item| item.edge == half.edge).expect("each halved search at the bench's step too");
         let moved = (full.instant - half.instant) * 1e12;
         println!(
             "code {} D {} holding the {} value: {:.3} ps, {:.3} ps at half the step, moved {:+.3} ps",

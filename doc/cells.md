@@ -247,7 +247,7 @@ The deck ran every code and edge in one ngspice session at a 20 ps largest step.
 - The flop comes from `$SIGNOFF_NETLIST`. The stage, ke12_inv_1 and ke12_inv_4 only make the edges and come from `build/extracted`, which `signoff extract signoff/ke12.toml` writes in the build's characterisation stage.
 - The 13 further CLK pins of the STOP line take their capacitance from the Liberty being built (`build/lib`), not a number in the deck.
 - Each search is bracketed from 60 ps before the Liberty's setup of that D edge at 0.1 ns transitions to 180 ps after it, moved to the input source's time with the line delay from the session's stage run. Both ends must pass and fail as they must, and 11 halvings give 0.12 ps.
-- The largest step is 10 ps. `tests/sampling.rs` runs code 0 at tt, both D edges and both held values, at 10 and 5 ps side by side, and no instant may move by 0.25 ps.
+- The largest step is 10 ps. `tests/sampling.rs` runs code 0 at tt at 10 and 5 ps side by side, a rising D with the old value held and a falling D with the new one, so that each edge and each prior state is halved once, and no instant may move by 0.25 ps. With all four halved in the CI run of ff0f603 these two moved most (0.203 and 0.209 ps).
 
 ### Prior state
 

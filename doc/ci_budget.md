@@ -61,7 +61,7 @@ After the sampling bench took both prior states (sixteen searches a corner, and 
 | time step tests | 300 | 1,125 | 463 |
 | Liberty chain check | 40 | 22 | 10 |
 
-Sign-off's sampling bench took 436 s at tt and 428 s at ss on six workers a corner. The step tests' sampling test ran its three groups side by side on two workers each: 109 s at the bench's step, 185 s at half of it and 49 s in the stacked slices.
+Sign-off's sampling bench took 436 s at tt and 428 s at ss on six workers a corner. The step tests' sampling test ran its three groups side by side on two workers each: 109 s at the bench's step, 185 s at half of it and 49 s in the stacked slices. It now halves two of the four searches (a rising D holding the old value and a falling D holding the new one, the two that moved most) and runs three at the bench's step, five search-lengths fewer, because at these rates a 2-core run would have come within about a minute of the 60-minute limit.
 
 ## Where the time goes
 
