@@ -61,6 +61,8 @@ After the sampling bench took both prior states (sixteen searches a corner, and 
 | time step tests | 300 | 1,125 | 463 |
 | Liberty chain check | 40 | 22 | 10 |
 
+The last commit, 85fdb06, passed on six cores in 1,738 s of `make check` (characterisation 3,387 s of processor time, sign-off 2,721 s, step tests 881 s) and on two cores (`taskset -c 0,1`), started at the same time, in 4057 s, 67.6 minutes, over the 60-minute limit. Its characterisation took 3,451 s of processor time and 1,753 s of wall time while the 6-core run shared the machine (2,651 and 1,331 s alone at 4becfd8), sign-off 2,653 and 1,361 s after the 6-core run had ended, and the step tests 943 and 550 s. No 2-core run of it alone was made. The limit is a plain miss on `signoff/pending`.
+
 Sign-off's sampling bench took 436 s at tt and 428 s at ss on six workers a corner. The step tests' sampling test ran its three groups side by side on two workers each: 109 s at the bench's step, 185 s at half of it and 49 s in the stacked slices. It now halves two of the four searches (a rising D holding the old value and a falling D holding the new one, the two that moved most) and runs three at the bench's step, five search-lengths fewer, because at these rates a 2-core run would have come within about a minute of the 60-minute limit.
 
 ## Where the time goes
