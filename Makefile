@@ -90,7 +90,7 @@ signoff: char
 check: tools unit all char-tests steps chain pending
 
 unit: $(KESLICE) $(VENV)/.pytest
-	$(call stage,unit tests,$(ALLOT_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test libdiff --test taps --test slice && $(PYTHON) -m pytest -q tests/python solver)
+	$(call stage,unit tests,$(ALLOT_UNIT),$(CARGO) test --release --locked --lib --test views --test liberty --test libdiff --test taps --test slice --test slow_clock && $(PYTHON) -m pytest -q tests/python solver)
 
 # The characteriser's own tests simulate the extracted netlists that the char stage leaves.
 char-tests: char

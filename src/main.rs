@@ -4,7 +4,7 @@ use std::process::ExitCode;
 use std::collections::BTreeMap;
 
 use keslice::template::{Template, DEFAULT_PATH};
-use keslice::bench::{chain, sampling, taps};
+use keslice::bench::{chain, sampling, slow_clock, taps};
 use keslice::{cell_views, cells, char, libdiff, liberty, row_tap_pitch, slice, slice_draw, tech, views, write_views, Outputs, View};
 
 const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef DIR] [CELL ...]
@@ -14,6 +14,7 @@ const USAGE: &str = "usage: keslice cells [--template FILE] [--gds DIR] [--lef D
        keslice views [--liberty FILE] [--verilog DIR]
        keslice taps GDS
        keslice sampling [--workers N] [--lib DIR] [--extracted DIR]
+       keslice slow-clock [--workers N] [--lib DIR]
        keslice slice [--slices N] [--model FILE] [--answer FILE] [--work COUNT]
        keslice libdiff OLD NEW [--reference REF]";
 
@@ -95,6 +96,9 @@ fn run(arguments: &[String]) -> Result<(), String> {
     }
     if command == "sampling" {
         return sampling::command(rest);
+    }
+    if command == "slow-clock" {
+        return slow_clock::command(rest);
     }
     if command == "libdiff" {
         return libdiff::command(rest);

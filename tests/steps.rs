@@ -10,6 +10,7 @@ use keslice::char::model::Corner;
 use keslice::char::model::ConstraintKind;
 use keslice::char::seq::{self, flops};
 use keslice::char::{corners, deck, models, run};
+use keslice::bench::slow_clock;
 use keslice::bench::steps::{figures, largest_move, scale_steps, LIMIT_PS};
 
 fn corner(name: &str) -> Corner {
@@ -177,4 +178,49 @@ fn constraints_halved(corner_name: &str) {
 #[test]
 fn setup_and_hold_step_at_tt() {
     constraints_halved("tt_025C_1v80");
+}
+
+// THE SLOW-CLOCK BENCH
+
+/// The bench dff_slow_clock's two searches, at the slowest CLK transition that the built
+/// Liberty accepts, at the bench's step and at half of it. Its step is a fifth of D's 0.1 ns
+/// ramp, held to 10 ps, at either corner, and the flop's own edges are fastest at tt, so the
+/// bench is halved there.
+#[test]
+fn slow_clock_setup_step_at_tt() {
+    let corner = corner("tt_025C_1v80");
+    let liberty = root().join("build/lib").join(format!("ke12__{}.lib", corner.name));
+    let text = std::fs::read_to_string(&liberty).unwrap_or_else(|error| panic!("{}: {}; run `keslice char --lib build/lib` first", liberty.display(), error));
+    let clock_slew = slow_clock::accepted_clock_slew(&text).unwrap();
+    let folder = scratch("steps_slow_clock");
+    let mut header = models::section_cards(&kit(), &corner).unwrap().join("\n");
+    header.push_str(&format!("\n.temp {}\n.param vdd={}\n", corner.temp, corner.vdd));
+    std::fs::write(folder.join("header.spice"), header).unwrap();
+    // both steps side by side, each search on a worker of its own
+    let found: Vec<BTreeMap<String, f64>> = std::thread::scope(|scope| {
+        let runs: Vec<_> = [("step", 1.0), ("half_step", 0.5)]
+            .into_iter()
+            .map(|(label, scale)| {
+                let bench = slow_clock::Bench {
+                    corner: corner.name.clone(),
+                    vdd: corner.vdd,
+                    header: folder.join("header.spice"),
+                    netlist: extracted("ke12_dff_1"),
+                    work: folder.join(label),
+                    step_scale: scale,
+                };
+                scope.spawn(move || {
+                    let (rise, fall) = slow_clock::simulate(&bench, clock_slew, 2).unwrap();
+                    BTreeMap::from([("setup_rise_ps".to_string(), rise * 1e3), ("setup_fall_ps".to_string(), fall * 1e3)])
+                })
+            })
+            .collect();
+        runs.into_iter().map(|run| run.join().unwrap()).collect()
+    });
+    for (figure, value) in &found[0] {
+        println!("dff_slow_clock {} at {} ns: {:.3} ps at its step, {:.3} ps at half", figure, clock_slew, value, found[1][figure]);
+    }
+    let (figure, moved) = largest_move(&found[0], &found[1]).unwrap();
+    println!("dff_slow_clock: {} moved most, by {:.3} ps", figure, moved);
+    assert!(moved < LIMIT_PS, "{} moved by {:.3} ps when the step was halved", figure, moved);
 }

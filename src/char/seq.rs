@@ -61,7 +61,7 @@ pub fn flops() -> Vec<FlopSpec> {
 pub const SETTLE_AFTER_CLOCK: f64 = 1.5e-9;
 
 /// Instance with the ports read from the extracted netlist.
-fn instance(ports: &[String], name: &str) -> Result<String, String> {
+pub(crate) fn instance(ports: &[String], name: &str) -> Result<String, String> {
     let mut nodes = Vec::new();
     for port in ports {
         nodes.push(match port.as_str() {
@@ -217,7 +217,9 @@ fn ramp_to(points: &mut Vec<Corner3>, start: f64, ramp: f64, to: f64, shift: i8)
 }
 
 pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
-    let long = 4.0e-9;
+    // The first capture comes 4 ns in, or four ramps in where the clock ramp is over 1 ns, so
+    // that each clock phase is at least twice as long as its ramp.
+    let long = (4.0e-9f64).max(4.0 * clock_ramp);
     let first = 0.2e-9;
     let data_rises = match search {
         Search::Setup { data_rises } | Search::Hold { data_rises } | Search::PulseHigh { data_rises } | Search::PulseLow { data_rises } => data_rises,
@@ -364,7 +366,7 @@ pub fn search_step(clock_ramp: f64, data_ramp: f64) -> f64 {
     (clock_ramp.min(data_ramp) / 5.0).clamp(5e-12, 10e-12)
 }
 
-fn search(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, scale: f64, row: usize, column: usize, key: &str) {
+pub fn search(deck: &mut String, search: Search, clock_ramp: f64, data_ramp: f64, vdd: f64, scale: f64, row: usize, column: usize, key: &str) {
     let (pass, fail) = bracket(search, clock_ramp);
     let stimulus = trial(search, clock_ramp, data_ramp);
     let step = search_step(clock_ramp, data_ramp) * scale;

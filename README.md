@@ -18,6 +18,7 @@ At present the package builds the row template, the tech table, seven logic cell
 | `keslice libdiff OLD NEW [--reference REF]` | compares two Liberty files, or two folders of them paired by name, and prints for each table kind the largest difference against its bound (delay, transition, setup, hold and pulse width within 1% or 0.5 ps, capacitance, energy and leakage within 2%); with a reference made by the old method at half its step, a value past its bound passes only where the new value lies nearer the reference than the old one |
 | `keslice chain [--lib DIR]` | sums the Liberty's delays along chains of extracted ke12_inv_1 and ke12_nor2b_1 at every corner, each stage at the transition and load that the Liberty gives it, and prints the error against ngspice; it fails only when something cannot run |
 | `keslice sampling` | the sign-off bench dff_sampling: the sampling instants of ke12_dff_1 for a rising and a falling D at every trim code, each with the slaves holding the old and the new value, one ngspice session each, bracketed from the Liberty's setup figures; sign-off runs it with its SIGNOFF_ variables set |
+| `keslice slow-clock` | the sign-off bench dff_slow_clock: the setup of ke12_dff_1 for a rising and a falling D (0.1 ns) at the slowest CLK transition that the built Liberty accepts (CLK's max_transition, or else the library's default), searched as the characteriser searches it and read from the Liberty by OpenSTA; sign-off runs it with its SIGNOFF_ variables set |
 | `keslice taps GDS` | prints the resistance from each rail to its tap in a tap cell's GDS, with sheet and contact values from the kit's Magic technology file |
 | `keslice slice [--slices N]` | places and routes the upright and flipped slice (N copies of both for the benchmark) through `solver/solve.py`, checks the answer and, for one slice, that the committed answer is the same, and prints the routes and the equal-length study, which reads the extracted blocks in `build/extracted` (`doc/slice.md`) |
 | `keslice --help` | prints the usage |
@@ -31,13 +32,13 @@ At present the package builds the row template, the tech table, seven logic cell
 | `build/venv/bin/python solver/solve.py MODEL ANSWER` | solves a solver-neutral model in CP-SAT with one worker, a fixed seed and a deterministic work limit, and writes the answer only when every objective is optimal |
 | `bash .ci/run` | installs what the machine lacks (make, python3 and its venv module from Debian's packages) and calls `make check` |
 
-Both `make` and `make check` first run `scripts/preflight`, which fails within seconds, naming what is missing, unless cargo runs and ngspice, Magic, Netgen, OpenROAD, `signoff` and python3 with its venv module are on PATH, and PDK_ROOT and FLOW_HOME name the kit and the flow. Where RUSTUP_HOME is not set and HOME holds no toolchain, the Makefile names the rustup folder beside the cargo on PATH. Every stage runs through `scripts/stage`, which prints its processor seconds (the user and system time of every process that it waited for) and its wall time beside the stage's allotment of processor seconds, and the run stops at the first failure. The allotments are in the Makefile and `doc/ci_budget.md`.
+Both `make` and `make check` first run `scripts/preflight`, which fails within seconds, naming what is missing, unless cargo runs and ngspice, Magic, Netgen, OpenROAD, OpenSTA (`sta`), `signoff` and python3 with its venv module are on PATH, and PDK_ROOT and FLOW_HOME name the kit and the flow. Where RUSTUP_HOME is not set and HOME holds no toolchain, the Makefile names the rustup folder beside the cargo on PATH. Every stage runs through `scripts/stage`, which prints its processor seconds (the user and system time of every process that it waited for) and its wall time beside the stage's allotment of processor seconds, and the run stops at the first failure. The allotments are in the Makefile and `doc/ci_budget.md`.
 
 ## Tools
 
 - GNU make, and Rust with cargo. The crates come from the Rust registry: gds21 0.2 and lef21 0.2 (0.2.0 is the newest release of each apart from a 3.0 pre-release), serde, serde_json, toml, rust_decimal and chrono.
 - Python 3 with venv. `make` makes `build/venv` once, behind a stamp file, with the solver's requirements from the Python registry, and `make check` adds pytest there for the tests under `tests/python`. `benches/pnor8en_static.py` and the scripts use the standard library only.
-- ngspice, Magic, Netgen, KLayout and OpenROAD as installed (every ngspice deck, sign-off's included, selects ngspice's KLU solver with `.options klu`), with the set-up under `$PDK_ROOT` and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (for its technology LEF).
+- ngspice, Magic, Netgen, KLayout, OpenROAD and OpenSTA (`sta`, for the bench dff_slow_clock) as installed (every ngspice deck, sign-off's included, selects ngspice's KLU solver with `.options klu`), with the set-up under `$PDK_ROOT` and the sky130hd platform of OpenROAD-flow-scripts under `$FLOW_HOME` (for its technology LEF).
 - The sky130A PDK under `$PDK_ROOT`.
 - The machine's `signoff` command, which is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -59,13 +60,13 @@ CI prints the file last. No release is cut while it holds a row.
 
 | folder | contents | built so far |
 |---|---|---|
-| `src/` | keslice in Rust: the tech table, template and generators (`src/cells`), GDS and LEF writers, the characteriser (`src/char`), Liberty and Verilog writers and the Liberty comparison, the benches and checks that keslice runs itself (`src/bench`: chain check, sampling bench, step comparison, tap resistance), the slice model and check, and later the datapath and report | all but the datapath and report |
+| `src/` | keslice in Rust: the tech table, template and generators (`src/cells`), GDS and LEF writers, the characteriser (`src/char`), Liberty and Verilog writers and the Liberty comparison, the benches and checks that keslice runs itself (`src/bench`: chain check, sampling bench, slow-clock setup bench, step comparison, tap resistance), the slice model and check, and later the datapath and report | all but the datapath and report |
 | `template/` | `ke12_row.toml`, every number of the row | yes |
 | `cells/` | schematics and Verilog models, and `ke12_slice.answer.json`, the one-slice answer that `keslice slice` generated and the slice blocks are drawn from | eight cells and two blocks |
 | `lef/` | site and cell LEF, committed and compared by sign-off with a fresh build under `build/lef` | site and eight cells |
 | `lib/` | tt and ss Liberty, committed and compared by sign-off with a fresh run under `build/lib` | seven logic cells |
 | `solver/` | `solve.py`, its requirements and its tests | yes |
-| `benches/` | ngspice testbenches and the static-power bench (the sampling bench is `keslice sampling`) | `dlytrim_balance.sp`, `slice_tap_spread.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
+| `benches/` | ngspice testbenches and the static-power bench (the sampling bench is `keslice sampling` and the slow-clock setup bench `keslice slow-clock`) | `dlytrim_balance.sp`, `slice_tap_spread.sp`, `pnor8en_levels.sp`, `pnor8en_static.py`, `on_current.sp`, `pseudo_nmos_sweep.sp` |
 | `scripts/` | the device-study runner, the reference comparison, the OpenROAD view checks, the comparison with the kit and the resistance of extracted nets | `study`, `reference_compare.py`, `reference_fixtures.py`, `lef_read.py`, `pin_access.py`, `compare_kit.py`, `net_resistance.py` |
 | `rtl/`, `tdc/`, `flow/` | TDC RTL, datapath CDL, OpenROAD configurations | not yet |
 | `signoff/` | sign-off configuration, locked limits, pending list | `ke12.toml`, `ke12.limits.toml`, `pending` |
