@@ -103,7 +103,7 @@ A second pass over the plan found four more cases. Each entry gives the rule tha
 Repairs after the first cells
 -----------------------------
 
-Trying the project as a new user would (``make`` on a fresh clone, the committed views read into OpenROAD) found five more cases.
+Trying the project as a new user would (``make`` on a fresh clone, the committed views read into OpenROAD) found five more cases. U6 came from OpenSTA's reading of the flop's Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,10 @@ Trying the project as a new user would (``make`` on a fresh clone, the committed
      - The README named a package registry's host and listed ``keslice taps`` twice. ``keslice --help`` ended with "unknown command" and exit 1. ``keslice char`` printed nothing for four to five minutes.
      - The README is rewritten. ``--help`` prints the usage and exits 0. ``keslice char`` prints a line as each session ends (sessions done of all, cell, arc, corner, time).
      - ``tests/views.rs`` runs ``keslice --help`` and an unknown command, and the library's unit tests hold the progress line.
+   * - U6
+     - Setup and hold tables ended at 0.5 ns, but CLK and D accepted 1.5 ns; OpenSTA's extrapolated setups there were 67 to 129 ps optimistic.
+     - CLK and D state max_transition 0.5 ns.
+     - Row ``dff_slow_clock_setup``.
 
 Third review
 ------------

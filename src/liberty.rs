@@ -233,6 +233,9 @@ fn cell(text: &mut String, cell: &CellData, templates: &CellTemplates, ramp: boo
         if pin.clock {
             attribute(text, indent, "clock", "\"true\"");
         }
+        if let Some(slew) = pin.max_transition {
+            attribute(text, indent, "max_transition", &number(slew));
+        }
         if let Some(width) = pin.min_pulse_width_high {
             attribute(text, indent, "min_pulse_width_high", &number(width));
         }

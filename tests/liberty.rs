@@ -56,6 +56,7 @@ fn input(name: &str, capacitance: f64) -> InputPin {
         rise_capacitance: capacitance * 1.04,
         fall_capacitance: capacitance * 0.96,
         clock: false,
+        max_transition: None,
         min_pulse_width_high: None,
         min_pulse_width_low: None,
         power: None,
@@ -122,11 +123,15 @@ fn flop() -> CellData {
         inputs: vec![
             InputPin {
                 clock: true,
+                max_transition: Some(0.5),
                 min_pulse_width_high: Some(0.21),
                 min_pulse_width_low: Some(0.28),
                 ..input("CLK", 0.0018)
             },
-            input("D", 0.0017),
+            InputPin {
+                max_transition: Some(0.5),
+                ..input("D", 0.0017)
+            },
         ],
         outputs: vec![state_output("Q", "IQ"), state_output("Q_N", "IQN")],
         arcs: vec![edge("Q", 12.0), edge("Q_N", 15.0)],
@@ -290,6 +295,14 @@ fn flop_holds_its_state_and_checks() {
         assert!(cell.contains(line), "no {}", line);
     }
     assert_eq!(cell.matches("clock : ").count(), 1);
+    // CLK and D accept no transition past the constraint tables' last index, and no other pin
+    // of the library states one of its own
+    for pin in ["CLK", "D"] {
+        let start = cell.find(&format!("pin (\"{}\")", pin)).unwrap();
+        let end = start + cell[start..].find("related_power_pin").unwrap();
+        assert!(cell[start..end].contains("max_transition : 0.5000000000;"), "{}: {}", pin, &cell[start..end]);
+    }
+    assert_eq!(text.matches(" max_transition : ").count(), 2);
     assert_eq!(cell.matches("timing_type : \"rising_edge\";").count(), 2);
     assert_eq!(cell.matches("timing_sense : \"non_unate\";").count(), 2);
     assert_eq!(cell.matches("timing_type : \"setup_rising\";").count(), 1);

@@ -263,6 +263,7 @@ pub fn assemble(plan: &Plan, cells: &[CellSpec], flops: &[seq::FlopSpec], values
                 rise_capacitance: rise,
                 fall_capacitance: fall,
                 clock: false,
+                max_transition: None,
                 min_pulse_width_high: None,
                 min_pulse_width_low: None,
                 power: None,

@@ -60,6 +60,7 @@ pub struct InputPin {
     pub rise_capacitance: f64, // pF
     pub fall_capacitance: f64,
     pub clock: bool,
+    pub max_transition: Option<f64>,       // ns, where the pin's constraint tables end
     pub min_pulse_width_high: Option<f64>, // ns
     pub min_pulse_width_low: Option<f64>,
     pub power: Option<InputPower>,

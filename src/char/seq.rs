@@ -726,6 +726,10 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
         (rising - falling).abs()
     );
 
+    // A timing tool accepts a transition up to the pin's max_transition, and past the last
+    // index of the setup and hold tables it would extrapolate them; both pins stop there.
+    let covered = flop.constraint_slews.iter().copied().fold(f64::NAN, f64::max);
+
     Ok(CellData {
         name: flop.name.clone(),
         area,
@@ -735,6 +739,7 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
                 rise_capacitance: clock_rise,
                 fall_capacitance: clock_fall,
                 clock: true,
+                max_transition: Some(covered),
                 min_pulse_width_high: Some(high),
                 min_pulse_width_low: Some(low),
                 power: Some(clock_power),
@@ -744,6 +749,7 @@ pub fn assemble(flop: &FlopSpec, area: f64, vdd: f64, values: &FlopValues) -> Re
                 rise_capacitance: data_rise,
                 fall_capacitance: data_fall,
                 clock: false,
+                max_transition: Some(covered),
                 min_pulse_width_high: None,
                 min_pulse_width_low: None,
                 power: Some(data_power),

@@ -33,7 +33,9 @@ ke12_tap_1 has no logic, so it has no Liberty.
 
 ## The flip-flop
 
-ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and CLK to Q_N arcs of type rising_edge on 7 by 7 tables, setup and hold of D against the rising CLK edge on 3 by 3 tables (clock transition by data transition, 0.01, 0.1 and 0.5 ns each), and the least high and low pulse widths of CLK.
+ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and CLK to Q_N arcs of type rising_edge on 7 by 7 tables, setup and hold of D against the rising CLK edge on 3 by 3 tables (clock transition by data transition, 0.01, 0.1 and 0.5 ns each), and the least high and low pulse widths of CLK. CLK and D state a max_transition of 0.5 ns, the last index of the setup and hold tables, so that a timing tool flags a slower edge at either pin rather than extrapolate the tables past it.
+
+The row dff_slow_clock_setup (`keslice slow-clock`) holds that range: OpenSTA reads the setup of a rising and a falling D (0.1 ns) at the slowest CLK transition that the Liberty accepts, and the characteriser's search gives it on the extracted flop, within 5% or 2 ps. `signoff sim signoff/ke12.toml dff_slow_clock` on the Liberty with the limit read it at 0.5 ns: 33.29 and 9.01 ps at tt and 30.59 and -9.67 ps at ss, both ways.
 
 - Clock to output: three clock edges capture 0, 1 and 0, so the second and third give the output's two edges. The load sits on the measured output only, and a session serves each output. The run ends when the third high phase does, since nothing after it is measured.
 - Setup and hold: each value is found by 12 halvings of a fixed bracket (0.5 ns, which must pass, to -0.35 ns, which must fail), so it is resolved to 0.21 ps, under the 0.25 ps that the step test allows. The largest time step of a trial is a fifth of the faster ramp, within 5 to 10 ps, and `tests/steps.rs` holds it by running the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, whose edges are the fastest, again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
