@@ -68,7 +68,7 @@ R1 to R6 are graded serious and R7 to R9 moderate. R10 was found after the gradi
      - In the kit's dfxtp_1 a rising D is taken up to 28.5 ps before CLK and a falling D up to 63.5 ps before it at tt (62.3 and 151.9 ps at ss). Adjacent samplers on an inverting line see opposite edges, so an inv_1 line gave effective bins of 75 and 24 ps at tt (about half an LSB), while tap_spread_pct showed only the inverter's part.
      - not graded
      - ke12_dff_1 is sized so that its two sampling instants agree within a tenth of the stage delay at tt. The code bench's fine STOP sweep gives bin_dnl_lsb, the whole DNL. The flop is sized on the schematic (0.12 ps apart at tt), and the sampling bench (``keslice sampling``) measures the extracted cell. The code bench is not built yet (``plan:review:R10``).
-     - Row dff_sampling_balance at tt and ss (an own row, from S1), which since R25 takes both prior states: 37.58% at tt and 56.76% at ss on the cell extracted with resistance, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (0.4 ps apart at tt and 22.6 ps at ss, at 0.1 ns transitions). The bin_dnl_lsb row is not built yet (``plan:figure:bin_dnl_lsb``).
+     - Row dff_sampling_balance at tt and ss (an own row, from S1), which since R25 takes both prior states: 37.58% at tt and 56.76% at ss on the cell extracted with resistance, a listed miss (``ke12:spec:dff_sampling_balance``). The instants are also recorded with the flop's timing: ``keslice char`` writes them beside the setup tables of each Liberty file (13.7 ps apart at tt and 8.3 ps at ss in the committed files, at 0.1 ns transitions). The drawn flop's instants already miss bin_dnl (0.2 LSB) at tt and ss: with every slave holding the new value the rising-D and falling-D instants at code 0 lie 13.57 ps apart at tt (0.23 of the 58.75 ps stage) and 32.44 ps at ss (0.39 of 83.72 ps), and 19.41 ps (0.23) at ss with the old value held (``doc/cells.md``, "Prior state"). The row stays listed until the sampler is redrawn and the code sweep is built (``plan:figure:bin_dnl_lsb``).
 
 Second review
 -------------
@@ -86,7 +86,7 @@ A second pass over the plan found four more cases. Each entry gives the rule tha
    * - S1
      - No row bounds the difference between the sampler's rising and falling sampling instants, so alternate bins can differ widely and still pass. A balanced 50 ps line with a 35 ps difference gives bins of 85 and 15 ps (0.7 LSB), and the kit's difference grows by about 55 ps from tt to ss.
      - The two sampling instants of ke12_dff_1 agree within a tenth of the stage delay at tt and at ss, as a row of the project's own configuration. bin_dnl_lsb has a bound at every corner.
-     - Row dff_sampling_balance (at most 10% of the code-0 stage delay, tt and ss) is in ``signoff/ke12.toml``. With both prior states (R25) it fails at tt (37.58%) and at ss (56.76%), a listed miss. The bin_dnl_lsb bound is not built yet (``plan:review:S1``).
+     - Row dff_sampling_balance (at most 10% of the code-0 stage delay, tt and ss) is in ``signoff/ke12.toml``. With both prior states (R25) it fails at tt (37.58%) and at ss (56.76%), a listed miss. The drawn flop's instants already miss bin_dnl at tt and ss (0.23 and 0.39 of the code-0 stage with the new value held, as under R10), and the row stays listed until the sampler is redrawn and the code sweep is built (``plan:review:S1``).
    * - S2
      - A delay stage whose trim has no effect, or acts in reverse, passes every row. All four balance rows even pass more easily with small loads.
      - The stage delay at code 0 and the trim step are stated. Own rows from the balance bench bound the smallest delay increase from one code to the next (positive, so a reversed trim fails) and the total trim range, at each corner.

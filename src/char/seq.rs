@@ -247,7 +247,8 @@ pub fn trial(search: Search, clock_ramp: f64, data_ramp: f64) -> Trial {
             ((clock_middle + settle, 0), (capture, 0))
         }
         Search::Hold { .. } => {
-            // the new value is set in the low phase; data leaves it x after the clock's 50%
+            // the new value is set in the high phase after the first edge, about 3.7 ns before
+            // the deciding one; data leaves it x after the clock's 50%
             ramp_to(&mut clock, capture, clock_ramp, 1.0, 0);
             ramp_to(&mut data, first + clock_ramp + 0.3e-9, data_ramp, new, 0);
             ramp_to(&mut data, clock_middle - data_ramp / 2.0, data_ramp, old, 1);

@@ -38,7 +38,7 @@ ke12_dff_1 has an ff group (IQ, IQN, clocked on CLK, next state D), CLK to Q and
 The row dff_slow_clock_setup (`keslice slow-clock`) holds that range: OpenSTA reads the setup of a rising and a falling D (0.1 ns) at the slowest CLK transition that the Liberty accepts, and the characteriser's search gives it on the extracted flop, within 5% or 2 ps. `signoff sim signoff/ke12.toml dff_slow_clock` on the Liberty with the limit read it at 0.5 ns: 33.29 and 9.01 ps at tt and 30.59 and -9.67 ps at ss, both ways.
 
 - Clock to output: three clock edges capture 0, 1 and 0, so the second and third give the output's two edges. The load sits on the measured output only, and a session serves each output. The run ends when the third high phase does, since nothing after it is measured.
-- Setup and hold: each value is found by 12 halvings of a fixed bracket (0.5 ns, which must pass, to -0.35 ns, which must fail), so it is resolved to 0.21 ps, under the 0.25 ps that the step test allows. The largest time step of a trial is a fifth of the faster ramp, within 5 to 10 ps, and `tests/steps.rs` holds it by running the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, whose edges are the fastest, again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%, and for hold the new value is held from the low phase and leaves x after that edge. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
+- Setup and hold: each value is found by 12 halvings of a fixed bracket (0.5 ns, which must pass, to -0.35 ns, which must fail), so it is resolved to 0.21 ps, under the 0.25 ps that the step test allows. The largest time step of a trial is a fifth of the faster ramp, within 5 to 10 ps, and `tests/steps.rs` holds it by running the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, whose edges are the fastest, again at half that step. The first clock edge captures the old value. For setup the data reaches 50% x before the deciding clock edge's 50%. For hold the new value is set in the high phase before, about 3.7 ns ahead of the deciding edge, and leaves x after that edge. A new value that arrives shortly before the edge needs a later hold than the tables give. A trial passes when Q lies within 10% of the rail that it must take or keep, 1.5 ns plus the slower ramp after the clock edge. A bracket whose ends do not pass and fail as they must stops the run with the cell, search and point named. One session serves each constraint and data edge.
 - Pulse widths: the same search on the width of a CLK high or low pulse (50% to 50%) at a 0.1 ns clock transition, for both data values, keeping the wider. The narrowest pulse that the stimulus can draw is a triangle one ramp wide, and where even that passes, it is given as the width.
 - The sampling instants of R10 are the setup values for a rising and a falling D at the middle point of the table (0.1 ns on both transitions). `keslice char` prints them and writes them as a comment at the top of the cell in each Liberty file.
 - Leakage is read for every state of CLK, D and the stored value, each at an operating point with the inner nets set near their levels in that state (`.nodeset`), so that the latches settle into it. A transient's settled end would carry the currents of nodes that still drift by a millivolt a nanosecond, which exceed the leakage.
