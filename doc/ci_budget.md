@@ -61,9 +61,31 @@ After the sampling bench took both prior states (sixteen searches a corner, and 
 | time step tests | 300 | 1,125 | 463 |
 | Liberty chain check | 40 | 22 | 10 |
 
-The last commit, 85fdb06, passed on six cores in 1,738 s of `make check` (characterisation 3,387 s of processor time, sign-off 2,721 s, step tests 881 s) and on two cores (`taskset -c 0,1`), started at the same time, in 4057 s, 67.6 minutes, over the 60-minute limit. Its characterisation took 3,451 s of processor time and 1,753 s of wall time while the 6-core run shared the machine (2,651 and 1,331 s alone at 4becfd8), sign-off 2,653 and 1,361 s after the 6-core run had ended, and the step tests 943 and 550 s. No 2-core run of it alone was made. The limit is a plain miss on `signoff/pending`.
+85fdb06 passed on six cores in 1,738 s of `make check` (characterisation 3,387 s of processor time, sign-off 2,721 s, step tests 881 s). Its 2-core run (`taskset -c 0,1`), started beside the 6-core one, took 4,057 s, 67.6 minutes, with the 6-core run sharing the machine: its characterisation took 3,451 s of processor time and 1,753 s of wall time.
 
 Sign-off's sampling bench took 436 s at tt and 428 s at ss on six workers a corner. The step tests' sampling test ran its three groups side by side on two workers each: 109 s at the bench's step, 185 s at half of it and 49 s in the stacked slices. It now halves two of the four searches (a rising D holding the old value and a falling D holding the new one, the two that moved most) and runs three at the bench's step, five search-lengths fewer, because at these rates a 2-core run would have come within about a minute of the 60-minute limit.
+
+### At add9170, alone on two cores
+
+`bash .ci/run` on a fresh clone of add9170 (the code of 85fdb06), pinned to two cores with `taskset -c 0,1` and nothing else on them, passed in 3,134 s of `make check`, 52.2 minutes, within the 60-minute limit. Work pinned to the other six cores ran beside it (a characterisation and short ngspice runs), so memory was shared, and a cargo build that was not pinned ran for about a minute during its release build.
+
+| stage | allotment (s) | processor, 2 cores (s) | wall, 2 cores (s) |
+|---|---|---|---|
+| release build | 150 | 220 | 120 |
+| unit tests | 150 | 107 | 76 |
+| cells and LEF | 5 | 0 | 0 |
+| LEF and pin access in OpenROAD | 20 | 17 | 10 |
+| device studies | 25 | 16 | 16 |
+| extraction and characterisation | 600 | 2,699 | 1,359 |
+| slice placement | 10 | 9 | 9 |
+| signoff ke12 | 600 | 2,185 | 1,117 |
+| characteriser tests | 60 | 85 | 54 |
+| time step tests | 300 | 557 | 327 |
+| Liberty chain check | 40 | 14 | 7 |
+
+In sign-off the sampling bench ran its sixteen searches a corner in 747 s of wall time at each corner, both corners side by side on the two cores, while sign-off's own logic and arcs checks ran beside them (992 and 1,023 s of wall time). The step tests' sampling test took 161 s, its three groups on one worker each.
+
+The slow-clock setup bench (dff_slow_clock) came after this run. It runs two setup searches a corner at 0.5 ns clock transitions in sign-off (about 35 s of processor time for both corners in `signoff sim` on six cores) and four in the step tests (about 60 s).
 
 ## Where the time goes
 
@@ -94,5 +116,6 @@ What was tried and not kept, each on the extracted netlists:
 - The energies near zero are the hard part. A run of the old method at a quarter of its step, on ten of the points above one at a time, gave 0.057 fJ for that ke12_inv_4 point, where the committed file holds 0.061 fJ (7% off) and ke12_inv_1's falling output at 0.65 ns and 1.3 fF 0.0214 fJ against a quarter-step 0.0197 fJ (9% off). These energies are the small difference of the short-circuit and coupling charges under a slow input, so their 2% needs a step of about 2 ps over the whole input ramp. The tightest error control tried, trapezoidal with `reltol=1e-5` and `chgtol=1e-19`, still left six of the ten points 1.5 to 10 times their bound away from the quarter-step values and took more than twice as long as run M's setting on the same points. No faster method can keep these values within 2% of the committed file or of a converged reference, so the characterisation's allotment cannot be met while this bound holds the committed file.
 - The setup and hold searches under the same error control, trapezoidal with `reltol=1e-3`, `chgtol=1e-18` and a largest step of 50 ps, took a third of the time points on one trial and moved 65 of the 72 values by more than 0.25 ps, up to 9.1 ps. A first capture 2 ns long rather than 4 moved them by up to 8.9 ps, and a settling time of 0.7 ns after the deciding clock edge rather than 1.5 moved them by up to 31 ps at ss.
 - Shorter low phases in the clock-to-output runs moved the flop's output energies by up to 3.5%, for the same reason as the preset trials.
+- The sampling bench with 0.75 ns of settling after the deciding STOP edge in place of 1.5 ns (`signoff sim signoff/ke12.toml dff_sampling` on a scratch copy of 76b44dd, six workers): at tt the old-value instants moved by up to 0.45 ps (code 0, falling D: 42.859 ps against 42.412 ps), past the 0.25 ps that the step test allows, and at ss the passing end of code 0's rising D holding the old value failed, so Q does not always reach its rail within 0.75 ns there.
 
 Sign-off's own checks are its own, and the project's benches in it are the larger part of its time: the sampling bench ran eight searches a corner on a netlist of five stages, two inverters and five flops, with 10 halvings (0.12 ps), in the runs above. It now runs sixteen, each instant with the slaves holding the old and the new value, in 11 halvings of a 240 ps bracket, and each run starts from an operating point rather than a storing STOP pulse, so it lasts 2.1 ns in place of 3.4 ns; by run length and count, sixteen searches cost about 1.3 times the eight. The step tests halve the step only where it matters most, by the rule that each test states: the delay decks and the setup and hold searches at tt, whose edges are the fastest, the searches at their fastest point only, and the sampling bench at trim code 0 at tt.
