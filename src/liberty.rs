@@ -422,6 +422,11 @@ impl Group {
     pub fn children<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
         self.groups.iter().filter(move |group| group.name == name)
     }
+
+    /// The child group of a kind whose first argument is `argument`, as `cell ("ke12_inv_1")`.
+    pub fn child(&self, name: &str, argument: &str) -> Option<&Group> {
+        self.groups.iter().find(|group| group.name == name && group.arguments.first().map(String::as_str) == Some(argument))
+    }
 }
 
 fn tokens(text: &str) -> Result<Vec<String>, String> {

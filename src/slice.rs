@@ -1180,9 +1180,8 @@ pub fn pin_capacitance(liberty_path: &Path, cell: &str, pin: &str) -> Result<f64
         .and_then(|value| value.parse().ok())
         .unwrap_or(1.0);
     let found = library
-        .children("cell")
-        .find(|group| group.arguments.first().map(String::as_str) == Some(cell))
-        .and_then(|group| group.children("pin").find(|group| group.arguments.first().map(String::as_str) == Some(pin)))
+        .child("cell", cell)
+        .and_then(|group| group.child("pin", pin))
         .and_then(|group| group.attribute("capacitance"))
         .and_then(|value| value.parse::<f64>().ok())
         .map(|value| value * unit * scale);

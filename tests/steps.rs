@@ -10,7 +10,7 @@ use keslice::char::model::Corner;
 use keslice::char::model::ConstraintKind;
 use keslice::char::seq::{self, flops};
 use keslice::char::{corners, deck, models, run};
-use keslice::bench::slow_clock;
+use keslice::bench::{slow_clock, SignoffRun};
 use keslice::bench::steps::{figures, largest_move, scale_steps, LIMIT_PS};
 
 fn corner(name: &str) -> Corner {
@@ -201,16 +201,15 @@ fn slow_clock_setup_step_at_tt() {
         let runs: Vec<_> = [("step", 1.0), ("half_step", 0.5)]
             .into_iter()
             .map(|(label, scale)| {
-                let bench = slow_clock::Bench {
+                let run = SignoffRun {
                     corner: corner.name.clone(),
                     vdd: corner.vdd,
                     header: folder.join("header.spice"),
                     netlist: extracted("ke12_dff_1"),
-                    work: folder.join(label),
-                    step_scale: scale,
+                    folder: folder.join(label),
                 };
                 scope.spawn(move || {
-                    let (rise, fall) = slow_clock::simulate(&bench, clock_slew, 2).unwrap();
+                    let (rise, fall) = slow_clock::simulate(&run, scale, clock_slew, 2).unwrap();
                     BTreeMap::from([("setup_rise_ps".to_string(), rise * 1e3), ("setup_fall_ps".to_string(), fall * 1e3)])
                 })
             })

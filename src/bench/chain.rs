@@ -110,16 +110,8 @@ fn ascending(table: &Table, what: &str) -> Result<(), String> {
 /// The unconditional combinational arc from `related` to `output` of a cell, and the related
 /// pin's capacitance by the direction that it moves.
 pub fn read_arc(library: &Group, cell: &str, related: &str, output: &str) -> Result<LibertyArc, String> {
-    let group = library
-        .children("cell")
-        .find(|group| group.arguments.first().map(String::as_str) == Some(cell))
-        .ok_or_else(|| format!("the Liberty has no cell {}", cell))?;
-    let pin = |name: &str| {
-        group
-            .children("pin")
-            .find(|pin| pin.arguments.first().map(String::as_str) == Some(name))
-            .ok_or_else(|| format!("{} has no pin {}", cell, name))
-    };
+    let group = library.child("cell", cell).ok_or_else(|| format!("the Liberty has no cell {}", cell))?;
+    let pin = |name: &str| group.child("pin", name).ok_or_else(|| format!("{} has no pin {}", cell, name));
 
     // capacitance of the related pin
     let input = pin(related)?;

@@ -109,15 +109,8 @@ pub fn read_liberty(path: &Path) -> Result<FlopFigures, String> {
 pub fn flop_figures(text: &str) -> Result<FlopFigures, String> {
     let library = liberty::parse(text)?;
     liberty::ns_and_pf(&library)?;
-    let cell = library
-        .children("cell")
-        .find(|cell| cell.arguments.first().map(String::as_str) == Some(FLOP))
-        .ok_or_else(|| format!("no cell {}", FLOP))?;
-    let pin = |name: &str| {
-        cell.children("pin")
-            .find(|pin| pin.arguments.first().map(String::as_str) == Some(name))
-            .ok_or_else(|| format!("{} has no pin {}", FLOP, name))
-    };
+    let cell = library.child("cell", FLOP).ok_or_else(|| format!("no cell {}", FLOP))?;
+    let pin = |name: &str| cell.child("pin", name).ok_or_else(|| format!("{} has no pin {}", FLOP, name));
 
     let clock = pin("CLK")?;
     let clock_pf = match clock.attribute("capacitance").map(str::parse::<f64>) {
@@ -650,46 +643,13 @@ pub fn search_on(bench: &Bench, edges: &[Edge], workers: usize, circuit: &Circui
 const USAGE: &str = "usage: keslice sampling [--workers N] [--lib DIR] [--extracted DIR]
   run by sign-off with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set";
 
-fn environment(name: &str) -> Result<String, String> {
-    match std::env::var(name) {
-        Ok(value) if !value.is_empty() => Ok(value),
-        _ => Err(format!("{} is not set\n{}", name, USAGE)),
-    }
-}
-
 /// `keslice sampling`: prints the figures of the bench dff_sampling at sign-off's corner.
 pub fn command(arguments: &[String]) -> Result<(), String> {
-    let mut workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
     let mut lib = PathBuf::from("build/lib");
     let mut extracted = PathBuf::from("build/extracted");
-    let mut words = arguments.iter();
-    while let Some(word) = words.next() {
-        let mut value = || words.next().ok_or_else(|| format!("{} needs a value\n{}", word, USAGE));
-        match word.as_str() {
-            "--workers" => {
-                workers = match value()?.parse::<usize>() {
-                    Ok(count) if count > 0 => count,
-                    _ => return Err(format!("--workers takes a positive count\n{}", USAGE)),
-                }
-            }
-            "--lib" => lib = PathBuf::from(value()?),
-            "--extracted" => extracted = PathBuf::from(value()?),
-            other => return Err(format!("unknown argument {}\n{}", other, USAGE)),
-        }
-    }
-
-    let corner = environment("SIGNOFF_CORNER")?;
-    let vdd = environment("SIGNOFF_VDD")?;
-    let vdd: f64 = vdd.parse().map_err(|_| format!("SIGNOFF_VDD '{}' is not a number", vdd))?;
-    let bench = Bench::new(
-        &corner,
-        vdd,
-        Path::new(&environment("SIGNOFF_HEADER")?),
-        Path::new(&environment("SIGNOFF_NETLIST")?),
-        &extracted,
-        &liberty_path(&lib, &corner),
-        Path::new(&environment("SIGNOFF_DIR")?),
-    );
+    let workers = super::bench_arguments(arguments, USAGE, &mut [("--lib", &mut lib), ("--extracted", &mut extracted)])?;
+    let run = super::SignoffRun::from_environment(USAGE)?;
+    let bench = Bench::new(&run.corner, run.vdd, &run.header, &run.netlist, &extracted, &liberty_path(&lib, &run.corner), &run.folder);
     let started = std::time::Instant::now();
     let found = search(&bench, &every_edge(), workers)?;
     println!("{} searches on {} workers in {:.1} s", found.len(), workers, started.elapsed().as_secs_f64());

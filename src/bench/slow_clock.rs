@@ -1,19 +1,10 @@
-//! The flop's setup at the slowest clock edge that the Liberty accepts, simulated and as
-//! OpenSTA reads it from the Liberty.
-//!
-//! A timing tool takes any transition up to a pin's max_transition, or the library's
-//! default_max_transition where the pin states none, and past a table's last index it
-//! extrapolates the last segment. The bench finds the slowest CLK transition that the Liberty
-//! accepts, searches the setup of a rising and a falling D there with the characteriser's own
-//! search and rule, and has OpenSTA report the setup that it takes from the Liberty at the same
-//! transitions.
-
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use crate::char::deck::subckt_ports;
-use crate::char::run::{self, Session, Values};
+use super::SignoffRun;
+use crate::char::run::{run_all, Session, Values};
 use crate::char::seq::{self, Search};
 use crate::liberty;
 
@@ -25,18 +16,13 @@ pub const SHARE: f64 = 0.05;
 pub const FLOOR_PS: f64 = 2.0;
 
 /// The slowest CLK transition, in ns, that a timing tool accepts from this Liberty: CLK's own
-/// max_transition, or else the library's default_max_transition.
+/// max_transition, or else the library's default_max_transition. Past a table's last index the
+/// tool extrapolates its last segment, so the bench measures the setup there.
 pub fn accepted_clock_slew(text: &str) -> Result<f64, String> {
     let library = liberty::parse(text)?;
     liberty::ns_and_pf(&library)?;
-    let cell = library
-        .children("cell")
-        .find(|cell| cell.arguments.first().map(String::as_str) == Some(FLOP))
-        .ok_or_else(|| format!("no cell {}", FLOP))?;
-    let clock = cell
-        .children("pin")
-        .find(|pin| pin.arguments.first().map(String::as_str) == Some("CLK"))
-        .ok_or_else(|| format!("{} has no pin CLK", FLOP))?;
+    let cell = library.child("cell", FLOP).ok_or_else(|| format!("no cell {}", FLOP))?;
+    let clock = cell.child("pin", "CLK").ok_or_else(|| format!("{} has no pin CLK", FLOP))?;
     let (what, value) = match clock.attribute("max_transition") {
         Some(value) => (format!("{}/CLK max_transition", FLOP), value),
         None => (
@@ -148,56 +134,47 @@ pub fn sta_setups(liberty: &Path, clock_slew: f64, folder: &Path) -> Result<(f64
 
 // SIMULATION
 
-/// One sign-off run at one corner.
-#[derive(Clone, Debug)]
-pub struct Bench {
-    pub corner: String,
-    pub vdd: f64,
-    pub header: PathBuf,  // models, .temp and .param vdd
-    pub netlist: PathBuf, // the flop under test
-    pub work: PathBuf,
-    pub step_scale: f64, // times the characteriser's largest step; 1 in the bench
-}
-
 /// The characteriser's setup search for one D edge at the given CLK transition, on the flop
 /// that sign-off hands the bench: 5 fF on Q and Q_N, as in the characteriser's decks.
-pub fn deck(bench: &Bench, ports: &[String], clock_slew: f64, data_rises: bool) -> Result<String, String> {
+pub fn deck(run: &SignoffRun, step_scale: f64, ports: &[String], clock_slew: f64, data_rises: bool) -> Result<String, String> {
     let mut deck = format!(
         "* keslice slow-clock: {} setup of a {} D at a {} ns CLK transition, {}\n",
         FLOP,
         if data_rises { "rising" } else { "falling" },
         clock_slew,
-        bench.corner
+        run.corner
     );
-    let _ = writeln!(deck, ".include \"{}\"", bench.header.display());
+    let _ = writeln!(deck, ".include \"{}\"", run.header.display());
     deck.push_str(".options klu\n");
-    let _ = writeln!(deck, ".include \"{}\"", bench.netlist.display());
+    let _ = writeln!(deck, ".include \"{}\"", run.netlist.display());
     deck.push_str("VPWR vpwr 0 {vdd}\n");
     deck.push_str(&seq::instance(ports, FLOP)?);
     deck.push_str("Vclk clk 0 pwl(0 0 1n 0)\nVd d 0 pwl(0 0 1n 0)\nC_q q 0 5f\nC_qn qn 0 5f\n");
     deck.push_str(".control\n");
-    seq::search(&mut deck, Search::Setup { data_rises }, clock_slew * 1e-9 / 0.6, DATA_SLEW * 1e-9 / 0.6, bench.vdd, bench.step_scale, 0, 0, "setup");
+    seq::search(&mut deck, Search::Setup { data_rises }, clock_slew * 1e-9 / 0.6, DATA_SLEW * 1e-9 / 0.6, run.vdd, step_scale, 0, 0, "setup");
     deck.push_str("quit\n.endc\n.end\n");
     Ok(deck)
 }
 
-/// The simulated setups of a rising and a falling D, in ns, at the given CLK transition.
-pub fn simulate(bench: &Bench, clock_slew: f64, workers: usize) -> Result<(f64, f64), String> {
-    let netlist = std::path::absolute(&bench.netlist).map_err(|error| format!("{}: {}", bench.netlist.display(), error))?;
+/// The simulated setups of a rising and a falling D, in ns, at the given CLK transition, with
+/// the characteriser's largest step times `step_scale`. Each search runs in a folder of its own
+/// under the run's folder.
+pub fn simulate(run: &SignoffRun, step_scale: f64, clock_slew: f64, workers: usize) -> Result<(f64, f64), String> {
+    let netlist = std::path::absolute(&run.netlist).map_err(|error| format!("{}: {}", run.netlist.display(), error))?;
     let ports = subckt_ports(&netlist, FLOP)?;
-    let bench = Bench { netlist, ..bench.clone() };
+    let run = SignoffRun { netlist, ..run.clone() };
     let sessions = [true, false]
         .into_iter()
         .map(|data_rises| {
             let edge = if data_rises { "rise" } else { "fall" };
             Ok(Session {
-                name: format!("{}/setup_{}/{}", FLOP, edge, bench.corner),
-                folder: bench.work.join(format!("setup_{}", edge)),
-                deck: deck(&bench, &ports, clock_slew, data_rises)?,
+                name: format!("{}/setup_{}/{}", FLOP, edge, run.corner),
+                folder: run.folder.join(format!("setup_{}", edge)),
+                deck: deck(&run, step_scale, &ports, clock_slew, data_rises)?,
             })
         })
         .collect::<Result<Vec<_>, String>>()?;
-    let values = run::run_all(&sessions, workers)?;
+    let values = run_all(&sessions, workers)?;
     let setup = |values: &Values, session: &Session| -> Result<f64, String> {
         if values.contains_key(&(0, 0, "bracket_failed_setup".to_string())) {
             return Err(format!("{}: the search's bracket failed", session.name));
@@ -249,49 +226,17 @@ pub fn figures(clock_slew: f64, simulated: (f64, f64), read: (f64, f64)) -> Resu
 const USAGE: &str = "usage: keslice slow-clock [--workers N] [--lib DIR]
   run by sign-off with SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set";
 
-fn environment(name: &str) -> Result<String, String> {
-    match std::env::var(name) {
-        Ok(value) if !value.is_empty() => Ok(value),
-        _ => Err(format!("{} is not set\n{}", name, USAGE)),
-    }
-}
-
 /// `keslice slow-clock`: prints the figures of the bench dff_slow_clock at sign-off's corner.
 pub fn command(arguments: &[String]) -> Result<(), String> {
-    let mut workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(2);
     let mut lib = PathBuf::from("build/lib");
-    let mut words = arguments.iter();
-    while let Some(word) = words.next() {
-        let mut value = || words.next().ok_or_else(|| format!("{} needs a value\n{}", word, USAGE));
-        match word.as_str() {
-            "--workers" => {
-                workers = match value()?.parse::<usize>() {
-                    Ok(count) if count > 0 => count,
-                    _ => return Err(format!("--workers takes a positive count\n{}", USAGE)),
-                }
-            }
-            "--lib" => lib = PathBuf::from(value()?),
-            other => return Err(format!("unknown argument {}\n{}", other, USAGE)),
-        }
-    }
-    let corner = environment("SIGNOFF_CORNER")?;
-    let vdd = environment("SIGNOFF_VDD")?;
-    let vdd: f64 = vdd.parse().map_err(|_| format!("SIGNOFF_VDD '{}' is not a number", vdd))?;
-    let liberty = lib.join(format!("ke12__{}.lib", corner));
+    let workers = super::bench_arguments(arguments, USAGE, &mut [("--lib", &mut lib)])?;
+    let run = super::SignoffRun::from_environment(USAGE)?;
+    let liberty = lib.join(format!("ke12__{}.lib", run.corner));
     let text = std::fs::read_to_string(&liberty)
         .map_err(|error| format!("{}: {}; `keslice char --lib build/lib` writes it", liberty.display(), error))?;
     let clock_slew = accepted_clock_slew(&text).map_err(|error| format!("{}: {}", liberty.display(), error))?;
-    let work = PathBuf::from(environment("SIGNOFF_DIR")?);
-    let bench = Bench {
-        corner,
-        vdd,
-        header: PathBuf::from(environment("SIGNOFF_HEADER")?),
-        netlist: PathBuf::from(environment("SIGNOFF_NETLIST")?),
-        work: work.join("sessions"),
-        step_scale: 1.0,
-    };
-    let read = sta_setups(&liberty, clock_slew, &work.join("sta"))?;
-    let simulated = simulate(&bench, clock_slew, workers)?;
+    let read = sta_setups(&liberty, clock_slew, &run.folder.join("sta"))?;
+    let simulated = simulate(&SignoffRun { folder: run.folder.join("sessions"), ..run }, 1.0, clock_slew, workers)?;
     for (name, value) in figures(clock_slew, simulated, read)? {
         println!("{} = {:.4}", name, value);
     }
