@@ -192,7 +192,7 @@ A fourth pass read the plan for the datapath against the cells, with ngspice run
    * - R19
      - The sampling deck ran at a 20 ps largest step, and at 2 ps the worst difference at ss moved by 1.18 ps on the schematic cells, more than the flop was short of its row. Its 13 further CLK pins were a number typed into the deck.
      - The largest step of every bench and search that finds an instant by halving, and of the delay benches, is stated in the deck or the code with the test that holds it. The sampling bench reads the CLK pin capacitance from the Liberty being built.
-     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at half their step at tt, whose edges are the fastest, and the characteriser's setup and hold searches at half theirs at the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's code 0 at tt at 10 ps and 5 ps side by side, both edges, and since R25 a rising D holding the old value and a falling D holding the new one. Until 76bbcd4 the deck tests ran at both corners, the searches at every point of both corners and the sampling test at codes 0 and 3 at ss, where its largest move was 0.112 ps. The largest moves of the other tests were then 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). In the 2-core CI run at 4becfd8 they were 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the searches' first points) and 0.144 ps (the sampling bench). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
+     - ``tests/steps.rs`` in ``make check`` runs dlytrim_balance (1 ps) and slice_tap_spread (2 ps) at half their step at tt, whose edges are the fastest, against sign-off's run of the same decks, and the characteriser's setup and hold searches at half theirs at the first point of each table (0.01 ns clock and data transitions, where the step is the largest fraction of the ramps) at tt, against the Liberty of the same run. ``tests/sampling.rs`` runs the sampling bench's code 0 at tt at 5 ps against sign-off's run at 10 ps, both edges, and since R25 a rising D holding the old value and a falling D holding the new one. Until 76bbcd4 the deck tests ran at both corners, the searches at every point of both corners and the sampling test at codes 0 and 3 at ss, where its largest move was 0.112 ps. The largest moves of the other tests were then 0.018 ps (dlytrim_balance), 0.004 ps (slice_tap_spread) and 0.220 ps (the setup and hold searches, at tt). In the 2-core CI run at 4becfd8 they were 0.008 ps (dlytrim_balance), 0.004 ps (slice_tap_spread), 0.208 ps (the searches' first points) and 0.144 ps (the sampling bench). With its own sessions and its 10 ps step the sampling bench gave 9.92% at tt and 13.50% at ss in the CI run at 4dd7dde, against 9.74% and 13.69% from the deck at 20 ps.
    * - R21
      - ``build/venv/bin/python`` is a link, and make reads the interpreter's own time, so the environment was older than its requirements on every run and every stage behind it ran again.
      - The Makefile makes the environment behind two stamp files, ``build/venv/.solver`` for the solver's requirements and ``build/venv/.pytest`` for the tests. ``scripts/preflight`` checks the tools, kit and flow before the first stage.

@@ -2,7 +2,7 @@ mod common;
 
 use std::path::{Path, PathBuf};
 
-use common::{kit, root, scratch};
+use common::{kit, root, scratch, signoff_figures};
 
 use keslice::char::{corners, models};
 use keslice::bench::sampling::{self, Bench, Edge, Found};
@@ -52,7 +52,8 @@ fn built_liberty(corner: &str) -> PathBuf {
 /// fraction of an edge there. Two searches are halved, a rising D with the slaves holding the
 /// old value and a falling D with them holding the new one, so that each edge and each prior
 /// state is halved once. (When all four were halved, in the CI run of ff0f603, these two moved
-/// most: 0.203 and 0.209 ps, against 0.129 and 0.117 ps.)
+/// most: 0.203 and 0.209 ps, against 0.129 and 0.117 ps.) The instants at the bench's own step
+/// are those of sign-off's run in the same `make check`.
 ///
 /// Beside them the same flop, inside the flipped one of three stacked slice blocks extracted
 /// with resistance, is searched for a falling D holding each value: how far holding the new
@@ -63,60 +64,39 @@ fn built_liberty(corner: &str) -> PathBuf {
 #[test]
 fn halving_the_step_moves_no_instant_and_the_stack_leans_alike() {
     let corner = "tt_025C_1v80";
+    let own = signoff_figures("dff_sampling", corner);
     let edge = |rising: bool, holds_new: bool| Edge { code: 0, rising, holds_new };
     let halved = vec![edge(true, false), edge(false, true)];
     let falling = vec![edge(false, false), edge(false, true)];
-    // at the bench's own step: the two halved searches and the falling D's other prior state,
-    // which the lean needs
-    let edges = vec![edge(true, false), edge(false, false), edge(false, true)];
-    // The three runs go side by side, each on a third of the machine.
-    let share = (workers() / 3).max(1);
-    let found: Vec<Vec<Found>> = std::thread::scope(|scope| {
-        let runs: Vec<_> = [("step", sampling::MAX_STEP, false), ("half_step", sampling::MAX_STEP / 2.0, false), ("stack", sampling::MAX_STEP, true)]
-            .into_iter()
-            .map(|(label, step, stacked)| {
-                let (edges, falling, halved) = (edges.clone(), falling.clone(), halved.clone());
-                scope.spawn(move || {
-                    let mut bench = bench(corner, &built_liberty(corner), &format!("sampling_{}", label));
-                    bench.max_step = step;
-                    let started = std::time::Instant::now();
-                    let found = if stacked {
-                        let circuit = sampling::stack(&bench).unwrap();
-                        sampling::search_on(&bench, &falling, share, &circuit).unwrap()
-                    } else if label == "step" {
-                        sampling::search(&bench, &edges, share).unwrap()
-                    } else {
-                        sampling::search(&bench, &halved, share).unwrap()
-                    };
-                    println!("{} at {} ps step: {:.1} s on {} workers", label, step * 1e12, started.elapsed().as_secs_f64(), share);
-                    found
-                })
-            })
-            .collect();
-        runs.into_iter().map(|run| run.join().unwrap()).collect()
-    });
+    let run = |label: &str, step: f64, stacked: bool| -> Vec<Found> {
+        let mut bench = bench(corner, &built_liberty(corner), &format!("sampling_{}", label));
+        bench.max_step = step;
+        let started = std::time::Instant::now();
+        let found = if stacked {
+            let circuit = sampling::stack(&bench).unwrap();
+            sampling::search_on(&bench, &falling, workers(), &circuit).unwrap()
+        } else {
+            sampling::search(&bench, &halved, workers()).unwrap()
+        };
+        println!("{} at {} ps step: {:.1} s on {} workers", label, step * 1e12, started.elapsed().as_secs_f64(), workers());
+        found
+    };
+    let found = [run("half_step", sampling::MAX_STEP / 2.0, false), run("stack", sampling::MAX_STEP, true)];
     let mut worst: f64 = 0.0;
-    assert_eq!(found[1].len(), 2);
-    for half in &found[1] {
-        let full = found[0].iter().find(|item| item.edge == half.edge).expect("each halved search at the bench's step too");
-        let moved = (full.instant - half.instant) * 1e12;
-        println!(
-            "code {} D {} holding the {} value: {:.3} ps, {:.3} ps at half the step, moved {:+.3} ps",
-            full.edge.code,
-            if full.edge.rising { "rising" } else { "falling" },
-            full.edge.held(),
-            full.instant * 1e12,
-            half.instant * 1e12,
-            moved
-        );
+    assert_eq!(found[0].len(), 2);
+    for half in &found[0] {
+        let name = format!("instant_{}_{}_code0_ps", if half.edge.rising { "rise" } else { "fall" }, half.edge.held());
+        let full = *own.get(&name).unwrap_or_else(|| panic!("sign-off's run printed no {}", name));
+        let moved = full - half.instant * 1e12;
+        println!("{}: {:.4} ps, {:.4} ps at half the step, moved {:+.3} ps", name, full, half.instant * 1e12, moved);
         worst = worst.max(moved.abs());
     }
 
-    let lean = |found: &[Found]| -> f64 {
-        let pick = |holds_new: bool| found.iter().find(|item| !item.edge.rising && item.edge.holds_new == holds_new).unwrap().instant;
+    let cells = *own.get("instant_lean_fall_code0_ps").expect("sign-off's run printed the falling D's lean");
+    let stacked = {
+        let pick = |holds_new: bool| found[1].iter().find(|item| item.edge.holds_new == holds_new).unwrap().instant;
         (pick(true) - pick(false)) * 1e12
     };
-    let (cells, stacked) = (lean(&found[0]), lean(&found[2]));
     let allowed = (0.5 * cells.abs()).max(1.0);
     println!("falling D, holding the new value less holding the old: {:+.3} ps on the bench's cells, {:+.3} ps in the stacked slices, allowed {:.3} ps apart", cells, stacked, allowed);
     assert!(worst < 0.25, "an instant moved by {:.3} ps", worst);

@@ -4,7 +4,7 @@ use std::collections::BTreeMap;
 use std::path::Path;
 use std::process::Command;
 
-use common::{kit, root, scratch};
+use common::{kit, root, scratch, signoff_figures};
 
 use keslice::char::model::Corner;
 use keslice::char::model::ConstraintKind;
@@ -71,10 +71,11 @@ fn simulate(folder: &Path, deck: &str) -> BTreeMap<String, f64> {
     figures(&text).unwrap_or_else(|error| panic!("{}: {}", folder.display(), error))
 }
 
-/// Runs a deck at its own step and at half of it, and holds every figure in ps to the limit.
+/// Runs a deck at half its step and holds every figure in ps to the limit, against sign-off's
+/// run of the same deck at its own step.
 fn halved(name: &str, corner_name: &str) {
     let corner = corner(corner_name);
-    let coarse = simulate(&scratch(&format!("steps_{}_{}_own", name, corner_name)), &bench_deck(name, &corner, 1.0));
+    let coarse = signoff_figures(name, corner_name);
     let fine = simulate(&scratch(&format!("steps_{}_{}_half", name, corner_name)), &bench_deck(name, &corner, 2.0));
     for (figure, value) in &coarse {
         println!("{} {} {}: {} at its step, {} at half", name, corner_name, figure, value, fine.get(figure).copied().unwrap_or(f64::NAN));
@@ -183,43 +184,35 @@ fn setup_and_hold_step_at_tt() {
 // THE SLOW-CLOCK BENCH
 
 /// The bench dff_slow_clock's two searches, at the slowest CLK transition that the built
-/// Liberty accepts, at the bench's step and at half of it. Its step is a fifth of D's 0.1 ns
-/// ramp, held to 10 ps, at either corner, and the flop's own edges are fastest at tt, so the
-/// bench is halved there.
+/// Liberty accepts, at half the bench's step, against sign-off's run at its own step. Its step is
+/// a fifth of D's 0.1 ns ramp, held to 10 ps, at either corner, and the flop's own edges are
+/// fastest at tt, so the bench is halved there.
 #[test]
 fn slow_clock_setup_step_at_tt() {
     let corner = corner("tt_025C_1v80");
+    let own = signoff_figures("dff_slow_clock", &corner.name);
     let liberty = root().join("build/lib").join(format!("ke12__{}.lib", corner.name));
     let text = std::fs::read_to_string(&liberty).unwrap_or_else(|error| panic!("{}: {}; run `keslice char --lib build/lib` first", liberty.display(), error));
     let clock_slew = slow_clock::accepted_clock_slew(&text).unwrap();
+    assert_eq!(own.get("clock_slew_ns"), Some(&clock_slew), "sign-off's run was at another CLK transition");
     let folder = scratch("steps_slow_clock");
     let mut header = models::section_cards(&kit(), &corner).unwrap().join("\n");
     header.push_str(&format!("\n.temp {}\n.param vdd={}\n", corner.temp, corner.vdd));
     std::fs::write(folder.join("header.spice"), header).unwrap();
-    // both steps side by side, each search on a worker of its own
-    let found: Vec<BTreeMap<String, f64>> = std::thread::scope(|scope| {
-        let runs: Vec<_> = [("step", 1.0), ("half_step", 0.5)]
-            .into_iter()
-            .map(|(label, scale)| {
-                let run = SignoffRun {
-                    corner: corner.name.clone(),
-                    vdd: corner.vdd,
-                    header: folder.join("header.spice"),
-                    netlist: extracted("ke12_dff_1"),
-                    folder: folder.join(label),
-                };
-                scope.spawn(move || {
-                    let (rise, fall) = slow_clock::simulate(&run, scale, clock_slew, 2).unwrap();
-                    BTreeMap::from([("setup_rise_ps".to_string(), rise * 1e3), ("setup_fall_ps".to_string(), fall * 1e3)])
-                })
-            })
-            .collect();
-        runs.into_iter().map(|run| run.join().unwrap()).collect()
-    });
-    for (figure, value) in &found[0] {
-        println!("dff_slow_clock {} at {} ns: {:.3} ps at its step, {:.3} ps at half", figure, clock_slew, value, found[1][figure]);
+    let run = SignoffRun {
+        corner: corner.name.clone(),
+        vdd: corner.vdd,
+        header: folder.join("header.spice"),
+        netlist: extracted("ke12_dff_1"),
+        folder: folder.join("half_step"),
+    };
+    let (rise, fall) = slow_clock::simulate(&run, 0.5, clock_slew, 2).unwrap();
+    let coarse: BTreeMap<String, f64> = own.into_iter().filter(|(name, _)| name.ends_with("_simulated_ps")).collect();
+    let fine = BTreeMap::from([("setup_rise_simulated_ps".to_string(), rise * 1e3), ("setup_fall_simulated_ps".to_string(), fall * 1e3)]);
+    for (figure, value) in &coarse {
+        println!("dff_slow_clock {} at {} ns: {:.4} ps at its step, {:.4} ps at half", figure, clock_slew, value, fine[figure]);
     }
-    let (figure, moved) = largest_move(&found[0], &found[1]).unwrap();
+    let (figure, moved) = largest_move(&coarse, &fine).unwrap();
     println!("dff_slow_clock: {} moved most, by {:.3} ps", figure, moved);
     assert!(moved < LIMIT_PS, "{} moved by {:.3} ps when the step was halved", figure, moved);
 }

@@ -17,3 +17,17 @@ pub fn scratch(name: &str) -> PathBuf {
     std::fs::create_dir_all(&folder).unwrap();
     folder
 }
+
+/// The figures that sign-off's last run of a bench printed at one corner, from its folder under
+/// build/signoff/ke12. `make check` runs sign-off before the step tests, which take a bench's
+/// figures at its own step from there and simulate only the halved step.
+pub fn signoff_figures(bench: &str, corner: &str) -> std::collections::BTreeMap<String, f64> {
+    let folder = root().join("build/signoff/ke12/spec").join(bench).join(corner);
+    let log = ["run.log", "command.log"]
+        .iter()
+        .map(|name| folder.join(name))
+        .find(|path| path.is_file())
+        .unwrap_or_else(|| panic!("no run of bench {} at {} in {}; run `signoff run signoff/ke12.toml` first", bench, corner, folder.display()));
+    let text = std::fs::read_to_string(&log).unwrap();
+    keslice::bench::steps::figures(&text).unwrap_or_else(|error| panic!("{}: {}", log.display(), error))
+}

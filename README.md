@@ -9,7 +9,7 @@ At present the package builds the row template, the tech table, seven logic cell
 | command | what it does |
 |---|---|
 | `make` | the main job on the embedded defaults: cells (GDS in `build/gds`, LEF in `build/lef`), the committed LEF read by OpenROAD and its pin access run on every signal pin, the device studies beside the reference tables, extraction by `signoff extract`, Liberty in `build/lib`, the slice solved afresh against the committed answer with its equal-length study, and `signoff run signoff/ke12.toml`, whose rebuilt check compares the committed views with the fresh ones |
-| `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's and chain tests on the extracted netlists, the time step tests (every bench and search that finds an instant, and the delay benches, at half their step at the corner and points where the step matters most, by the rule that each test states), `keslice chain`, and last a print of `signoff/pending` |
+| `make check` | the test command: the Rust and Python unit tests, every stage of `make`, the characteriser's and chain tests on the extracted netlists, the time step tests (every bench and search that finds an instant, and the delay benches, at half their step at the corner and points where the step matters most, by the rule that each test states, against sign-off's run or the Liberty at their own step), `keslice chain`, and last a print of `signoff/pending` |
 | `make views` | copies the fresh LEF and Liberty over the committed ones in `lef/` and `lib/` and rewrites the Verilog `specify` blocks, after a change to a cell or to the characteriser |
 | `keslice cells` | draws every built cell and the two slice blocks from `template/ke12_row.toml` (by default GDS in `build/gds` and LEF in `lef/`); the blocks come from `cells/ke12_slice.answer.json`, or from the answer that `KESLICE_SLICE_ANSWER` names |
 | `keslice pitch` | prints the tap pitch in um, derived from the template's latch-up distance and the tap cell's diffusion |

@@ -247,7 +247,7 @@ The deck ran every code and edge in one ngspice session at a 20 ps largest step.
 - The flop comes from `$SIGNOFF_NETLIST`. The stage, ke12_inv_1 and ke12_inv_4 only make the edges and come from `build/extracted`, which `signoff extract signoff/ke12.toml` writes in the build's characterisation stage.
 - The 13 further CLK pins of the STOP line take their capacitance from the Liberty being built (`build/lib`), not a number in the deck.
 - Each search is bracketed from 60 ps before the Liberty's setup of that D edge at 0.1 ns transitions to 180 ps after it, moved to the input source's time with the line delay from the session's stage run. Both ends must pass and fail as they must, and 11 halvings give 0.12 ps.
-- The largest step is 10 ps. `tests/sampling.rs` runs code 0 at tt at 10 and 5 ps side by side, a rising D with the old value held and a falling D with the new one, so that each edge and each prior state is halved once, and no instant may move by 0.25 ps. With all four halved in the CI run of ff0f603 these two moved most (0.203 and 0.209 ps).
+- The largest step is 10 ps. `tests/sampling.rs` runs code 0 at tt at 5 ps, a rising D with the old value held and a falling D with the new one, so that each edge and each prior state is halved once, and no instant may move by 0.25 ps from sign-off's run of the bench in the same `make check`. With all four halved in the CI run of ff0f603 these two moved most (0.203 and 0.209 ps).
 
 ### Prior state
 
@@ -272,7 +272,7 @@ dff_sampling_balance is 37.58% at tt (22.08 ps over 58.75 ps) and 56.76% at ss (
 
 The drawn flop leans by 8.5 to 8.9 ps for a rising D and 17.4 to 17.9 ps for a falling one at tt, and by 15.1 to 15.8 and 28.1 to 29.1 ps at ss, always toward the value it holds, so it misses the row by a wide margin at both corners. Its slave switch joins the master's MB node, which the master's own hold loop reads, to the slave's storage node as CLK rises, and the charge on that node pulls MB and through the hold loop MA toward the slave's value while the master is still resolving.
 
-The bench's lean is held against a second simulation in `tests/sampling.rs`: the same flop inside the flipped one of three stacked slice blocks extracted with resistance (upright, flipped, upright, with a stage before and after), at code 0 and tt for a falling D. Holding the new value moved the instant by -17.34 ps there and by -17.42 ps on the bench's cells in the same test run (tests/sampling.rs in the 6-core CI run of ff0f603; -17.48 and -17.56 ps on the cell of badb169). The test allows half the bench's figure between the two, since the blocks carry their own wiring where the bench states its loads; a swapped state would change the sign and miss by twice the figure.
+The bench's lean is held against a second simulation in `tests/sampling.rs`: the same flop inside the flipped one of three stacked slice blocks extracted with resistance (upright, flipped, upright, with a stage before and after), at code 0 and tt for a falling D. Holding the new value moved the instant by -17.34 ps there and by -17.42 ps on the bench's cells, the figure of sign-off's run in the same `make check` (the 2-core CI run of 3f7c1b7, as in the 6-core run of ff0f603; -17.48 and -17.56 ps on the cell of badb169). The test allows half the bench's figure between the two, since the blocks carry their own wiring where the bench states its loads; a swapped state would change the sign and miss by twice the figure.
 
 ### Topologies on the schematic
 

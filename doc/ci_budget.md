@@ -85,7 +85,13 @@ Sign-off's sampling bench took 436 s at tt and 428 s at ss on six workers a corn
 
 In sign-off the sampling bench ran its sixteen searches a corner in 747 s of wall time at each corner, both corners side by side on the two cores, while sign-off's own logic and arcs checks ran beside them (992 and 1,023 s of wall time). The step tests' sampling test took 161 s, its three groups on one worker each.
 
-The slow-clock setup bench (dff_slow_clock) came after this run. It runs two setup searches a corner at 0.5 ns clock transitions in sign-off (about 35 s of processor time for both corners in `signoff sim` on six cores) and four in the step tests (about 60 s).
+The slow-clock setup bench (dff_slow_clock) came after this run. It runs two setup searches a corner at 0.5 ns clock transitions in sign-off, about 35 s of processor time for both corners in `signoff sim` on six cores.
+
+### At 3f7c1b7, alone on two cores
+
+The same run on a fresh clone of 3f7c1b7, with the slow-clock bench, passed in 3,540 s of `make check`, 59.0 minutes, just within the limit. Nothing else ran on the machine but a short cargo build on the other cores during its step tests, yet the characterisation, whose method had not changed, took 3,016 s of processor time and 1,518 s of wall time, 12% more than at add9170, so the same work varies by about a tenth from run to run here. Sign-off took 2,403 and 1,228 s, and the step tests 865 and 475 s. The step tests then ran every bench and search at its own step as well as at half of it: the sampling test's three groups took 210 s and the other step tests, with the slow-clock bench's four searches, 260 s.
+
+The step tests now take each bench's figures at its own step from sign-off's run in the same `make check` (`build/signoff/ke12/spec`, where each bench's log holds its printed figures), and simulate only the halved step. Sign-off's figures and the tests' own runs at the bench's step had agreed to every printed digit in both runs above (dlytrim_balance 58.7728 ps, slice_tap_spread 60.3907 ps, the sampling bench's 47.0687 and 24.9918 ps). The sampling test runs its halved searches and then the stacked slices, each on every core. On the build of that run, pinned to two cores, the sampling test took 125 s and the other step tests 175 s.
 
 ## Where the time goes
 
